@@ -1,0 +1,58 @@
+heat DAC into the bench pixel, full scale, bits 1 0 1
+.include ../ip/heatdac.spice
+
+* supplies and reference
+vhvdd hvdd 0 {vdd}
+iref 0 ib dc 10u
+
+* word at full scale
+vword words 0 {vdd}
+rw0 words w0 1k
+rw1 words w1 1k
+rw2 words w2 1k
+rw3 words w3 1k
+
+* phases, carrier and bit
+vphi2 phi2 0 pulse(0 {vdd} 99.5n 1n 1n 89n 200n)
+vcarrier carrier 0 pulse(0 {vdd} 99.5n 1n 1n 44n 200n)
+vy y 0 pwl(0 {vdd} 289.5n {vdd} 290.5n 0 489.5n 0 490.5n {vdd})
+
+* steering gates as the switch drivers form them
+bdach dachs 0 v = {vdd} * (1 - (v(y) / {vdd}) * (v(phi2) / {vdd}) * (1 - v(carrier) / {vdd}))
+bdacd dacds 0 v = {vdd} * (1 - (v(y) / {vdd}) * (v(phi2) / {vdd}) * (v(carrier) / {vdd}))
+rdach dachs dach 50
+rdacd dacds dacd 50
+
+xdut w0 w1 w2 w3 dach dacd ib heat hvdd 0 heatdac
+
+* bench pixel
+vcouple heat couple 0
+cc couple pix 10p
+cpix pix 0 0.5p
+rpix pix 0 100k
+bpower power 0 v = v(pix) * v(pix) / 100k
+
+.save v(pix) v(power) i(vcouple)
+.tran 0.1n 700n
+
+.control
+run
+* First one-bit, from rest, with its tail up to the next clock. In a run of ones the pixel node relaxes from
+* the earlier bits through 100 kohm, and that charge would be counted against the later bits. An ideal +/-0.8 V
+* doublet through 10 kohm gives about 10 fC in this window, because the pixel node droops during each half.
+let charge = 1e99
+let energy = 1e99
+meas tran charge integ i(vcouple) from=95n to=295n
+meas tran energy integ v(power) from=95n to=295n
+* A dead or shorted heat pin would read as a perfect zero charge, so the energy must show a real swing.
+if (abs(charge) < 1e-9) & (energy > 1e-14) & (energy < 1e-9)
+  let chargefc = charge * 1e15
+  let energyfj = energy * 1e15
+  echo "dac_charge_fc = $&chargefc"
+  echo "dac_energy_fj = $&energyfj"
+else
+  echo "dac_tran bench failed: no measure"
+end
+.endc
+
+.end

@@ -1,0 +1,305 @@
+* ota open-loop figures with integrating-phase loads
+.include ../ip/ota1.spice
+.include ../ip/ota2.spice
+.include ../ip/cmfb.spice
+
+.param vcm={vdd/2}
+
+* supplies, one per OTA under test so each current is read alone
+vss vss 0 0
+vcm vcm 0 {vcm}
+vavdd_a1 avdd_a1 0 {vdd}
+vavdd_a2 avdd_a2 0 {vdd}
+vavdd avdd 0 {vdd}
+iib_a1 avdd_a1 ib_a1 10u
+iib_a2 avdd_a2 ib_a2 10u
+iib_b1 avdd ib_b1 10u
+iib_b2 avdd ib_b2 10u
+iib_c1 avdd ib_c1 10u
+iib_c2 avdd ib_c2 10u
+
+* cmfb clocks held in the integrating phase
+vp1 p1s 0 0
+vp1b p1bs 0 {vdd}
+vp2 p2s 0 {vdd}
+vp2b p2bs 0 0
+rp1 p1s p1 50
+rp1b p1bs p1b 50
+rp2 p2s p2 50
+rp2b p2bs p2b 50
+
+* open loop, ota1: gates driven, phi2 network as load with its gate end grounded
+vina1p sa1p 0 dc {vcm} ac 0.5
+vina1n sa1n 0 dc {vcm} ac 0.5 180
+rina1p sa1p ga1p 1k
+rina1n sa1n ga1n 1k
+xa1 ga1p ga1n oa1p oa1n cma1 vbcma1 ib_a1 avdd_a1 vss ota1
+xfa1 oa1p oa1n cma1 vcm vbcma1 p1 p1b p2 p2b avdd_a1 vss cmfb
+cst_a1p vcm sa1p_s 500f
+cst_a1n vcm sa1n_s 500f
+cs_a1p sa1p_s vcm 625f
+cs_a1n sa1n_s vcm 625f
+cw_a1p sa1p_s 0 60f
+cw_a1n sa1n_s 0 60f
+rsw_a1p sa1p_s xa1p 2k
+rsw_a1n sa1n_s xa1n 2k
+ci_a1p xa1p oa1n 1p
+ci_a1n xa1n oa1p 1p
+ch_a1p oa1n vcm 500f
+ch_a1n oa1p vcm 500f
+rdc_a1p sa1p_s vcm 1e9
+rdc_a1n sa1n_s vcm 1e9
+* The common-mode fixtures act at DC only. Their gain stays at 10 because a stiffer loop makes the operating
+* point fail at ss_cold.
+bcm_a1 cmx_a1 0 v='v(vbcma1)+0.5*tanh(20*((v(oa1p)+v(oa1n))/2-v(vcm)))'
+rcm_a1 cmx_a1 cma1 1e9
+
+* open loop, ota2: Ci2 into a copy of the summing node, cg_* standing in for the gate
+vina2p sa2p 0 dc {vcm} ac 0.5
+vina2n sa2n 0 dc {vcm} ac 0.5 180
+rina2p sa2p ga2p 1k
+rina2n sa2n ga2n 1k
+xa2 ga2p ga2n oa2p oa2n cma2 vbcma2 ib_a2 avdd_a2 vss ota2
+xfa2 oa2p oa2n cma2 vcm vbcma2 p1 p1b p2 p2b avdd_a2 vss cmfb
+cs_a2p sa2p_s vcm 500f
+cs_a2n sa2n_s vcm 500f
+cw_a2p sa2p_s 0 40f
+cw_a2n sa2n_s 0 40f
+cg_a2p sa2p_s 0 50f
+cg_a2n sa2n_s 0 50f
+ci_a2p sa2p_s oa2n 1p
+ci_a2n sa2n_s oa2p 1p
+rdc_a2p sa2p_s vcm 1e9
+rdc_a2n sa2n_s vcm 1e9
+ccmp_a2p oa2p 0 30f
+ccmp_a2n oa2n 0 30f
+bcm_a2 cmx_a2 0 v='v(vbcma2)+0.5*tanh(20*((v(oa2p)+v(oa2n))/2-v(vcm)))'
+rcm_a2 cmx_a2 cma2 1e9
+
+* DC transfer for gain and swing, both OTAs on one swept input
+vx x 0 0
+eb1p gb1p vcm vol='v(x)/2'
+eb1n gb1n vcm vol='-v(x)/2'
+xb1 gb1p gb1n ob1p ob1n cmb1 vbcmb1 ib_b1 avdd vss ota1
+bcm_b1 cmx_b1 0 v='v(vbcmb1)+0.5*tanh(20*((v(ob1p)+v(ob1n))/2-v(vcm)))'
+rcm_b1 cmx_b1 cmb1 1e6
+eb2p gb2p vcm vol='v(x)/2'
+eb2n gb2n vcm vol='-v(x)/2'
+xb2 gb2p gb2n ob2p ob2n cmb2 vbcmb2 ib_b2 avdd vss ota2
+bcm_b2 cmx_b2 0 v='v(vbcmb2)+0.5*tanh(20*((v(ob2p)+v(ob2n))/2-v(vcm)))'
+rcm_b2 cmx_b2 cmb2 1e6
+
+* integrating phase with a full reference step on the sampling plates
+vstp stp 0 pulse(0 1 10n 1n 1n 99n 400n)
+estpp stpp 0 vol='v(vcm)-0.5+v(stp)'
+estpn stpn 0 vol='v(vcm)+0.5-v(stp)'
+rstpp stpp plp 1k
+rstpn stpn pln 1k
+
+xc1 gc1p gc1n oc1p oc1n cmc1 vbcmc1 ib_c1 avdd vss ota1
+xfc1 oc1p oc1n cmc1 vcm vbcmc1 p1 p1b p2 p2b avdd vss cmfb
+cs_c1p plp sc1p 500f
+cs_c1n pln sc1n 500f
+cwp_c1p sc1p vcm 125f
+cwp_c1n sc1n vcm 125f
+cw_c1p sc1p 0 60f
+cw_c1n sc1n 0 60f
+cst_c1p sc1p gc1p 500f
+cst_c1n sc1n gc1n 500f
+rsw_c1p sc1p xc1p 2k
+rsw_c1n sc1n xc1n 2k
+ci_c1p xc1p oc1n 1p
+ci_c1n xc1n oc1p 1p
+ch_c1p oc1n vcm 500f
+ch_c1n oc1p vcm 500f
+rdc_c1p sc1p vcm 1e9
+rdc_c1n sc1n vcm 1e9
+rfb_c1p oc1n gc1p 1e9
+rfb_c1n oc1p gc1n 1e9
+bcm_c1 cmx_c1 0 v='v(vbcmc1)+0.5*tanh(20*((v(oc1p)+v(oc1n))/2-v(vcm)))'
+rcm_c1 cmx_c1 cmc1 1e9
+
+xc2 sc2p sc2n oc2p oc2n cmc2 vbcmc2 ib_c2 avdd vss ota2
+xfc2 oc2p oc2n cmc2 vcm vbcmc2 p1 p1b p2 p2b avdd vss cmfb
+cs_c2p plp sc2p 500f
+cs_c2n pln sc2n 500f
+cw_c2p sc2p 0 40f
+cw_c2n sc2n 0 40f
+ci_c2p sc2p oc2n 1p
+ci_c2n sc2n oc2p 1p
+ccmp_c2p oc2p 0 30f
+ccmp_c2n oc2n 0 30f
+rfb_c2p oc2n sc2p 1e9
+rfb_c2n oc2p sc2n 1e9
+bcm_c2 cmx_c2 0 v='v(vbcmc2)+0.5*tanh(20*((v(oc2p)+v(oc2n))/2-v(vcm)))'
+rcm_c2 cmx_c2 cmc2 1e9
+
+.control
+save none
+save oa1p oa1n oa2p oa2n ga1p ga1n ga2p ga2n ob1p ob1n ob2p ob2n oc1p oc2p vavdd_a1#branch vavdd_a2#branch
+
+* supply current
+op
+let cur = -1e6*vavdd_a1#branch
+if cur > 0
+  set cur1 = "$&cur"
+end
+let cur = -1e6*vavdd_a2#branch
+if cur > 0
+  set cur2 = "$&cur"
+end
+
+* open-loop gain, GBW and phase margin
+ac dec 40 10 2g
+let vod = (v(oa1p)-v(oa1n))/(v(ga1p)-v(ga1n))
+let gdb = db(vod)
+let ph = 180/pi*cph(vod)
+let fu = -1
+let phu = -1e9
+meas ac fu when gdb=0 fall=1
+meas ac phu find ph when gdb=0 fall=1
+if fu > 0
+  let gbw = fu/1e6
+  set gbw1 = "$&gbw"
+  if phu > -1e8
+    let pm = 180+phu
+    set pm1 = "$&pm"
+  end
+end
+
+let vod = (v(oa2p)-v(oa2n))/(v(ga2p)-v(ga2n))
+let gdb = db(vod)
+let ph = 180/pi*cph(vod)
+let fu = -1
+let phu = -1e9
+meas ac fu when gdb=0 fall=1
+meas ac phu find ph when gdb=0 fall=1
+if fu > 0
+  let gbw = fu/1e6
+  set gbw2 = "$&gbw"
+  if phu > -1e8
+    let pm = 180+phu
+    set pm2 = "$&pm"
+  end
+end
+
+* DC gain and swing
+dc vx -3m 3m 2u
+let vod = v(ob1p)-v(ob1n)
+let gain = abs(deriv(vod))
+let g0 = -1
+let vlo = 1e9
+let vhi = -1e9
+meas dc g0 find gain when vod=0
+if g0 > 0
+  let a0db = db(g0)
+  set a0db1 = "$&a0db"
+  let half = g0/2
+  meas dc vlo find vod when gain=half rise=1
+  meas dc vhi find vod when gain=half fall=last
+  if vlo < 0
+    if vhi > 0
+      let sw = -vlo/2
+      if vhi < -vlo
+        let sw = vhi/2
+      end
+      set sw1 = "$&sw"
+    end
+  end
+end
+
+let vod = v(ob2p)-v(ob2n)
+let gain = abs(deriv(vod))
+let g0 = -1
+let vlo = 1e9
+let vhi = -1e9
+meas dc g0 find gain when vod=0
+if g0 > 0
+  let a0db = db(g0)
+  set a0db2 = "$&a0db"
+  let half = g0/2
+  meas dc vlo find vod when gain=half rise=1
+  meas dc vhi find vod when gain=half fall=last
+  if vlo < 0
+    if vhi > 0
+      let sw = -vlo/2
+      if vhi < -vlo
+        let sw = vhi/2
+      end
+      set sw2 = "$&sw"
+    end
+  end
+end
+
+* slew in the integrating configuration
+tran 0.05n 200n 0 0.05n
+linearize oc1p oc2p
+let sl = deriv(v(oc1p))
+let up = -1
+let dn = 1
+meas tran up max sl from=10n to=105n
+meas tran dn min sl from=110n to=200n
+if up > 0
+  if dn < 0
+    let slew = up/1e6
+    if -dn < up
+      let slew = -dn/1e6
+    end
+    set slew1 = "$&slew"
+  end
+end
+
+let sl = deriv(v(oc2p))
+let up = -1
+let dn = 1
+meas tran up max sl from=10n to=105n
+meas tran dn min sl from=110n to=200n
+if up > 0
+  if dn < 0
+    let slew = up/1e6
+    if -dn < up
+      let slew = -dn/1e6
+    end
+    set slew2 = "$&slew"
+  end
+end
+
+* report
+if $?a0db1
+  echo "ota1_gain_db = $a0db1"
+end
+if $?gbw1
+  echo "ota1_gbw_mhz = $gbw1"
+end
+if $?pm1
+  echo "ota1_pm_open_deg = $pm1"
+end
+if $?slew1
+  echo "ota1_slew_v_us = $slew1"
+end
+if $?sw1
+  echo "ota1_swing_v = $sw1"
+end
+if $?cur1
+  echo "ota1_current_ua = $cur1"
+end
+if $?a0db2
+  echo "ota2_gain_db = $a0db2"
+end
+if $?gbw2
+  echo "ota2_gbw_mhz = $gbw2"
+end
+if $?pm2
+  echo "ota2_pm_open_deg = $pm2"
+end
+if $?slew2
+  echo "ota2_slew_v_us = $slew2"
+end
+if $?sw2
+  echo "ota2_swing_v = $sw2"
+end
+if $?cur2
+  echo "ota2_current_ua = $cur2"
+end
+.endc
+.end

@@ -1,0 +1,418 @@
+* integrator loop stability by injection at the OTA gates and at cmc
+.include ../ip/ota1.spice
+.include ../ip/ota2.spice
+.include ../ip/cmfb.spice
+
+.param vcm={vdd/2}
+
+vavdd avdd 0 {vdd}
+vss vss 0 0
+vcm vcm 0 {vcm}
+iib1a avdd ib1a 10u
+iib1b avdd ib1b 10u
+iib2a avdd ib2a 10u
+iib2b avdd ib2b 10u
+
+* static cmfb clocks, the phi2 copies take them swapped
+* The 1 Gohm paths and the tanh fixtures only set the operating point, the clocked switches do this on chip.
+vq1 q1s 0 {vdd}
+vq1b q1bs 0 0
+vq2 q2s 0 0
+vq2b q2bs 0 {vdd}
+rq1 q1s q1 50
+rq1b q1bs q1b 50
+rq2 q2s q2 50
+rq2b q2bs q2b 50
+
+* int1 in phi1: output held through Ch, offset stored on Cst
+xo1a g1ap g1an o1ap o1an c1a vb1a ib1a avdd vss ota1
+xf1a o1ap o1an c1an vcm vb1a q1 q1b q2 q2b avdd vss cmfb
+vi1ap g1ap n1ap dc 0 ac 0.5
+vi1an g1an n1an dc 0 ac 0.5 180
+vc1a c1a c1an dc 0 ac 0
+rh1ap n1ap h1ap 2k
+rh1an n1an h1an 2k
+ch1ap o1an h1ap 500f
+ch1an o1ap h1an 500f
+cst1ap n1ap s1ap 500f
+cst1an n1an s1an 500f
+rs1ap s1ap vcm 2k
+rs1an s1an vcm 2k
+cs1ap s1ap vcm 625f
+cs1an s1an vcm 625f
+cw1ap s1ap 0 60f
+cw1an s1an 0 60f
+ci1ap o1an x1ap 1p
+ci1an o1ap x1an 1p
+cx1ap x1ap 0 20f
+cx1an x1an 0 20f
+rx1ap x1ap vcm 1e9
+rx1an x1an vcm 1e9
+rt1ap o1ap t1ap 2k
+rt1an o1an t1an 2k
+ct1ap t1ap vcm 500f
+ct1an t1an vcm 500f
+rd1ap o1an n1ap 1e9
+rd1an o1ap n1an 1e9
+bcm1a e1a 0 v='v(vb1a)+0.5*tanh(20*((v(o1ap)+v(o1an))/2-v(vcm)))'
+rcm1a e1a c1an 1e9
+
+* int1 in phi2: integrating into Ci, gate on S through Cst
+xo1b g1bp g1bn o1bp o1bn c1b vb1b ib1b avdd vss ota1
+xf1b o1bp o1bn c1bn vcm vb1b q2 q2b q1 q1b avdd vss cmfb
+vi1bp g1bp n1bp dc 0 ac 0.5
+vi1bn g1bn n1bn dc 0 ac 0.5 180
+vc1b c1b c1bn dc 0 ac 0
+cst1bp n1bp s1bp 500f
+cst1bn n1bn s1bn 500f
+cs1bp s1bp vcm 625f
+cs1bn s1bn vcm 625f
+cw1bp s1bp 0 60f
+cw1bn s1bn 0 60f
+rs1bp s1bp x1bp 2k
+rs1bn s1bn x1bn 2k
+ci1bp o1bn x1bp 1p
+ci1bn o1bp x1bn 1p
+rh1bp h1bp vcm 2k
+rh1bn h1bn vcm 2k
+ch1bp o1bn h1bp 500f
+ch1bn o1bp h1bn 500f
+rx1bp s1bp vcm 1e9
+rx1bn s1bn vcm 1e9
+rd1bp o1bn n1bp 1e9
+rd1bn o1bp n1bn 1e9
+bcm1b e1b 0 v='v(vb1b)+0.5*tanh(20*((v(o1bp)+v(o1bn))/2-v(vcm)))'
+rcm1b e1b c1bn 1e9
+
+* int2 in phi1: Ci2 alone on the summing node
+xo2a g2ap g2an o2ap o2an c2a vb2a ib2a avdd vss ota2
+xf2a o2ap o2an c2an vcm vb2a q1 q1b q2 q2b avdd vss cmfb
+vi2ap g2ap n2ap dc 0 ac 0.5
+vi2an g2an n2an dc 0 ac 0.5 180
+vc2a c2a c2an dc 0 ac 0
+ci2ap o2an n2ap 1p
+ci2an o2ap n2an 1p
+cw2ap n2ap 0 40f
+cw2an n2an 0 40f
+cq2ap o2ap 0 30f
+cq2an o2an 0 30f
+rd2ap o2an n2ap 1e9
+rd2an o2ap n2an 1e9
+bcm2a e2a 0 v='v(vb2a)+0.5*tanh(20*((v(o2ap)+v(o2an))/2-v(vcm)))'
+rcm2a e2a c2an 1e9
+
+* int2 in phi2: Cs2 joins the summing node
+xo2b g2bp g2bn o2bp o2bn c2b vb2b ib2b avdd vss ota2
+xf2b o2bp o2bn c2bn vcm vb2b q2 q2b q1 q1b avdd vss cmfb
+vi2bp g2bp n2bp dc 0 ac 0.5
+vi2bn g2bn n2bn dc 0 ac 0.5 180
+vc2b c2b c2bn dc 0 ac 0
+ci2bp o2bn n2bp 1p
+ci2bn o2bp n2bn 1p
+cw2bp n2bp 0 40f
+cw2bn n2bn 0 40f
+rs2bp n2bp y2bp 2k
+rs2bn n2bn y2bn 2k
+cs2bp y2bp vcm 500f
+cs2bn y2bn vcm 500f
+cq2bp o2bp 0 30f
+cq2bn o2bn 0 30f
+rd2bp o2bn n2bp 1e9
+rd2bn o2bp n2bn 1e9
+bcm2b e2b 0 v='v(vb2b)+0.5*tanh(20*((v(o2bp)+v(o2bn))/2-v(vcm)))'
+rcm2b e2b c2bn 1e9
+
+* current injectors for the second half of each loop measurement
+ij1ap 0 g1ap dc 0 ac 0
+ij1an 0 g1an dc 0 ac 0 180
+ic1a 0 c1a dc 0 ac 0
+ij1bp 0 g1bp dc 0 ac 0
+ij1bn 0 g1bn dc 0 ac 0 180
+ic1b 0 c1b dc 0 ac 0
+ij2ap 0 g2ap dc 0 ac 0
+ij2an 0 g2an dc 0 ac 0 180
+ic2a 0 c2a dc 0 ac 0
+ij2bp 0 g2bp dc 0 ac 0
+ij2bn 0 g2bn dc 0 ac 0 180
+ic2b 0 c2b dc 0 ac 0
+
+.control
+save none
+save n1ap n1an g1ap g1an c1a c1an vi1ap#branch vi1an#branch vc1a#branch n1bp n1bn g1bp g1bn c1b c1bn vi1bp#branch vi1bn#branch vc1b#branch n2ap n2an g2ap g2an c2a c2an vi2ap#branch vi2an#branch vc2a#branch n2bp n2bn g2bp g2bn c2b c2bn vi2bp#branch vi2bn#branch vc2b#branch
+
+* Each loop is measured twice, by a series voltage and by a shunt current at the same break, and the two are
+* combined as 1/(1+T) = 1/(1+Tv) + 1/(1+Ti), because the cmc pin is not a high impedance next to the CMFB caps.
+
+* differential, voltage
+ac dec 40 1e4 2e9
+let tv1a = -(v(n1ap)-v(n1an))/(v(g1ap)-v(g1an))
+let tv1b = -(v(n1bp)-v(n1bn))/(v(g1bp)-v(g1bn))
+let tv2a = -(v(n2ap)-v(n2an))/(v(g2ap)-v(g2an))
+let tv2b = -(v(n2bp)-v(n2bn))/(v(g2bp)-v(g2bn))
+
+* differential, current
+alter @vi1ap[acmag] = 0
+alter @vi1an[acmag] = 0
+alter @ij1ap[acmag] = 0.5
+alter @ij1an[acmag] = 0.5
+alter @vi1bp[acmag] = 0
+alter @vi1bn[acmag] = 0
+alter @ij1bp[acmag] = 0.5
+alter @ij1bn[acmag] = 0.5
+alter @vi2ap[acmag] = 0
+alter @vi2an[acmag] = 0
+alter @ij2ap[acmag] = 0.5
+alter @ij2an[acmag] = 0.5
+alter @vi2bp[acmag] = 0
+alter @vi2bn[acmag] = 0
+alter @ij2bp[acmag] = 0.5
+alter @ij2bn[acmag] = 0.5
+ac dec 40 1e4 2e9
+let ti1a = (i(vi1ap)-i(vi1an))/(1-(i(vi1ap)-i(vi1an)))
+let tl = (ac1.tv1a*ti1a - 1)/(ac1.tv1a + ti1a + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let fu = -1
+let phu = -1e9
+meas ac fu when tdb=0 fall=1
+meas ac phu find tph when tdb=0 fall=1
+if fu > 0
+  if phu > -1e8
+    let pm = 180+phu
+    let ugf = fu/1e6
+    set pm_int1_phi1 = "$&pm"
+    set ugf_int1_phi1 = "$&ugf"
+  end
+end
+let ti1b = (i(vi1bp)-i(vi1bn))/(1-(i(vi1bp)-i(vi1bn)))
+let tl = (ac1.tv1b*ti1b - 1)/(ac1.tv1b + ti1b + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let fu = -1
+let phu = -1e9
+meas ac fu when tdb=0 fall=1
+meas ac phu find tph when tdb=0 fall=1
+if fu > 0
+  if phu > -1e8
+    let pm = 180+phu
+    let ugf = fu/1e6
+    set pm_int1_phi2 = "$&pm"
+    set ugf_int1_phi2 = "$&ugf"
+  end
+end
+let ti2a = (i(vi2ap)-i(vi2an))/(1-(i(vi2ap)-i(vi2an)))
+let tl = (ac1.tv2a*ti2a - 1)/(ac1.tv2a + ti2a + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let fu = -1
+let phu = -1e9
+meas ac fu when tdb=0 fall=1
+meas ac phu find tph when tdb=0 fall=1
+if fu > 0
+  if phu > -1e8
+    let pm = 180+phu
+    let ugf = fu/1e6
+    set pm_int2_phi1 = "$&pm"
+    set ugf_int2_phi1 = "$&ugf"
+  end
+end
+let ti2b = (i(vi2bp)-i(vi2bn))/(1-(i(vi2bp)-i(vi2bn)))
+let tl = (ac1.tv2b*ti2b - 1)/(ac1.tv2b + ti2b + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let fu = -1
+let phu = -1e9
+meas ac fu when tdb=0 fall=1
+meas ac phu find tph when tdb=0 fall=1
+if fu > 0
+  if phu > -1e8
+    let pm = 180+phu
+    let ugf = fu/1e6
+    set pm_int2_phi2 = "$&pm"
+    set ugf_int2_phi2 = "$&ugf"
+  end
+end
+
+* common mode, voltage
+alter @ij1ap[acmag] = 0
+alter @ij1an[acmag] = 0
+alter @vc1a[acmag] = 1
+alter @ij1bp[acmag] = 0
+alter @ij1bn[acmag] = 0
+alter @vc1b[acmag] = 1
+alter @ij2ap[acmag] = 0
+alter @ij2an[acmag] = 0
+alter @vc2a[acmag] = 1
+alter @ij2bp[acmag] = 0
+alter @ij2bn[acmag] = 0
+alter @vc2b[acmag] = 1
+ac dec 40 1e4 2e9
+let tv1a = -v(c1an)/v(c1a)
+let tv1b = -v(c1bn)/v(c1b)
+let tv2a = -v(c2an)/v(c2a)
+let tv2b = -v(c2bn)/v(c2b)
+
+* common mode, current
+alter @vc1a[acmag] = 0
+alter @ic1a[acmag] = 1
+alter @vc1b[acmag] = 0
+alter @ic1b[acmag] = 1
+alter @vc2a[acmag] = 0
+alter @ic2a[acmag] = 1
+alter @vc2b[acmag] = 0
+alter @ic2b[acmag] = 1
+ac dec 40 1e4 2e9
+let ti1a = i(vc1a)/(1-i(vc1a))
+let tl = (ac3.tv1a*ti1a - 1)/(ac3.tv1a + ti1a + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let fu = -1
+let phu = -1e9
+meas ac fu when tdb=0 fall=1
+meas ac phu find tph when tdb=0 fall=1
+if fu > 0
+  if phu > -1e8
+    let pm = 180+phu
+    let ugf = fu/1e6
+    set pm_int1_phi1_cm = "$&pm"
+    set ugf_int1_phi1_cm = "$&ugf"
+  end
+end
+let ti1b = i(vc1b)/(1-i(vc1b))
+let tl = (ac3.tv1b*ti1b - 1)/(ac3.tv1b + ti1b + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let fu = -1
+let phu = -1e9
+meas ac fu when tdb=0 fall=1
+meas ac phu find tph when tdb=0 fall=1
+if fu > 0
+  if phu > -1e8
+    let pm = 180+phu
+    let ugf = fu/1e6
+    set pm_int1_phi2_cm = "$&pm"
+    set ugf_int1_phi2_cm = "$&ugf"
+  end
+end
+let ti2a = i(vc2a)/(1-i(vc2a))
+let tl = (ac3.tv2a*ti2a - 1)/(ac3.tv2a + ti2a + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let fu = -1
+let phu = -1e9
+meas ac fu when tdb=0 fall=1
+meas ac phu find tph when tdb=0 fall=1
+if fu > 0
+  if phu > -1e8
+    let pm = 180+phu
+    let ugf = fu/1e6
+    set pm_int2_phi1_cm = "$&pm"
+    set ugf_int2_phi1_cm = "$&ugf"
+  end
+end
+let ti2b = i(vc2b)/(1-i(vc2b))
+let tl = (ac3.tv2b*ti2b - 1)/(ac3.tv2b + ti2b + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let fu = -1
+let phu = -1e9
+meas ac fu when tdb=0 fall=1
+meas ac phu find tph when tdb=0 fall=1
+if fu > 0
+  if phu > -1e8
+    let pm = 180+phu
+    let ugf = fu/1e6
+    set pm_int2_phi2_cm = "$&pm"
+    set ugf_int2_phi2_cm = "$&ugf"
+  end
+end
+
+* worst phase of each loop
+if $?pm_int1_phi1
+  if $?pm_int1_phi2
+    let pa = $pm_int1_phi1
+    let pb = $pm_int1_phi2
+    if pb < pa
+      let pa = pb
+    end
+    set pm_int1 = "$&pa"
+  end
+end
+if $?pm_int1_phi1_cm
+  if $?pm_int1_phi2_cm
+    let pa = $pm_int1_phi1_cm
+    let pb = $pm_int1_phi2_cm
+    if pb < pa
+      let pa = pb
+    end
+    set pm_int1_cm = "$&pa"
+  end
+end
+if $?pm_int2_phi1
+  if $?pm_int2_phi2
+    let pa = $pm_int2_phi1
+    let pb = $pm_int2_phi2
+    if pb < pa
+      let pa = pb
+    end
+    set pm_int2 = "$&pa"
+  end
+end
+if $?pm_int2_phi1_cm
+  if $?pm_int2_phi2_cm
+    let pa = $pm_int2_phi1_cm
+    let pb = $pm_int2_phi2_cm
+    if pb < pa
+      let pa = pb
+    end
+    set pm_int2_cm = "$&pa"
+  end
+end
+
+* report
+if $?pm_int1
+  echo "int1_pm_deg = $pm_int1"
+end
+if $?pm_int1_phi1
+  echo "int1_phi1_pm_deg = $pm_int1_phi1"
+  echo "int1_phi1_ugf_mhz = $ugf_int1_phi1"
+end
+if $?pm_int1_phi2
+  echo "int1_phi2_pm_deg = $pm_int1_phi2"
+  echo "int1_phi2_ugf_mhz = $ugf_int1_phi2"
+end
+if $?pm_int1_cm
+  echo "int1_cm_pm_deg = $pm_int1_cm"
+end
+if $?pm_int1_phi1_cm
+  echo "int1_phi1_cm_pm_deg = $pm_int1_phi1_cm"
+  echo "int1_phi1_cm_ugf_mhz = $ugf_int1_phi1_cm"
+end
+if $?pm_int1_phi2_cm
+  echo "int1_phi2_cm_pm_deg = $pm_int1_phi2_cm"
+  echo "int1_phi2_cm_ugf_mhz = $ugf_int1_phi2_cm"
+end
+if $?pm_int2
+  echo "int2_pm_deg = $pm_int2"
+end
+if $?pm_int2_phi1
+  echo "int2_phi1_pm_deg = $pm_int2_phi1"
+  echo "int2_phi1_ugf_mhz = $ugf_int2_phi1"
+end
+if $?pm_int2_phi2
+  echo "int2_phi2_pm_deg = $pm_int2_phi2"
+  echo "int2_phi2_ugf_mhz = $ugf_int2_phi2"
+end
+if $?pm_int2_cm
+  echo "int2_cm_pm_deg = $pm_int2_cm"
+end
+if $?pm_int2_phi1_cm
+  echo "int2_phi1_cm_pm_deg = $pm_int2_phi1_cm"
+  echo "int2_phi1_cm_ugf_mhz = $ugf_int2_phi1_cm"
+end
+if $?pm_int2_phi2_cm
+  echo "int2_phi2_cm_pm_deg = $pm_int2_phi2_cm"
+  echo "int2_phi2_cm_ugf_mhz = $ugf_int2_phi2_cm"
+end
+.endc
+.end

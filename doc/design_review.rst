@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+requirements and the plan and worked concrete cases through it. A second reading of the
+plan added two cases (R2-1 and R2-2). Each row below gives the failing case, how severe
+it is, what the design does about it and which bench or test covers it now. A part that
+is not built yet is named as such and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The 0.5/0.5 loop with a 1.0 V reference swings the first integrator to vcm ± 0.67 V per
+       side at −6 dBFS and ± 0.8 V at −3 dBFS. An OTA budgeted for ± 0.6 V clips there, which
+       costs about 40 dB of SNDR while every DC density row still passes.
+     - high
+     - Both OTAs and every integrator switch are sized to hold gain over vcm ± 0.8 V at ss_cold
+       and 3.0 V. The OTA bench reports the swing at which gain falls 6 dB, and the loop bench
+       reports the first integrator's peak excursion.
+     - ``ota`` bench (``ota1_swing_v``, ``ota2_swing_v``) at every corner, ``loop`` bench
+       ``int1_peak_v``. The model's clipping test is not built yet.
+   * - 2
+     - A current output into the 100 kΩ pixel at a 20 MHz carrier loses heat to node
+       capacitance (59 % left at 50 fF, 33 % at 100 fF), and the heat row, which compares two
+       sides, cannot see a scale error.
+     - high
+     - The DAC steers current between two kit poly loads of about 10 kΩ and drives the coupling
+       capacitor with a voltage. The heat per one-bit is printed.
+     - ``loop`` bench ``heat_fj`` at every corner. The model's own DAC-into-pixel run is not
+       built yet.
+   * - 3
+     - A 20 MHz carrier puts 1.8 periods into the 90 ns window, so a one-bit is not zero-mean and
+       the heat node walks past its compliance at high density.
+     - medium
+     - The bench carrier completes one period inside each phi2 window, and a cell whose gate is
+       off splits its current between the two loads, so no bit-rate step reaches the pixel.
+     - ``loop`` bench ``heat_mismatch_pct``, ``dac`` bench ``idle_mismatch_mv`` and the
+       ``dac_tran`` bench.
+   * - 4
+     - In closed loop the pixel sits 20 K or more above ambient, where a current drive loses heat
+       as I²R_B and cannot balance a 1 µW step.
+     - medium
+     - Voltage drive makes heat grow as 1/R_B. The model computes heat at the working-point
+       temperature and the word selects the range.
+     - Not built yet: the model's ``settle_ms`` run and the datasheet's range table.
+   * - 5
+     - About 400 devices at 9 µs a PSP evaluation make a 600-clock loop deck take 40 to 50
+       minutes at one corner.
+     - medium
+     - The loop bench is four runs of 313 clocks side by side, and runs that measure no heat keep
+       the carrier static. CPU a clock was measured at tt and ss_cold and sets the bench's time
+       limit.
+     - ``cpu`` bench, recorded in the README, and the CI wall time.
+   * - 6
+     - In closed loop the test step's density shift decays during a 4096-clock count, so the count
+       difference runs from 146 to 512 with word and pixel.
+     - medium
+     - The BIST alternates the step in segments of 32 settling and 256 counted clocks, which the
+       thermal loop cannot follow.
+     - Not built yet: the logic and its bench.
+   * - 7
+     - The loop bench drives ``test_step`` itself, so the BIST, its level shifter and its timing
+       into Cwp are never shown together.
+     - medium
+     - Segment length and count become parameters, and a short BIST sequence runs inside a
+       transistor run through d_cosim (see R2-2).
+     - Not built yet: the logic and the d_cosim run.
+   * - 8
+     - The BIST clock rises at 150 ns, so Cwp's selects could switch in the middle of phi2 and
+       briefly short vcm to a reference.
+     - low
+     - ``swdrv`` passes the test step on only while phi1 is high.
+     - ``loop`` run B probes Cwp's crossed-reference select and prints ``ts_select_errors``, the
+       count of its edges away from a phi2d edge.
+   * - 9
+     - An offset taken from output drift at zero input reads 0.00 mV when OTA1 sits at a rail or
+       Ci is shorted, so such a seed would pass.
+     - medium
+     - The offset is the drift divided by the integrator gain measured in the same run, and is
+       printed only where that gain is at least a quarter of its design value. It is taken
+       after 20 clocks, when the CMFB has settled.
+     - ``cds`` bench, and ``tests/test_cds_dead_integrator.py``, which runs it at tt on a copy
+       with Ci shorted and expects no finite figure.
+   * - 10
+     - After edges and slewing at 30 V/µs, 69 ns of phi2 remain, and seven time constants at
+       50 MHz take 64 ns.
+     - low
+     - OTA1 is sized for GBW of at least 60 MHz and slew of at least 40 V/µs at ss_cold with the
+       full summing-node load.
+     - ``ota`` bench at every corner with the phi2 load.
+   * - R2-1
+     - Runs A to D varied only the signal input and the test step, so a swapped or dead
+       working-point input would pass every row.
+     - medium
+     - Run D applies +0.3 V at the signal input and +0.8 V at wpp − wpn. Its ideal density,
+       0.75, includes the working-point term, so a swapped input reads 0.55 and a dead one 0.65.
+     - ``loop`` run D through ``density_error``; ``density_gap`` once the model exists.
+   * - R2-2
+     - No run joins the BIST to the transistors, and one full segment a side needs 576 clocks,
+       over the 350-clock limit of a whole-circuit run.
+     - medium
+     - Segment length becomes a parameter next to the segment count, and a d_cosim run at each
+       corner lets the BIST drive ``test_step`` and count ``bs_core`` over 32 + 64 clocks a side.
+     - Not built yet: the logic and the d_cosim run.

@@ -1,0 +1,34 @@
+* ota1 folded cascode for the first integrator
+.subckt ota1 inp inn outp outn cmc vbcm ib avdd vss
+
+* bias
+xmb1 ib ib vss vss sg13_hv_nmos w=5u l=2u ng=1 $ 10 uA reference diode, unit for every NMOS mirror
+xmb2 vbcm ib vss vss sg13_hv_nmos w=2.5u l=2u ng=1 $ 5 uA into the vbcm replica, half a unit to save current
+xmb3 vbcm vbcm avdd avdd sg13_hv_pmos w=3u l=0.5u ng=1 $ replica of xm3 at 1/24 of its width and current
+xmb4 vbpc ib vss vss sg13_hv_nmos w=2.5u l=2u ng=1 $ 5 uA into the PMOS cascode bias
+xmb5 vbpc vbpc avdd avdd sg13_hv_pmos w=2u l=2u ng=1 $ narrow and long so vbpc leaves about 0.3 V across xm3
+xmb6 vbnc vbcm avdd avdd sg13_hv_pmos w=3u l=0.5u ng=1 $ 5 uA mirrored from the replica
+xmb7 vbnc vbnc vss vss sg13_hv_nmos w=0.5u l=2u ng=1 $ narrow and long so vbnc leaves about 0.3 V across xm9
+
+* input pair and tail
+xm0 tail ib vss vss sg13_hv_nmos w=60u l=2u ng=6 $ 120 uA, 12 units
+xm1 foldn inp tail vss sg13_hv_nmos w=40u l=0.5u ng=4 $ 60 uA at gm/Id near 15 for GBW
+xm2 foldp inn tail vss sg13_hv_nmos w=40u l=0.5u ng=4 $ 60 uA, matched to xm1
+
+* folding sources, controlled by cmc
+xm3 foldn cmc avdd avdd sg13_hv_pmos w=72u l=0.5u ng=6 $ 120 uA, wide for 0.3 V of headroom
+xm4 foldp cmc avdd avdd sg13_hv_pmos w=72u l=0.5u ng=6 $ 120 uA, matched to xm3
+
+* cascodes
+xm5 outn vbpc foldn avdd sg13_hv_pmos w=64u l=0.8u ng=4 $ 60 uA, L for output resistance
+xm6 outp vbpc foldp avdd sg13_hv_pmos w=64u l=0.8u ng=4 $ 60 uA, matched to xm5
+xm7 outn vbnc sinkn vss sg13_hv_nmos w=40u l=1u ng=4 $ 60 uA, L for output resistance
+xm8 outp vbnc sinkp vss sg13_hv_nmos w=40u l=1u ng=4 $ 60 uA, matched to xm7
+xm9 sinkn ib vss vss sg13_hv_nmos w=30u l=2u ng=6 $ 60 uA, 6 units, sets the falling slew
+xm10 sinkp ib vss vss sg13_hv_nmos w=30u l=2u ng=6 $ 60 uA, 6 units
+
+* wiring
+cw_outp outp 0 15f
+cw_outn outn 0 15f
+cw_cmc cmc 0 10f
+.ends ota1

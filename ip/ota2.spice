@@ -1,0 +1,34 @@
+* ota2 folded cascode for the second integrator
+.subckt ota2 inp inn outp outn cmc vbcm ib avdd vss
+
+* bias
+xmb1 ib ib vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 10 uA reference diode
+xmb2 vbcm ib vss vss sg13_hv_nmos w=2u l=2u ng=1 $ 5 uA into the vbcm replica, half a unit to save current
+xmb3 vbcm vbcm avdd avdd sg13_hv_pmos w=3u l=0.5u ng=1 $ replica of xm3 at 1/10 of its width and current
+xmb4 vbpc ib vss vss sg13_hv_nmos w=2u l=2u ng=1 $ 5 uA into the PMOS cascode bias
+xmb5 vbpc vbpc avdd avdd sg13_hv_pmos w=2u l=2u ng=1 $ narrow and long so vbpc leaves about 0.3 V across xm3
+xmb6 vbnc vbcm avdd avdd sg13_hv_pmos w=3u l=0.5u ng=1 $ 5 uA mirrored from the replica
+xmb7 vbnc vbnc vss vss sg13_hv_nmos w=0.5u l=2u ng=1 $ narrow and long so vbnc leaves about 0.3 V across xm9
+
+* input pair and tail
+xm0 tail ib vss vss sg13_hv_nmos w=20u l=2u ng=2 $ 50 uA, 5 units
+xm1 foldn inp tail vss sg13_hv_nmos w=20u l=0.5u ng=2 $ 25 uA at gm/Id near 15
+xm2 foldp inn tail vss sg13_hv_nmos w=20u l=0.5u ng=2 $ 25 uA, matched to xm1
+
+* folding sources, controlled by cmc
+xm3 foldn cmc avdd avdd sg13_hv_pmos w=30u l=0.5u ng=3 $ 50 uA, wide for 0.3 V of headroom
+xm4 foldp cmc avdd avdd sg13_hv_pmos w=30u l=0.5u ng=3 $ 50 uA, matched to xm3
+
+* cascodes
+xm5 outn vbpc foldn avdd sg13_hv_pmos w=20u l=0.5u ng=2 $ 25 uA, short L keeps the folding pole clear of the phi1 crossover
+xm6 outp vbpc foldp avdd sg13_hv_pmos w=20u l=0.5u ng=2 $ 25 uA, matched to xm5
+xm7 outn vbnc sinkn vss sg13_hv_nmos w=20u l=1u ng=2 $ 25 uA, L for output resistance
+xm8 outp vbnc sinkp vss sg13_hv_nmos w=20u l=1u ng=2 $ 25 uA, matched to xm7
+xm9 sinkn ib vss vss sg13_hv_nmos w=10u l=2u ng=1 $ 25 uA, 2.5 units
+xm10 sinkp ib vss vss sg13_hv_nmos w=10u l=2u ng=1 $ 25 uA, 2.5 units
+
+* wiring
+cw_outp outp 0 10f
+cw_outn outn 0 10f
+cw_cmc cmc 0 10f
+.ends ota2

@@ -1,0 +1,112 @@
+# SEIRO
+
+SEIRO is a second-order switched-capacitor delta-sigma readout for one resistive
+microbolometer pixel, built as a hard macro in IHP SG13G2 on 3.3 V sg13_hv devices. It is a
+single-loop 1-bit Boser-Wooley modulator with both integrator gains at 0.5, clocked at
+5 MHz for an oversampling ratio of 256 over a 9.77 kHz band. The bitstream is the digital
+output, and it also gates a 4-bit current-steering DAC that returns Joule heat to the pixel
+through a coupling capacitor, so the pixel runs closed loop by capacitively coupled
+electrical substitution. The first integrator removes its OTA's offset and flicker noise by
+correlated double sampling (CDS) while it holds its output through phi1 for the second
+integrator.
+
+```
+inp,inn ──► INT1 (CDS) ──► INT2 ──► COMPARATOR ──► y ──► SWDRV ──► bs ──► LVLDN ──► bs_core
+wpp,wpn ──► (working point, test step)  ▲                          │ reference and DAC selects
+vrefp,vrefn ────────────────────────────┴── selected by y ─────────┤
+word[3:0], test_step ─► LVLUP ─────────────────────────────────────┤
+phi1, phi1d, phi2, phi2d, carrier ─► SWDRV ─► every switch          ▼
+ibias ─► BIAS ─► OTAs, heat DAC              HEATDAC (steered by y·phi2 and carrier) ─► heat
+```
+
+Every block is a hand-written SPICE subcircuit in `ip/`, with the reason for each size
+beside the device. Only kit devices are used: sg13_hv MOS, `cap_cmim` units of 125 fF
+(each matched unit a separate instance) and `rppd` poly resistors. Estimated wire loads
+are the `cw_*` capacitors.
+
+## Results
+
+Figures at the three corners of the specification (tt: 3.3 V, 27 °C; ss_cold: 3.0 V,
+−40 °C; ff_hot: 3.6 V, 85 °C). All come from the schematic (transistor netlists with
+estimated wire loads); nothing is drawn or extracted yet, and the model is not built yet.
+RESULTS_TABLE
+
+## Ports
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| avdd, dvdd, hvdd | supply | 3.0 to 3.6 V | analog core, switch drivers and comparator, heat DAC |
+| vdd_core | supply | 1.08 to 1.32 V | core side of the level shifters |
+| vss | ground | | |
+| ibias | input | 10 µA into the pin | reference current |
+| vcm | input | avdd/2 | common-mode reference |
+| vrefp, vrefn | input | vcm ± 0.5 V | 1.0 V differential full scale |
+| inp, inn | input | ±1.0 V differential around vcm | signal |
+| wpp, wpn | input | ±1.0 V differential around vcm | working point, ±0.25 of full scale |
+| phi1, phi1d, phi2, phi2d | input | avdd | non-overlapping phases, the d phases falling 4 ns later |
+| carrier | input | avdd | heat carrier, one period inside each phi2 |
+| word[3:0] | input | core | heat amplitude |
+| test_step | input | core | adds +0.25 of full scale at the working-point input |
+| bs | output | avdd | bitstream, 1 when the input is above the feedback level |
+| bs_core | output | core | bitstream for core logic |
+| heat | output | analog | heat carrier to the coupling capacitor |
+
+The ideal ones-density at a DC input is (1 + (x + wp/4) / 1.0 V) / 2, where x is
+inp − inn and wp is wpp − wpn. With test_step high the density rises by 0.125.
+
+## Getting started
+
+The project needs the machine's EDA tools on the path: ngspice 45 with the IHP SG13G2 kit
+under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the
+specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is listed in `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make loop    # the whole circuit at tt: four runs, prints density, heat and power
+make test    # the measurement code's tests and the dead-integrator test of the offset bench
+```
+
+`make signoff` runs `signoff run` on every configuration in `signoff/`, which is what CI
+does after the tests. A single bench at a single corner is
+`signoff sim signoff/seiro.toml BENCH --corner tt`.
+
+## Benches
+
+| Bench | What it simulates | Figures |
+|---|---|---|
+| `cds` | int1 with the second integrator's sampling load, 61 clocks; the offset is the output drift at zero input divided by the gain measured in the same run | `offset_mv`, `gain` |
+| `noise` | `.noise` of OTA1 in its integrating phase, then kT/C of the capacitors (`benches/noise_post.py`) | `input_noise_uv` and its parts |
+| `dac` | heatdac at DC, 16 codes in each steering state | `dnl_lsb`, `inl_lsb`, `lsb_ua` |
+| `stability` | loop gain by injection at the OTA gates, in each phase, differential and common mode | `int1_pm_deg`, `int2_pm_deg`, `int1_cm_pm_deg`, `int2_cm_pm_deg` |
+| `ota` | each OTA open loop with its integrating-phase load | `*_gain_db`, `*_gbw_mhz`, `*_slew_v_us`, `*_swing_v` |
+| `loop` | the whole macro from a supply ramp, four ngspice runs side by side (`benches/loop.py`) | `density_error`, `density_shift`, `heat_fj`, `heat_mismatch_pct`, `power_mw`, `startup_us`, `int1_peak_v` |
+| `cpu` | run A of the loop for 20 clocks | CPU seconds a clock |
+| `dac_tran`, `bias`, `comparator`, `swdrv`, `levels` | each block's shortest bench | printed for the datasheet |
+
+The loop runs share one deck. Each counts the ones-density over 256 clocks after 25
+start-up clocks and 32 settling clocks.
+
+| Run | inp − inn | wpp − wpn | test_step | carrier | Ideal density |
+|---|---|---|---|---|---|
+| A | +0.25 V | 0 | low | running | 0.625 |
+| B | +0.25 V | 0 | rises at clock 25, 150 ns | running | 0.750 |
+| C | −0.5 V | 0 | low | static | 0.250 |
+| D | +0.3 V | +0.8 V | low | static | 0.750 |
+
+Run D drives the working-point input, so a swapped or open working-point path moves its
+density to 0.55 or 0.65. The bench pixel is the plan's: R_B = 100 kΩ at 300 K with a TCR of
+−2 %/K, 5e-8 W/K and 7 ms, 0.5 pF on its node, fed through 10 pF.
+
+## Notes
+
+CPU_NOTES
+
+The measurement code in `seiro/` (raw-file reader, loop figures, noise estimate) is product
+code with its own tests in `tests/`. The model, the test logic and its flow, the drawn first
+integrator and the planted faults are not built yet; they stand in `signoff/pending` with
+every row that is not met.
+
+Design decisions and their review are in `doc/design_review.rst`, and the failures met on
+the way in `doc/failures.rst`.

@@ -9,20 +9,20 @@ all: test
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q
 
-loop:
+loop: setup
 	signoff sim signoff/seiro.toml loop --corner tt
 
-cpu:
+cpu: setup
 	signoff sim signoff/seiro.toml cpu --corner tt
 	signoff sim signoff/seiro.toml cpu --corner ss_cold
 
 pending:
 	@cat signoff/pending
 
-signoff:
+signoff: setup
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -54,7 +54,7 @@ is not built yet is named as such and stands in ``signoff/pending``.
      - About 400 devices at 9 µs a PSP evaluation make a 600-clock loop deck take 40 to 50
        minutes at one corner.
      - medium
-     - The loop bench is four runs of 313 clocks side by side, and runs that measure no heat keep
+     - The loop bench is four runs of 300 clocks side by side, and runs that measure no heat keep
        the carrier static. CPU a clock was measured at tt and ss_cold and sets the bench's time
        limit.
      - ``cpu`` bench, recorded in the README, and the CI wall time.

@@ -35,6 +35,41 @@ A shorted heat pin read as a perfect zero charge
    Cause: with no swing, zero charge looks like a pass in ``dac_tran``.
    Fix: the bench prints its figures only when the energy per one-bit exceeds 10 fJ.
 
+OTAs and common-mode feedback
+-----------------------------
+
+Slow falling slew of OTA1, 40 V/µs at tt
+   Cause: the 50 µA NMOS sinks, below half the tail current, limited the falling edge.
+   Fix: 60 µA sinks and 120 µA folding sources, with the bias branches at 5 µA to stay
+   under 300 µA.
+
+Phase margin of the second integrator in phi1, 62 to 64°
+   Cause: with a feedback factor near 1 the loop crosses 0 dB near 200 MHz, close to the
+   folding pole of the L = 0.8 µm PMOS cascodes.
+   Fix: OTA2 cascodes at W = 20 µm, L = 0.5 µm. Phase margin is 74°, and the DC gain at
+   ss_cold fell from 74.3 dB to 70.5 dB.
+
+Output common mode 25 mV low in phi1
+   Cause: the 2 µm PMOS of the CMFB switch to cmc, which sits near 2.46 V, dumped about 4 fC
+   into cmc at the end of p2.
+   Fix: 0.5 µm PMOS on the cmc and vbcm switches and equal NMOS and PMOS on the top-plate
+   switches. The error is now about −3 mV in the block test.
+
+Loop gain at cmc never crossed 0 dB (bench)
+   Cause: cmc carries about 300 fF of PMOS gates, which is no high impedance beside the
+   CMFB's 250 fF, so a voltage injection alone is not valid there.
+   Fix: the stability bench injects a voltage and a current at the same break and combines
+   them, 1/(1+T) = 1/(1+Tv) + 1/(1+Ti).
+
+Operating points of the OTA bench fell back to transients at ss_cold (bench)
+   Cause: a common-mode fixture with a gain of 100.
+   Fix: a tanh-limited fixture with a gain of 10 through 1 GΩ.
+
+Open-loop phase margin of 33° for OTA2 (bench)
+   Cause: Ci2 returned to the driven gate fed forward and put a right-half-plane zero
+   near the GBW.
+   Fix: Ci and Cst return to a grounded copy of the summing node in the open-loop bench.
+
 Comparator
 ----------
 
@@ -53,6 +88,29 @@ Offset of 19 mV on one seed
    Fix: an 8 µm by 1 µm pair and 1 µm latch devices. The offset RMS over eight seeds is
    about 4.5 mV.
 
+Whole circuit
+-------------
+
+Operating point failed on 3 of 20 offset seeds
+   Cause: the ``cds`` bench started from a DC operating point of a circuit whose summing,
+   gate and CMFB nodes have no DC path, and ngspice's fallback stopped with 'timestep too
+   small'.
+   Fix: the bench ramps supplies, references and bias from 0 V over 1 µs from all nodes at
+   0 V, as the loop bench does. All 20 seeds then ran at each corner.
+
+'timestep too small' in two of four loop runs at reltol 1e-3
+   Cause: numerical, just after phi1 falls, while the comparator regenerates and the phi1
+   switches open. Trapezoidal integration passed the same instant but its bitstream left
+   the gear results after 36 clocks.
+   Fix: gear at reltol 3e-4, with one automatic rerun at 1e-4 for a run that still stops.
+
+Start-up never settled when measured on the raw waveforms
+   Cause: the comparator and the phase edges kick the second integrator's output common
+   mode by up to 0.2 V for a few ns in every clock.
+   Fix: the common modes are taken at the end of each phase, where the next stage samples
+   them. The loop bench prints the edge peaks of both integrators apart from their
+   settled swing.
+
 Benches
 -------
 
@@ -69,4 +127,12 @@ Transient time step of the offset bench
 CPU time of the whole circuit
    Cause: at reltol 1e-4 a 20-clock loop run took 8.8 s of CPU a clock at tt, which puts a
    313-clock run near 46 minutes.
-   Fix: the loop decks set reltol to 1e-3, which gave 4.0 s a clock.
+   Fix: the loop decks run at reltol 3e-4 (see the entry on 'timestep too small' above),
+   and the start-up allowance before the 32 settling clocks fell from 25 clocks to 12,
+   since start-up takes 8 clocks at tt. A run is now 300 clocks.
+
+Loop bench stopped by its own time limit at ss_cold
+   Cause: ``minutes = 30`` was set before the run at ss_cold had been timed, with four
+   runs of the loop and twenty offset seeds sharing the cores.
+   Fix: ``minutes = 90``, from the measured CPU a clock and the number of runs that share
+   the cores in CI.

@@ -85,13 +85,13 @@ does after the tests. A single bench at a single corner is
 | `cpu` | run A of the loop for 20 clocks | CPU seconds a clock |
 | `dac_tran`, `bias`, `comparator`, `swdrv`, `levels` | each block's shortest bench | printed for the datasheet |
 
-The loop runs share one deck. Each counts the ones-density over 256 clocks after 25
+The loop runs share one deck. Each counts the ones-density over 256 clocks after 12
 start-up clocks and 32 settling clocks.
 
 | Run | inp − inn | wpp − wpn | test_step | carrier | Ideal density |
 |---|---|---|---|---|---|
 | A | +0.25 V | 0 | low | running | 0.625 |
-| B | +0.25 V | 0 | rises at clock 25, 150 ns | running | 0.750 |
+| B | +0.25 V | 0 | rises at clock 12, 150 ns | running | 0.750 |
 | C | −0.5 V | 0 | low | static | 0.250 |
 | D | +0.3 V | +0.8 V | low | static | 0.750 |
 

@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all setup test loop cpu signoff pending clean
+.PHONY: all setup test loop cpu blocks signoff pending clean
 
 all: test
 
@@ -18,6 +18,13 @@ loop: setup
 cpu: setup
 	signoff sim signoff/seiro.toml cpu --corner tt
 	signoff sim signoff/seiro.toml cpu --corner ss_cold
+
+BLOCK_BENCHES := ota dac_tran bias comparator swdrv levels
+CORNERS := tt ss_cold ff_hot
+
+blocks: setup
+	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+	  signoff sim signoff/seiro.toml $$bench --corner $$corner || exit 1; done; done
 
 pending:
 	@cat signoff/pending

@@ -24,8 +24,9 @@ is not built yet is named as such and stands in ``signoff/pending``.
      - Both OTAs and every integrator switch are sized to hold gain over vcm ± 0.8 V at ss_cold
        and 3.0 V. The OTA bench reports the swing at which gain falls 6 dB, and the loop bench
        reports the first integrator's peak excursion.
-     - ``ota`` bench (``ota1_swing_v``, ``ota2_swing_v``) at every corner, ``loop`` bench
-       ``int1_peak_v``. The model's clipping test is not built yet.
+     - ``ota`` bench (``ota1_swing_v``, ``ota2_swing_v``) at every corner through ``make
+       blocks``, outside CI because no row names it; ``loop`` bench ``int1_peak_v`` in CI. The
+       model's clipping test is not built yet.
    * - 2
      - A current output into the 100 kΩ pixel at a 20 MHz carrier loses heat to node
        capacitance (59 % left at 50 fF, 33 % at 100 fF), and the heat row, which compares two
@@ -41,8 +42,8 @@ is not built yet is named as such and stands in ``signoff/pending``.
      - medium
      - The bench carrier completes one period inside each phi2 window, and a cell whose gate is
        off splits its current between the two loads, so no bit-rate step reaches the pixel.
-     - ``loop`` bench ``heat_mismatch_pct``, ``dac`` bench ``idle_mismatch_mv`` and the
-       ``dac_tran`` bench.
+     - ``loop`` bench ``heat_mismatch_pct`` and ``dac`` bench ``idle_mismatch_mv`` in CI, and
+       the ``dac_tran`` bench through ``make blocks``.
    * - 4
      - In closed loop the pixel sits 20 K or more above ambient, where a current drive loses heat
        as I²R_B and cannot balance a 1 µW step.
@@ -57,7 +58,8 @@ is not built yet is named as such and stands in ``signoff/pending``.
      - The loop bench is four runs of 300 clocks side by side, and runs that measure no heat keep
        the carrier static. CPU a clock was measured at tt and ss_cold and sets the bench's time
        limit.
-     - ``cpu`` bench, recorded in the README, and the CI wall time.
+     - The loop bench's CPU a clock at every corner in CI and the ``cpu`` bench through ``make
+       cpu``, both recorded in the README, and the CI wall time.
    * - 6
      - In closed loop the test step's density shift decays during a 4096-clock count, so the count
        difference runs from 146 to 512 with word and pixel.
@@ -94,7 +96,8 @@ is not built yet is named as such and stands in ``signoff/pending``.
      - low
      - OTA1 is sized for GBW of at least 60 MHz and slew of at least 40 V/µs at ss_cold with the
        full summing-node load.
-     - ``ota`` bench at every corner with the phi2 load.
+     - ``ota`` bench at every corner with the phi2 load, through ``make blocks`` (outside CI,
+       because no row names it).
    * - R2-1
      - Runs A to D varied only the signal input and the test step, so a swapped or dead
        working-point input would pass every row.

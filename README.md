@@ -29,7 +29,51 @@ are the `cw_*` capacitors.
 Figures at the three corners of the specification (tt: 3.3 V, 27 °C; ss_cold: 3.0 V,
 −40 °C; ff_hot: 3.6 V, 85 °C). All come from the schematic (transistor netlists with
 estimated wire loads); nothing is drawn or extracted yet, and the model is not built yet.
-RESULTS_TABLE
+The run is the CI run of `signoff run signoff/seiro.toml` on commit 2defade
+(2026-12-20), which ended SIGNOFF OPEN with every failing item on
+the pending list. Rows with samples give the worst of 20 fixed mismatch seeds.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| cds_offset, worst of 20 seeds | ≤ 0.5 mV | 0.341 | 0.243 | 0.451 |
+| noise (estimate from .noise plus kT/C) | ≤ 30 µV rms | 21.1 | 17.7 | 24.6 |
+| dac_dnl, worst of 20 seeds | ≤ 0.25 LSB | 0.034 | 0.037 | 0.033 |
+| test_step, density shift | 0.125 ± 0.02 | 0.117 | 0.125 | 0.125 |
+| function, density error | ≤ 0.02 | 0.0039 | 0 | 0.0039 |
+| heat, mismatch per one-bit | ≤ 5 % | 0.19 | 0.18 | 0.19 |
+| power (limit at tt only) | ≤ 5 mW | 1.93 | 1.72 | 2.14 |
+| startup | ≤ 5 µs | 1.59 | 1.59 | 1.79 |
+| stability_int1 | ≥ 60° | 81.6 | 81.5 | 81.7 |
+| stability_int1_cm | ≥ 45° | 90.3 | 92.6 | 89.2 |
+| stability_int2 | ≥ 60° | 74.0 | 74.3 | 73.7 |
+| stability_int2_cm | ≥ 45° | 73.1 | 72.4 | 74.0 |
+| sndr, model_agreement | | not built yet | | |
+| logic_bench, logic_reset, flow_violations, flow_slack | | not built yet | | |
+
+The same run's loop bench also printed these figures, which no row judges.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| heat per one-bit into R_B at full scale (fJ) | 369 | 416 | 320 |
+| int1 settled peak, per side from vcm (V) | 0.684 | 0.662 | 0.629 |
+| int1 peak at the phi1 edge (V) | 0.953 | 0.912 | 0.855 |
+| int2 settled peak (V) | 0.514 | 0.475 | 0.415 |
+| Cwp select edges away from phi2d (count) | 0 | 0 | 0 |
+
+The OTA bench ran through `signoff sim signoff/seiro.toml ota --corner CORNER` on the same
+netlists (schematic). `signoff run` leaves it out because no row names its figures.
+
+| Figure | tt | ss_cold | ff_hot | Budget of the plan |
+|---|---|---|---|---|
+| OTA1 DC gain (dB) | 75.5 | 73.2 | 76.3 | ≥ 66 |
+| OTA1 GBW with its phi2 load (MHz) | 107 | 117 | 99 | ≥ 60 |
+| OTA1 slew (V/µs) | 46.8 | 45.0 | 48.1 | ≥ 40 |
+| OTA1 swing where gain falls 6 dB, per side (V) | 0.92 | 0.89 | 0.93 | ≥ 0.8 |
+| OTA1 supply current (µA) | 262 | 257 | 265 | ≤ 300 |
+| OTA2 DC gain (dB) | 71.8 | 70.5 | 72.2 | ≥ 60 |
+| OTA2 GBW (MHz) | 85 | 91 | 81 | ≥ 30 |
+| OTA2 swing (V) | 0.95 | 0.89 | 0.99 | ≥ 0.8 |
+| OTA2 supply current (µA) | 125 | 122 | 126 | ≤ 150 |
 
 ## Ports
 
@@ -68,6 +112,8 @@ make loop    # the whole circuit at tt: four runs, prints density, heat and powe
 make test    # the measurement code's tests and the dead-integrator test of the offset bench
 ```
 
+`make blocks` runs each block's own bench at the three corners.
+
 `make signoff` runs `signoff run` on every configuration in `signoff/`, which is what CI
 does after the tests. A single bench at a single corner is
 `signoff sim signoff/seiro.toml BENCH --corner tt`.
@@ -101,7 +147,23 @@ density to 0.55 or 0.65. The bench pixel is the plan's: R_B = 100 kΩ at 300 K w
 
 ## Notes
 
-CPU_NOTES
+A PSP evaluation of an sg13_hv device is expensive, so the whole circuit is the slow part
+of CI. The macro has 267 MOS devices. In the CI run above, the loop's 300-clock runs took
+6.1 to 6.3 s of CPU a clock with the carrier running (runs A and B) and 4.9 to 5.3 s with a
+static carrier (runs C and D), the same at every corner, with twelve runs sharing eight
+cores. A 20-clock run from the supply ramp (`make cpu`, run A only) took 6.2 s a clock at
+tt while four other runs shared the machine. The loop bench's `minutes = 90` allows for
+a 300-clock run at about 0.6 of a core, and the CI run took 58 minutes in all, 53 of them
+in the loop bench. That is longer than the 30 minutes CI aims at.
+
+The loop decks run at reltol 3e-4 with gear integration. At 1e-3 two of four runs stopped
+with 'timestep too small', and at 1e-4 a clock costs twice the CPU. A run that still stops
+is made again once at 1e-4, and the bench prints the reltol at which each run finished.
+
+`signoff run` runs only benches that a row names. The `ota`, `cpu`, `dac_tran`, `bias`,
+`comparator`, `swdrv` and `levels` benches print figures that no row judges, so CI leaves
+them out. They run with `make blocks` and are listed in `signoff/pending` under
+`block_benches`.
 
 The measurement code in `seiro/` (raw-file reader, loop figures, noise estimate) is product
 code with its own tests in `tests/`. The model, the test logic and its flow, the drawn first

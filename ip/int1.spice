@@ -15,8 +15,8 @@ xcm outp outn cmc vcm vbcm p1 p1b p2 p2b avdd vss cmfb
 
 * p side, sampling cap input plate
 xsap_in ap inp p1d p1db avdd vss int1_switch  $ 500 fF settles well inside phi1d
-xsap_rp ap vrefp rp rpb avdd vss int1_switch
-xsap_rn ap vrefn rn rnb avdd vss int1_switch
+xsap_rp ap vrefp rp rpb avdd vss int1_switch  $ as the input switch, same charge to move
+xsap_rn ap vrefn rn rnb avdd vss int1_switch  $ as the input switch, same charge to move
 xcsp1 jp ap cap_cmim w=9.075u l=9.075u  $ Cs 500 fF as four 125 fF units
 xcsp2 jp ap cap_cmim w=9.075u l=9.075u
 xcsp3 jp ap cap_cmim w=9.075u l=9.075u
@@ -24,7 +24,7 @@ xcsp4 jp ap cap_cmim w=9.075u l=9.075u
 
 * p side, working-point cap input plate
 xsbp_in bp wpp p1d p1db avdd vss int1_switch wn=1u wp=2u  $ drives one unit only
-xsbp_cm bp vcm tn tnb avdd vss int1_switch wn=1u wp=2u
+xsbp_cm bp vcm tn tnb avdd vss int1_switch wn=1u wp=2u  $ small, only resets a plate to vcm
 xsbp_ts bp vrefn tp tpb avdd vss int1_switch wn=1u wp=2u  $ crossed reference adds Cwp x 1.0 V
 xcwpp jp bp cap_cmim w=9.075u l=9.075u  $ Cwp = Cs/4 sets the 0.25 FS working-point range and test step
 
@@ -48,7 +48,7 @@ xcip8 sp outp cap_cmim w=9.075u l=9.075u
 
 * p side, output hold
 xshp_g hp gp p1 p1b avdd vss int1_switch wn=1u wp=2u  $ small, because its charge lands on the gate
-xshp_cm hp vcm p2 p2b avdd vss int1_switch wn=1u wp=2u
+xshp_cm hp vcm p2 p2b avdd vss int1_switch wn=1u wp=2u  $ small, only resets a plate to vcm
 xchp1 hp outp cap_cmim w=9.075u l=9.075u  $ Ch 500 fF keeps the OTA in feedback through phi1
 xchp2 hp outp cap_cmim w=9.075u l=9.075u
 xchp3 hp outp cap_cmim w=9.075u l=9.075u
@@ -64,8 +64,8 @@ cw_hp hp 0 10f
 cw_outp outp 0 25f
 * n side, sampling cap input plate
 xsan_in an inn p1d p1db avdd vss int1_switch  $ 500 fF settles well inside phi1d
-xsan_rp an vrefn rp rpb avdd vss int1_switch
-xsan_rn an vrefp rn rnb avdd vss int1_switch
+xsan_rp an vrefn rp rpb avdd vss int1_switch  $ as the input switch, same charge to move
+xsan_rn an vrefp rn rnb avdd vss int1_switch  $ as the input switch, same charge to move
 xcsn1 jn an cap_cmim w=9.075u l=9.075u  $ Cs 500 fF as four 125 fF units
 xcsn2 jn an cap_cmim w=9.075u l=9.075u
 xcsn3 jn an cap_cmim w=9.075u l=9.075u
@@ -73,7 +73,7 @@ xcsn4 jn an cap_cmim w=9.075u l=9.075u
 
 * n side, working-point cap input plate
 xsbn_in bn wpn p1d p1db avdd vss int1_switch wn=1u wp=2u  $ drives one unit only
-xsbn_cm bn vcm tn tnb avdd vss int1_switch wn=1u wp=2u
+xsbn_cm bn vcm tn tnb avdd vss int1_switch wn=1u wp=2u  $ small, only resets a plate to vcm
 xsbn_ts bn vrefp tp tpb avdd vss int1_switch wn=1u wp=2u  $ crossed reference adds Cwp x 1.0 V
 xcwpn jn bn cap_cmim w=9.075u l=9.075u  $ Cwp = Cs/4 sets the 0.25 FS working-point range and test step
 
@@ -97,7 +97,7 @@ xcin8 sn outn cap_cmim w=9.075u l=9.075u
 
 * n side, output hold
 xshn_g hn gn p1 p1b avdd vss int1_switch wn=1u wp=2u  $ small, because its charge lands on the gate
-xshn_cm hn vcm p2 p2b avdd vss int1_switch wn=1u wp=2u
+xshn_cm hn vcm p2 p2b avdd vss int1_switch wn=1u wp=2u  $ small, only resets a plate to vcm
 xchn1 hn outn cap_cmim w=9.075u l=9.075u  $ Ch 500 fF keeps the OTA in feedback through phi1
 xchn2 hn outn cap_cmim w=9.075u l=9.075u
 xchn3 hn outn cap_cmim w=9.075u l=9.075u

@@ -13,15 +13,15 @@ xcm outp outn cmc vcm vbcm p1 p1b p2 p2b avdd vss cmfb
 
 * p side, sampling
 xsap_in ap inp p1d p1db avdd vss int2_switch  $ tracks the first integrator's held output
-xsap_rp ap vrefp rp rpb avdd vss int2_switch
-xsap_rn ap vrefn rn rnb avdd vss int2_switch
+xsap_rp ap vrefp rp rpb avdd vss int2_switch  $ as the input switch, same charge to move
+xsap_rn ap vrefn rn rnb avdd vss int2_switch  $ as the input switch, same charge to move
 xcsp1 jp ap cap_cmim w=9.075u l=9.075u  $ Cs2 500 fF as four units
 xcsp2 jp ap cap_cmim w=9.075u l=9.075u
 xcsp3 jp ap cap_cmim w=9.075u l=9.075u
 xcsp4 jp ap cap_cmim w=9.075u l=9.075u
 
 * p side, top plate
-xsjp_cm jp vcm p1 p1b avdd vss int2_switch wn=1u wp=2u
+xsjp_cm jp vcm p1 p1b avdd vss int2_switch wn=1u wp=2u  $ small, only resets a plate to vcm
 xsjp_s jp sp p2 p2b avdd vss int2_switch wn=4u wp=8u  $ in the feedback path, pole kept above 200 MHz
 
 * p side, integration
@@ -41,15 +41,15 @@ cw_sp sp 0 15f
 cw_outp outp 0 25f
 * n side, sampling
 xsan_in an inn p1d p1db avdd vss int2_switch  $ tracks the first integrator's held output
-xsan_rp an vrefn rp rpb avdd vss int2_switch
-xsan_rn an vrefp rn rnb avdd vss int2_switch
+xsan_rp an vrefn rp rpb avdd vss int2_switch  $ as the input switch, same charge to move
+xsan_rn an vrefp rn rnb avdd vss int2_switch  $ as the input switch, same charge to move
 xcsn1 jn an cap_cmim w=9.075u l=9.075u  $ Cs2 500 fF as four units
 xcsn2 jn an cap_cmim w=9.075u l=9.075u
 xcsn3 jn an cap_cmim w=9.075u l=9.075u
 xcsn4 jn an cap_cmim w=9.075u l=9.075u
 
 * n side, top plate
-xsjn_cm jn vcm p1 p1b avdd vss int2_switch wn=1u wp=2u
+xsjn_cm jn vcm p1 p1b avdd vss int2_switch wn=1u wp=2u  $ small, only resets a plate to vcm
 xsjn_s jn sn p2 p2b avdd vss int2_switch wn=4u wp=8u  $ in the feedback path, pole kept above 200 MHz
 
 * n side, integration

@@ -1,8 +1,8 @@
 * SEIRO first integrator, bottom-plate sampling with correlated double sampling
 
 .subckt int1_switch a b on onb avdd vss wn=2u wp=4u
-xn a on b vss sg13_hv_nmos w={wn} l=0.45u
-xp a onb b avdd sg13_hv_pmos w={wp} l=0.45u
+xn a on b vss sg13_hv_nmos w={wn} l=0.45u $ matched to its partner on the other side
+xp a onb b avdd sg13_hv_pmos w={wp} l=0.45u $ matched to its partner on the other side
 .ends int1_switch
 
 .subckt int1 inp inn wpp wpn vrefp vrefn vcm outp outn ib p1 p1b p2 p2b p1d p1db
@@ -18,9 +18,9 @@ xsap_in ap inp p1d p1db avdd vss int1_switch  $ 500 fF settles well inside phi1d
 xsap_rp ap vrefp rp rpb avdd vss int1_switch  $ as the input switch, same charge to move
 xsap_rn ap vrefn rn rnb avdd vss int1_switch  $ as the input switch, same charge to move
 xcsp1 jp ap cap_cmim w=9.075u l=9.075u  $ Cs 500 fF as four 125 fF units
-xcsp2 jp ap cap_cmim w=9.075u l=9.075u
-xcsp3 jp ap cap_cmim w=9.075u l=9.075u
-xcsp4 jp ap cap_cmim w=9.075u l=9.075u
+xcsp2 jp ap cap_cmim w=9.075u l=9.075u $ unit of Cs, separate for matching
+xcsp3 jp ap cap_cmim w=9.075u l=9.075u $ unit of Cs, separate for matching
+xcsp4 jp ap cap_cmim w=9.075u l=9.075u $ unit of Cs, separate for matching
 
 * p side, working-point cap input plate
 xsbp_in bp wpp p1d p1db avdd vss int1_switch wn=1u wp=2u  $ drives one unit only
@@ -31,28 +31,28 @@ xcwpp jp bp cap_cmim w=9.075u l=9.075u  $ Cwp = Cs/4 sets the 0.25 FS working-po
 * p side, offset storage
 xsjp_cm jp vcm p1 p1b avdd vss int1_switch  $ 1.2 pF on this node, tau near 3 ns
 xcstp1 gp jp cap_cmim w=9.075u l=9.075u  $ Cst 500 fF, its kT/C stays near 10 uV in band
-xcstp2 gp jp cap_cmim w=9.075u l=9.075u
-xcstp3 gp jp cap_cmim w=9.075u l=9.075u
-xcstp4 gp jp cap_cmim w=9.075u l=9.075u
+xcstp2 gp jp cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xcstp3 gp jp cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xcstp4 gp jp cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
 
 * p side, integration
 xsjp_s jp sp p2 p2b avdd vss int1_switch wn=4u wp=8u  $ in the feedback path, pole kept above 200 MHz
 xcip1 sp outp cap_cmim w=9.075u l=9.075u  $ Ci 1 pF as eight units, gain Cs/Ci = 0.5
-xcip2 sp outp cap_cmim w=9.075u l=9.075u
-xcip3 sp outp cap_cmim w=9.075u l=9.075u
-xcip4 sp outp cap_cmim w=9.075u l=9.075u
-xcip5 sp outp cap_cmim w=9.075u l=9.075u
-xcip6 sp outp cap_cmim w=9.075u l=9.075u
-xcip7 sp outp cap_cmim w=9.075u l=9.075u
-xcip8 sp outp cap_cmim w=9.075u l=9.075u
+xcip2 sp outp cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
+xcip3 sp outp cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
+xcip4 sp outp cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
+xcip5 sp outp cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
+xcip6 sp outp cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
+xcip7 sp outp cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
+xcip8 sp outp cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
 
 * p side, output hold
 xshp_g hp gp p1 p1b avdd vss int1_switch wn=1u wp=2u  $ small, because its charge lands on the gate
 xshp_cm hp vcm p2 p2b avdd vss int1_switch wn=1u wp=2u  $ small, only resets a plate to vcm
 xchp1 hp outp cap_cmim w=9.075u l=9.075u  $ Ch 500 fF keeps the OTA in feedback through phi1
-xchp2 hp outp cap_cmim w=9.075u l=9.075u
-xchp3 hp outp cap_cmim w=9.075u l=9.075u
-xchp4 hp outp cap_cmim w=9.075u l=9.075u
+xchp2 hp outp cap_cmim w=9.075u l=9.075u $ unit of Ch, separate for matching
+xchp3 hp outp cap_cmim w=9.075u l=9.075u $ unit of Ch, separate for matching
+xchp4 hp outp cap_cmim w=9.075u l=9.075u $ unit of Ch, separate for matching
 
 * p side, wire estimates
 cw_ap ap 0 15f
@@ -67,9 +67,9 @@ xsan_in an inn p1d p1db avdd vss int1_switch  $ 500 fF settles well inside phi1d
 xsan_rp an vrefn rp rpb avdd vss int1_switch  $ as the input switch, same charge to move
 xsan_rn an vrefp rn rnb avdd vss int1_switch  $ as the input switch, same charge to move
 xcsn1 jn an cap_cmim w=9.075u l=9.075u  $ Cs 500 fF as four 125 fF units
-xcsn2 jn an cap_cmim w=9.075u l=9.075u
-xcsn3 jn an cap_cmim w=9.075u l=9.075u
-xcsn4 jn an cap_cmim w=9.075u l=9.075u
+xcsn2 jn an cap_cmim w=9.075u l=9.075u $ unit of Cs, separate for matching
+xcsn3 jn an cap_cmim w=9.075u l=9.075u $ unit of Cs, separate for matching
+xcsn4 jn an cap_cmim w=9.075u l=9.075u $ unit of Cs, separate for matching
 
 * n side, working-point cap input plate
 xsbn_in bn wpn p1d p1db avdd vss int1_switch wn=1u wp=2u  $ drives one unit only
@@ -80,28 +80,28 @@ xcwpn jn bn cap_cmim w=9.075u l=9.075u  $ Cwp = Cs/4 sets the 0.25 FS working-po
 * n side, offset storage
 xsjn_cm jn vcm p1 p1b avdd vss int1_switch  $ 1.2 pF on this node, tau near 3 ns
 xcstn1 gn jn cap_cmim w=9.075u l=9.075u  $ Cst 500 fF, its kT/C stays near 10 uV in band
-xcstn2 gn jn cap_cmim w=9.075u l=9.075u
-xcstn3 gn jn cap_cmim w=9.075u l=9.075u
-xcstn4 gn jn cap_cmim w=9.075u l=9.075u
+xcstn2 gn jn cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xcstn3 gn jn cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xcstn4 gn jn cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
 
 * n side, integration
 xsjn_s jn sn p2 p2b avdd vss int1_switch wn=4u wp=8u  $ in the feedback path, pole kept above 200 MHz
 xcin1 sn outn cap_cmim w=9.075u l=9.075u  $ Ci 1 pF as eight units, gain Cs/Ci = 0.5
-xcin2 sn outn cap_cmim w=9.075u l=9.075u
-xcin3 sn outn cap_cmim w=9.075u l=9.075u
-xcin4 sn outn cap_cmim w=9.075u l=9.075u
-xcin5 sn outn cap_cmim w=9.075u l=9.075u
-xcin6 sn outn cap_cmim w=9.075u l=9.075u
-xcin7 sn outn cap_cmim w=9.075u l=9.075u
-xcin8 sn outn cap_cmim w=9.075u l=9.075u
+xcin2 sn outn cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
+xcin3 sn outn cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
+xcin4 sn outn cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
+xcin5 sn outn cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
+xcin6 sn outn cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
+xcin7 sn outn cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
+xcin8 sn outn cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
 
 * n side, output hold
 xshn_g hn gn p1 p1b avdd vss int1_switch wn=1u wp=2u  $ small, because its charge lands on the gate
 xshn_cm hn vcm p2 p2b avdd vss int1_switch wn=1u wp=2u  $ small, only resets a plate to vcm
 xchn1 hn outn cap_cmim w=9.075u l=9.075u  $ Ch 500 fF keeps the OTA in feedback through phi1
-xchn2 hn outn cap_cmim w=9.075u l=9.075u
-xchn3 hn outn cap_cmim w=9.075u l=9.075u
-xchn4 hn outn cap_cmim w=9.075u l=9.075u
+xchn2 hn outn cap_cmim w=9.075u l=9.075u $ unit of Ch, separate for matching
+xchn3 hn outn cap_cmim w=9.075u l=9.075u $ unit of Ch, separate for matching
+xchn4 hn outn cap_cmim w=9.075u l=9.075u $ unit of Ch, separate for matching
 
 * n side, wire estimates
 cw_an an 0 15f

@@ -1,5 +1,8 @@
 SEIRO first integrator offset after correlated double sampling
 .include ../ip/int1.spice
+.include ../ip/int1_core.spice
+.include ../ip/int2_core.spice
+.include ../ip/tgate.spice
 .include ../ip/ota1.spice
 .include ../ip/cmfb.spice
 
@@ -53,20 +56,8 @@ vtpb tpb 0 {vdd}
 xdut inp inn wpp wpn vrefp vrefn vcm o1p o1n ib p1 p1b p2 p2b p1d p1db
 + rp rpb rn rnb tp tpb tn tnb avdd 0 int1
 
-* second integrator's sampling network as the load
-.subckt load2 a in vref_same vref_cross vcm p1 p1b p1d p1db p2 p2b rp rpb rn rnb avdd
-xs_in a in p1d p1db avdd 0 int1_switch
-xs_rp a vref_same rp rpb avdd 0 int1_switch
-xs_rn a vref_cross rn rnb avdd 0 int1_switch
-xc1 j a cap_cmim w=9.075u l=9.075u
-xc2 j a cap_cmim w=9.075u l=9.075u
-xc3 j a cap_cmim w=9.075u l=9.075u
-xc4 j a cap_cmim w=9.075u l=9.075u
-xs_j1 j vcm p1 p1b avdd 0 int1_switch wn=1u wp=2u
-xs_j2 j vcm p2 p2b avdd 0 int1_switch wn=4u wp=8u
-.ends load2
-xlp ap o1p vrefp vrefn vcm p1 p1b p1d p1db p2 p2b rp rpb rn rnb avdd load2
-xln an o1n vrefn vrefp vcm p1 p1b p1d p1db p2 p2b rp rpb rn rnb avdd load2
+* second integrator's own core as the load, its summing nodes held at the virtual ground
+xload o1p o1n vrefp vrefn vcm vcm vcm vcm vcm p1 p1b p2 p2b p1d p1db rp rpb rn rnb avdd 0 int2_core
 
 .save v(o1p) v(o1n)
 .tran 5n 12.2u uic

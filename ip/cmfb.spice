@@ -10,20 +10,14 @@ xcs1 topp bot cap_cmim w=9.075u l=9.075u $ one unit, the smallest the kit offers
 xcs2 topn bot cap_cmim w=9.075u l=9.075u $ one unit
 
 * p1 switches
-xn1 topp p1 vcm vss sg13_hv_nmos w=1u l=0.5u ng=1 $ minimum practical, loads only 125 fF
-xp1 topp p1b vcm avdd sg13_hv_pmos w=1u l=0.5u ng=1 $ same gate area as the NMOS so their charge injection cancels near vcm
-xn2 topn p1 vcm vss sg13_hv_nmos w=1u l=0.5u ng=1 $ as the matching switch on the other side
-xp2 topn p1b vcm avdd sg13_hv_pmos w=1u l=0.5u ng=1 $ as the matching switch on the other side
-xn3 bot p1 vbcm vss sg13_hv_nmos w=1u l=0.5u ng=1 $ as the matching switch on the other side
-xp3 bot p1b vbcm avdd sg13_hv_pmos w=0.5u l=0.5u ng=1 $ small, near vdd it injects far more charge than the NMOS
+xs1 topp vcm p1 p1b avdd vss tgate wn=1u wp=1u lengthn=0.5u lengthp=0.5u $ equal gate areas, so their charge cancels near vcm
+xs2 topn vcm p1 p1b avdd vss tgate wn=1u wp=1u lengthn=0.5u lengthp=0.5u $ as the matching switch on the other side
+xs3 bot vbcm p1 p1b avdd vss tgate wn=1u wp=0.5u lengthn=0.5u lengthp=0.5u $ small PMOS, near vdd it injects far more charge than the NMOS
 
 * p2 switches
-xn4 topp p2 outp vss sg13_hv_nmos w=1u l=0.5u ng=1 $ as the matching switch on the other side
-xp4 topp p2b outp avdd sg13_hv_pmos w=1u l=0.5u ng=1 $ as the matching switch on the other side
-xn5 topn p2 outn vss sg13_hv_nmos w=1u l=0.5u ng=1 $ as the matching switch on the other side
-xp5 topn p2b outn avdd sg13_hv_pmos w=1u l=0.5u ng=1 $ as the matching switch on the other side
-xn6 bot p2 cmc vss sg13_hv_nmos w=1u l=0.5u ng=1 $ as the matching switch on the other side
-xp6 bot p2b cmc avdd sg13_hv_pmos w=0.5u l=0.5u ng=1 $ small, its charge lands on cmc when p2 ends
+xs4 topp outp p2 p2b avdd vss tgate wn=1u wp=1u lengthn=0.5u lengthp=0.5u $ as the matching switch on the other side
+xs5 topn outn p2 p2b avdd vss tgate wn=1u wp=1u lengthn=0.5u lengthp=0.5u $ as the matching switch on the other side
+xs6 bot cmc p2 p2b avdd vss tgate wn=1u wp=0.5u lengthn=0.5u lengthp=0.5u $ small PMOS, its charge lands on cmc when p2 ends
 
 * wiring
 cw_bot bot 0 5f

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. A second reading of the
-plan added two cases (R2-1 and R2-2). Each row below gives the failing case, how severe
+plan added two cases (R2-1 and R2-2). Findings 11 to 15 come from a reading of the later
+steps (the drawn core, the model, the test logic and the CPU budget) against the landed
+netlists and results, in which nothing was simulated. Each row below gives the failing case, how severe
 it is, what the design does about it and which bench or test covers it now. A part that
 is not built yet is named as such and stands in ``signoff/pending``.
 
@@ -112,3 +114,43 @@ is not built yet is named as such and stands in ``signoff/pending``.
      - Segment length becomes a parameter next to the segment count, and a d_cosim run at each
        corner lets the BIST drive ``test_step`` and count ``bs_core`` over 32 + 64 clocks a side.
      - Not built yet: the logic and the d_cosim run.
+   * - 11
+     - One p-side Ci unit off its summing plate leaves the offset unchanged, because the offset
+       bench divides drift by the gain measured in the same run, and LVS refuses such an open
+       anyway, so it could never serve as the layout fault.
+     - high
+     - The layout fault is a slip that LVS passes and only extraction shows: one side's summing
+       plate routed across the phi1 line, about 1 fF that couples 2.4 fC a clock into one side.
+       The drawn core's own row, the nominal offset with no mismatch samples against 0.5 mV,
+       catches it.
+     - The ``[[fault]]`` of ``signoff/int1_core.toml`` and that configuration's offset row at
+       tt, ss_cold and ff_hot on the extracted core.
+   * - 12
+     - CI fits under its 120-minute limit only if the loop's CPU a clock halves, since the loop,
+       run E, and a sampled row on the drawn core with a sampled fault would reach about 104
+       minutes.
+     - medium
+     - The drawn core's row is unsampled. The loop deck's tolerances were chosen so that its CPU a
+       clock halves, with every density compared against a reltol 1e-4 run.
+     - The side-by-side CPU and density comparison and the CI wall time, both in the README.
+   * - 13
+     - With the step alternating every 288 clocks, loop gains of 0 to 30 give count differences of
+       512 to 502, so a BIST that lost its upper compare would pass. Taken inclusively, 512 ± 82
+       also passes 430 and 594.
+     - medium
+     - The window is 431 to 593 inclusive, with directed cases at 430, 431, 593 and 594 and
+       modulator steps of 0.10, 0.125 and 0.15, each expecting its own flag.
+     - Not built yet: the logic, its bench and its ``[[fault]]``.
+   * - 14
+     - The noise bench built its own copy of the phi2 network with a 65 fF summing estimate, so a
+       drawn core would leave the noise figure unchanged.
+     - medium
+     - The noise deck instantiates ``int1_core`` held in phi2 and measures the summing and gate
+       capacitances by AC in the same run.
+     - ``noise`` bench in CI, which simulates the extracted core.
+   * - 15
+     - The model's SNDR would leave out the OTA's own noise, reading about 2 dB high at −6 dBFS,
+       so the 86 dB stretch row would print as met.
+     - low
+     - The model adds the OTA's sampled noise from the same corner's noise terms.
+     - Not built yet: the model.

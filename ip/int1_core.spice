@@ -45,13 +45,6 @@ xchp2 hp outp cap_cmim w=9.075u l=9.075u $ unit of Ch, separate for matching
 xchp3 hp outp cap_cmim w=9.075u l=9.075u $ unit of Ch, separate for matching
 xchp4 hp outp cap_cmim w=9.075u l=9.075u $ unit of Ch, separate for matching
 
-* p side, wire estimates
-cw_ap ap vss 15f
-cw_bp bp vss 8f
-cw_jp jp vss 25f
-cw_sp sp vss 15f
-cw_hp hp vss 10f
-
 * n side, sampling cap input plate
 xsan_in an inn p1d p1db avdd vss tgate  $ 500 fF settles well inside phi1d
 xsan_rp an vrefn rp rpb avdd vss tgate  $ as the input switch, same charge to move
@@ -92,11 +85,4 @@ xchn1 hn outn cap_cmim w=9.075u l=9.075u  $ Ch 500 fF keeps the OTA in feedback 
 xchn2 hn outn cap_cmim w=9.075u l=9.075u $ unit of Ch, separate for matching
 xchn3 hn outn cap_cmim w=9.075u l=9.075u $ unit of Ch, separate for matching
 xchn4 hn outn cap_cmim w=9.075u l=9.075u $ unit of Ch, separate for matching
-
-* n side, wire estimates
-cw_an an vss 15f
-cw_bn bn vss 8f
-cw_jn jn vss 25f
-cw_sn sn vss 15f
-cw_hn hn vss 10f
 .ends int1_core

@@ -1,8 +1,9 @@
 # SEIRO build and check targets
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup test loop cpu blocks signoff pending clean
+.PHONY: all setup test loop cpu blocks layout render signoff pending clean
 
 all: test
 
@@ -26,10 +27,16 @@ blocks: setup
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	  signoff sim signoff/seiro.toml $$bench --corner $$corner || exit 1; done; done
 
+layout:
+	$(PYTHON_EXE) layout/int1_core.py
+
+render: layout
+	$(PYTHON_EXE) layout/render.py
+
 pending:
 	@cat signoff/pending
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

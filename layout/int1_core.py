@@ -375,7 +375,7 @@ full = span([x_mim[-1], x_mim[len(columns)] + MIM], 0)
 for entry in BUSES:
     for net in entry.split():
         for y_line in y_bus[net]:
-            x1, x2 = full if net == "vss" else span(reach.get(net, [0]))
+            x1, x2 = span(full, 0.5) if net == "vss" else span(reach.get(net, [0]))
             rect("m3", x1, y_line - BUS_WIDTH / 2, x2, y_line + BUS_WIDTH / 2)
         x_label = min(reach.get(net, [full[0]]))
         label("m3", net, x_label, y_bus[net][0])

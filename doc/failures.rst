@@ -136,3 +136,24 @@ Loop bench stopped by its own time limit at ss_cold
    runs of the loop and twenty offset seeds sharing the cores.
    Fix: ``minutes = 90``, from the measured CPU a clock and the number of runs that share
    the cores in CI.
+
+Layout
+------
+
+A planted phi1 coupling on the summing plate sp did not move the offset
+   Cause: sp floats through both edges of phi1, so the charge that a coupling to p1 puts
+   on it at the rising edge comes back at the falling edge. With 1 fF from sp to p1 the
+   extracted core's nominal offset at tt went only from 0.012 mV to 0.076 mV.
+   Fix: the layout fault couples the top plate of Cs and Cwp (jp) to p1 instead. jp is held
+   at vcm through a p1 switch, so the charge of the falling edge after that switch opens
+   is trapped and integrated in phi2. 1 fF gives 4.7 to 6.6 mV over the three corners.
+
+LVS found no switch subcircuit in the core's schematic
+   Cause: ``tgate`` lives in its own file. Listing it as a cell without layout let LVS run,
+   but the offset row then failed because the bench uses a cell with no layout.
+   Fix: the core's own entry in the configuration gives both files as its schematic.
+
+Via3 at the ends of the vss lines (V3.c1)
+   Cause: the vss lines of the fan-out ended at the centre of the vias that join them, so
+   Metal3 had no end enclosure. Only the kit's maximal deck checks this rule.
+   Fix: the vss lines run 0.5 µm past the joining vias.

@@ -1,4 +1,4 @@
-"""First integrator core of SEIRO: common-centroid capacitor array and its switch rows, drawn from the kit's PCells."""
+"""Layout of the SEIRO first integrator core, drawn from the kit's PCells."""
 import os
 import sys
 from pathlib import Path
@@ -39,7 +39,6 @@ BUSES = ["vss", "outp", "vss", "outn", "vss", "gp", "vss", "gn", "vss", "sp", "v
          "inp inn", "wpp wpn", "avdd"]
 
 MIM = 9.075
-PLATE = 0.6
 ROW_GAP = 2.4
 PITCH_Y = MIM + ROW_GAP
 TM1_WIDTH = 2.0
@@ -116,6 +115,13 @@ for column in range(-1, len(columns) + 1):
     for row in range(-1, rows + 1):
         inside = 0 <= column < len(columns) and 0 <= row < rows
         grid[column, row] = columns[column][row] if inside else "-"
+
+# centroid of every group of more than one unit at the centre of the array
+for kind in set(grid.values()) - {"-"}:
+    units = [key for key, value in grid.items() if value == kind]
+    if len(units) > 1:
+        centroid = (sum(c for c, r in units) / len(units), sum(r for c, r in units) / len(units))
+        assert centroid == ((len(columns) - 1) / 2, (rows - 1) / 2), (kind, centroid)
 
 # stacks: runs of equal groups in a column, each joined by bridges and leaving by one stub
 stacks = []
@@ -288,7 +294,8 @@ for column in (-1, len(columns)):
 # switch rows: nmos devices with substrate ties, then pmos devices in one NWell with well ties
 terminals = []
 gates = []
-y_device = y_switch_top - 8.5
+tallest = max(max(wn, wp) for name, plate, source, on, off, wn, wp in SWITCHES)
+y_device = y_switch_top - tallest - 0.5
 
 
 def via_stack_up(x, y, net):
@@ -337,9 +344,9 @@ def draw_side(mirrored):
         draw_device("pmosHV", x, wp, rename(plate), rename(source), off, mirrored)
     draw_tap("ntap1", at(well_end - 1.8, 1.0), "avdd")
     x1, x2 = sorted((at(well_start), at(well_end)))
-    rect("nwell", x1, y_device - 1.2, x2, y_device + 9.2)
+    rect("nwell", x1, y_device - 1.2, x2, y_device + tallest + 1.2)
     x1, x2 = sorted((at(-1.0), at(well_end + 1.0)))
-    rect("tgo", x1, y_device - 1.4, x2, y_device + 9.4)
+    rect("tgo", x1, y_device - 1.4, x2, y_device + tallest + 1.4)
 
 
 draw_side(False)

@@ -29,6 +29,7 @@ blocks: setup
 
 layout:
 	$(PYTHON_EXE) layout/int1_core.py
+	$(PYTHON_EXE) layout/ota1.py
 
 render: layout
 	$(PYTHON_EXE) layout/render.py

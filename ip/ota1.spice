@@ -26,9 +26,4 @@ xm7 outn vbnc sinkn vss sg13_hv_nmos w=40u l=1u ng=4 $ 60 uA, L for output resis
 xm8 outp vbnc sinkp vss sg13_hv_nmos w=40u l=1u ng=4 $ 60 uA, matched to xm7
 xm9 sinkn ib vss vss sg13_hv_nmos w=30u l=2u ng=6 $ 60 uA, 6 units, sets the falling slew
 xm10 sinkp ib vss vss sg13_hv_nmos w=30u l=2u ng=6 $ 60 uA, 6 units
-
-* wiring
-cw_outp outp 0 15f
-cw_outn outn 0 15f
-cw_cmc cmc 0 10f
 .ends ota1

@@ -30,6 +30,7 @@ blocks: setup
 layout:
 	$(PYTHON_EXE) layout/int1_core.py
 	$(PYTHON_EXE) layout/ota1.py
+	$(PYTHON_EXE) layout/cmfb.py
 
 render: layout
 	$(PYTHON_EXE) layout/render.py

@@ -18,9 +18,4 @@ xs3 bot vbcm p1 p1b avdd vss tgate wn=1u wp=0.5u lengthn=0.5u lengthp=0.5u $ sma
 xs4 topp outp p2 p2b avdd vss tgate wn=1u wp=1u lengthn=0.5u lengthp=0.5u $ as the matching switch on the other side
 xs5 topn outn p2 p2b avdd vss tgate wn=1u wp=1u lengthn=0.5u lengthp=0.5u $ as the matching switch on the other side
 xs6 bot cmc p2 p2b avdd vss tgate wn=1u wp=0.5u lengthn=0.5u lengthp=0.5u $ small PMOS, its charge lands on cmc when p2 ends
-
-* wiring
-cw_bot bot 0 5f
-cw_topp topp 0 5f
-cw_topn topn 0 5f
 .ends cmfb

@@ -88,7 +88,7 @@ def stack(x, y, first):
 
 
 def device(kind, x, y, flip, drain, gate, source, w, l, fingers):
-    """One PCell with its fingers strapped; flip turns it upside down so that its gate faces the buses."""
+    """One PCell with its fingers strapped, mirrored upside down (flip) in the row above the buses."""
     cell = layout.create_cell(kind, "SG13_dev", {"w": w * 1e-6, "l": l * 1e-6, "ng": fingers})
     height = w / fingers
     sign = -1 if flip else 1
@@ -98,7 +98,7 @@ def device(kind, x, y, flip, drain, gate, source, w, l, fingers):
     strips = [(left + right) / 2 for left, right in pcell_boxes(cell, (8, 0)) if right - left < 0.2]
     gates = [(left + right) / 2 for left, right in pcell_boxes(cell, (5, 0))]
 
-    # gate bar under the fingers, its contact stack beyond the last strip
+    # gate bar across the finger ends away from the buses, its contact stack beyond the last strip
     edge = base - sign * 0.18
     bar = base - sign * 0.68
     x_gate = x + max(strips) + 0.9
@@ -153,7 +153,7 @@ def row_height(devices):
     return max(w / fingers for drain, gate, source, w, l, fingers in devices.values())
 
 
-# nmos row at the bottom with its gates up, pmos row at the top with its gates down, buses between
+# nmos row under the buses and pmos row over them
 y_bus = {net: 2.5 + index * BUS_PITCH for index, net in enumerate(reversed(BUSES))}
 bus_bottom = min(y_bus.values()) - 2.0
 bus_top = max(y_bus.values()) + 2.0

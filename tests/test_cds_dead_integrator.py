@@ -18,7 +18,9 @@ def test_shorted_ci_gives_no_finite_offset(tmp_path):
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache"))
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True, capture_output=True)
 
-    subprocess.run(["signoff", "sim", "signoff/seiro.toml", "cds", "--corner", "tt", "--samples", "0"], cwd=copy,
+    # The patch is on the schematic, so the drawn core's extraction is left out of this run.
+    subprocess.run(["signoff", "sim", "signoff/seiro.toml", "cds", "--corner", "tt", "--samples", "0", "--schematic",
+                    "-j", "1"], cwd=copy,
                    capture_output=True, text=True, timeout=1200)
     log = copy / "build" / "signoff" / "seiro.sim.cds" / "spec" / "cds" / "tt" / "run.log"
     assert log.exists(), "the cds bench did not run"

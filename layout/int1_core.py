@@ -11,9 +11,9 @@ SWITCHES = [
     ("sbp_in", "bp", "wpp", "p1d", "p1db", 1, 2),
     ("sbp_cm", "bp", "vcm", "tn", "tnb", 1, 2),
     ("sbp_ts", "bp", "vrefn", "tp", "tpb", 1, 2),
-    ("sjp_cm", "jp", "vcm", "p1", "p1b", 2, 4),
-    ("sjp_s", "jp", "sp", "p2", "p2b", 4, 8),
-    ("shp_g", "hp", "gp", "p1", "p1b", 1, 2),
+    ("sjp_cm", "jp", "vcm", "p1", "p1b", 0.5, 0.5),
+    ("sjp_s", "jp", "sp", "p2", "p2b", 2, 0.5),
+    ("shp_g", "hp", "gp", "p1", "p1b", 0.5, 0.5),
     ("shp_cm", "hp", "vcm", "p2", "p2b", 1, 2),
 ]
 

@@ -30,14 +30,15 @@ xf1a o1ap o1an c1an vcm vb1a q1 q1b q2 q2b avdd vss cmfb
 vi1ap g1ap n1ap dc 0 ac 0.5
 vi1an g1an n1an dc 0 ac 0.5 180
 vc1a c1a c1an dc 0 ac 0
-rh1ap n1ap h1ap 2k
-rh1an n1an h1an 2k
+* gate-hold and reset switches are minimum size, 6.5 to 7 kohm near vcm
+rh1ap n1ap h1ap 7k
+rh1an n1an h1an 7k
 ch1ap o1an h1ap 500f
 ch1an o1ap h1an 500f
 cst1ap n1ap s1ap 500f
 cst1an n1an s1an 500f
-rs1ap s1ap vcm 2k
-rs1an s1an vcm 2k
+rs1ap s1ap vcm 7k
+rs1an s1an vcm 7k
 cs1ap s1ap vcm 625f
 cs1an s1an vcm 625f
 cw1ap s1ap 0 60f

@@ -88,6 +88,30 @@ Offset of 19 mV on one seed
    Fix: an 8 µm by 1 µm pair and 1 µm latch devices. The offset RMS over eight seeds is
    about 4.5 mV.
 
+First integrator
+----------------
+
+Residual offset of 0.45 to 0.49 mV after correlated double sampling
+   Cause: channel charge mismatch of the switches that close the integrating island. A
+   switch's threshold mismatch moves its channel charge, and most of that charge is
+   integrated every clock. Single threshold shifts of 10 mV on the nominal core gave these
+   moves of the offset at tt: gate hold (xshp_g) 0.039 mV on its NMOS and 0.078 mV on its
+   PMOS, summing switch to Ci (xsjp_s) 0.062 and 0.138 mV, summing-node reset (xsjp_cm)
+   0.038 and 0.058 mV. Weighted by the kit's threshold mismatch, the three pairs give about
+   0.11 mV rms of the 0.16 mV spread of the 20 seeds, and the wide PMOS halves carried much
+   of it while adding little conductance near vcm. The OTA's own mismatch moved the worst
+   seed by 0.05 mV, and opening the gate hold or the reset 1 ns before the other moved it by
+   10 to 17%. By analysis Cst does not enter, because the OTA returns its gate to the same
+   voltage in phi2, so a charge left on the gate ends on Ci whatever Cst is.
+   The worst seed was 0.451 mV at ff_hot before the integrators were split into cores, and
+   0.493 mV at tt after it.
+   Fix: minimum gate-hold and reset switches (NMOS and PMOS 0.5 um by 0.45 um) and summing
+   switches with a 2 um NMOS and a 0.5 um PMOS, with the capacitors unchanged. The worst of
+   20 seeds is now 0.239 mV at tt, 0.192 mV at ss_cold and 0.291 mV at ff_hot, and the
+   spread at tt fell to 0.079 mV. The gate hold and reset now have 6.5 to 7 kohm, so the
+   stability bench models them with 7 kohm in place of 2 kohm, and the first integrator's
+   phase margin in phi1 fell from 92.6 deg to between 71.7 and 73.7 deg.
+
 Whole circuit
 -------------
 

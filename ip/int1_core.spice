@@ -20,14 +20,14 @@ xsbp_ts bp vrefn tp tpb avdd vss tgate wn=1u wp=2u  $ crossed reference adds Cwp
 xcwpp jp bp cap_cmim w=9.075u l=9.075u  $ Cwp = Cs/4 sets the 0.25 FS working-point range and test step
 
 * p side, offset storage
-xsjp_cm jp vcm p1 p1b avdd vss tgate  $ 1.2 pF on this node, tau near 3 ns
+xsjp_cm jp vcm p1 p1b avdd vss tgate wn=0.5u wp=0.5u  $ minimum, its charge mismatch is integrated; tau near 8 ns on 1.2 pF
 xcstp1 gp jp cap_cmim w=9.075u l=9.075u  $ Cst 500 fF, its kT/C stays near 10 uV in band
 xcstp2 gp jp cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
 xcstp3 gp jp cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
 xcstp4 gp jp cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
 
 * p side, integration
-xsjp_s jp sp p2 p2b avdd vss tgate wn=4u wp=8u  $ in the feedback path, pole kept above 200 MHz
+xsjp_s jp sp p2 p2b avdd vss tgate wn=2u wp=0.5u  $ 1.7 kohm, below the stability bench's 2 kohm; near vcm a wider PMOS adds charge, not conductance
 xcip1 sp outp cap_cmim w=9.075u l=9.075u  $ Ci 1 pF as eight units, gain Cs/Ci = 0.5
 xcip2 sp outp cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
 xcip3 sp outp cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
@@ -38,7 +38,7 @@ xcip7 sp outp cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
 xcip8 sp outp cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
 
 * p side, output hold
-xshp_g hp gp p1 p1b avdd vss tgate wn=1u wp=2u  $ small, because its charge lands on the gate
+xshp_g hp gp p1 p1b avdd vss tgate wn=0.5u wp=0.5u  $ minimum, its charge mismatch stays on the gate; 7 kohm leaves 72 deg in phi1
 xshp_cm hp vcm p2 p2b avdd vss tgate wn=1u wp=2u  $ small, only resets a plate to vcm
 xchp1 hp outp cap_cmim w=9.075u l=9.075u  $ Ch 500 fF keeps the OTA in feedback through phi1
 xchp2 hp outp cap_cmim w=9.075u l=9.075u $ unit of Ch, separate for matching
@@ -68,14 +68,14 @@ xsbn_ts bn vrefp tp tpb avdd vss tgate wn=1u wp=2u  $ crossed reference adds Cwp
 xcwpn jn bn cap_cmim w=9.075u l=9.075u  $ Cwp = Cs/4 sets the 0.25 FS working-point range and test step
 
 * n side, offset storage
-xsjn_cm jn vcm p1 p1b avdd vss tgate  $ 1.2 pF on this node, tau near 3 ns
+xsjn_cm jn vcm p1 p1b avdd vss tgate wn=0.5u wp=0.5u  $ minimum, its charge mismatch is integrated; tau near 8 ns on 1.2 pF
 xcstn1 gn jn cap_cmim w=9.075u l=9.075u  $ Cst 500 fF, its kT/C stays near 10 uV in band
 xcstn2 gn jn cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
 xcstn3 gn jn cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
 xcstn4 gn jn cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
 
 * n side, integration
-xsjn_s jn sn p2 p2b avdd vss tgate wn=4u wp=8u  $ in the feedback path, pole kept above 200 MHz
+xsjn_s jn sn p2 p2b avdd vss tgate wn=2u wp=0.5u  $ 1.7 kohm, below the stability bench's 2 kohm; near vcm a wider PMOS adds charge, not conductance
 xcin1 sn outn cap_cmim w=9.075u l=9.075u  $ Ci 1 pF as eight units, gain Cs/Ci = 0.5
 xcin2 sn outn cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
 xcin3 sn outn cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
@@ -86,7 +86,7 @@ xcin7 sn outn cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
 xcin8 sn outn cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
 
 * n side, output hold
-xshn_g hn gn p1 p1b avdd vss tgate wn=1u wp=2u  $ small, because its charge lands on the gate
+xshn_g hn gn p1 p1b avdd vss tgate wn=0.5u wp=0.5u  $ minimum, its charge mismatch stays on the gate; 7 kohm leaves 72 deg in phi1
 xshn_cm hn vcm p2 p2b avdd vss tgate wn=1u wp=2u  $ small, only resets a plate to vcm
 xchn1 hn outn cap_cmim w=9.075u l=9.075u  $ Ch 500 fF keeps the OTA in feedback through phi1
 xchn2 hn outn cap_cmim w=9.075u l=9.075u $ unit of Ch, separate for matching

@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all setup test loop cpu blocks signoff pending clean
+.PHONY: all setup test loop cpu blocks crossings signoff pending clean
 
 all: test
 
@@ -25,6 +25,14 @@ CORNERS := tt ss_cold ff_hot
 blocks: setup
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	  signoff sim signoff/seiro.toml $$bench --corner $$corner || exit 1; done; done
+
+CROSSING_BENCHES := ota cds noise dac stability comparator swdrv levels bias dac_tran
+CROSSINGS := ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives
+
+# one nominal run of each block bench at each crossing, outside CI
+crossings: setup
+	signoff sim crossings/seiro.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
+	  --out build/crossings
 
 pending:
 	@cat signoff/pending

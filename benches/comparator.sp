@@ -14,10 +14,12 @@ comparator testbench: decision time, polarity, offset, supply current and kickba
 
 * supplies
 * The supply charge is integrated on cq, because a mean of the sampled current depends on
-* the time steps around each spike.
+* the time steps around each spike. rq gives the node a DC path, without which the operating
+* point fails and the held integrators start from 0 V.
 vdvdd dvdd 0 {vdd}
 fq 0 qdd vdvdd 1e-7
 cq qdd 0 1p
+rq qdd 0 1e12
 vvss vss 0 0
 
 * clock p1b, low during phi1

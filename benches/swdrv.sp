@@ -177,19 +177,26 @@ else
 end
 
 * test step edges, expected at 200 ns and 600 ns, both inside phi1
+* The latch powers up in either state, so ts must be low by the end of the first phi1 and
+* its edges count from there.
 let ts_errors = 0
+let first = 100
+meas tran first find v(xsw.ts) at=95n
+if first gt half
+  let ts_errors = ts_errors + 1
+end
 let t = -1
-meas tran t when v(xsw.ts)=$&half rise=1
+meas tran t when v(xsw.ts)=$&half rise=1 td=95n
 if t lt 200n or t gt 290n
   let ts_errors = ts_errors + 1
 end
 let t = -1
-meas tran t when v(xsw.ts)=$&half fall=1
+meas tran t when v(xsw.ts)=$&half fall=1 td=95n
 if t lt 600n or t gt 690n
   let ts_errors = ts_errors + 1
 end
 let t = -1
-meas tran t when v(xsw.ts)=$&half cross=3
+meas tran t when v(xsw.ts)=$&half cross=3 td=95n
 if t gt 0
   let ts_errors = ts_errors + 1
 end

@@ -160,3 +160,10 @@ Loop bench stopped by its own time limit at ss_cold
    runs of the loop and twenty offset seeds sharing the cores.
    Fix: ``minutes = 90``, from the measured CPU a clock and the number of runs that share
    the cores in CI.
+
+Test step errors in ``swdrv`` at fast MOS, 85 °C and 3.0 V (bench)
+   Cause: the operating point left the test step latch high, because phi1 starts low, and
+   the bench counted the first phi1 writing it low as two wrong edges. The latch powers up
+   in either state on chip as well, and the first phi1 defines it.
+   Fix: the bench checks that the retimed step is low at the end of the first phi1 and
+   counts its edges from there. The crossing then shows no error.

@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all setup test loop cpu blocks crossings signoff pending clean
+.PHONY: all setup test loop cpu blocks crossings mismatch signoff pending clean
 
 all: test
 
@@ -33,6 +33,10 @@ CROSSINGS := ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives
 crossings: setup
 	signoff sim crossings/seiro.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
 	  --out build/crossings
+
+# comparator offset over the fixed seeds, outside CI
+mismatch: setup
+	signoff sim mismatch/seiro.toml comparator --corner tt -j 2 --out build/mismatch
 
 pending:
 	@cat signoff/pending

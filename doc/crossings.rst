@@ -1,0 +1,181 @@
+Corner crossings
+================
+
+The specification's corners keep the process, supply, temperature and passives together:
+slow MOS goes with cold, 3.0 V and slow passives, and fast MOS with hot, 3.6 V and fast
+passives. A block can still fail where they are pulled apart, for example a fast device at
+low supply, or a bias that depends on a poly resistor at the other end of its spread. We
+therefore run each block's shortest bench once, without mismatch, at four crossings that
+the specification's ranges allow. Slow MOS, cold and 3.0 V is ss_cold itself and is not
+repeated. Every figure below comes from the schematic (transistor netlists with estimated
+wire loads).
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - avdd, dvdd, hvdd
+     - vdd_core
+     - Temperature
+     - res, cap, hbt
+   * - ``ff_hot_3v0``
+     - ff
+     - 3.0 V
+     - 1.08 V
+     - 85 °C
+     - bcs
+   * - ``ss_hot_3v0``
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - 85 °C
+     - wcs
+   * - ``ss_fast_passives``
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - −40 °C
+     - bcs
+   * - ``ff_slow_passives``
+     - ff
+     - 3.0 V
+     - 1.08 V
+     - 85 °C
+     - wcs
+
+The two passive crossings run at 3.0 V, because every block has the least headroom there,
+and at the temperature that goes with their MOS corner. The passives are then the only
+change from ss_cold and from ``ff_hot_3v0``. The corners are added to the lock's own in
+``crossings/seiro.toml``, which includes ``signoff/seiro.toml`` and sits outside
+``signoff/``, so CI never runs it.
+
+Runs
+----
+
+``make crossings`` runs ``signoff sim crossings/seiro.toml ota cds noise dac stability
+comparator swdrv levels bias dac_tran --corner ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives
+--samples 0 -j 2``. The figures below come from that command on commit 84d9ef6, except
+two benches that were mended afterwards and run again at the crossings alone:
+
+- ``swdrv`` on commit 79683e8, because the first run counted the test step latch's power-up
+  state as wrong edges (see Findings);
+- ``comparator`` on commit 8eaf9a5, because the first run's operating point failed in the
+  bench and its integrator copies started from 0 V. That commit printed the supply current
+  ``cmp_idd_ua`` as failed, so it is missing below. The mean supply current of this bench
+  depends on its step limit in any case.
+
+Both reruns are the same ``signoff sim crossings/seiro.toml`` command with the one bench
+named. The loop bench is not run at the crossings.
+
+Figures
+-------
+
+Every figure that the benches print. None of these benches has mismatch here, so ``cds``
+gives the nominal offset and ``dac`` the nominal DNL.
+
+.. csv-table::
+   :header: Figure, ff_hot_3v0, ss_hot_3v0, ss_fast_passives, ff_slow_passives
+
+   ``bias.bias_ib1_ua``, 10, 10, 10, 10
+   ``bias.bias_ib2_ua``, 10, 10, 10, 10
+   ``bias.bias_ib3_ua``, 10, 10, 10, 10
+   ``bias.bias_total_ua``, 40.1, 40, 40, 40.1
+   ``bias.bias_load_span_pct``, 0.143, 0.144, 0.137, 0.143
+   ``cds.gain``, 0.5, 0.5, 0.5, 0.5
+   ``cds.offset_mv``, 0.00674, 0.00763, 0.015, 0.00554
+   ``comparator.cmp_delay_ns``, 2.86, 3.55, 2.49, 2.86
+   ``comparator.cmp_errors``, 0, 0, 0, 0
+   ``comparator.cmp_offset_mv``, 0.688, 0.562, 0.562, 0.688
+   ``comparator.cmp_offset_signed_mv``, -0.688, 0.562, 0.562, -0.688
+   ``comparator.cmp_held_input_mv``, 1, 1, 1, 1
+   ``comparator.cmp_kickback_mv``, 214, 174, 174, 208
+   ``comparator.cmp_kickback_diff_mv``, 9.23, 7.61, 8.59, 8.5
+   ``comparator.cmp_decision_errors``, 0, 0, 0, 0
+   ``dac.dnl_lsb``, 0.00464, 0.0102, 0.0034, 0.0098
+   ``dac.inl_lsb``, 0.0111, 0.0231, 0.00727, 0.0243
+   ``dac.lsb_ua``, 10.7, 10.7, 10.7, 10.7
+   ``dac.fs_ua``, 160, 160, 160, 160
+   ``dac.idle_mismatch_mv``, 0.97, 2.3, 0.669, 2.49
+   ``dac_tran.dac_charge_fc``, 15.4, 15.8, 16.6, 13
+   ``dac_tran.dac_energy_fj``, 310, 421, 304, 416
+   ``levels.lvlup_delay_ns``, 2.14, 3.23, 3.01, 2.14
+   ``levels.lvldn_delay_ns``, 1.18, 1.77, 1.71, 1.18
+   ``levels.lvlup_static_na``, 0.0763, 0.00354, 7.31e-06, 0.0763
+   ``levels.lvldn_static_na``, 0.0409, 0.00264, 2.21e-06, 0.0409
+   ``noise.noise_out_cm_v``, 1.49, 1.5, 1.5, 1.49
+   ``noise.noise_gate_cm_v``, 1.49, 1.5, 1.5, 1.49
+   ``noise.unit_cap_ff``, 113, 137, 113, 137
+   ``noise.noise_ota_uv``, 15, 13.4, 11.9, 13.3
+   ``noise.noise_ktc_sampling_uv``, 14.6, 13.3, 11.8, 13.3
+   ``noise.noise_ktc_storage_uv``, 12.9, 11.5, 10.4, 11.5
+   ``noise.input_noise_uv``, 24.6, 22, 19.8, 22
+   ``ota.ota1_gain_db``, 75.1, 74.8, 73.2, 75.1
+   ``ota.ota1_gbw_mhz``, 97.8, 89.6, 122, 93.8
+   ``ota.ota1_pm_open_deg``, 90.7, 91.8, 91.5, 91
+   ``ota.ota1_slew_v_us``, 47.9, 45.6, 46.8, 46.1
+   ``ota.ota1_swing_v``, 0.766, 0.752, 0.893, 0.766
+   ``ota.ota1_current_ua``, 263, 262, 257, 263
+   ``ota.ota2_gain_db``, 71.4, 70.9, 70.5, 71.4
+   ``ota.ota2_gbw_mhz``, 80.5, 72.8, 96.7, 75.3
+   ``ota.ota2_pm_open_deg``, 86.1, 88.2, 85.6, 87.2
+   ``ota.ota2_slew_v_us``, 37.3, 36.5, 36.2, 34.7
+   ``ota.ota2_swing_v``, 0.77, 0.762, 0.89, 0.77
+   ``ota.ota2_current_ua``, 125, 124, 122, 125
+   ``stability.int1_pm_deg``, 74, 74.8, 71.9, 73.9
+   ``stability.int1_phi1_pm_deg``, 74, 74.8, 71.9, 73.9
+   ``stability.int1_phi1_ugf_mhz``, 66.6, 62.3, 79.1, 64.8
+   ``stability.int1_phi2_pm_deg``, 82, 83, 81.4, 82.2
+   ``stability.int1_phi2_ugf_mhz``, 47.7, 44.2, 57.2, 45.8
+   ``stability.int1_cm_pm_deg``, 88.6, 90.3, 90.7, 89.8
+   ``stability.int1_phi1_cm_pm_deg``, 103, 103, 105, 103
+   ``stability.int1_phi1_cm_ugf_mhz``, 59.3, 66.5, 70.2, 67.5
+   ``stability.int1_phi2_cm_pm_deg``, 88.6, 90.3, 90.7, 89.8
+   ``stability.int1_phi2_cm_ugf_mhz``, 54.2, 54, 60.3, 57.7
+   ``stability.int2_pm_deg``, 73.8, 75.4, 72.8, 75.2
+   ``stability.int2_phi1_pm_deg``, 73.8, 75.4, 72.8, 75.2
+   ``stability.int2_phi1_ugf_mhz``, 199, 174, 238, 181
+   ``stability.int2_phi2_pm_deg``, 98.8, 99, 101, 98.5
+   ``stability.int2_phi2_ugf_mhz``, 53.1, 47.2, 65.2, 49.2
+   ``stability.int2_cm_pm_deg``, 74.2, 73, 73.5, 73.1
+   ``stability.int2_phi1_cm_pm_deg``, 74.2, 73, 73.5, 73.1
+   ``stability.int2_phi1_cm_ugf_mhz``, 206, 210, 235, 217
+   ``stability.int2_phi2_cm_pm_deg``, 88.6, 90.2, 90.2, 89.7
+   ``stability.int2_phi2_cm_ugf_mhz``, 75.9, 74.6, 85.9, 79.2
+   ``swdrv.swdrv_nonoverlap_ns``, 5.43, 5.25, 5.33, 5.43
+   ``swdrv.swdrv_ref_delay_ns``, 0.533, 0.682, 0.537, 0.533
+   ``swdrv.swdrv_ts_errors``, 0, 0, 0, 0
+   ``swdrv.swdrv_logic_errors``, 0, 0, 0, 0
+   ``swdrv.swdrv_idd_ua``, 23.1, 22.1, 22.1, 23.1
+
+
+``noise`` and the four stability rows were met at every crossing. ``cds_offset`` and
+``dac_dnl`` are sampled rows, so ``--samples 0`` leaves them out, but the nominal offset
+(at most 0.015 mV) and DNL (at most 0.010 LSB) stay far inside the specification's limits.
+The row of the project's own, ``swdrv_test_step_fast_low_supply``, is described below.
+
+Findings
+--------
+
+OTA swing at 85 °C and 3.0 V
+   Both OTAs hold their gain only to 0.75 to 0.77 V per side at the three crossings at
+   85 °C and 3.0 V, against the plan's budget of 0.8 V (0.89 V at ss_cold). The first
+   integrator reaches 0.67 V at −6 dBFS and 0.8 V only at −3 dBFS, so no row of the
+   specification misses, but the model must clip at the measured swing of the corner. The
+   OTAs were not changed. The case is listed in ``signoff/pending`` as
+   ``ota_swing_crossing``.
+
+Test step latch in ``swdrv`` at fast MOS and 3.0 V
+   The first run gave two test step errors at ``ff_hot_3v0`` and ``ff_slow_passives``. The
+   operating point had left the latch high, because phi1 starts low in the bench, and the
+   first phi1 wrote it low, which the bench counted as two wrong edges. The latch powers up
+   in either state on chip as well. The bench now requires the step to be low at the end of
+   the first phi1 and counts edges from there, and the rerun shows no error at any
+   crossing. The case is kept as the row ``swdrv_test_step_fast_low_supply`` in
+   ``signoff/seiro.toml`` (``ff_hot`` at 3.0 V, about 13 s of CPU).
+
+Nothing else moved far from the main corners. The level shifters are slowest at
+``ss_hot_3v0`` (3.2 ns up), and the switch drivers keep at least 5.2 ns of non-overlap.

@@ -36,7 +36,7 @@ crossings: setup
 
 # comparator offset over the fixed seeds, outside CI
 mismatch: setup
-	signoff sim mismatch/seiro.toml comparator --corner tt -j 2 --out build/mismatch
+	signoff sim mismatch/seiro.toml comparator_mismatch --corner tt -j 2 --out build/mismatch
 
 pending:
 	@cat signoff/pending

@@ -33,9 +33,17 @@ The run is the CI run of `signoff run signoff/seiro.toml` on commit 2defade
 (2026-12-20), which ended SIGNOFF OPEN with every failing item on
 the pending list. Rows with samples give the worst of 20 fixed mismatch seeds.
 
+The first integrator's switches were resized after that run to cut the residual offset
+(Design failures, First integrator). The cds_offset and stability_int1 rows
+below come from `signoff sim signoff/seiro.toml cds --corner tt -j 2`, the same with
+`--corner ff_hot,ss_cold`, and `signoff sim signoff/seiro.toml stability --corner
+tt,ss_cold,ff_hot` on the netlists of commit 660ff59 (schematic). The design target for
+the offset is 0.35 mV on every seed. The loop bench was not run again, so its rows still
+describe commit 2defade.
+
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| cds_offset, worst of 20 seeds | ≤ 0.5 mV | 0.341 | 0.243 | 0.451 |
+| cds_offset, worst of 20 seeds | ≤ 0.5 mV | 0.239 | 0.192 | 0.291 |
 | noise (estimate from .noise plus kT/C) | ≤ 30 µV rms | 21.1 | 17.7 | 24.6 |
 | dac_dnl, worst of 20 seeds | ≤ 0.25 LSB | 0.034 | 0.037 | 0.033 |
 | test_step, density shift | 0.125 ± 0.02 | 0.117 | 0.125 | 0.125 |
@@ -43,7 +51,7 @@ the pending list. Rows with samples give the worst of 20 fixed mismatch seeds.
 | heat, mismatch per one-bit | ≤ 5 % | 0.19 | 0.18 | 0.19 |
 | power (limit at tt only) | ≤ 5 mW | 1.93 | 1.72 | 2.14 |
 | startup | ≤ 5 µs | 1.59 | 1.59 | 1.79 |
-| stability_int1 | ≥ 60° | 81.6 | 81.5 | 81.7 |
+| stability_int1 | ≥ 60° | 72.8 | 71.7 | 73.7 |
 | stability_int1_cm | ≥ 45° | 90.3 | 92.6 | 89.2 |
 | stability_int2 | ≥ 60° | 74.0 | 74.3 | 73.7 |
 | stability_int2_cm | ≥ 45° | 73.1 | 72.4 | 74.0 |
@@ -74,6 +82,64 @@ netlists (schematic). `signoff run` leaves it out because no row names its figur
 | OTA2 GBW (MHz) | 85 | 91 | 81 | ≥ 30 |
 | OTA2 swing (V) | 0.95 | 0.89 | 0.99 | ≥ 0.8 |
 | OTA2 supply current (µA) | 125 | 122 | 126 | ≤ 150 |
+
+### Mismatch
+
+Spread over the fixed mismatch seeds, schematic. The offset is signed, so its mean shows a
+systematic part. DNL and the idle split are magnitudes.
+
+| Figure | Corner | Seeds | Worst | Mean | Sigma |
+|---|---|---|---|---|---|
+| cds residual offset (mV) | tt | 20 | 0.239 | −0.046 | 0.079 |
+| | ss_cold | 20 | 0.192 | −0.039 | 0.066 |
+| | ff_hot | 20 | 0.291 | −0.049 | 0.098 |
+| heat DAC DNL, `dnl_lsb` (LSB) | tt | 20 | 0.034 | 0.014 | 0.008 |
+| | ss_cold | 20 | 0.037 | 0.017 | 0.008 |
+| | ff_hot | 20 | 0.033 | 0.013 | 0.008 |
+| heat DAC idle split, `idle_mismatch_mv` (mV) | tt | 20 | 5.83 | 2.03 | 1.34 |
+| | ss_cold | 20 | 7.36 | 2.44 | 1.80 |
+| | ff_hot | 20 | 4.81 | 1.73 | 1.14 |
+| comparator offset, `cmp_offset_signed_mv` (mV) | tt | 10 | 8.19 | −0.81 | 4.27 |
+
+The offset is the cds bench's drift over the gain, with its sign, from the runs named
+above for cds_offset (commit 660ff59). The DAC rows come from `signoff sim
+signoff/seiro.toml dac --corner tt,ss_cold,ff_hot` on the netlists of the same commit.
+The comparator bench has no sampled row in `signoff/seiro.toml`, so `mismatch/seiro.toml`
+adds one (the plan's budget of 10 mV for the standard deviation). The comparator figures
+above were read from the ten run logs of `signoff sim mismatch/seiro.toml comparator
+--corner tt --samples 10 -j 2` on commit 7a2781e. signoff voided those runs and did not
+judge the row, because the decision time found no edge once the mismatch offset exceeded
+the bench's ±1 mV steps and that commit's supply-current measure failed. The
+configuration now runs the deck as its own bench with the decision time allowed to fail
+(a two-seed run on the next commit judged the row), and `make mismatch` runs all twenty
+seeds (about 60 minutes of CPU). Ten seeds were run in
+place of twenty to save time. The offset is read from a ramp in steps of 0.625 mV.
+
+### Comparator kickback
+
+The comparator's clock edges kick the second integrator's outputs, and the loop bench sees
+up to 0.2 V at int2's output on every edge. The comparator bench therefore drives two more
+comparators from copies of int2 itself, held in phi1 as when the comparator decides, one
+at +1 mV and one at −1 mV. Their outputs meet the kickback through int2's own closed-loop
+output impedance, and the bench counts wrong decisions over 75 clocks a copy. The figures
+come from `signoff sim crossings/seiro.toml comparator --corner
+tt,ss_cold,ff_hot,ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives -j 2` on commit
+8eaf9a5 (schematic), the run that also gave the comparator's crossings. The next commit
+changed only the bench's supply-current measure.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| largest move of one int2 output, `cmp_kickback_mv` (mV) | 226 | 169 | 291 |
+| largest move of int2's differential output, `cmp_kickback_diff_mv` (mV) | 9.6 | 7.9 | 11.5 |
+| wrong decisions at ±1 mV out of 150, `cmp_decision_errors` | 0 | 0 | 0 |
+| held input, smaller of the two, `cmp_held_input_mv` (mV) | 1.000 | 1.000 | 1.000 |
+| decision time at 1 mV from a 1 kΩ source, `cmp_delay_ns` (ns) | 2.42 | 2.50 | 2.38 |
+
+The kick is mostly common mode, and no decision at ±1 mV went wrong at any of the three
+corners. The bench limits its steps to 0.5 ns to keep the run near four minutes. The
+decision time and offset moved by 5 ps and not at all against 0.1 ns steps, but the mean
+supply current `cmp_idd_ua` depends on the step limit (1.8 µA at 0.1 ns, 6.9 µA at
+0.5 ns, at tt) and is not given here.
 
 ## Ports
 
@@ -112,7 +178,11 @@ make loop    # the whole circuit at tt: four runs, prints density, heat and powe
 make test    # the measurement code's tests and the dead-integrator test of the offset bench
 ```
 
-`make blocks` runs each block's own bench at the three corners.
+`make blocks` runs each block's own bench at the three corners. `make crossings` runs each
+block's shortest bench once at four corner crossings (fast or slow MOS at 85 °C and 3.0 V,
+and each MOS corner with the other passives), and `make mismatch` gives the comparator
+offset's spread over fixed seeds. Neither is part of CI, and their results are in the
+Corner crossings document and below.
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, which is what CI
 does after the tests. A single bench at a single corner is
@@ -129,7 +199,8 @@ does after the tests. A single bench at a single corner is
 | `ota` | each OTA open loop with its integrating-phase load | `*_gain_db`, `*_gbw_mhz`, `*_slew_v_us`, `*_swing_v` |
 | `loop` | the whole macro from a supply ramp, four ngspice runs side by side (`benches/loop.py`) | `density_error`, `density_shift`, `heat_fj`, `heat_mismatch_pct`, `power_mw`, `startup_us`, `int1_peak_v` |
 | `cpu` | run A of the loop for 20 clocks | CPU seconds a clock |
-| `dac_tran`, `bias`, `comparator`, `swdrv`, `levels` | each block's shortest bench | printed for the datasheet |
+| `comparator` | the comparator from a source through 1 kΩ (delay, polarity, offset ramp), and two more copies, each driven by the second integrator held in phi1 at +1 mV or −1 mV | `cmp_delay_ns`, `cmp_errors`, `cmp_offset_mv`, `cmp_offset_signed_mv`, `cmp_idd_ua`, `cmp_kickback_mv`, `cmp_kickback_diff_mv`, `cmp_decision_errors`, `cmp_held_input_mv` |
+| `dac_tran`, `bias`, `swdrv`, `levels` | each block's shortest bench | printed for the datasheet |
 
 The loop runs share one deck. Each counts the ones-density over 256 clocks after 12
 start-up clocks and 32 settling clocks.
@@ -163,7 +234,9 @@ is made again once at 1e-4, and the bench prints the reltol at which each run fi
 `signoff run` runs only benches that a row names. The `ota`, `cpu`, `dac_tran`, `bias`,
 `comparator`, `swdrv` and `levels` benches print figures that no row judges, so CI leaves
 them out. They run with `make blocks` and are listed in `signoff/pending` under
-`block_benches`.
+`block_benches`. The one exception is the row `swdrv_test_step_fast_low_supply`, a crossing
+kept in `signoff/seiro.toml`, which runs `swdrv` once in CI at ff_hot with 3.0 V (about
+13 s of CPU).
 
 The measurement code in `seiro/` (raw-file reader, loop figures, noise estimate) is product
 code with its own tests in `tests/`. The model, the test logic and its flow, the drawn first

@@ -34,8 +34,7 @@ The run is the CI run of `signoff run signoff/seiro.toml` on commit 2defade
 the pending list. Rows with samples give the worst of 20 fixed mismatch seeds.
 
 The first integrator's switches were resized after that run to cut the residual offset
-(Design failures, First integrator). The cds_offset and stability_int1 rows
-below come from `signoff sim signoff/seiro.toml cds --corner tt -j 2`, the same with
+(Design failures, First integrator). The cds_offset and stability_int1 rows below come from `signoff sim signoff/seiro.toml cds --corner tt -j 2`, the same with
 `--corner ff_hot,ss_cold`, and `signoff sim signoff/seiro.toml stability --corner
 tt,ss_cold,ff_hot` on the netlists of commit 660ff59 (schematic). The design target for
 the offset is 0.35 mV on every seed. The loop bench was not run again, so its rows still
@@ -111,9 +110,9 @@ above were read from the ten run logs of `signoff sim mismatch/seiro.toml compar
 judge the row, because the decision time found no edge once the mismatch offset exceeded
 the bench's ±1 mV steps and that commit's supply-current measure failed. The
 configuration now runs the deck as its own bench with the decision time allowed to fail
-(a two-seed run on the next commit judged the row), and `make mismatch` runs all twenty
-seeds (about 60 minutes of CPU). Ten seeds were run in
-place of twenty to save time. The offset is read from a ramp in steps of 0.625 mV.
+(a two-seed run of it judged the row), and `make mismatch` runs all twenty seeds in about
+60 minutes of CPU. Ten seeds were run in place of twenty to save time. The offset is read
+from a ramp in steps of 0.625 mV.
 
 ### Comparator kickback
 

@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup test loop cpu blocks layout render signoff pending clean
+.PHONY: all setup test loop cpu blocks layout render crossings mismatch signoff pending clean
 
 all: test
 
@@ -34,6 +34,18 @@ layout:
 
 render: layout
 	$(PYTHON_EXE) layout/render.py
+
+CROSSING_BENCHES := ota cds noise dac stability comparator swdrv levels bias dac_tran
+CROSSINGS := ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives
+
+# one nominal run of each block bench at each crossing, outside CI
+crossings: setup
+	signoff sim crossings/seiro.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
+	  --out build/crossings
+
+# comparator offset over the fixed seeds, outside CI
+mismatch: setup
+	signoff sim mismatch/seiro.toml comparator_mismatch --corner tt -j 2 --out build/mismatch
 
 pending:
 	@cat signoff/pending

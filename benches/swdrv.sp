@@ -26,7 +26,7 @@ ry ys y 2k
 vtsin tsins 0 pwl(0 0 150n 0 151n {vdd} 550n {vdd} 551n 0)
 rtsin tsins tsin 1k
 
-xsw phi1 phi1d phi2 phi2d carrier y tsin p1 p1b p2 p2b p1d p1db p2d p2db
+xsw phi1 phi1d phi2 phi2d carrier y tsin p1 p1b p2 p2b p1d p1db
 + rp rpb rn rnb tp tpb tn tnb dach dacd bs dvdd vss swdrv
 
 * loads: NMOS gates 2u/0.5u about 6 fF, PMOS gates 4u/0.5u about 12 fF
@@ -36,8 +36,6 @@ cp2 p2 0 84f
 cp2b p2b 0 168f
 cp1d p1d 0 36f
 cp1db p1db 0 72f
-cp2d p2d 0 36f
-cp2db p2db 0 72f
 crp rp 0 24f
 crpb rpb 0 48f
 crn rn 0 24f
@@ -51,7 +49,7 @@ cdacd dacd 0 90f
 cbs bs 0 205f
 
 .control
-save v(phi2d) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(rp) v(rpb) v(rn) v(rnb)
+save v(phi2d) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(rp) v(rpb) v(rn) v(rnb)
 + v(tp) v(tpb) v(tn) v(tnb) v(dach) v(dacd) v(bs) v(xsw.ts) i(vdvdd)
 tran 0.02n 1000n 0 0.2n
 
@@ -89,14 +87,14 @@ foreach k 0 1 2 3 4
       let missing = missing + 1
     end
   end
-  foreach s p2 p2d rp rn tp tn
+  foreach s p2 rp rn tp tn
     let t = -1
     meas tran t when v($s)=$&half rise=1 td=$&from
     if t gt 0 and t lt upto and t lt on
       let on = t
     end
   end
-  foreach s p2b p2db rpb rnb tpb tnb
+  foreach s p2b rpb rnb tpb tnb
     let t = -1
     meas tran t when v($s)=$&half fall=1 td=$&from
     if t gt 0 and t lt upto and t lt on
@@ -113,14 +111,14 @@ foreach k 0 1 2 3 4
     let on = 1
     let from = base + 185n
     let upto = base + 290n
-    foreach s p2 p2d rp rn tp tn
+    foreach s p2 rp rn tp tn
       let t = -1
       meas tran t when v($s)=$&half fall=1 td=$&from
       if t gt 0 and t lt upto and t gt off
         let off = t
       end
     end
-    foreach s p2b p2db rpb rnb tpb tnb
+    foreach s p2b rpb rnb tpb tnb
       let t = -1
       meas tran t when v($s)=$&half rise=1 td=$&from
       if t gt 0 and t lt upto and t gt off

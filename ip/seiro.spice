@@ -14,7 +14,7 @@ xint2 o1p o1n vrefp vrefn vcm o2p o2n ib2 p1 p1b p2 p2b p1d p1db
 
 * quantizer and switch drivers
 xcmp o2p o2n p1b y yb dvdd vss comparator
-xdrv phi1 phi1d phi2 phi2d carrier y ts p1 p1b p2 p2b p1d p1db p2d p2db
+xdrv phi1 phi1d phi2 phi2d carrier y ts p1 p1b p2 p2b p1d p1db
 + rp rpb rn rnb tp tpb tn tnb dach dacd bs dvdd vss swdrv
 
 * core-domain crossings

@@ -1,6 +1,6 @@
 * Switch drivers, reference and DAC selects, test step retiming
 
-.subckt swdrv phi1 phi1d phi2 phi2d carrier y tsin p1 p1b p2 p2b p1d p1db p2d p2db
+.subckt swdrv phi1 phi1d phi2 phi2d carrier y tsin p1 p1b p2 p2b p1d p1db
 + rp rpb rn rnb tp tpb tn tnb dach dacd bs dvdd vss
 
 * phi1 buffers
@@ -18,14 +18,11 @@ xm7 p2 p2b vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 $ 14 NMOS gates, about 100 f
 xm8 p2 p2b dvdd dvdd sg13_hv_pmos w=3u l=0.4u ng=1 $ twice the NMOS width for equal edges
 
 * delayed phase buffers
+* Only phi1d is buffered. The reference selects take phi2d straight from the pin.
 xm9 p1db phi1d vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ 6 PMOS gates, about 80 fF
 xm10 p1db phi1d dvdd dvdd sg13_hv_pmos w=2u l=0.4u ng=1 $ twice the NMOS width for equal edges
 xm11 p1d p1db vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ 6 NMOS gates, about 45 fF
 xm12 p1d p1db dvdd dvdd sg13_hv_pmos w=2u l=0.4u ng=1 $ twice the NMOS width for equal edges
-xm13 p2db phi2d vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as p1db
-xm14 p2db phi2d dvdd dvdd sg13_hv_pmos w=2u l=0.4u ng=1 $ twice the NMOS width for equal edges
-xm15 p2d p2db vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as p1d
-xm16 p2d p2db dvdd dvdd sg13_hv_pmos w=2u l=0.4u ng=1 $ twice the NMOS width for equal edges
 
 * decision copies
 xm17 yn y vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ small, y comes from the comparator latch
@@ -98,8 +95,6 @@ cw_p2 p2 vss 20f
 cw_p2b p2b vss 20f
 cw_p1d p1d vss 10f
 cw_p1db p1db vss 10f
-cw_p2d p2d vss 10f
-cw_p2db p2db vss 10f
 cw_rp rp vss 10f
 cw_rpb rpb vss 10f
 cw_rn rn vss 10f

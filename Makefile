@@ -12,8 +12,14 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q
 
+# signoff keeps a command bench's output in its log, so the log is followed while the runs go
+LOOP_LOG := build/signoff/seiro/spec/loop/tt/command.log
+
 loop: setup
-	signoff sim signoff/seiro.toml loop --corner tt
+	@rm -f $(LOOP_LOG)
+	@signoff sim signoff/seiro.toml loop --corner tt & sim=$$!; \
+	tail -n +1 -F --pid=$$sim $(LOOP_LOG) 2>/dev/null & \
+	wait $$sim; status=$$?; wait; exit $$status
 
 cpu: setup
 	signoff sim signoff/seiro.toml cpu --corner tt

@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 import time as wallclock
@@ -25,11 +26,16 @@ BIT_SAMPLE = 150e-9
 CM_TOLERANCE = 0.05
 PHASE_ENDS = (85e-9, 185e-9)
 
-# At 1e-3 two of four 313-clock runs stopped with 'timestep too small' just after phi1 fell,
-# and at 1e-4 a clock costs twice the CPU of 3e-4. A run that still stops is made again at 1e-4.
-RELTOL = 3e-4
-RELTOL_RETRY = 1e-4
+# Options of the loop deck. chgtol, vntol and abstol set most of the time points in a
+# clock, so they are loosened here, and the densities are checked against REFERENCE runs
+# (--reference) at reltol 1e-4 with default tolerances. At reltol 1e-3 two of four runs
+# stopped with 'timestep too small' just after phi1 fell; a run that stops is made again once
+# at RETRY.
+OPTIONS = "reltol=3e-4 chgtol=1e-13 vntol=1e-5 abstol=1e-10 klu"
+RETRY = "reltol=1e-4 chgtol=1e-13 vntol=1e-5 abstol=1e-10 klu"
+REFERENCE = "reltol=1e-4"
 R_PIXEL = 1e5
+PROGRESS_CLOCKS = 20
 
 # signal and working point in volts differential, test step, carrier
 RUNS = {
@@ -39,92 +45,10 @@ RUNS = {
     "d": dict(signal=0.3, working_point=0.8, step=False, carrier=False),
 }
 
-DECK = """SEIRO loop run {name}
-.include {header}
-.include {netlist}
-.include {root}/ip/int1.spice
-.include {root}/ip/int2.spice
-.include {root}/ip/seiro.spice
-
-* reltol {reltol}: see RELTOL in the bench script
-.options reltol={reltol}
-
-* supplies and references ramp up together from 0 V
-vavdd avdd 0 pwl(0 0 {ramp} {vdd})
-vdvdd dvdd 0 pwl(0 0 {ramp} {vdd})
-vhvdd hvdd 0 pwl(0 0 {ramp} {vdd})
-vcore vdd_core 0 pwl(0 0 {ramp} {vdd_core})
-vcm_s vcm_s 0 pwl(0 0 {ramp} {vcm})
-rcm vcm_s vcm 10
-ccm vcm 0 1n
-vrefp_s vrefp_s 0 pwl(0 0 {ramp} {vrefp})
-rrefp vrefp_s vrefp 10
-crefp vrefp 0 1n
-vrefn_s vrefn_s 0 pwl(0 0 {ramp} {vrefn})
-rrefn vrefn_s vrefn 10
-crefn vrefn 0 1n
-iibias 0 ibias pwl(0 0 {ramp} 10u)
-
-* signal and working-point inputs through 1 kohm
-vinp_s inp_s 0 pwl(0 0 {ramp} {inp})
-rinp inp_s inp 1k
-vinn_s inn_s 0 pwl(0 0 {ramp} {inn})
-rinn inn_s inn 1k
-vwpp_s wpp_s 0 pwl(0 0 {ramp} {wpp})
-rwpp wpp_s wpp 1k
-vwpn_s wpn_s 0 pwl(0 0 {ramp} {wpn})
-rwpn wpn_s wpn 1k
-
-* clocks, 1 ns edges through 50 ohm
-vphi1_s phi1_s 0 pulse(0 {vdd} 0 1n 1n 89n 200n)
-rphi1 phi1_s phi1 50
-vphi1d_s phi1d_s 0 pulse(0 {vdd} 0 1n 1n 93n 200n)
-rphi1d phi1d_s phi1d 50
-vphi2_s phi2_s 0 pulse(0 {vdd} 100n 1n 1n 89n 200n)
-rphi2 phi2_s phi2 50
-vphi2d_s phi2d_s 0 pulse(0 {vdd} 100n 1n 1n 93n 200n)
-rphi2d phi2d_s phi2d 50
-vcarrier_s carrier_s 0 {carrier}
-rcarrier carrier_s carrier 50
-
-* core-domain controls
-vword word_s 0 pwl(0 0 {ramp} {vdd_core})
-rword0 word_s word0 50
-rword1 word_s word1 50
-rword2 word_s word2 50
-rword3 word_s word3 50
-vstep_s step_s 0 {step}
-rstep step_s test_step 50
-cbs_core bs_core 0 20f
-
-* macro
-xdut avdd dvdd hvdd vdd_core 0 ibias vcm vrefp vrefn inp inn wpp wpn
-+ phi1 phi1d phi2 phi2d carrier word0 word1 word2 word3 test_step bs bs_core heat seiro
-cbs bs 0 200f
-
-* bench pixel: 10 pF coupling, 0.5 pF node, R_B 100 kohm at 300 K with TCR -2 %/K
-* The thermal node holds the rise above 300 K in volts, G = 5e-8 W/K, C = G x 7 ms.
-vheat_i heat heat_c 0
-ccouple heat_c pix 10p
-cpix pix 0 0.5p
-bpix pix 0 i=v(pix)/({rpix}*(1-0.02*v(dtemp)))
-bjoule 0 dtemp i=v(pix)*v(pix)/({rpix}*(1-0.02*v(dtemp)))
-rtherm dtemp 0 2e7
-ctherm dtemp 0 3.5e-10
-
-.save v(bs) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(vcm) v(pix) v(dtemp) v(heat)
-+ v(xdut.tp) i(vavdd) i(vdvdd) i(vhvdd) i(vcore) i(vheat_i) v(avdd) v(dvdd) v(hvdd) v(vdd_core)
-.tran 1n {tstop} 0 5n uic
-
-.control
-run
-write run.raw
-.endc
-.end
-"""
+DECK = (ROOT / "benches" / "loop.sp").read_text()
 
 
-def build_deck(name, settings, env, clocks, reltol):
+def build_deck(name, settings, env, clocks, options):
     vdd = float(env["SIGNOFF_VDD"])
     vdd_core = float(env["SIGNOFF_VDD_CORE"])
     vcm = vdd / 2
@@ -136,47 +60,90 @@ def build_deck(name, settings, env, clocks, reltol):
     carrier = f"pulse(0 {vdd} 100n 1n 1n 44n 200n)" if settings["carrier"] else "0"
     return DECK.format(
         name=name.upper(), header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
-        ramp=RAMP, vdd=vdd, vdd_core=vdd_core, vcm=vcm, vrefp=vcm + 0.5, vrefn=vcm - 0.5,
+        options=options, ramp=RAMP, vdd=vdd, vdd_core=vdd_core, vcm=vcm, vrefp=vcm + 0.5, vrefn=vcm - 0.5,
         inp=vcm + settings["signal"] / 2, inn=vcm - settings["signal"] / 2,
         wpp=vcm + settings["working_point"] / 2, wpn=vcm - settings["working_point"] / 2,
-        carrier=carrier, step=step, rpix=R_PIXEL, tstop=clocks * PERIOD, reltol=reltol)
+        carrier=carrier, step=step, rpix=R_PIXEL, tstop=f"{clocks * PERIOD:.6g}",
+        every=f"{PROGRESS_CLOCKS * PERIOD:.6g}")
 
 
-def start(name, env, clocks, folder, reltol):
-    run_folder = folder / f"run_{name}"
-    run_folder.mkdir(parents=True, exist_ok=True)
-    (run_folder / "run.raw").unlink(missing_ok=True)
-    (run_folder / "run.sp").write_text(build_deck(name, RUNS[name], env, clocks, reltol))
-    log = open(run_folder / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT), log
+class Run:
+    def __init__(self, name, env, clocks, folder, options):
+        self.name = name
+        self.options = options
+        self.folder = folder / f"run_{name}"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "run.raw").unlink(missing_ok=True)
+        (self.folder / "run.sp").write_text(build_deck(name, RUNS[name], env, clocks, options))
+        self.log = open(self.folder / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.folder,
+                                        stdout=self.log, stderr=subprocess.STDOUT)
+        self.reached = 0.0
+
+    def cpu_so_far(self):
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+            return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        except (OSError, IndexError, ValueError):
+            return float("nan")
+
+    def progress(self):
+        """The last mark the run printed, or None when it has not passed a new one."""
+        text = (self.folder / "run.log").read_text(errors="replace")
+        marks = re.findall(r"condition met: stop\s+when time > ([-+0-9.eE]+)", text)
+        if not marks or float(marks[-1]) <= self.reached:
+            return None
+        self.reached = float(marks[-1])
+        return self.reached
+
+    def finished_whole(self, status, tstop):
+        self.log.close()
+        if os.waitstatus_to_exitcode(status) != 0:
+            return False
+        if "simulation(s) aborted" in (self.folder / "run.log").read_text(errors="replace").lower():
+            return False
+        try:
+            time = rawfile.read(self.folder / "run.raw")["time"]
+        except (OSError, rawfile.RawFileError, KeyError):
+            return False
+        return len(time) > 1 and time[-1] >= tstop * (1 - 1e-9)
 
 
-def run_all(names, env, clocks, folder):
-    """Runs side by side; returns CPU seconds, the reltol each finished at, and the failed runs."""
-    jobs = {name: start(name, env, clocks, folder, RELTOL) for name in names}
-    reltol = {name: RELTOL for name in names}
+def run_all(names, env, clocks, folder, options, retry):
+    """Runs side by side; returns CPU seconds, the options each finished with, and the failed runs."""
+    tstop = clocks * PERIOD
+    runs = {name: Run(name, env, clocks, folder, options) for name in names}
     cpu = {name: 0.0 for name in names}
     failed = []
-    pending = {job.pid: name for name, (job, _) in jobs.items()}
+    pending = {run.process.pid: name for name, run in runs.items()}
     while pending:
-        pid, status, usage = os.wait4(-1, 0)
+        pid, status, usage = os.wait4(-1, os.WNOHANG)
+        if pid == 0:
+            for name in sorted(pending.values()):
+                reached = runs[name].progress()
+                if reached is not None:
+                    clock = round(reached / PERIOD)
+                    rate = (cpu[name] + runs[name].cpu_so_far()) / clock
+                    print(f"# run {name}: clock {clock} of {clocks}, {rate:.2f} s of CPU a clock so far", flush=True)
+            wallclock.sleep(5)
+            continue
         if pid not in pending:
             continue
         name = pending.pop(pid)
-        jobs[name][1].close()
+        run = runs[name]
         cpu[name] += usage.ru_utime + usage.ru_stime
-        run_folder = folder / f"run_{name}"
-        log_text = (run_folder / "run.log").read_text(errors="replace").lower()
-        broken = os.waitstatus_to_exitcode(status) != 0 or "simulation(s) aborted" in log_text \
-            or "simulation interrupted" in log_text or not (run_folder / "run.raw").exists()
-        if broken and "timestep too small" in log_text and reltol[name] != RELTOL_RETRY:
-            (run_folder / "run.log").rename(run_folder / f"run.reltol{reltol[name]:g}.log")
-            reltol[name] = RELTOL_RETRY
-            jobs[name] = start(name, env, clocks, folder, RELTOL_RETRY)
-            pending[jobs[name][0].pid] = name
-        elif broken:
+        whole = run.finished_whole(status, tstop)
+        log_text = (run.folder / "run.log").read_text(errors="replace").lower()
+        if not whole and "timestep too small" in log_text and retry and run.options != retry:
+            (run.folder / "run.log").rename(run.folder / "run.first.log")
+            print(f"# run {name}: timestep too small, made again with {retry}", flush=True)
+            runs[name] = Run(name, env, clocks, folder, retry)
+            pending[runs[name].process.pid] = name
+        elif not whole:
             failed.append(name)
-    return cpu, reltol, failed
+        else:
+            print(f"# run {name}: finished, {cpu[name] / clocks:.2f} s of CPU a clock", flush=True)
+    return cpu, {name: run.options for name, run in runs.items()}, failed
 
 
 def main():
@@ -184,6 +151,9 @@ def main():
     parser.add_argument("--runs", default="a,b,c,d", help="runs to make, from a, b, c, d")
     parser.add_argument("--clocks", type=int, default=STARTUP_CLOCKS + SETTLE_CLOCKS + COUNT_CLOCKS)
     parser.add_argument("--measure-only", action="store_true", help="measure the runs already in SIGNOFF_DIR")
+    parser.add_argument("--reference", action="store_true",
+                        help=f"run at {REFERENCE} with no retry, to check the deck's options")
+    parser.add_argument("--options", help="deck options in place of the bench's own, with no retry")
     args = parser.parse_args()
 
     env = os.environ
@@ -197,10 +167,17 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     started = wallclock.monotonic()
     if not args.measure_only:
-        cpu, reltol, failed = run_all(names, env, args.clocks, folder)
+        if args.reference:
+            options, retry = REFERENCE, None
+        elif args.options:
+            options, retry = args.options, None
+        else:
+            options, retry = OPTIONS, RETRY
+        print(f"# {len(names)} runs of {args.clocks} clocks with options {options}", flush=True)
+        cpu, finished_with, failed = run_all(names, env, args.clocks, folder, options, retry)
         for name in names:
             print(f"cpu_s_per_clock_{name} = {cpu[name] / args.clocks:.3f}")
-            print(f"# run {name} finished at reltol {reltol[name]:g}")
+            print(f"# run {name} finished with options {finished_with[name]}")
         print(f"# wall time {wallclock.monotonic() - started:.0f} s for {args.clocks} clocks")
         if failed:
             sys.exit(f"loop: ngspice failed in run(s) {', '.join(failed)}; see run_*/run.log")
@@ -224,6 +201,7 @@ def main():
         density[name] = lm.ones_density(bits, count_start, COUNT_CLOCKS)
         ones[name] = int(np.sum(bits[count_start:count_start + COUNT_CLOCKS]))
         print(f"density_{name} = {density[name]:.5f}")
+        print(f"ones_{name} = {ones[name]}")
         results[name] = data
 
     ideal = {name: lm.ideal_density(RUNS[name]["signal"], RUNS[name]["working_point"])

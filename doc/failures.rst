@@ -136,3 +136,12 @@ Loop bench stopped by its own time limit at ss_cold
    runs of the loop and twenty offset seeds sharing the cores.
    Fix: ``minutes = 90``, from the measured CPU a clock and the number of runs that share
    the cores in CI.
+
+``make loop`` silent for 16 minutes
+   Cause: signoff keeps a command bench's output in the bench's ``command.log`` and prints
+   the figures only at the end, and ngspice in batch mode prints nothing while a transient
+   runs.
+   Fix: the loop deck pauses every 20 clocks (``stop when time > ...`` and ``resume``),
+   which writes the time reached to the run's log without moving any time point. The bench
+   turns that into a line for each run with its clock and CPU a clock so far, and
+   ``make loop`` follows ``command.log`` while signoff runs.

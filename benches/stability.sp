@@ -1,126 +1,126 @@
-* integrator loop stability by injection at the OTA gates and at cmc
+* integrator loop stability by injection between each core and its OTA input
+.include ../ip/int1_core.spice
+.include ../ip/int2_core.spice
 .include ../ip/ota1.spice
 .include ../ip/ota2.spice
 .include ../ip/cmfb.spice
 
-.param vcm={vdd/2}
+* The bench is centred on vcm: vss sits at -vdd/2 and avdd at +vdd/2, so that rshunt holds the summing
+* nodes that no switch reaches in a phase at vcm. Without it the operating point fails and becomes a
+* transient one that leaves the outputs far from balance.
+.options rshunt=1e12
+.param vcm=0
 
-vavdd avdd 0 {vdd}
-vss vss 0 0
-vcm vcm 0 {vcm}
+vavdd avdd 0 {vdd/2}
+vss vss 0 {-vdd/2}
+vcm vcm_s 0 {vcm}
+vrefp vrefp_s 0 {vcm+0.5}
+vrefn vrefn_s 0 {vcm-0.5}
 iib1a avdd ib1a 10u
 iib1b avdd ib1b 10u
 iib2a avdd ib2a 10u
 iib2b avdd ib2b 10u
 
-* static cmfb clocks, the phi2 copies take them swapped
-* The 1 Gohm paths and the tanh fixtures only set the operating point, the clocked switches do this on chip.
-vq1 q1s 0 {vdd}
-vq1b q1bs 0 0
-vq2 q2s 0 0
-vq2b q2bs 0 {vdd}
-rq1 q1s q1 50
-rq1b q1bs q1b 50
-rq2 q2s q2 50
-rq2b q2bs q2b 50
+* references through 10 ohm and 1 nF, one set for each loop
+.subckt refs vcm vrefp vrefn vcm_s vrefp_s vrefn_s
+rcm vcm_s vcm 10
+ccm vcm 0 1n
+rrefp vrefp_s vrefp 10
+crefp vrefp 0 1n
+rrefn vrefn_s vrefn 10
+crefn vrefn 0 1n
+.ends refs
+xr1a vcm1a vrefp1a vrefn1a vcm_s vrefp_s vrefn_s refs
+xr1b vcm1b vrefp1b vrefn1b vcm_s vrefp_s vrefn_s refs
+xr2a vcm2a vrefp2a vrefn2a vcm_s vrefp_s vrefn_s refs
+xr2b vcm2b vrefp2b vrefn2b vcm_s vrefp_s vrefn_s refs
 
-* int1 in phi1: output held through Ch, offset stored on Cst
+* switch gates held static through 50 ohm, hia and loa in phi1, hib and lob in phi2
+vhi hi_s 0 {vdd/2}
+vlo lo_s 0 {-vdd/2}
+rhia hi_s hia 50
+rloa lo_s loa 50
+rhib hi_s hib 50
+rlob lo_s lob 50
+
+* The 1 Gohm paths and the tanh fixtures only set the operating point, the clocked switches do this on chip.
+
+* int1 in phi1: p1 and p1d on, output held through Ch, offset stored on Cst, int2 sampling the output
+* OTA side g1ap, g1an and core side n1ap, n1an of the break; the OTA's inp is the core's gn
+xk1a vcm1a vcm1a vcm1a vcm1a vrefp1a vrefn1a vcm1a n1an n1ap o1ap o1an
++ hia loa loa hia hia loa loa hia loa hia loa hia loa hia avdd vss int1_core
 xo1a g1ap g1an o1ap o1an c1a vb1a ib1a avdd vss ota1
-xf1a o1ap o1an c1an vcm vb1a q1 q1b q2 q2b avdd vss cmfb
+xf1a o1ap o1an c1an vcm1a vb1a hia loa loa hia avdd vss cmfb
+xl1a o1ap o1an vrefp1a vrefn1a vcm1a vcm1a vcm1a vcm1a vcm1a
++ hia loa loa hia hia loa loa hia loa hia avdd vss int2_core
 vi1ap g1ap n1ap dc 0 ac 0.5
 vi1an g1an n1an dc 0 ac 0.5 180
 vc1a c1a c1an dc 0 ac 0
-rh1ap n1ap h1ap 2k
-rh1an n1an h1an 2k
-ch1ap o1an h1ap 500f
-ch1an o1ap h1an 500f
-cst1ap n1ap s1ap 500f
-cst1an n1an s1an 500f
-rs1ap s1ap vcm 2k
-rs1an s1an vcm 2k
-cs1ap s1ap vcm 625f
-cs1an s1an vcm 625f
-cw1ap s1ap 0 60f
-cw1an s1an 0 60f
-ci1ap o1an x1ap 1p
-ci1an o1ap x1an 1p
-cx1ap x1ap 0 20f
-cx1an x1an 0 20f
-rx1ap x1ap vcm 1e9
-rx1an x1an vcm 1e9
-rt1ap o1ap t1ap 2k
-rt1an o1an t1an 2k
-ct1ap t1ap vcm 500f
-ct1an t1an vcm 500f
-rd1ap o1an n1ap 1e9
-rd1an o1ap n1an 1e9
-bcm1a e1a 0 v='v(vb1a)+0.5*tanh(20*((v(o1ap)+v(o1an))/2-v(vcm)))'
+rd1ap o1ap n1an 1e9
+rd1an o1an n1ap 1e9
+bcm1a e1a 0 v='v(vb1a)+0.5*tanh(20*((v(o1ap)+v(o1an))/2-v(vcm1a)))'
 rcm1a e1a c1an 1e9
 
-* int1 in phi2: integrating into Ci, gate on S through Cst
+* int1 in phi2: p2, rp and tn on, integrating into Ci with the gate on the summing node through Cst
+xk1b vcm1b vcm1b vcm1b vcm1b vrefp1b vrefn1b vcm1b n1bn n1bp o1bp o1bn
++ lob hib hib lob lob hib hib lob lob hib lob hib hib lob avdd vss int1_core
 xo1b g1bp g1bn o1bp o1bn c1b vb1b ib1b avdd vss ota1
-xf1b o1bp o1bn c1bn vcm vb1b q2 q2b q1 q1b avdd vss cmfb
+xf1b o1bp o1bn c1bn vcm1b vb1b lob hib hib lob avdd vss cmfb
+xl1b o1bp o1bn vrefp1b vrefn1b vcm1b vcm1b vcm1b vcm1b vcm1b
++ lob hib hib lob lob hib hib lob lob hib avdd vss int2_core
 vi1bp g1bp n1bp dc 0 ac 0.5
 vi1bn g1bn n1bn dc 0 ac 0.5 180
 vc1b c1b c1bn dc 0 ac 0
-cst1bp n1bp s1bp 500f
-cst1bn n1bn s1bn 500f
-cs1bp s1bp vcm 625f
-cs1bn s1bn vcm 625f
-cw1bp s1bp 0 60f
-cw1bn s1bn 0 60f
-rs1bp s1bp x1bp 2k
-rs1bn s1bn x1bn 2k
-ci1bp o1bn x1bp 1p
-ci1bn o1bp x1bn 1p
-rh1bp h1bp vcm 2k
-rh1bn h1bn vcm 2k
-ch1bp o1bn h1bp 500f
-ch1bn o1bp h1bn 500f
-rx1bp s1bp vcm 1e9
-rx1bn s1bn vcm 1e9
-rd1bp o1bn n1bp 1e9
-rd1bn o1bp n1bn 1e9
-bcm1b e1b 0 v='v(vb1b)+0.5*tanh(20*((v(o1bp)+v(o1bn))/2-v(vcm)))'
+rd1bp o1bp n1bn 1e9
+rd1bn o1bn n1bp 1e9
+bcm1b e1b 0 v='v(vb1b)+0.5*tanh(20*((v(o1bp)+v(o1bn))/2-v(vcm1b)))'
 rcm1b e1b c1bn 1e9
 
-* int2 in phi1: Ci2 alone on the summing node
+* int1 wire estimates, as in int1 and seiro
+cw1ap g1ap 0 10f
+cw1an g1an 0 10f
+cw1bp g1bp 0 10f
+cw1bn g1bn 0 10f
+cq1ap o1ap 0 55f
+cq1an o1an 0 55f
+cq1bp o1bp 0 55f
+cq1bn o1bn 0 55f
+
+* int2 in phi1: Ci2 alone on the summing node, input through 1 kohm from a held int1 output
+xk2a i2ap i2an vrefp2a vrefn2a vcm2a n2an n2ap o2ap o2an
++ hia loa loa hia hia loa loa hia loa hia avdd vss int2_core
 xo2a g2ap g2an o2ap o2an c2a vb2a ib2a avdd vss ota2
-xf2a o2ap o2an c2an vcm vb2a q1 q1b q2 q2b avdd vss cmfb
+xf2a o2ap o2an c2an vcm2a vb2a hia loa loa hia avdd vss cmfb
+ri2ap vcm2a i2ap 1k
+ri2an vcm2a i2an 1k
 vi2ap g2ap n2ap dc 0 ac 0.5
 vi2an g2an n2an dc 0 ac 0.5 180
 vc2a c2a c2an dc 0 ac 0
-ci2ap o2an n2ap 1p
-ci2an o2ap n2an 1p
-cw2ap n2ap 0 40f
-cw2an n2an 0 40f
-cq2ap o2ap 0 30f
-cq2an o2an 0 30f
-rd2ap o2an n2ap 1e9
-rd2an o2ap n2an 1e9
-bcm2a e2a 0 v='v(vb2a)+0.5*tanh(20*((v(o2ap)+v(o2an))/2-v(vcm)))'
+rd2ap o2ap n2an 1e9
+rd2an o2an n2ap 1e9
+bcm2a e2a 0 v='v(vb2a)+0.5*tanh(20*((v(o2ap)+v(o2an))/2-v(vcm2a)))'
 rcm2a e2a c2an 1e9
 
-* int2 in phi2: Cs2 joins the summing node
+* int2 in phi2: Cs2 joins the summing node, its plate on vrefp
+xk2b i2bp i2bn vrefp2b vrefn2b vcm2b n2bn n2bp o2bp o2bn
++ lob hib hib lob lob hib hib lob lob hib avdd vss int2_core
 xo2b g2bp g2bn o2bp o2bn c2b vb2b ib2b avdd vss ota2
-xf2b o2bp o2bn c2bn vcm vb2b q2 q2b q1 q1b avdd vss cmfb
+xf2b o2bp o2bn c2bn vcm2b vb2b lob hib hib lob avdd vss cmfb
+ri2bp vcm2b i2bp 1k
+ri2bn vcm2b i2bn 1k
 vi2bp g2bp n2bp dc 0 ac 0.5
 vi2bn g2bn n2bn dc 0 ac 0.5 180
 vc2b c2b c2bn dc 0 ac 0
-ci2bp o2bn n2bp 1p
-ci2bn o2bp n2bn 1p
-cw2bp n2bp 0 40f
-cw2bn n2bn 0 40f
-rs2bp n2bp y2bp 2k
-rs2bn n2bn y2bn 2k
-cs2bp y2bp vcm 500f
-cs2bn y2bn vcm 500f
-cq2bp o2bp 0 30f
-cq2bn o2bn 0 30f
-rd2bp o2bn n2bp 1e9
-rd2bn o2bp n2bn 1e9
-bcm2b e2b 0 v='v(vb2b)+0.5*tanh(20*((v(o2bp)+v(o2bn))/2-v(vcm)))'
+rd2bp o2bp n2bn 1e9
+rd2bn o2bn n2bp 1e9
+bcm2b e2b 0 v='v(vb2b)+0.5*tanh(20*((v(o2bp)+v(o2bn))/2-v(vcm2b)))'
 rcm2b e2b c2bn 1e9
+
+* int2 output wires and the comparator input, estimates
+cq2ap o2ap 0 75f
+cq2an o2an 0 75f
+cq2bp o2bp 0 75f
+cq2bn o2bn 0 75f
 
 * current injectors for the second half of each loop measurement
 ij1ap 0 g1ap dc 0 ac 0

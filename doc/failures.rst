@@ -145,3 +145,12 @@ Loop bench stopped by its own time limit at ss_cold
    which writes the time reached to the run's log without moving any time point. The bench
    turns that into a line for each run with its clock and CPU a clock so far, and
    ``make loop`` follows ``command.log`` while signoff runs.
+
+Operating point of the stability bench fell back to a transient one
+   Cause: once the loops were closed through int1_core itself, its summing nodes had no DC
+   path in a held phase other than the off switches. Newton, gmin and source stepping all
+   failed, and the transient operating point left the phi2 outputs 0.48 V apart and the
+   common modes 0.32 V above vcm.
+   Fix: the stability, noise and OTA benches are centred on vcm (vss at −vdd/2, avdd at
+   +vdd/2) with ``rshunt=1e12``, which holds those nodes at vcm. The operating points now
+   converge at once.

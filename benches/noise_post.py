@@ -13,15 +13,16 @@ from seiro import noise  # noqa: E402
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    frequency, density = noise.read_spectrum(folder / "noise_spectrum.txt")
-    unit = noise.read_unit_capacitance((folder / "run.log").read_text(errors="replace"))
-    for name, value in noise.estimate(frequency, density, unit, temperature_k).items():
+    frequency, density = noise.read_spectrum(folder / "noise_spectrum.raw")
+    capacitance = noise.read_capacitances((folder / "run.log").read_text(errors="replace"))
+    for name, value in noise.estimate(frequency, density, capacitance, temperature_k).items():
         print(f"{name} = {value:.3f}")
-    print("# estimate from .noise plus kT/C; ngspice has no periodic noise analysis")
+    print(f"noise_storage_gain = {capacitance['summing'] / capacitance['cs']:.4f}")
+    print("# estimate from .noise of OTA1 alone plus kT/C; ngspice has no periodic noise analysis")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (noise.NoiseError, KeyError, OSError) as error:
+    except (noise.NoiseError, KeyError, OSError, ValueError) as error:
         sys.exit(f"noise: {error}")

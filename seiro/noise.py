@@ -4,13 +4,15 @@ import re
 
 import numpy as np
 
+from seiro import rawfile
+
 BOLTZMANN = 1.380649e-23
 PERIOD = 200e-9
 OSR = 256
 CDS_DELAY = PERIOD / 2
 
-UNITS = {"cs": 4, "cwp": 1, "cst": 4, "ci": 8}
-SUMMING_PARASITIC = 65e-15
+# capacitances the noise bench measures, with a window twice the design value either way
+DESIGN_FF = {"cs": 500, "cwp": 125, "cst": 500, "ci": 1000, "summing": 690}
 
 
 class NoiseError(ValueError):
@@ -22,9 +24,11 @@ def ktc_sampling(temperature_k, cs, cwp, osr=OSR):
     return np.sqrt(4 * BOLTZMANN * temperature_k * (cs + cwp) / (cs ** 2 * osr))
 
 
-def ktc_storage(temperature_k, cs, cwp, cst, parasitic=SUMMING_PARASITIC, osr=OSR):
-    """Cst sampled on both sides in phi1; its error at the summing node moves (Cs+Cwp+Cp)/Cs of charge."""
-    gain = (cs + cwp + parasitic) / cs
+def ktc_storage(temperature_k, cst, gain, osr=OSR):
+    """Cst sampled on both sides in phi1; in phi2 its error moves the summing node's charge.
+
+    gain is the summing node's capacitance (Cs, Cwp and parasitics, not Ci or Cst) over Cs.
+    """
     return np.sqrt(2 * BOLTZMANN * temperature_k / cst / osr) * gain
 
 
@@ -44,36 +48,60 @@ def ota_sampled(frequency, density_across_ci, cs, ci, delay=CDS_DELAY, osr=OSR):
     return np.sqrt(variance / osr) * ci / cs
 
 
-def read_spectrum(path):
-    """Frequency and the output density from a wrdata file of onoise_spectrum and inoise_spectrum."""
+def ota_density(vectors, instance="xota"):
+    """Output density from the devices inside one instance, summed in power.
+
+    vectors maps the names of a noise1 plot to their values. ngspice gives each device's
+    density as onoise_<device> in V/sqrt(Hz), and each of its generators as
+    onoise_<device>_<generator>, which are left out here because the device holds them.
+    """
+    if "frequency" not in vectors:
+        raise NoiseError("the noise plot has no frequency vector")
+    names = [name for name in vectors
+             if name.startswith("onoise_") and name not in ("onoise_spectrum", "onoise_total")]
+    generators = {name for name in names for device in names if name.startswith(device + "_")}
+    marker = f".{instance}."
+    devices = [name for name in names
+               if name not in generators and marker in f".{name[len('onoise_'):]}"]
+    if not devices:
+        raise NoiseError(f"the noise plot has no device inside {instance}")
+    power = np.sum([np.asarray(vectors[name], dtype=float) ** 2 for name in devices], axis=0)
+    if not np.all(np.isfinite(power)):
+        raise NoiseError(f"the noise of {instance} is not finite")
+    return np.asarray(vectors["frequency"], dtype=float), np.sqrt(power)
+
+
+def read_spectrum(path, instance="xota"):
+    """Frequency and the output density of one instance, from a raw file of the noise1 plot."""
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
+        vectors = rawfile.read(path)
+    except (OSError, rawfile.RawFileError) as error:
         raise NoiseError(f"{path}: {error}") from error
-    if table.shape[1] < 2 or table.shape[0] < 2:
-        raise NoiseError(f"{path}: too few columns or rows")
-    return table[:, 0], table[:, 1]
+    return ota_density(vectors, instance)
 
 
-def read_unit_capacitance(log_text):
-    found = re.findall(r"^unit_cap_ff\s*=\s*([-+0-9.eE]+)\s*$", log_text, flags=re.MULTILINE)
-    if len(found) != 1:
-        raise NoiseError("the run log gives no single unit_cap_ff line")
-    value = float(found[0]) * 1e-15
-    if not 50e-15 < value < 250e-15:
-        raise NoiseError(f"unit capacitance {value:g} F is not a 125 fF unit")
-    return value
+def read_capacitances(log_text):
+    """The capacitances the noise bench printed, in farads."""
+    values = {}
+    for name, design in DESIGN_FF.items():
+        found = re.findall(rf"^noise_{name}_ff\s*=\s*([-+0-9.eE]+)\s*$", log_text, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise NoiseError(f"the run log gives no single noise_{name}_ff line")
+        value = float(found[0])
+        if not design / 2 < value < design * 2:
+            raise NoiseError(f"{name} of {value:g} fF is far from its design value of {design} fF")
+        values[name] = value * 1e-15
+    if values["summing"] <= values["cs"] + values["cwp"]:
+        raise NoiseError("the summing node measures less than Cs and Cwp together")
+    return values
 
 
-def estimate(frequency, density, unit, temperature_k):
-    cs = UNITS["cs"] * unit
-    cwp = UNITS["cwp"] * unit
-    cst = UNITS["cst"] * unit
-    ci = UNITS["ci"] * unit
+def estimate(frequency, density, capacitance, temperature_k):
+    cs = capacitance["cs"]
     parts = {
-        "noise_ota_uv": ota_sampled(frequency, density, cs, ci) * 1e6,
-        "noise_ktc_sampling_uv": ktc_sampling(temperature_k, cs, cwp) * 1e6,
-        "noise_ktc_storage_uv": ktc_storage(temperature_k, cs, cwp, cst) * 1e6,
+        "noise_ota_uv": ota_sampled(frequency, density, cs, capacitance["ci"]) * 1e6,
+        "noise_ktc_sampling_uv": ktc_sampling(temperature_k, cs, capacitance["cwp"]) * 1e6,
+        "noise_ktc_storage_uv": ktc_storage(temperature_k, capacitance["cst"], capacitance["summing"] / cs) * 1e6,
     }
     parts["input_noise_uv"] = float(np.sqrt(sum(value ** 2 for value in parts.values())))
     return parts

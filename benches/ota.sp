@@ -1,16 +1,23 @@
-* ota open-loop figures with integrating-phase loads
+* ota open-loop figures with the integrating-phase loads of the cores
+.include ../ip/int1_core.spice
+.include ../ip/int2_core.spice
 .include ../ip/ota1.spice
 .include ../ip/ota2.spice
 .include ../ip/cmfb.spice
 
-.param vcm={vdd/2}
+* The bench is centred on vcm: vss sits at -vdd/2 and avdd at +vdd/2, so that rshunt holds the summing
+* nodes, which no switch reaches in phi2, at vcm. Without it the operating point fails.
+.options rshunt=1e12
+.param vcm=0
 
 * supplies, one per OTA under test so each current is read alone
-vss vss 0 0
-vcm vcm 0 {vcm}
-vavdd_a1 avdd_a1 0 {vdd}
-vavdd_a2 avdd_a2 0 {vdd}
-vavdd avdd 0 {vdd}
+vss vss 0 {-vdd/2}
+vcm_s vcm_s 0 {vcm}
+vrefp_s vrefp_s 0 {vcm+0.5}
+vrefn_s vrefn_s 0 {vcm-0.5}
+vavdd_a1 avdd_a1 0 {vdd/2}
+vavdd_a2 avdd_a2 0 {vdd/2}
+vavdd avdd 0 {vdd/2}
 iib_a1 avdd_a1 ib_a1 10u
 iib_a2 avdd_a2 ib_a2 10u
 iib_b1 avdd ib_b1 10u
@@ -18,61 +25,51 @@ iib_b2 avdd ib_b2 10u
 iib_c1 avdd ib_c1 10u
 iib_c2 avdd ib_c2 10u
 
-* cmfb clocks held in the integrating phase
-vp1 p1s 0 0
-vp1b p1bs 0 {vdd}
-vp2 p2s 0 {vdd}
-vp2b p2bs 0 0
-rp1 p1s p1 50
-rp1b p1bs p1b 50
-rp2 p2s p2 50
-rp2b p2bs p2b 50
+* references through 10 ohm and 1 nF
+rcm vcm_s vcm 10
+ccm vcm 0 1n
+rrefp vrefp_s vrefp 10
+crefp vrefp 0 1n
+rrefn vrefn_s vrefn 10
+crefn vrefn 0 1n
 
-* open loop, ota1: gates driven, phi2 network as load with its gate end grounded
+* switch gates held in phi2 through 50 ohm: p2, rp and tn on
+vhi hi_s 0 {vdd/2}
+vlo lo_s 0 {-vdd/2}
+rhi hi_s hi 50
+rlo lo_s lo 50
+
+* open loop, ota1: gates driven, int1_core in phi2 as load with its gate pins on vcm
 vina1p sa1p 0 dc {vcm} ac 0.5
 vina1n sa1n 0 dc {vcm} ac 0.5 180
 rina1p sa1p ga1p 1k
 rina1n sa1n ga1n 1k
 xa1 ga1p ga1n oa1p oa1n cma1 vbcma1 ib_a1 avdd_a1 vss ota1
-xfa1 oa1p oa1n cma1 vcm vbcma1 p1 p1b p2 p2b avdd_a1 vss cmfb
-cst_a1p vcm sa1p_s 500f
-cst_a1n vcm sa1n_s 500f
-cs_a1p sa1p_s vcm 625f
-cs_a1n sa1n_s vcm 625f
-cw_a1p sa1p_s 0 60f
-cw_a1n sa1n_s 0 60f
-rsw_a1p sa1p_s xa1p 2k
-rsw_a1n sa1n_s xa1n 2k
-ci_a1p xa1p oa1n 1p
-ci_a1n xa1n oa1p 1p
-ch_a1p oa1n vcm 500f
-ch_a1n oa1p vcm 500f
-rdc_a1p sa1p_s vcm 1e9
-rdc_a1n sa1n_s vcm 1e9
+xfa1 oa1p oa1n cma1 vcm vbcma1 lo hi hi lo avdd_a1 vss cmfb
+xla1 vcm vcm vcm vcm vrefp vrefn vcm vcm vcm oa1p oa1n
++ lo hi hi lo lo hi hi lo lo hi lo hi hi lo avdd vss int1_core
+cw_a1p oa1p 0 55f
+cw_a1n oa1n 0 55f
 * The common-mode fixtures act at DC only. Their gain stays at 10 because a stiffer loop makes the operating
 * point fail at ss_cold.
 bcm_a1 cmx_a1 0 v='v(vbcma1)+0.5*tanh(20*((v(oa1p)+v(oa1n))/2-v(vcm)))'
 rcm_a1 cmx_a1 cma1 1e9
 
-* open loop, ota2: Ci2 into a copy of the summing node, cg_* standing in for the gate
+* open loop, ota2: int2_core in phi2 as load, its summing pins a copy of the gate with cg_* standing in
 vina2p sa2p 0 dc {vcm} ac 0.5
 vina2n sa2n 0 dc {vcm} ac 0.5 180
 rina2p sa2p ga2p 1k
 rina2n sa2n ga2n 1k
 xa2 ga2p ga2n oa2p oa2n cma2 vbcma2 ib_a2 avdd_a2 vss ota2
-xfa2 oa2p oa2n cma2 vcm vbcma2 p1 p1b p2 p2b avdd_a2 vss cmfb
-cs_a2p sa2p_s vcm 500f
-cs_a2n sa2n_s vcm 500f
-cw_a2p sa2p_s 0 40f
-cw_a2n sa2n_s 0 40f
+xfa2 oa2p oa2n cma2 vcm vbcma2 lo hi hi lo avdd_a2 vss cmfb
+xla2 vcm vcm vrefp vrefn vcm sa2p_s sa2n_s oa2p oa2n
++ lo hi hi lo lo hi hi lo lo hi avdd vss int2_core
 cg_a2p sa2p_s 0 50f
 cg_a2n sa2n_s 0 50f
-ci_a2p sa2p_s oa2n 1p
-ci_a2n sa2n_s oa2p 1p
 rdc_a2p sa2p_s vcm 1e9
 rdc_a2n sa2n_s vcm 1e9
-ccmp_a2p oa2p 0 30f
-ccmp_a2n oa2n 0 30f
+ccmp_a2p oa2p 0 75f
+ccmp_a2n oa2n 0 75f
 bcm_a2 cmx_a2 0 v='v(vbcma2)+0.5*tanh(20*((v(oa2p)+v(oa2n))/2-v(vcm)))'
 rcm_a2 cmx_a2 cma2 1e9
 
@@ -89,48 +86,39 @@ xb2 gb2p gb2n ob2p ob2n cmb2 vbcmb2 ib_b2 avdd vss ota2
 bcm_b2 cmx_b2 0 v='v(vbcmb2)+0.5*tanh(20*((v(ob2p)+v(ob2n))/2-v(vcm)))'
 rcm_b2 cmx_b2 cmb2 1e6
 
-* integrating phase with a full reference step on the sampling plates
+* integrating phase with a full reference step on the sampling plates, through the cores' rp switches
 vstp stp 0 pulse(0 1 10n 1n 1n 99n 400n)
-estpp stpp 0 vol='v(vcm)-0.5+v(stp)'
-estpn stpn 0 vol='v(vcm)+0.5-v(stp)'
-rstpp stpp plp 1k
-rstpn stpn pln 1k
+* The p plates fall, so each p output rises first as in the slew measures below.
+estpp stpp 0 vol='v(vcm)+0.5-v(stp)'
+estpn stpn 0 vol='v(vcm)-0.5+v(stp)'
+rstp1p stpp plp1 1k
+rstp1n stpn pln1 1k
+rstp2p stpp plp2 1k
+rstp2n stpn pln2 1k
 
-xc1 gc1p gc1n oc1p oc1n cmc1 vbcmc1 ib_c1 avdd vss ota1
-xfc1 oc1p oc1n cmc1 vcm vbcmc1 p1 p1b p2 p2b avdd vss cmfb
-cs_c1p plp sc1p 500f
-cs_c1n pln sc1n 500f
-cwp_c1p sc1p vcm 125f
-cwp_c1n sc1n vcm 125f
-cw_c1p sc1p 0 60f
-cw_c1n sc1n 0 60f
-cst_c1p sc1p gc1p 500f
-cst_c1n sc1n gc1n 500f
-rsw_c1p sc1p xc1p 2k
-rsw_c1n sc1n xc1n 2k
-ci_c1p xc1p oc1n 1p
-ci_c1n xc1n oc1p 1p
-ch_c1p oc1n vcm 500f
-ch_c1n oc1p vcm 500f
-rdc_c1p sc1p vcm 1e9
-rdc_c1n sc1n vcm 1e9
-rfb_c1p oc1n gc1p 1e9
-rfb_c1n oc1p gc1n 1e9
+* ota1 closed through int1_core; the OTA's inp is the core's gn
+xc1 gc1n gc1p oc1p oc1n cmc1 vbcmc1 ib_c1 avdd vss ota1
+xfc1 oc1p oc1n cmc1 vcm vbcmc1 lo hi hi lo avdd vss cmfb
+xkc1 vcm vcm vcm vcm plp1 pln1 vcm gc1p gc1n oc1p oc1n
++ lo hi hi lo lo hi hi lo lo hi lo hi hi lo avdd vss int1_core
+cw_c1gp gc1p 0 10f
+cw_c1gn gc1n 0 10f
+cw_c1p oc1p 0 55f
+cw_c1n oc1n 0 55f
+rfb_c1p oc1p gc1p 1e9
+rfb_c1n oc1n gc1n 1e9
 bcm_c1 cmx_c1 0 v='v(vbcmc1)+0.5*tanh(20*((v(oc1p)+v(oc1n))/2-v(vcm)))'
 rcm_c1 cmx_c1 cmc1 1e9
 
-xc2 sc2p sc2n oc2p oc2n cmc2 vbcmc2 ib_c2 avdd vss ota2
-xfc2 oc2p oc2n cmc2 vcm vbcmc2 p1 p1b p2 p2b avdd vss cmfb
-cs_c2p plp sc2p 500f
-cs_c2n pln sc2n 500f
-cw_c2p sc2p 0 40f
-cw_c2n sc2n 0 40f
-ci_c2p sc2p oc2n 1p
-ci_c2n sc2n oc2p 1p
-ccmp_c2p oc2p 0 30f
-ccmp_c2n oc2n 0 30f
-rfb_c2p oc2n sc2p 1e9
-rfb_c2n oc2p sc2n 1e9
+* ota2 closed through int2_core; the OTA's inp is the core's sn
+xc2 sc2n sc2p oc2p oc2n cmc2 vbcmc2 ib_c2 avdd vss ota2
+xfc2 oc2p oc2n cmc2 vcm vbcmc2 lo hi hi lo avdd vss cmfb
+xkc2 vcm vcm plp2 pln2 vcm sc2p sc2n oc2p oc2n
++ lo hi hi lo lo hi hi lo lo hi avdd vss int2_core
+ccmp_c2p oc2p 0 75f
+ccmp_c2n oc2n 0 75f
+rfb_c2p oc2p sc2p 1e9
+rfb_c2n oc2n sc2n 1e9
 bcm_c2 cmx_c2 0 v='v(vbcmc2)+0.5*tanh(20*((v(oc2p)+v(oc2n))/2-v(vcm)))'
 rcm_c2 cmx_c2 cmc2 1e9
 

@@ -5,7 +5,7 @@ SEIRO in-band noise, .noise of the first integrator held in its integrating phas
 
 * The bench is centred on vcm: vss sits at -vdd/2 and avdd at +vdd/2, so that rshunt holds the summing
 * nodes, which no switch reaches in phi2, at vcm. Without it the operating point fails.
-.options rshunt=1e12
+.options rshunt=1e10
 .csparam vdd={vdd}
 
 vavdd avdd 0 {vdd/2}

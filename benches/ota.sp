@@ -7,7 +7,7 @@
 
 * The bench is centred on vcm: vss sits at -vdd/2 and avdd at +vdd/2, so that rshunt holds the summing
 * nodes, which no switch reaches in phi2, at vcm. Without it the operating point fails.
-.options rshunt=1e12
+.options rshunt=1e10
 .param vcm=0
 
 * supplies, one per OTA under test so each current is read alone
@@ -53,7 +53,7 @@ cw_a1n oa1n 0 55f
 * The common-mode fixtures act at DC only. Their gain stays at 10 because a stiffer loop makes the operating
 * point fail at ss_cold.
 bcm_a1 cmx_a1 0 v='v(vbcma1)+0.5*tanh(20*((v(oa1p)+v(oa1n))/2-v(vcm)))'
-rcm_a1 cmx_a1 cma1 1e9
+rcm_a1 cmx_a1 cma1 1e8
 
 * open loop, ota2: int2_core in phi2 as load, its summing pins a copy of the gate with cg_* standing in
 vina2p sa2p 0 dc {vcm} ac 0.5
@@ -71,7 +71,7 @@ rdc_a2n sa2n_s vcm 1e9
 ccmp_a2p oa2p 0 75f
 ccmp_a2n oa2n 0 75f
 bcm_a2 cmx_a2 0 v='v(vbcma2)+0.5*tanh(20*((v(oa2p)+v(oa2n))/2-v(vcm)))'
-rcm_a2 cmx_a2 cma2 1e9
+rcm_a2 cmx_a2 cma2 1e8
 
 * DC transfer for gain and swing, both OTAs on one swept input
 vx x 0 0
@@ -96,7 +96,8 @@ rstp1n stpn pln1 1k
 rstp2p stpp plp2 1k
 rstp2n stpn pln2 1k
 
-* ota1 closed through int1_core; the OTA's inp is the core's gn
+* ota1 closed through int1_core; the OTA's inp is the core's gn. The gate paths return only the
+* differential output, so the gates' common mode stays at vcm.
 xc1 gc1n gc1p oc1p oc1n cmc1 vbcmc1 ib_c1 avdd vss ota1
 xfc1 oc1p oc1n cmc1 vcm vbcmc1 lo hi hi lo avdd vss cmfb
 xkc1 vcm vcm vcm vcm plp1 pln1 vcm gc1p gc1n oc1p oc1n
@@ -105,10 +106,12 @@ cw_c1gp gc1p 0 10f
 cw_c1gn gc1n 0 10f
 cw_c1p oc1p 0 55f
 cw_c1n oc1n 0 55f
-rfb_c1p oc1p gc1p 1e9
-rfb_c1n oc1n gc1n 1e9
+bfb_c1p fb_c1p 0 v='v(vcm)+(v(oc1p)-v(oc1n))/2'
+rfb_c1p fb_c1p gc1p 1e9
+bfb_c1n fb_c1n 0 v='v(vcm)-(v(oc1p)-v(oc1n))/2'
+rfb_c1n fb_c1n gc1n 1e9
 bcm_c1 cmx_c1 0 v='v(vbcmc1)+0.5*tanh(20*((v(oc1p)+v(oc1n))/2-v(vcm)))'
-rcm_c1 cmx_c1 cmc1 1e9
+rcm_c1 cmx_c1 cmc1 1e8
 
 * ota2 closed through int2_core; the OTA's inp is the core's sn
 xc2 sc2n sc2p oc2p oc2n cmc2 vbcmc2 ib_c2 avdd vss ota2
@@ -117,10 +120,12 @@ xkc2 vcm vcm plp2 pln2 vcm sc2p sc2n oc2p oc2n
 + lo hi hi lo lo hi hi lo lo hi avdd vss int2_core
 ccmp_c2p oc2p 0 75f
 ccmp_c2n oc2n 0 75f
-rfb_c2p oc2p sc2p 1e9
-rfb_c2n oc2n sc2n 1e9
+bfb_c2p fb_c2p 0 v='v(vcm)+(v(oc2p)-v(oc2n))/2'
+rfb_c2p fb_c2p sc2p 1e9
+bfb_c2n fb_c2n 0 v='v(vcm)-(v(oc2p)-v(oc2n))/2'
+rfb_c2n fb_c2n sc2n 1e9
 bcm_c2 cmx_c2 0 v='v(vbcmc2)+0.5*tanh(20*((v(oc2p)+v(oc2n))/2-v(vcm)))'
-rcm_c2 cmx_c2 cmc2 1e9
+rcm_c2 cmx_c2 cmc2 1e8
 
 .control
 save none

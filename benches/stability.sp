@@ -8,7 +8,7 @@
 * The bench is centred on vcm: vss sits at -vdd/2 and avdd at +vdd/2, so that rshunt holds the summing
 * nodes that no switch reaches in a phase at vcm. Without it the operating point fails and becomes a
 * transient one that leaves the outputs far from balance.
-.options rshunt=1e12
+.options rshunt=1e10
 .param vcm=0
 
 vavdd avdd 0 {vdd/2}
@@ -44,6 +44,8 @@ rhib hi_s hib 50
 rlob lo_s lob 50
 
 * The 1 Gohm paths and the tanh fixtures only set the operating point, the clocked switches do this on chip.
+* The gate paths return only the differential output and hold the gates' common mode at vcm, because
+* plain resistors from the outputs let phi2 settle with both outputs at the rail at ff_hot.
 
 * int1 in phi1: p1 and p1d on, output held through Ch, offset stored on Cst, int2 sampling the output
 * OTA side g1ap, g1an and core side n1ap, n1an of the break; the OTA's inp is the core's gn
@@ -56,10 +58,12 @@ xl1a o1ap o1an vrefp1a vrefn1a vcm1a vcm1a vcm1a vcm1a vcm1a
 vi1ap g1ap n1ap dc 0 ac 0.5
 vi1an g1an n1an dc 0 ac 0.5 180
 vc1a c1a c1an dc 0 ac 0
-rd1ap o1ap n1an 1e9
-rd1an o1an n1ap 1e9
+bd1ap f1ap 0 v='v(vcm1a)+(v(o1ap)-v(o1an))/2'
+rd1ap f1ap n1an 1e9
+bd1an f1an 0 v='v(vcm1a)-(v(o1ap)-v(o1an))/2'
+rd1an f1an n1ap 1e9
 bcm1a e1a 0 v='v(vb1a)+0.5*tanh(20*((v(o1ap)+v(o1an))/2-v(vcm1a)))'
-rcm1a e1a c1an 1e9
+rcm1a e1a c1an 1e8
 
 * int1 in phi2: p2, rp and tn on, integrating into Ci with the gate on the summing node through Cst
 xk1b vcm1b vcm1b vcm1b vcm1b vrefp1b vrefn1b vcm1b n1bn n1bp o1bp o1bn
@@ -71,10 +75,12 @@ xl1b o1bp o1bn vrefp1b vrefn1b vcm1b vcm1b vcm1b vcm1b vcm1b
 vi1bp g1bp n1bp dc 0 ac 0.5
 vi1bn g1bn n1bn dc 0 ac 0.5 180
 vc1b c1b c1bn dc 0 ac 0
-rd1bp o1bp n1bn 1e9
-rd1bn o1bn n1bp 1e9
+bd1bp f1bp 0 v='v(vcm1b)+(v(o1bp)-v(o1bn))/2'
+rd1bp f1bp n1bn 1e9
+bd1bn f1bn 0 v='v(vcm1b)-(v(o1bp)-v(o1bn))/2'
+rd1bn f1bn n1bp 1e9
 bcm1b e1b 0 v='v(vb1b)+0.5*tanh(20*((v(o1bp)+v(o1bn))/2-v(vcm1b)))'
-rcm1b e1b c1bn 1e9
+rcm1b e1b c1bn 1e8
 
 * int1 wire estimates, as in int1 and seiro
 cw1ap g1ap 0 10f
@@ -96,10 +102,12 @@ ri2an vcm2a i2an 1k
 vi2ap g2ap n2ap dc 0 ac 0.5
 vi2an g2an n2an dc 0 ac 0.5 180
 vc2a c2a c2an dc 0 ac 0
-rd2ap o2ap n2an 1e9
-rd2an o2an n2ap 1e9
+bd2ap f2ap 0 v='v(vcm2a)+(v(o2ap)-v(o2an))/2'
+rd2ap f2ap n2an 1e9
+bd2an f2an 0 v='v(vcm2a)-(v(o2ap)-v(o2an))/2'
+rd2an f2an n2ap 1e9
 bcm2a e2a 0 v='v(vb2a)+0.5*tanh(20*((v(o2ap)+v(o2an))/2-v(vcm2a)))'
-rcm2a e2a c2an 1e9
+rcm2a e2a c2an 1e8
 
 * int2 in phi2: Cs2 joins the summing node, its plate on vrefp
 xk2b i2bp i2bn vrefp2b vrefn2b vcm2b n2bn n2bp o2bp o2bn
@@ -111,10 +119,12 @@ ri2bn vcm2b i2bn 1k
 vi2bp g2bp n2bp dc 0 ac 0.5
 vi2bn g2bn n2bn dc 0 ac 0.5 180
 vc2b c2b c2bn dc 0 ac 0
-rd2bp o2bp n2bn 1e9
-rd2bn o2bn n2bp 1e9
+bd2bp f2bp 0 v='v(vcm2b)+(v(o2bp)-v(o2bn))/2'
+rd2bp f2bp n2bn 1e9
+bd2bn f2bn 0 v='v(vcm2b)-(v(o2bp)-v(o2bn))/2'
+rd2bn f2bn n2bp 1e9
 bcm2b e2b 0 v='v(vb2b)+0.5*tanh(20*((v(o2bp)+v(o2bn))/2-v(vcm2b)))'
-rcm2b e2b c2bn 1e9
+rcm2b e2b c2bn 1e8
 
 * int2 output wires and the comparator input, estimates
 cq2ap o2ap 0 75f

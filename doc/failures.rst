@@ -152,5 +152,16 @@ Operating point of the stability bench fell back to a transient one
    failed, and the transient operating point left the phi2 outputs 0.48 V apart and the
    common modes 0.32 V above vcm.
    Fix: the stability, noise and OTA benches are centred on vcm (vss at −vdd/2, avdd at
-   +vdd/2) with ``rshunt=1e12``, which holds those nodes at vcm. The operating points now
-   converge at once.
+   +vdd/2) with ``rshunt``, which holds those nodes at vcm. At 1e12 the operating points
+   still failed at ff_hot, so it is 1e10. The CM fixtures feed cmc through 100 MΩ rather than
+   1 GΩ, because 1e10 on cmc pulled it low enough to leave both phi2 outputs at the rail at
+   ff_hot, and the gate paths return only the differential output, so the gates' common mode
+   stays at vcm. The operating points now converge at every corner.
+
+Time step collapse in the loop runs at ``chgtol=3e-13``
+   Cause: a 20-clock run A at ``chgtol=3e-13`` took a fifth less CPU than at 1e-13, but in
+   300-clock runs the time step collapsed in run D at 3.9 µs and in run A after clock 140,
+   where the runs crawled with growing memory and then stopped with 'timestep too small'
+   at node vcm.
+   Fix: the loop deck keeps ``chgtol=1e-13`` and loosens ``vntol`` to 3e-5 and ``abstol``
+   to 3e-10 instead, which took another sixth off run D's CPU a clock.

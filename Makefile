@@ -13,11 +13,11 @@ test: setup
 	$(PYTHON) -m pytest -q
 
 # signoff keeps a command bench's output in its log, so the log is followed while the runs go
-LOOP_LOG := build/signoff/seiro/spec/loop/tt/command.log
+LOOP_LOG := build/loop/spec/loop/tt/command.log
 
 loop: setup
 	@rm -f $(LOOP_LOG)
-	@signoff sim signoff/seiro.toml loop --corner tt & sim=$$!; \
+	@signoff sim signoff/seiro.toml loop --corner tt --out build/loop & sim=$$!; \
 	tail -n +1 -F --pid=$$sim $(LOOP_LOG) 2>/dev/null & \
 	wait $$sim; status=$$?; wait; exit $$status
 

@@ -26,13 +26,13 @@ BIT_SAMPLE = 150e-9
 CM_TOLERANCE = 0.05
 PHASE_ENDS = (85e-9, 185e-9)
 
-# Options of the loop deck. chgtol, vntol and abstol set most of the time points in a
-# clock, so they are loosened here, and the densities are checked against REFERENCE runs
-# (--reference) at reltol 1e-4 with default tolerances. At reltol 1e-3 two of four runs
-# stopped with 'timestep too small' just after phi1 fell; a run that stops is made again once
-# at RETRY.
-OPTIONS = "reltol=3e-4 chgtol=1e-13 vntol=1e-5 abstol=1e-10 klu"
-RETRY = "reltol=1e-4 chgtol=1e-13 vntol=1e-5 abstol=1e-10 klu"
+# Time-step control sets most of a run's cost, so chgtol, vntol and abstol are loosened here
+# and the densities are checked against REFERENCE runs (--reference), which keep the default
+# tolerances. chgtol=3e-13 collapsed the time step in runs A and D. At reltol 1e-3 two of four
+# runs stopped with 'timestep too small' just after phi1 fell; a run that stops is made again
+# once with RETRY.
+OPTIONS = "reltol=3e-4 chgtol=1e-13 vntol=3e-5 abstol=3e-10 klu"
+RETRY = "reltol=1e-4 chgtol=1e-13 vntol=3e-5 abstol=3e-10 klu"
 REFERENCE = "reltol=1e-4"
 R_PIXEL = 1e5
 PROGRESS_CLOCKS = 20

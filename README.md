@@ -112,6 +112,15 @@ make loop    # the whole circuit at tt: four runs, prints density, heat and powe
 make test    # the measurement code's tests and the dead-integrator test of the offset bench
 ```
 
+`make loop` runs the loop bench at tt through `signoff sim` and follows the bench's log
+while its four runs go. The log first names the deck's options, then gives a line for each
+run every 20 clocks with the clock reached and the CPU a clock so far, and a line when the
+run finishes. At the end signoff prints every figure of the bench (densities and ones
+counts, heat, power, start-up and swings) and its verdict on each row that names one. The
+row model_agreement judges density_gap, which only the model can give, so until the model
+exists signoff reports that figure as missing, exits non-zero, and make ends with Error 1.
+The other figures are still valid.
+
 `make blocks` runs each block's own bench at the three corners.
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, which is what CI
@@ -123,11 +132,12 @@ does after the tests. A single bench at a single corner is
 | Bench | What it simulates | Figures |
 |---|---|---|
 | `cds` | int1 with the second integrator's sampling load, 61 clocks; the offset is the output drift at zero input divided by the gain measured in the same run | `offset_mv`, `gain` |
-| `noise` | `.noise` of OTA1 in its integrating phase, then kT/C of the capacitors (`benches/noise_post.py`) | `input_noise_uv` and its parts |
+| `noise` | `.noise` of OTA1 with `int1_core` held in its integrating phase, then kT/C from the capacitances that the same deck measures by AC on the core (`benches/noise_post.py`) | `input_noise_uv` and its parts, `noise_*_ff` |
 | `dac` | heatdac at DC, 16 codes in each steering state | `dnl_lsb`, `inl_lsb`, `lsb_ua` |
-| `stability` | loop gain by injection at the OTA gates, in each phase, differential and common mode | `int1_pm_deg`, `int2_pm_deg`, `int1_cm_pm_deg`, `int2_cm_pm_deg` |
-| `ota` | each OTA open loop with its integrating-phase load | `*_gain_db`, `*_gbw_mhz`, `*_slew_v_us`, `*_swing_v` |
-| `loop` | the whole macro from a supply ramp, four ngspice runs side by side (`benches/loop.py`) | `density_error`, `density_shift`, `heat_fj`, `heat_mismatch_pct`, `power_mw`, `startup_us`, `int1_peak_v` |
+| `stability` | loop gain by injection between each core and its OTA input, with the cores' switches held static in each phase, differential and common mode | `int1_pm_deg`, `int2_pm_deg`, `int1_cm_pm_deg`, `int2_cm_pm_deg` |
+| `ota` | each OTA open loop, loaded by its own core in the integrating phase | `*_gain_db`, `*_gbw_mhz`, `*_slew_v_us`, `*_swing_v` |
+| `loop` | the whole macro from a supply ramp, four ngspice runs side by side (`benches/loop.py` fills the deck `benches/loop.sp`) | `density_error`, `density_shift`, `heat_fj`, `heat_mismatch_pct`, `power_mw`, `startup_us`, `int1_peak_v` |
+| `loop_reference` | the same four runs at reltol 1e-4 with default tolerances, to check the loop deck's options | `density_*`, `ones_*` |
 | `cpu` | run A of the loop for 20 clocks | CPU seconds a clock |
 | `dac_tran`, `bias`, `comparator`, `swdrv`, `levels` | each block's shortest bench | printed for the datasheet |
 
@@ -148,7 +158,7 @@ density to 0.55 or 0.65. The bench pixel is the plan's: R_B = 100 kΩ at 300 K w
 ## Notes
 
 A PSP evaluation of an sg13_hv device is expensive, so the whole circuit is the slow part
-of CI. The macro has 267 MOS devices. In the CI run above, the loop's 300-clock runs took
+of CI. The macro has 263 MOS devices. In the CI run above, the loop's 300-clock runs took
 6.1 to 6.3 s of CPU a clock with the carrier running (runs A and B) and 4.9 to 5.3 s with a
 static carrier (runs C and D), the same at every corner, with twelve runs sharing eight
 cores. A 20-clock run from the supply ramp (`make cpu`, run A only) took 6.2 s a clock at
@@ -156,14 +166,19 @@ tt while four other runs shared the machine. The loop bench's `minutes = 90` all
 a 300-clock run at about 0.6 of a core, and the CI run took 58 minutes in all, 53 of them
 in the loop bench. That is longer than the 30 minutes CI aims at.
 
-The loop decks run at reltol 3e-4 with gear integration. At 1e-3 two of four runs stopped
-with 'timestep too small', and at 1e-4 a clock costs twice the CPU. A run that still stops
-is made again once at 1e-4, and the bench prints the reltol at which each run finished.
+The loop deck (`benches/loop.sp`) runs at reltol 3e-4 with gear integration, `chgtol=1e-13`,
+`vntol=3e-5`, `abstol=3e-10` and the KLU solver, because time-step control sets most of a
+run's cost. At 1e-3 two of four runs stopped with 'timestep too small', and `chgtol=3e-13`
+let the time step collapse in runs A and D. A run that still stops is made again once at
+reltol 1e-4, and the bench prints the options with which each run finished. The
+`loop_reference` bench makes the same four runs at reltol 1e-4 with default tolerances, and
+each 256-clock count must stay within one of it. At tt on the schematic both gave 161, 191
+and 192 ones in runs A, B and D, and run C gave 64 against 65.
 
-`signoff run` runs only benches that a row names. The `ota`, `cpu`, `dac_tran`, `bias`,
-`comparator`, `swdrv` and `levels` benches print figures that no row judges, so CI leaves
-them out. They run with `make blocks` and are listed in `signoff/pending` under
-`block_benches`.
+`signoff run` runs only benches that a row names. The `ota`, `cpu`, `loop_reference`,
+`dac_tran`, `bias`, `comparator`, `swdrv` and `levels` benches print figures that no row
+judges, so CI leaves them out. They run with `make blocks`, `make cpu` or by name, and are
+listed in `signoff/pending` under `block_benches`.
 
 The measurement code in `seiro/` (raw-file reader, loop figures, noise estimate) is product
 code with its own tests in `tests/`. The model, the test logic and its flow, the drawn first

@@ -180,6 +180,9 @@ and 192 ones in runs A, B and D, and run C gave 64 against 65.
 judges, so CI leaves them out. They run with `make blocks`, `make cpu` or by name, and are
 listed in `signoff/pending` under `block_benches`.
 
+The noise bench reads nets inside `int1_core` (the summing nodes sp and sn, and jp of a
+second copy that measures the capacitors), so the drawn core must label them.
+
 The measurement code in `seiro/` (raw-file reader, loop figures, noise estimate) is product
 code with its own tests in `tests/`. The model, the test logic and its flow, the drawn first
 integrator and the planted faults are not built yet; they stand in `signoff/pending` with

@@ -188,3 +188,32 @@ Via3 at the ends of the vss lines (V3.c1)
    Cause: the vss lines of the fan-out ended at the centre of the vias that join them, so
    Metal3 had no end enclosure. Only the kit's maximal deck checks this rule.
    Fix: the vss lines run 0.5 µm past the joining vias.
+
+``make loop`` silent for 16 minutes
+   Cause: signoff keeps a command bench's output in the bench's ``command.log`` and prints
+   the figures only at the end, and ngspice in batch mode prints nothing while a transient
+   runs.
+   Fix: the loop deck pauses every 20 clocks (``stop when time > ...`` and ``resume``),
+   which writes the time reached to the run's log without moving any time point. The bench
+   turns that into a line for each run with its clock and CPU a clock so far, and
+   ``make loop`` follows ``command.log`` while signoff runs.
+
+Operating point of the stability bench fell back to a transient one
+   Cause: once the loops were closed through int1_core itself, its summing nodes had no DC
+   path in a held phase other than the off switches. Newton, gmin and source stepping all
+   failed, and the transient operating point left the phi2 outputs 0.48 V apart and the
+   common modes 0.32 V above vcm.
+   Fix: the stability, noise and OTA benches are centred on vcm (vss at −vdd/2, avdd at
+   +vdd/2) with ``rshunt``, which holds those nodes at vcm. At 1e12 the operating points
+   still failed at ff_hot, so it is 1e10. The CM fixtures feed cmc through 100 MΩ rather than
+   1 GΩ, because 1e10 on cmc pulled it low enough to leave both phi2 outputs at the rail at
+   ff_hot, and the gate paths return only the differential output, so the gates' common mode
+   stays at vcm. The operating points now converge at every corner.
+
+Time step collapse in the loop runs at ``chgtol=3e-13``
+   Cause: a 20-clock run A at ``chgtol=3e-13`` took a fifth less CPU than at 1e-13, but in
+   300-clock runs the time step collapsed in run D at 3.9 µs and in run A after clock 140,
+   where the runs crawled with growing memory and then stopped with 'timestep too small'
+   at node vcm.
+   Fix: the loop deck keeps ``chgtol=1e-13`` and loosens ``vntol`` to 3e-5 and ``abstol``
+   to 3e-10 instead, which took another sixth off run D's CPU a clock.

@@ -6,9 +6,9 @@ xmb1 ib ib vss vss sg13_hv_nmos w=5u l=2u ng=1 $ 10 uA reference diode, unit for
 xmb2 vbcm ib vss vss sg13_hv_nmos w=2.5u l=2u ng=1 $ 5 uA into the vbcm replica, half a unit to save current
 xmb3 vbcm vbcm avdd avdd sg13_hv_pmos w=3u l=0.5u ng=1 $ replica of xm3 at 1/24 of its width and current
 xmb4 vbpc ib vss vss sg13_hv_nmos w=2.5u l=2u ng=1 $ 5 uA into the PMOS cascode bias
-xmb5 vbpc vbpc avdd avdd sg13_hv_pmos w=2u l=2u ng=1 $ narrow and long so vbpc leaves about 0.3 V across xm3
+xmb5 vbpc vbpc avdd avdd sg13_hv_pmos w=3u l=2u ng=1 $ 3/2 keeps vbpc high enough for the top swing at 85 C and 3.0 V, 2/2 left 0.31 V across xm3 there
 xmb6 vbnc vbcm avdd avdd sg13_hv_pmos w=3u l=0.5u ng=1 $ 5 uA mirrored from the replica
-xmb7 vbnc vbnc vss vss sg13_hv_nmos w=0.5u l=2u ng=1 $ narrow and long so vbnc leaves about 0.3 V across xm9
+xmb7 vbnc vbnc vss vss sg13_hv_nmos w=0.6u l=2u ng=1 $ 0.6/2 leaves 0.24 V across xm9 cold and 0.35 V hot, 0.5/2 gave 0.39 V hot and cost bottom swing
 
 * input pair and tail
 xm0 tail ib vss vss sg13_hv_nmos w=60u l=2u ng=6 $ 120 uA, 12 units

@@ -8,7 +8,7 @@ NMOS = {
     "mb1": ("ib", "ib", "vss", 5, 2, 1),
     "mb2": ("vbcm", "ib", "vss", 2.5, 2, 1),
     "mb4": ("vbpc", "ib", "vss", 2.5, 2, 1),
-    "mb7": ("vbnc", "vbnc", "vss", 0.5, 2, 1),
+    "mb7": ("vbnc", "vbnc", "vss", 0.6, 2, 1),
     "m0": ("tail", "ib", "vss", 60, 2, 6),
     "m1": ("foldn", "inp", "tail", 40, 0.5, 4),
     "m2": ("foldp", "inn", "tail", 40, 0.5, 4),
@@ -19,7 +19,7 @@ NMOS = {
 }
 PMOS = {
     "mb3": ("vbcm", "vbcm", "avdd", 3, 0.5, 1),
-    "mb5": ("vbpc", "vbpc", "avdd", 2, 2, 1),
+    "mb5": ("vbpc", "vbpc", "avdd", 3, 2, 1),
     "mb6": ("vbnc", "vbcm", "avdd", 3, 0.5, 1),
     "m3": ("foldn", "cmc", "avdd", 72, 0.5, 6),
     "m4": ("foldp", "cmc", "avdd", 72, 0.5, 6),

@@ -67,6 +67,9 @@ two benches that were mended afterwards and run again at the crossings alone:
   bench and its integrator copies started from 0 V. That commit printed the supply current
   ``cmp_idd_ua`` as failed, so it is missing below. The mean supply current of this bench
   depends on its step limit in any case.
+- ``ota`` on commit 6c6565d, after the cascode-bias diodes of both OTAs were resized (see
+  Findings). OTA1 is drawn by then, so its figures in this bench come from its extracted
+  layout, and OTA2 is still the schematic.
 
 Both reruns are the same ``signoff sim crossings/seiro.toml`` command with the one bench
 named. The loop bench is not run at the crossings.
@@ -113,17 +116,17 @@ gives the nominal offset and ``dac`` the nominal DNL.
    ``noise.noise_ktc_sampling_uv``, 14.6, 13.3, 11.8, 13.3
    ``noise.noise_ktc_storage_uv``, 12.9, 11.5, 10.4, 11.5
    ``noise.input_noise_uv``, 24.6, 22, 19.8, 22
-   ``ota.ota1_gain_db``, 75.1, 74.8, 73.2, 75.1
-   ``ota.ota1_gbw_mhz``, 97.8, 89.6, 122, 93.8
-   ``ota.ota1_pm_open_deg``, 90.7, 91.8, 91.5, 91
-   ``ota.ota1_slew_v_us``, 47.9, 45.6, 46.8, 46.1
-   ``ota.ota1_swing_v``, 0.766, 0.752, 0.893, 0.766
-   ``ota.ota1_current_ua``, 263, 262, 257, 263
-   ``ota.ota2_gain_db``, 71.4, 70.9, 70.5, 71.4
-   ``ota.ota2_gbw_mhz``, 80.5, 72.8, 96.7, 75.3
-   ``ota.ota2_pm_open_deg``, 86.1, 88.2, 85.6, 87.2
-   ``ota.ota2_slew_v_us``, 37.3, 36.5, 36.2, 34.7
-   ``ota.ota2_swing_v``, 0.77, 0.762, 0.89, 0.77
+   ``ota.ota1_gain_db``, 70.4, 69.9, 68.1, 70.4
+   ``ota.ota1_gbw_mhz``, 89.4, 81.4, 111, 85.8
+   ``ota.ota1_pm_open_deg``, 91.7, 92.6, 92.6, 92
+   ``ota.ota1_slew_v_us``, 44.1, 41.6, 42.8, 42.4
+   ``ota.ota1_swing_v``, 0.823, 0.811, 0.941, 0.823
+   ``ota.ota1_current_ua``, 262, 261, 256, 262
+   ``ota.ota2_gain_db``, 67.7, 66.7, 66.2, 67.7
+   ``ota.ota2_gbw_mhz``, 75.9, 68.2, 90.7, 71.1
+   ``ota.ota2_pm_open_deg``, 86.6, 88.8, 86.2, 87.7
+   ``ota.ota2_slew_v_us``, 35.3, 35.6, 33.9, 32.8
+   ``ota.ota2_swing_v``, 0.834, 0.827, 0.944, 0.834
    ``ota.ota2_current_ua``, 125, 124, 122, 125
    ``stability.int1_pm_deg``, 74, 74.8, 71.9, 73.9
    ``stability.int1_phi1_pm_deg``, 74, 74.8, 71.9, 73.9
@@ -161,12 +164,23 @@ Findings
 --------
 
 OTA swing at 85 °C and 3.0 V
-   Both OTAs hold their gain only to 0.75 to 0.77 V per side at the three crossings at
-   85 °C and 3.0 V, against the plan's budget of 0.8 V (0.89 V at ss_cold). The first
-   integrator reaches 0.67 V at −6 dBFS and 0.8 V only at −3 dBFS, so no row of the
-   specification misses, but the model must clip at the measured swing of the corner. The
-   OTAs were not changed. The case is listed in ``signoff/pending`` as
-   ``ota_swing_crossing``.
+   The first run found both OTAs holding their gain only to 0.75 to 0.77 V per side at the
+   three crossings at 85 °C and 3.0 V, against the plan's budget of 0.8 V. The NMOS
+   cascode bias came from a 0.5/2 diode at 5 µA, whose overdrive grows from 0.50 V at
+   −40 °C to 0.69 V at 85 °C as the mobility falls, while the cascode itself runs near
+   0.17 V. The sinks therefore sat at 0.39 V hot against 0.27 V cold, and the PMOS
+   folding sources at 0.31 V hot against 0.25 V, so both rails lost about 0.1 V of swing
+   hot. At the 6 dB point of ``ff_hot_3v0`` the NMOS cascode on the low side had 0.37 V
+   across it and twice its output conductance, and the PMOS cascode on the high side three
+   times its own. The diodes are now 3/2 (PMOS, ``mb5``) and 0.6/2 (NMOS, ``mb7``) in both
+   OTAs, which lowers the sink to 0.35 V and the folding source to 0.23 V hot. The swing
+   is now at least 0.81 V at every crossing and 0.94 V at ss_cold, as in the table. The
+   price is about 5 dB of DC gain (OTA1 at 68.1 dB at ss_cold against 66 dB) and 4 V/µs
+   of OTA1 slew (41.2 V/µs at ss_cold against 40 V/µs), because the sinks and folding
+   sources now sit closer to the edge of saturation when cold.
+   The NMOS diode still drifts by 0.17 V from −40 °C to 85 °C, and only its centre has
+   moved. A cascode bias that follows the sinks, such as a diode stacked on a triode copy
+   of the sink, would give the gain back and has not been tried.
 
 Test step latch in ``swdrv`` at fast MOS and 3.0 V
    The first run gave two test step errors at ``ff_hot_3v0`` and ``ff_slow_passives``. The

@@ -61,6 +61,16 @@ Loop gain at cmc never crossed 0 dB (bench)
    Fix: the stability bench injects a voltage and a current at the same break and combines
    them, 1/(1+T) = 1/(1+Tv) + 1/(1+Ti).
 
+OTA swing of 0.75 to 0.77 V per side at 85 °C and 3.0 V
+   Cause: the cascode biases came from narrow, long diodes at 5 µA (``mb5`` 2/2,
+   ``mb7`` 0.5/2) running at 0.5 to 0.7 V of overdrive. That overdrive rises by about
+   0.2 V from −40 °C to 85 °C with the falling mobility, while the cascodes run near 0.17 V
+   and follow their threshold. Hot, the sinks sat at 0.39 V and the folding sources at
+   0.31 V, about 0.1 V more than they need, and both rails lost that much swing.
+   Fix: ``mb5`` at 3/2 and ``mb7`` at 0.6/2 in both OTAs. The swing is at least 0.81 V at
+   every crossing, and OTA1 keeps 68.1 dB and 41.2 V/µs at ss_cold, where the sinks now sit
+   at the edge of saturation.
+
 Operating points of the OTA bench fell back to transients at ss_cold (bench)
    Cause: a common-mode fixture with a gain of 100.
    Fix: a tanh-limited fixture with a gain of 10 through 1 GΩ.

@@ -1,7 +1,5 @@
 """Layout of the SEIRO first integrator core, drawn from the kit's PCells."""
-import os
-import sys
-from pathlib import Path
+from kit import Drawing, clock_lines, drop_to_lines, span, vss_spines
 
 # switches of the p side: name, plate net, source net, on phase, off phase, nmos W, pmos W (um)
 SWITCHES = [
@@ -51,46 +49,8 @@ BUS_WIDTH = 0.4
 BUS_PITCH = 1.5
 DEVICE_PITCH = 2.0
 
-ROOT = Path(__file__).resolve().parent.parent
-kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk/ihp-sg13g2")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api" / "source" / "python")]
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
-          "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-          "topvia1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "tgo": (44, 0)}
-TEXT = {"m3": (30, 25), "m5": (67, 25), "tm1": (126, 25)}
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("int1_core")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def nm(value):
-    return int(round(value * 200)) * 5
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
-
-def square(name, x, y, size):
-    x, y = nm(x) / 1000, nm(y) / 1000
-    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(name, text, x, y):
-    top.shapes(layout.layer(*TEXT[name])).insert(pya.Text(text, pya.Trans(nm(x), nm(y))))
-
-
-def place(cell, x, y):
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(nm(x), nm(y))))
-
-
-def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", params)
+drawing = Drawing("int1_core")
+rect, square, label, place, pcell = drawing.rect, drawing.square, drawing.label, drawing.place, drawing.pcell
 
 
 unit = pcell("cmim", w=MIM * 1e-6, l=MIM * 1e-6)
@@ -359,18 +319,7 @@ for clock in CLOCKS:
     y_clock[clock] = y
     y -= BUS_PITCH
 
-
-def span(points, extra=0.6):
-    return min(points) - extra, max(points) + extra
-
-
-for net, x, y in terminals:
-    y_end = min(y_bus[net], key=lambda y_line: abs(y_line - y))
-    rect("m2", x - 0.14, y - 0.145, x + 0.14, y_end + 0.145)
-    square("via2", x, y_end, 0.19)
-for net, x, y in gates:
-    rect("m2", x - 0.14, y + 0.145, x + 0.14, y_clock[net] - 0.145)
-    square("via2", x, y_clock[net], 0.19)
+drop_to_lines(drawing, terminals, gates, y_bus, y_clock)
 
 # bus lines: each reaches its own terminals, the vss lines run the full width and are joined at both ends
 reach = {}
@@ -386,20 +335,7 @@ for entry in BUSES:
             rect("m3", x1, y_line - BUS_WIDTH / 2, x2, y_line + BUS_WIDTH / 2)
         x_label = min(reach.get(net, [full[0]]))
         label("m3", net, x_label, y_bus[net][0])
-for x_spine in full:
-    rect("m4", x_spine - M4_WIDTH / 2, y_bus["vss"][-1] - 0.25, x_spine + M4_WIDTH / 2, y_bus["vss"][0] + 0.25)
-    for y_line in y_bus["vss"]:
-        square("via3", x_spine, y_line, 0.19)
+vss_spines(drawing, full, y_bus["vss"], M4_WIDTH)
+clock_lines(drawing, gates, y_clock, CLOCKS, BUS_WIDTH)
 
-gate_reach = {}
-for net, x, y in gates:
-    gate_reach.setdefault(net, []).append(x)
-for clock in CLOCKS:
-    x1, x2 = span(gate_reach[clock])
-    rect("m3", x1, y_clock[clock] - BUS_WIDTH / 2, x2, y_clock[clock] + BUS_WIDTH / 2)
-    label("m3", clock, x1 + 0.3, y_clock[clock])
-
-output = ROOT / "build" / "gds" / "int1_core.gds"
-output.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(output))
-print(f"wrote {output.relative_to(ROOT)}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+drawing.write()

@@ -1,7 +1,5 @@
 """Layout of OTA1, the folded cascode of the first integrator, drawn from the kit's PCells."""
-import os
-import sys
-from pathlib import Path
+from kit import Drawing, nm, pya
 
 # devices: name, drain, gate, source, W (um), L (um), fingers
 NMOS = {
@@ -40,34 +38,10 @@ BUS_PITCH = 1.5
 DEVICE_GAP = 1.2
 M4_WIDTH = 0.3
 
-ROOT = Path(__file__).resolve().parent.parent
-kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk/ihp-sg13g2")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api" / "source" / "python")]
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-LAYERS = {"poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
-          "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "nwell": (31, 0), "tgo": (44, 0)}
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("ota1")
+drawing = Drawing("ota1")
+layout, top = drawing.layout, drawing.top
 scratch = layout.create_cell("scratch")
-target = top
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def nm(value):
-    return int(round(value * 200)) * 5
-
-
-def rect(name, x1, y1, x2, y2):
-    target.shapes(layer[name]).insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
-
-def square(name, x, y, size):
-    x, y = nm(x) / 1000, nm(y) / 1000
-    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+rect, square = drawing.rect, drawing.square
 
 
 def pcell_boxes(cell, number):
@@ -94,7 +68,7 @@ def device(kind, x, y, flip, drain, gate, source, w, l, fingers):
     sign = -1 if flip else 1
     base = y + height if flip else y
     placement = pya.Trans(pya.Trans.M0, nm(x), nm(base)) if flip else pya.Trans(nm(x), nm(base))
-    target.insert(pya.CellInstArray(cell.cell_index(), placement))
+    drawing.target.insert(pya.CellInstArray(cell.cell_index(), placement))
     strips = [(left + right) / 2 for left, right in pcell_boxes(cell, (8, 0)) if right - left < 0.2]
     gates = [(left + right) / 2 for left, right in pcell_boxes(cell, (5, 0))]
 
@@ -125,7 +99,7 @@ def device(kind, x, y, flip, drain, gate, source, w, l, fingers):
 
 def tap(kind, x, y, net):
     cell = layout.create_cell(kind, "SG13_dev", {"w": 1e-6, "l": 1e-6})
-    target.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(nm(x), nm(y))))
+    drawing.place(cell, x, y)
     stack(x + 0.5, y + 0.5, "m1")
     drops.append((net, x + 0.5, y + 0.5))
     return 1.0
@@ -168,11 +142,10 @@ nmos_drops = list(drops)
 
 def clashes(offset):
     """Whether a pmos drop would run into an nmos drop on Metal4, found by drawing the row aside."""
-    global target
-    target = scratch
+    drawing.target = scratch
     del drops[len(nmos_drops):]
     draw_row("pmosHV", PMOS, PMOS_ROW, pmos_bottom, True, offset)
-    target = top
+    drawing.target = top
     pmos_drops = drops[len(nmos_drops):]
     del drops[len(nmos_drops):]
     scratch.clear()
@@ -198,9 +171,6 @@ for net, y in y_bus.items():
     x1, x2 = min(reach[net]) - 0.5, max(reach[net]) + 0.5
     rect("m3", x1, y - BUS_WIDTH / 2, x2, y + BUS_WIDTH / 2)
     if net in PORTS:
-        top.shapes(layout.layer(30, 25)).insert(pya.Text(net, pya.Trans(nm(x1 + 0.2), nm(y))))
+        drawing.label("m3", net, x1 + 0.2, y)
 
-output = ROOT / "build" / "gds" / "ota1.gds"
-output.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(output))
-print(f"wrote {output.relative_to(ROOT)}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+drawing.write()

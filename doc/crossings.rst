@@ -8,7 +8,8 @@ low supply, or a bias that depends on a poly resistor at the other end of its sp
 therefore run each block's shortest bench once, without mismatch, at four crossings that
 the specification's ranges allow. Slow MOS, cold and 3.0 V is ss_cold itself and is not
 repeated. Every figure below comes from the schematic (transistor netlists with estimated
-wire loads).
+wire loads), except OTA1's figures in the ``ota`` rerun named under Runs, which come from its
+extracted layout.
 
 Crossings
 ---------

@@ -16,20 +16,20 @@ test: setup
 # signoff keeps a command bench's output in its log, so the log is followed while the runs go
 LOOP_LOG := build/loop/spec/loop/tt/command.log
 
-loop: setup
+loop: setup layout
 	@rm -f $(LOOP_LOG)
 	@signoff sim signoff/seiro.toml loop --corner tt --out build/loop & sim=$$!; \
 	tail -n +1 -F --pid=$$sim $(LOOP_LOG) 2>/dev/null & \
 	wait $$sim; status=$$?; wait; exit $$status
 
-cpu: setup
+cpu: setup layout
 	signoff sim signoff/seiro.toml cpu --corner tt
 	signoff sim signoff/seiro.toml cpu --corner ss_cold
 
 BLOCK_BENCHES := ota dac_tran bias comparator swdrv levels
 CORNERS := tt ss_cold ff_hot
 
-blocks: setup
+blocks: setup layout
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	  signoff sim signoff/seiro.toml $$bench --corner $$corner || exit 1; done; done
 
@@ -45,12 +45,12 @@ CROSSING_BENCHES := ota cds noise dac stability comparator swdrv levels bias dac
 CROSSINGS := ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives
 
 # one nominal run of each block bench at each crossing, outside CI
-crossings: setup
+crossings: setup layout
 	signoff sim crossings/seiro.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
 	  --out build/crossings
 
 # comparator offset over the fixed seeds, outside CI
-mismatch: setup
+mismatch: setup layout
 	signoff sim mismatch/seiro.toml comparator_mismatch --corner tt -j 2 --out build/mismatch
 
 pending:

@@ -227,3 +227,12 @@ Time step collapse in the loop runs at ``chgtol=3e-13``
    at node vcm.
    Fix: the loop deck keeps ``chgtol=1e-13`` and loosens ``vntol`` to 3e-5 and ``abstol``
    to 3e-10 instead, which took another sixth off run D's CPU a clock.
+
+Loop CPU a clock above half of the first deck once the core was extracted
+   Cause: the three drawn leaves' extraction adds about 12 % to a loop clock. Side by side
+   at tt, 20 clocks of run A cost 4.45 s a clock against 7.45 s for the first landing's
+   deck, 0.60 of it, where the schematic had given 0.52 to 0.54.
+   Tried: ``trtol=25`` gave 0.46 over 20 clocks, but in the 300-clock runs the time step
+   collapsed in runs A and B (the two with the carrier) after clock 40 and 200, where they
+   crawled with memory growing past 1 GB, and run C stopped with 'timestep too small' at
+   vcm at 1.31 µs. ``trtol=14`` gave 0.51 over 20 clocks.

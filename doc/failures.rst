@@ -235,4 +235,9 @@ Loop CPU a clock above half of the first deck once the core was extracted
    Tried: ``trtol=25`` gave 0.46 over 20 clocks, but in the 300-clock runs the time step
    collapsed in runs A and B (the two with the carrier) after clock 40 and 200, where they
    crawled with memory growing past 1 GB, and run C stopped with 'timestep too small' at
-   vcm at 1.31 µs. ``trtol=14`` gave 0.51 over 20 clocks.
+   vcm at 1.31 µs. ``trtol=14`` gave 0.51 over 20 clocks, and over 300 clocks runs A and C
+   took 3.63 and 2.98 s a clock, but run B stopped with 'timestep too small' after clock
+   180 and its rerun at reltol 1e-4 cost more than the option saved.
+   Not fixed: the deck keeps ``reltol=3e-4 chgtol=1e-13 vntol=3e-5 abstol=3e-10`` with KLU,
+   and the target of half the first deck's CPU a clock stays open in ``signoff/pending``
+   as ``loop_cpu``.

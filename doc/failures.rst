@@ -145,6 +145,28 @@ Start-up never settled when measured on the raw waveforms
    them. The loop bench prints the edge peaks of both integrators apart from their
    settled swing.
 
+Time step collapse in the loop runs at ``chgtol=3e-13``
+   Cause: a 20-clock run A at ``chgtol=3e-13`` took a fifth less CPU than at 1e-13, but in
+   300-clock runs the time step collapsed in run D at 3.9 µs and in run A after clock 140,
+   where the runs crawled with growing memory and then stopped with 'timestep too small'
+   at node vcm.
+   Fix: the loop deck keeps ``chgtol=1e-13`` and loosens ``vntol`` to 3e-5 and ``abstol``
+   to 3e-10 instead, which took another sixth off run D's CPU a clock.
+
+Loop CPU a clock above half of the first deck once the core was extracted
+   Cause: the three drawn leaves' extraction adds about 12 % to a loop clock. Side by side
+   at tt, 20 clocks of run A cost 4.45 s a clock against 7.45 s for the first landing's
+   deck, 0.60 of it, where the schematic had given 0.52 to 0.54.
+   Tried: ``trtol=25`` gave 0.46 over 20 clocks, but in the 300-clock runs the time step
+   collapsed in runs A and B (the two with the carrier) after clock 40 and 200, where they
+   crawled with memory growing past 1 GB, and run C stopped with 'timestep too small' at
+   vcm at 1.31 µs. ``trtol=14`` gave 0.51 over 20 clocks, and over 300 clocks runs A and C
+   took 3.63 and 2.98 s a clock, but run B stopped with 'timestep too small' after clock
+   180 and its rerun at reltol 1e-4 cost more than the option saved.
+   Not fixed: the deck keeps ``reltol=3e-4 chgtol=1e-13 vntol=3e-5 abstol=3e-10`` with KLU,
+   and the target of half the first deck's CPU a clock stays open in ``signoff/pending``
+   as ``loop_cpu``.
+
 Benches
 -------
 
@@ -178,27 +200,6 @@ Test step errors in ``swdrv`` at fast MOS, 85 °C and 3.0 V (bench)
    Fix: the bench checks that the retimed step is low at the end of the first phi1 and
    counts its edges from there. The crossing then shows no error.
 
-Layout
-------
-
-A planted phi1 coupling on the summing plate sp did not move the offset
-   Cause: sp floats through both edges of phi1, so the charge that a coupling to p1 puts
-   on it at the rising edge comes back at the falling edge. With 1 fF from sp to p1 the
-   extracted core's nominal offset at tt went only from 0.012 mV to 0.076 mV.
-   Fix: the layout fault couples the top plate of Cs and Cwp (jp) to p1 instead. jp is held
-   at vcm through a p1 switch, so the charge of the falling edge after that switch opens
-   is trapped and integrated in phi2. 1 fF gives 4.7 to 6.6 mV over the three corners.
-
-LVS found no switch subcircuit in the core's schematic
-   Cause: ``tgate`` lives in its own file. Listing it as a cell without layout let LVS run,
-   but the offset row then failed because the bench uses a cell with no layout.
-   Fix: the core's own entry in the configuration gives both files as its schematic.
-
-Via3 at the ends of the vss lines (V3.c1)
-   Cause: the vss lines of the fan-out ended at the centre of the vias that join them, so
-   Metal3 had no end enclosure. Only the kit's maximal deck checks this rule.
-   Fix: the vss lines run 0.5 µm past the joining vias.
-
 ``make loop`` silent for 16 minutes
    Cause: signoff keeps a command bench's output in the bench's ``command.log`` and prints
    the figures only at the end, and ngspice in batch mode prints nothing while a transient
@@ -220,24 +221,23 @@ Operating point of the stability bench fell back to a transient one
    ff_hot, and the gate paths return only the differential output, so the gates' common mode
    stays at vcm. The operating points now converge at every corner.
 
-Time step collapse in the loop runs at ``chgtol=3e-13``
-   Cause: a 20-clock run A at ``chgtol=3e-13`` took a fifth less CPU than at 1e-13, but in
-   300-clock runs the time step collapsed in run D at 3.9 µs and in run A after clock 140,
-   where the runs crawled with growing memory and then stopped with 'timestep too small'
-   at node vcm.
-   Fix: the loop deck keeps ``chgtol=1e-13`` and loosens ``vntol`` to 3e-5 and ``abstol``
-   to 3e-10 instead, which took another sixth off run D's CPU a clock.
+Layout
+------
 
-Loop CPU a clock above half of the first deck once the core was extracted
-   Cause: the three drawn leaves' extraction adds about 12 % to a loop clock. Side by side
-   at tt, 20 clocks of run A cost 4.45 s a clock against 7.45 s for the first landing's
-   deck, 0.60 of it, where the schematic had given 0.52 to 0.54.
-   Tried: ``trtol=25`` gave 0.46 over 20 clocks, but in the 300-clock runs the time step
-   collapsed in runs A and B (the two with the carrier) after clock 40 and 200, where they
-   crawled with memory growing past 1 GB, and run C stopped with 'timestep too small' at
-   vcm at 1.31 µs. ``trtol=14`` gave 0.51 over 20 clocks, and over 300 clocks runs A and C
-   took 3.63 and 2.98 s a clock, but run B stopped with 'timestep too small' after clock
-   180 and its rerun at reltol 1e-4 cost more than the option saved.
-   Not fixed: the deck keeps ``reltol=3e-4 chgtol=1e-13 vntol=3e-5 abstol=3e-10`` with KLU,
-   and the target of half the first deck's CPU a clock stays open in ``signoff/pending``
-   as ``loop_cpu``.
+A planted phi1 coupling on the summing plate sp did not move the offset
+   Cause: sp floats through both edges of phi1, so the charge that a coupling to p1 puts
+   on it at the rising edge comes back at the falling edge. With 1 fF from sp to p1 the
+   extracted core's nominal offset at tt went only from 0.012 mV to 0.076 mV.
+   Fix: the layout fault couples the top plate of Cs and Cwp (jp) to p1 instead. jp is held
+   at vcm through a p1 switch, so the charge of the falling edge after that switch opens
+   is trapped and integrated in phi2. 1 fF gives 4.7 to 6.6 mV over the three corners.
+
+LVS found no switch subcircuit in the core's schematic
+   Cause: ``tgate`` lives in its own file. Listing it as a cell without layout let LVS run,
+   but the offset row then failed because the bench uses a cell with no layout.
+   Fix: the core's own entry in the configuration gives both files as its schematic.
+
+Via3 at the ends of the vss lines (V3.c1)
+   Cause: the vss lines of the fan-out ended at the centre of the vias that join them, so
+   Metal3 had no end enclosure. Only the kit's maximal deck checks this rule.
+   Fix: the vss lines run 0.5 µm past the joining vias.

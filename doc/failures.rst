@@ -119,8 +119,22 @@ Residual offset of 0.45 to 0.49 mV after correlated double sampling
    switches with a 2 um NMOS and a 0.5 um PMOS, with the capacitors unchanged. The worst of
    20 seeds is now 0.239 mV at tt, 0.192 mV at ss_cold and 0.291 mV at ff_hot, and the
    spread at tt fell to 0.079 mV. The gate hold and reset now have 6.5 to 7 kohm, so the
-   stability bench models them with 7 kohm in place of 2 kohm, and the first integrator's
+   stability bench, still built of ideal parts then, modelled them with 7 kohm in place of
+   2 kohm, and the first integrator's
    phase margin in phi1 fell from 92.6 deg to between 71.7 and 73.7 deg.
+
+Residual offset over the limit once the core was extracted
+   Cause: not found yet. With int1_core, ota1 and cmfb extracted, the offsets of the 20
+   seeds spread about twice as wide as on the schematic (sigma of the signed offset near
+   0.17 mV at tt against 0.079 mV), and seed 2 gave 0.447 mV at tt and 0.543 mV at ff_hot.
+   The nominal offset stays at 0.003 mV, so the layout adds no systematic error. The same
+   two seeds at ff_hot gave 0.260 and 0.542 mV with the leaves drawn before the OTAs'
+   cascode-bias change, and 0.025 and 0.042 mV on the schematic, so the extraction and not
+   the OTA change moved them. Seed numbers do not name the same draw in the two netlists,
+   so the comparison is of spreads, not of seeds.
+   Not fixed: ``cds_offset`` stands in ``signoff/pending`` as not yet met on the extracted
+   core. A summing switch with a 1 µm NMOS in place of 2 µm, drawn and extracted, left seed 2
+   at 0.555 mV at ff_hot (11 of the 20 seeds run), so that switch does not set it.
 
 Whole circuit
 -------------

@@ -75,12 +75,18 @@ ctherm dtemp 0 3.5e-10
 .tran 1n {tstop} 0 5n uic
 
 * The run pauses at every mark, which prints the time reached to the log for the bench to follow.
-* Pausing and resuming leaves every time point as it was.
+* Pausing and resuming leaves every time point as it was. A resume after an aborted run starts
+* the transient again from zero, so the loop ends as soon as a mark is not reached, and the
+* bench makes the run again with its own options.
 .control
 let mark = {every}
 stop when time > $&mark
 run
 while mark lt {tstop}
+  let reached = time[length(time) - 1]
+  if reached lt mark
+    break
+  end
   let mark = mark + {every}
   delete all
   stop when time > $&mark

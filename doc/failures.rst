@@ -125,8 +125,8 @@ Residual offset of 0.45 to 0.49 mV after correlated double sampling
 
 Residual offset over the limit once the core was extracted
    Cause: not found yet. With int1_core, ota1 and cmfb extracted, the offsets of the 20
-   seeds spread about twice as wide as on the schematic (sigma of the signed offset near
-   0.17 mV at tt against 0.079 mV), and seed 2 gave 0.447 mV at tt and 0.543 mV at ff_hot.
+   seeds spread about twice as wide as on the schematic (sigma of the signed offset
+   0.163 mV at tt with a mean of −0.014 mV, against 0.079 mV), and seed 2 gave 0.447 mV at tt and 0.543 mV at ff_hot.
    The nominal offset stays at 0.003 mV, so the layout adds no systematic error. The same
    two seeds at ff_hot gave 0.260 and 0.542 mV with the leaves drawn before the OTAs'
    cascode-bias change, and 0.025 and 0.042 mV on the schematic, so the extraction and not
@@ -180,6 +180,17 @@ Loop CPU a clock above half of the first deck once the core was extracted
    Not fixed: the deck keeps ``reltol=3e-4 chgtol=1e-13 vntol=3e-5 abstol=3e-10`` with KLU,
    and the target of half the first deck's CPU a clock stays open in ``signoff/pending``
    as ``loop_cpu``.
+
+A stopped loop run started again from zero inside the same ngspice process
+   Cause: the loop deck pauses at every 20 clocks and resumes, and a resume after a run that
+   stopped with 'timestep too small' starts the transient again from time zero. The run then
+   failed at the same point once for every remaining pause before ngspice exited and the
+   bench made it again at reltol 1e-4. In the CI run of commit a4219e3 this kept runs B and
+   C at tt going for most of an hour. Five of the twelve runs stopped in that CI run (runs B
+   and C at tt, A and B at ss_cold, C at ff_hot) at the loop deck's options.
+   Fix: the control loop ends as soon as a pause finds the run short of its mark, so the
+   bench's own rerun starts at once. A 12-clock run C that stops at 1.31 µs was checked to
+   be made again directly, and a 50-clock run D to pause twice and reach its end.
 
 Benches
 -------

@@ -185,9 +185,12 @@ A stopped loop run started again from zero inside the same ngspice process
    Cause: the loop deck pauses at every 20 clocks and resumes, and a resume after a run that
    stopped with 'timestep too small' starts the transient again from time zero. The run then
    failed at the same point once for every remaining pause before ngspice exited and the
-   bench made it again at reltol 1e-4. In the CI run of commit a4219e3 this kept runs B and
-   C at tt going for most of an hour. Five of the twelve runs stopped in that CI run (runs B
-   and C at tt, A and B at ss_cold, C at ff_hot) at the loop deck's options.
+   bench made it again at reltol 1e-4. In the CI run of commit a4219e3 this kept runs A, B
+   and C at tt going for most of an hour. Seven of the twelve runs stopped in that CI run
+   (runs A, B and C at tt, A and B at ss_cold, C and D at ff_hot), each about 92 ns into a
+   clock, just after phi1 falls, with the trouble at node vcm. The loop deck's looser
+   tolerances make these stops common, and each rerun at reltol 1e-4 costs about 45
+   minutes, which is what brings CI near its budget.
    Fix: the control loop ends as soon as a pause finds the run short of its mark, so the
    bench's own rerun starts at once. A 12-clock run C that stops at 1.31 µs was checked to
    be made again directly, and a 50-clock run D to pause twice and reach its end.

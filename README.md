@@ -65,7 +65,11 @@ seeds. The margin is the distance from the worst corner to the limit.
 | stability_int2 (°) | ≥ 60 | 76.5 | 76.6 | 76.3 | 16.3 |
 | stability_int2_cm (°) | ≥ 45 | 78.4 | 78.1 | 78.9 | 33.1 |
 | swdrv_test_step_fast_low_supply (errors, ff_hot at 3.0 V) | 0 | | | 0 | met |
-| test_step, function_typical, function, heat, power, startup | | not finished | | | see below |
+| test_step, density shift | 0.125 ± 0.02 | not finished | 0.121 | not finished | 0.016 at ss_cold |
+| function, density error | ≤ 0.02 | not finished | 0.0039 | not finished | 0.016 at ss_cold |
+| heat, mismatch per one-bit (%) | ≤ 5 | not finished | 0.065 | not finished | 4.9 at ss_cold |
+| power (mW, limit at tt only) | ≤ 5 | not finished | 1.72 | not finished | |
+| startup (µs) | ≤ 5 | not finished | 1.59 | not finished | 3.4 at ss_cold |
 | sndr, model_agreement, logic_bench, logic_reset, flow_violations, flow_slack | | not built yet | | | |
 
 `cds_offset` is not met on the extracted core. Seed 2 gives 0.447 mV at tt and 0.543 mV at
@@ -77,13 +81,16 @@ short of the design target of 0.35 mV on the extracted core. The noise estimate 
 about 2 µV with the extraction, because the summing plates carry more wiring than the old
 estimate.
 
-The loop bench did not finish in that run before this was written. Seven of its twelve runs
-stopped with 'timestep too small' just after phi1 falls, and a fault in the loop deck then
-restarted them from zero inside ngspice before the bench could make them again at reltol
-1e-4. The deck was mended after the run (Design failures, Benches), so the rows that the
-loop judges have no figures from the extracted leaves yet. Their last complete figures are
-from the first landing's CI run on commit 2defade, on the schematic with the old switch
-sizes, where every one of them was met.
+The loop bench finished only at ss_cold in that run. Seven of its twelve runs stopped with
+'timestep too small' just after phi1 falls, and a fault in the loop deck then restarted
+them from zero inside ngspice before the bench could make them again at reltol 1e-4. At
+ss_cold, runs A and B were made again at reltol 1e-4 and gave 160, 191, 64 and 191 ones in
+runs A to D, with 415 fJ of heat per one-bit and int1's settled peak at 0.688 V per side.
+The runs at tt and ff_hot were stopped by hand at the end of the session, so those
+corners have no loop figures from the extracted leaves yet. The deck was mended after the
+run (Design failures, Benches). The last complete figures of those rows at every corner
+are from the first landing's CI run on commit 2defade, on the schematic with the old
+switch sizes, where every one of them was met.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -351,8 +351,9 @@ row), then `seiro` (every row of the specification at the three corners, with 20
 seeds for the offset and the DAC DNL, and the planted heat DAC fault). The clean-clone
 run of commit a4219e3 passed `make test` (26 tests) and all three leaves' configurations
 within 8 minutes, and its offset, noise, DAC and
-stability benches were done after about 25. Its loop bench had not finished when this was
-written (see Results). We expect a whole run of the final commit to take 80 to 90 minutes
+stability benches were done after about 25. Its loop bench finished at ss_cold after 46
+minutes, with two runs made again at reltol 1e-4, and its tt and ff_hot corners were
+stopped by hand at the end of the session (see Results). We expect a whole run of the final commit to take 80 to 90 minutes
 on 8 cores: the seven loop runs that stop are made again at reltol 1e-4 at about 9 s of
 CPU a clock, and the last of them starts about 20 minutes into the loop bench. That is
 close to the 90-minute budget and far over the 30 minutes that CI aims at, and it has not

@@ -124,17 +124,26 @@ Residual offset of 0.45 to 0.49 mV after correlated double sampling
    phase margin in phi1 fell from 92.6 deg to between 71.7 and 73.7 deg.
 
 Residual offset over the limit once the core was extracted
-   Cause: not found yet. With int1_core, ota1 and cmfb extracted, the offsets of the 20
-   seeds spread about twice as wide as on the schematic (sigma of the signed offset
-   0.163 mV at tt with a mean of −0.014 mV, against 0.079 mV), and seed 2 gave 0.447 mV at tt and 0.543 mV at ff_hot.
-   The nominal offset stays at 0.003 mV, so the layout adds no systematic error. The same
-   two seeds at ff_hot gave 0.260 and 0.542 mV with the leaves drawn before the OTAs'
-   cascode-bias change, and 0.025 and 0.042 mV on the schematic, so the extraction and not
-   the OTA change moved them. Seed numbers do not name the same draw in the two netlists,
-   so the comparison is of spreads, not of seeds.
-   Not fixed: ``cds_offset`` stands in ``signoff/pending`` as not yet met on the extracted
-   core. A summing switch with a 1 µm NMOS in place of 2 µm, drawn and extracted, left seed 2
-   at 0.555 mV at ff_hot (11 of the 20 seeds run), so that switch does not set it.
+   Cause: wire coupling of 10 fF from each OTA gate (gp, gn) to its own hold plate (hp,
+   hn), which the schematic did not have. The gate-hold switch's two Metal2 drops ran side
+   by side for about 40 µm from the switch rows up to their bus lines. The hold plate steps
+   to vcm at every phi2 while the gate floats at the OTA's own offset, so the coupling
+   carried about Cgh / Cs = 2 % of the OTA's random offset into the integrator every clock.
+   With int1_core, ota1 and cmfb extracted the offsets of the 20 seeds spread twice as
+   wide as on the schematic (sigma of the signed offset 0.163 mV at tt, against 0.079 mV),
+   and seed 2 gave 0.447 mV at tt and 0.543 mV at ff_hot, with the nominal offset at
+   0.003 mV. A summing switch with a 1 µm NMOS, drawn and extracted, left seed 2 at
+   0.555 mV at ff_hot, so that switch did not set it.
+   Found by bench, on copies of the extracted tt netlists of the 20 seeds with chosen wire
+   capacitances deleted, run by a script outside the project:
+   with every wire capacitance of the core removed the drift's sigma fell from 84 to
+   24 µV a clock, with only those on gp and gn removed to 30, with only gp–hp and gn–hn
+   removed to 29, while the kit's pre_layout parameter set back to 1 on every device left it at 88.
+   Fix: the gate and hold-plate bus lines sit last, nearest the switch rows, so the two
+   drops run together for a few microns only. gp–hp fell to 3.1 fF and gn–hn to 2.3 fF,
+   and the worst of the 20 seeds on the extracted core went to 0.220 mV at tt,
+   0.180 mV at ss_cold and 0.279 mV at ff_hot (``signoff sim signoff/seiro.toml cds
+   --samples 20`` at each corner), inside the design target of 0.35 mV.
 
 Whole circuit
 -------------

@@ -32,9 +32,13 @@ LEFT_COLUMNS = [
 ]
 
 CLOCKS = ["p1", "p1b", "p2", "p2b", "p1d", "p1db", "rp", "rpb", "rn", "rnb", "tp", "tpb", "tn", "tnb"]
-BUSES = ["vss", "outp", "vss", "outn", "vss", "gp", "vss", "gn", "vss", "sp", "vss", "sn", "vss", "hp", "vss", "hn",
-         "vss", "jp", "vss", "jn", "vss", "ap", "vss", "an", "vss", "bp", "vss", "bn", "vss", "vcm", "vrefp", "vrefn",
-         "inp inn", "wpp wpn", "avdd"]
+# Bus lines from the array (first) down to the switch rows (last). The gate lines gp and gn sit last, nearest
+# the switches, and the hold plates hp and hn next to them: the gate-hold switch's two Metal2 drops then run side
+# by side for a few microns only. Where they ran 40 um together they coupled gate to hold plate by 10 fF, and hp
+# steps to vcm each phi2, so that charge carried the OTA's offset into the integrator every clock.
+BUSES = ["vss", "outp", "vss", "outn", "vss", "sp", "vss", "sn", "vss", "jp", "vss", "jn", "vss", "ap", "vss", "an",
+         "vss", "bp", "vss", "bn", "vss", "vcm", "vrefp", "vrefn", "inp inn", "wpp wpn", "avdd",
+         "vss", "hp", "vss", "hn", "vss", "gp", "vss", "gn"]
 
 MIM = 9.075
 ROW_GAP = 2.4

@@ -165,19 +165,17 @@ cds --corner tt -j 2` on commit 660ff59). Before that change the worst seed was 
 (Design failures, First integrator).
 
 The comparator bench has no sampled row in `signoff/seiro.toml`, so `mismatch/seiro.toml`
-adds one (the plan's budget of 10 mV for the standard deviation). Its figures were read
-from the ten run logs of `signoff sim mismatch/seiro.toml comparator --corner tt --samples
-10 -j 2` on commit 7a2781e (schematic). signoff voided those runs and did not judge the
-row, because the decision time found no edge once the mismatch offset exceeded the
-bench's ±1 mV steps and that commit's supply-current measure failed. The configuration
-now runs the deck as its own bench with the decision time allowed to fail (a two-seed run
-of it judged the row), and `make mismatch` runs all twenty seeds in about 60 minutes of
-CPU. Ten seeds were run in place of twenty to save time. The offset is read from a ramp in
-steps of 0.625 mV.
+adds one (the plan's budget of 10 mV for the standard deviation). It runs the deck as its
+own bench with the decision time allowed to fail, because the decision time finds no edge
+once the mismatch offset exceeds the bench's ±1 mV steps. The figures come from
+`signoff sim mismatch/seiro.toml comparator_mismatch --corner tt -j 6` on commit f408203
+(schematic), which judged the row met with a sigma of 4.18 mV, and the mean was read from
+its twenty run logs. The offset is read from a ramp in steps of 0.625 mV. `make mismatch`
+makes the same run.
 
 | Figure | Corner | Seeds | Worst | Mean | Sigma |
 |---|---|---|---|---|---|
-| comparator offset, `cmp_offset_signed_mv` (mV) | tt | 10 | 8.19 | −0.81 | 4.27 |
+| comparator offset, `cmp_offset_signed_mv` (mV) | tt | 20 | 8.19 | −0.63 | 4.18 |
 
 ### Comparator kickback
 

@@ -122,8 +122,9 @@ is not built yet is named as such and stands in ``signoff/pending``.
      - The layout fault is a slip that LVS passes and only extraction shows: one side's sampling
        top plate (jp, where Cs and Cwp meet) routed along the phi1 line, about 1 fF. The drawn
        core's own row, the nominal offset with no mismatch samples against 0.5 mV, catches it
-       (5.5 mV at tt). The summing plate (sp) routed the same way moved the offset only from
-       0.012 mV to 0.076 mV, because sp floats through both phi1 edges and the charge returns.
+       (5.7 mV at tt in the clean-clone CI run of commit 0050be6). The summing plate (sp)
+       routed the same way moved the offset only from 0.012 mV to 0.076 mV, because sp floats
+       through both phi1 edges and the charge returns.
      - The ``[[fault]]`` of ``signoff/int1_core.toml`` and that configuration's offset row at
        tt, ss_cold and ff_hot on the extracted core.
    * - 12

@@ -47,58 +47,42 @@ switch rows sit below the array.
 ## Results
 
 Figures at the three corners of the specification (tt: 3.3 V, 27 °C; ss_cold: 3.0 V,
-−40 °C; ff_hot: 3.6 V, 85 °C), read from the run logs of `.ci/run` on a clean clone of
-commit a4219e3, which started at 03:02 on 2026-12-21. Its netlists equal the final
-commit's. The final commit adds `cds_offset` to `signoff/pending`, mends the loop deck's
-pause loop and gives the loop bench a longer time limit. Every row's bench simulates
-`int1_core`, `ota1` and `cmfb` from their extracted layouts and the other blocks from the
-schematic, except `dac_dnl`, whose bench holds only the heat DAC, which is not drawn. Rows with samples give the worst of 20 fixed mismatch
-seeds. The margin is the distance from the worst corner to the limit.
+−40 °C; ff_hot: 3.6 V, 85 °C), read from the reports and run logs of `.ci/run` on a clean
+clone of commit 0050be6, which started at 06:17 on 2026-12-21 and ended in SIGNOFF OPEN
+with only the rows that are not built yet open. Later commits change only documents. Every
+row's bench simulates `int1_core`, `ota1` and `cmfb` from their extracted layouts and the
+other blocks from the schematic, except `dac_dnl`, whose bench holds only the heat DAC,
+which is not drawn (signoff's value table marks such mixed runs "schematic"). Rows with
+samples give the worst of 20 fixed mismatch seeds. The margin is the distance from the
+worst corner to the limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|
-| cds_offset, worst of 20 seeds (mV) | ≤ 0.5 | 0.447 | 0.373 | **0.543** | **−0.043, not met** |
-| noise, estimate from .noise plus kT/C (µV rms) | ≤ 30 | 22.9 | 18.8 | 26.9 | 3.1 |
+| cds_offset, worst of 20 seeds (mV) | ≤ 0.5 | 0.220 | 0.180 | 0.279 | 0.221 |
+| noise, estimate from .noise plus kT/C (µV rms) | ≤ 30 | 22.9 | 18.9 | 27.0 | 3.0 |
 | dac_dnl, worst of 20 seeds (LSB, schematic) | ≤ 0.25 | 0.034 | 0.037 | 0.033 | 0.213 |
-| stability_int1 (°) | ≥ 60 | 82.2 | 81.2 | 82.7 | 21.2 |
-| stability_int1_cm (°) | ≥ 45 | 92.4 | 96.4 | 89.3 | 44.3 |
+| stability_int1 (°) | ≥ 60 | 82.1 | 80.9 | 82.7 | 20.9 |
+| stability_int1_cm (°) | ≥ 45 | 92.2 | 96.2 | 89.2 | 44.2 |
 | stability_int2 (°) | ≥ 60 | 76.5 | 76.6 | 76.3 | 16.3 |
 | stability_int2_cm (°) | ≥ 45 | 78.4 | 78.1 | 78.9 | 33.1 |
 | swdrv_test_step_fast_low_supply (errors, ff_hot at 3.0 V) | 0 | | | 0 | met |
-| test_step, density shift | 0.125 ± 0.02 | not finished | 0.121 | not finished | 0.016 at ss_cold |
-| function, density error | ≤ 0.02 | not finished | 0.0039 | not finished | 0.016 at ss_cold |
-| heat, mismatch per one-bit (%) | ≤ 5 | not finished | 0.065 | not finished | 4.9 at ss_cold |
-| power (mW, limit at tt only) | ≤ 5 | not finished | 1.72 | not finished | |
-| startup (µs) | ≤ 5 | not finished | 1.59 | not finished | 3.4 at ss_cold |
+| test_step, density shift | 0.125 ± 0.02 | 0.121 | 0.121 | 0.117 | 0.012 |
+| function, density error | ≤ 0.02 | 0.0039 | 0.0039 | 0.0039 | 0.016 |
+| heat, mismatch per one-bit (%) | ≤ 5 | 0.58 | 0.054 | 0.053 | 4.4 |
+| power (mW, limit at tt only) | ≤ 5 | 1.93 | 1.72 | 2.14 | 3.07 at tt |
+| startup (µs) | ≤ 5 | 1.59 | 1.59 | 1.79 | 3.2 |
 | sndr, model_agreement, logic_bench, logic_reset, flow_violations, flow_slack | | not built yet | | | |
 
-`cds_offset` is not met on the extracted core. Seed 2 gives 0.447 mV at tt and 0.543 mV at
-ff_hot, and the spread of the seeds is about twice the schematic's (Design failures, First
-integrator). The row stands in `signoff/pending` until that is found and mended, so CI
-ends in SIGNOFF OPEN with it listed. The schematic met it with 0.239, 0.192 and 0.291 mV
-(`signoff sim signoff/seiro.toml cds --corner tt,ss_cold,ff_hot -j 2` on commit 660ff59),
-short of the design target of 0.35 mV on the extracted core. The noise estimate rose by
-about 2 µV with the extraction, because the summing plates carry more wiring than the old
-estimate.
+`cds_offset` had been 0.447, 0.373 and 0.543 mV on the extracted core, over its limit,
+until the gate and hold-plate bus lines of `int1_core` were moved next to its switch rows
+(Design failures, First integrator). The worst seed is now inside the design target of
+0.35 mV at every corner. The noise estimate is about 2 µV higher than on the schematic,
+because the summing plates carry more wiring than the old estimate.
 
-The loop bench finished only at ss_cold in that run. Seven of its twelve runs stopped with
-'timestep too small' just after phi1 falls, and a fault in the loop deck then restarted
-them from zero inside ngspice before the bench could make them again at reltol 1e-4. At
-ss_cold, runs A and B were made again at reltol 1e-4 and gave 160, 191, 64 and 191 ones in
-runs A to D, with 415 fJ of heat per one-bit and int1's settled peak at 0.688 V per side.
-The runs at tt and ff_hot were stopped by hand at the end of the session, so those
-corners have no loop figures from the extracted leaves yet. The deck was mended after the
-run (Design failures, Benches). The last complete figures of those rows at every corner
-are from the first landing's CI run on commit 2defade, on the schematic with the old
-switch sizes, where every one of them was met.
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| test_step, density shift | 0.125 ± 0.02 | 0.117 | 0.125 | 0.125 |
-| function, density error | ≤ 0.02 | 0.0039 | 0 | 0.0039 |
-| heat, mismatch per one-bit | ≤ 5 % | 0.19 | 0.18 | 0.19 |
-| power (limit at tt only) | ≤ 5 mW | 1.93 | 1.72 | 2.14 |
-| startup | ≤ 5 µs | 1.59 | 1.59 | 1.79 |
+The loop's ones counts over the 256 counted clocks were 160, 191, 63 and 192 in runs A to
+D at tt, 160, 191, 64 and 191 at ss_cold, and 161, 191, 64 and 191 at ff_hot, against ideal
+counts of 160, 192, 64 and 192. The heat per one-bit was 368, 417 and 320 fJ, and int1's
+settled peak 0.610, 0.692 and 0.679 V per side at tt, ss_cold and ff_hot.
 
 The drawn leaves' own configurations judged DRC, LVS and the rows below in the same CI
 run. The offset row of `signoff/int1_core.toml` is nominal (no mismatch samples), on the
@@ -107,12 +91,12 @@ along the phi1 line) must fail it.
 
 | Leaf | Area (µm²) | Wiring (fF) | DRC | LVS | Own row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| `int1_core` | 35,291 | 829 | no error | 82 devices, 27 ports | nominal offset (mV) | ≤ 0.5 | 0.0033 | 0.0007 | 0.0004 |
+| `int1_core` | 35,291 | 879 | no error | 82 devices, 27 ports | nominal offset (mV) | ≤ 0.5 | 0.026 | 0.023 | 0.038 |
 | `ota1` | 7,843 | 264 | no error | 18 devices, 9 ports | int1 differential phase margin (°) | ≥ 60 | 85.1 | 84.2 | 85.5 |
 | `cmfb` | 5,045 | 94 | no error | 16 devices, 11 ports | int1 common-mode phase margin (°) | ≥ 45 | 91.7 | 95.4 | 88.9 |
 
 All three configurations ended in SIGNOFF PASS. With the planted fault, the core's
-nominal offset rose to between 4.71 and 6.76 mV over the three corners, so the row caught
+nominal offset rose to 5.69, 4.74 and 6.83 mV at tt, ss_cold and ff_hot, so the row caught
 it. The wiring is the extracted capacitance. The offset row of `int1_core` runs the same
 `cds` bench as `cds_offset`, without mismatch, which is why it sits so far under its limit.
 
@@ -142,27 +126,26 @@ at slow MOS, 85 °C and 3.0 V is 0.811 V.
 
 ### Mismatch
 
-Spread over the 20 fixed mismatch seeds of the CI run above. Every figure is a magnitude,
-as the rows judge them.
+Spread over the 20 fixed mismatch seeds of the CI run above, read from its run logs. The
+first columns are magnitudes, as the rows judge them; the sigma is taken with n − 1.
 
 | Figure | Corner | Seeds | Worst | Mean | Sigma |
 |---|---|---|---|---|---|
-| cds residual offset, `offset_mv` (mV), extracted core | tt | 20 | 0.447 | 0.132 | 0.097 |
-|  | ss_cold | 20 | 0.373 | 0.111 | 0.082 |
-|  | ff_hot | 20 | 0.543 | 0.158 | 0.117 |
+| cds residual offset, `offset_mv` (mV), extracted core | tt | 20 | 0.220 | 0.064 | 0.055 |
+|  | ss_cold | 20 | 0.180 | 0.053 | 0.049 |
+|  | ff_hot | 20 | 0.279 | 0.080 | 0.065 |
 | heat DAC DNL, `dnl_lsb` (LSB), schematic | tt | 20 | 0.034 | 0.014 | 0.008 |
 |  | ss_cold | 20 | 0.037 | 0.017 | 0.008 |
-|  | ff_hot | 20 | 0.033 | 0.013 | 0.007 |
-| heat DAC idle split, `idle_mismatch_mv` (mV), schematic | tt | 20 | 5.83 | 2.03 | 1.30 |
-|  | ss_cold | 20 | 7.36 | 2.44 | 1.75 |
-|  | ff_hot | 20 | 4.81 | 1.73 | 1.11 |
+|  | ff_hot | 20 | 0.033 | 0.013 | 0.008 |
+| heat DAC idle split, `idle_mismatch_mv` (mV), schematic | tt | 20 | 5.83 | 2.03 | 1.34 |
+|  | ss_cold | 20 | 7.36 | 2.44 | 1.80 |
+|  | ff_hot | 20 | 4.81 | 1.73 | 1.14 |
 
-Signed, the extracted core's offset has a mean of −0.014, 0.001 and −0.026 mV and a sigma
-of 0.163, 0.138 and 0.195 mV at tt, ss_cold and ff_hot, so what remains is random. On the
-schematic, after the switches that close the integrating island were made smaller and
-before the core was drawn, the sigma was 0.079 mV at tt (`signoff sim signoff/seiro.toml
-cds --corner tt -j 2` on commit 660ff59). Before that change the worst seed was 0.451 mV
-(Design failures, First integrator).
+Signed (the drift divided by the gain of the same run), the extracted core's offset has a
+mean of 0.006, 0.012 and 0.006 mV and a sigma of 0.086, 0.072 and 0.104 mV at tt, ss_cold
+and ff_hot, so what remains is random. On the schematic the sigma at tt was 0.079 mV
+(`signoff sim signoff/seiro.toml cds --corner tt -j 2` on commit 660ff59), and with the
+first drawing of the core 0.163 mV, before its gate and hold-plate lines were moved.
 
 The comparator bench has no sampled row in `signoff/seiro.toml`, so `mismatch/seiro.toml`
 adds one (the plan's budget of 10 mV for the standard deviation). It runs the deck as its
@@ -210,9 +193,10 @@ deck (`benches/loop.sp`, filled in by `benches/loop.py`) therefore runs with loo
 tolerances than the block benches: reltol 3e-4, `chgtol=1e-13`, `vntol=3e-5`,
 `abstol=3e-10`, gear integration and the KLU solver. A run that stops with 'timestep too
 small' is made again once at reltol 1e-4, and the bench prints the options with which each
-run finished. In the CI run of commit a4219e3 seven of the twelve runs stopped just after
-phi1 falls, so these options buy less than the table below suggests (Design failures,
-Benches). The offset, noise and stability benches
+run finished. In the clean-clone CI run of commit 0050be6 three of the twelve runs stopped,
+run A at tt and runs A and B at ff_hot, each with the trouble at node vcm; in the CI run of
+commit a4219e3 seven had stopped. So these options buy less than the table below suggests
+(Design failures, Benches). The offset, noise and stability benches
 keep the default tolerances, because what they measure is as small as what these options
 move.
 
@@ -307,9 +291,9 @@ run finishes. At the end signoff prints every figure of the bench (densities and
 counts, heat, power, start-up and swings) and its verdict on each row that names one. The
 row model_agreement judges density_gap, which only the model can give, so until the model
 exists signoff reports that figure as missing, exits non-zero, and make ends with Error 1.
-The other figures are still valid. The bench takes about 20 minutes at tt where no run
-stops, and about an hour where a run is made again at reltol 1e-4, as three of the four at
-tt were in the last CI run.
+The other figures are still valid. In the clean-clone CI run of commit 0050be6 on 8 cores
+the loop bench took 615 s at tt, where run A was made again at reltol 1e-4, 495 s at
+ss_cold, where no run stopped, and 805 s at ff_hot, where runs A and B were made again.
 
 ## Benches
 
@@ -347,15 +331,14 @@ density to 0.55 or 0.65. The bench pixel is the plan's: R_B = 100 kΩ at 300 K w
 in `signoff/`: `cmfb`, `int1_core` and `ota1` (DRC, LVS, extraction and each leaf's own
 row), then `seiro` (every row of the specification at the three corners, with 20 mismatch
 seeds for the offset and the DAC DNL, and the planted heat DAC fault). The clean-clone
-run of commit a4219e3 passed `make test` (26 tests) and all three leaves' configurations
-within 8 minutes, and its offset, noise, DAC and
-stability benches were done after about 25. Its loop bench finished at ss_cold after 46
-minutes, with two runs made again at reltol 1e-4, and its tt and ff_hot corners were
-stopped by hand at the end of the session (see Results). We expect a whole run of the final commit to take 80 to 90 minutes
-on 8 cores: the seven loop runs that stop are made again at reltol 1e-4 at about 9 s of
-CPU a clock, and the last of them starts about 20 minutes into the loop bench. That is
-close to the 90-minute budget and far over the 30 minutes that CI aims at, and it has not
-been measured in full.
+run of commit 0050be6 on this project's 8-core machine took 1127 s (19 minutes) from
+`.ci/run` to its last line: `make test` (26 tests) and the three leaves' configurations
+took about 2 minutes, and the `seiro` configuration's rows 17 minutes, most of them the
+loop bench at its three corners side by side. The landing of commit f70e8d5 recorded
+4165 s (69 minutes) for the whole of CI on the machine that ran it, so the same work can
+take more than three times as long on another machine. Both are under the 90-minute
+budget. A loop run that stops is made again at reltol 1e-4, and that rerun sets the time:
+the ff_hot corner, with two reruns, took 805 s where ss_cold, with none, took 495 s.
 
 `signoff run` runs only benches that a row names. The `ota`, `cpu`, `loop_reference`,
 `dac_tran`, `bias`, `comparator` and `levels` benches print figures that no row judges, so

@@ -138,7 +138,10 @@ Residual offset over the limit once the core was extracted
    capacitances deleted, run by a script outside the project:
    with every wire capacitance of the core removed the drift's sigma fell from 84 to
    24 µV a clock, with only those on gp and gn removed to 30, with only gp–hp and gn–hn
-   removed to 29, while the kit's pre_layout parameter set back to 1 on every device left it at 88.
+   removed to 29, while the kit's pre_layout parameter set back to 1 on every device left
+   it at 88. What remains of the coupling (3.1 fF on the p side, 2.3 fF on the n side,
+   where the gate line sits one line nearer the switches) still carries about 0.6 % of the
+   OTA's offset.
    Fix: the gate and hold-plate bus lines sit last, nearest the switch rows, so the two
    drops run together for a few microns only. gp–hp fell to 3.1 fF and gn–hn to 2.3 fF,
    and the worst of the 20 seeds on the extracted core went to 0.220 mV at tt,

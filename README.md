@@ -331,14 +331,17 @@ density to 0.55 or 0.65. The bench pixel is the plan's: R_B = 100 kΩ at 300 K w
 in `signoff/`: `cmfb`, `int1_core` and `ota1` (DRC, LVS, extraction and each leaf's own
 row), then `seiro` (every row of the specification at the three corners, with 20 mismatch
 seeds for the offset and the DAC DNL, and the planted heat DAC fault). The clean-clone
-run of commit 0050be6 on this project's 8-core machine took 1127 s (19 minutes) from
-`.ci/run` to its last line: `make test` (26 tests) and the three leaves' configurations
-took about 2 minutes, and the `seiro` configuration's rows 17 minutes, most of them the
-loop bench at its three corners side by side. The landing of commit f70e8d5 recorded
-4165 s (69 minutes) for the whole of CI on the machine that ran it, so the same work can
-take more than three times as long on another machine. Both are under the 90-minute
-budget. A loop run that stops is made again at reltol 1e-4, and that rerun sets the time:
-the ff_hot corner, with two reruns, took 805 s where ss_cold, with none, took 495 s.
+run of commit 46217be on this project's 8-core machine, started at 06:41 on 2026-12-21,
+took 1185 s (20 minutes) from `.ci/run` to its last line, SIGNOFF OPEN for `seiro` with
+only the rows not built yet open: `make test` (26 tests) and the three leaves'
+configurations took about 2 minutes, and the `seiro` configuration's rows 18 minutes, most
+of them the loop bench at its three corners side by side. Its figures equal those of the
+run of 0050be6 given under Results. The landing of commit f70e8d5 recorded 4165 s
+(69 minutes) for the whole of CI on the machine that ran it, so the same work can take more
+than three times as long on another machine. Both are under the 90-minute budget, and the
+loop bench's own time limit is 90 minutes. A loop run that stops is made again at reltol
+1e-4, and that rerun sets the time: in the run of 46217be the ff_hot corner, with runs A
+and B made again, took 865 s where ss_cold, with none, took 535 s.
 
 `signoff run` runs only benches that a row names. The `ota`, `cpu`, `loop_reference`,
 `dac_tran`, `bias`, `comparator` and `levels` benches print figures that no row judges, so

@@ -64,6 +64,22 @@ if npoints = 48
     echo "lsb_ua = $&lsb"
     echo "fs_ua = $&fullscale"
     echo "idle_mismatch_mv = $&idle"
+
+    * per-code figures for the datasheet plot, signed, in each steering state
+    let code = 0
+    while code < 16
+      let inlh = inlheat[code]
+      let inld = inldummy[code]
+      echo "inl_heat_lsb_$&code = $&inlh"
+      echo "inl_dummy_lsb_$&code = $&inld"
+      if code > 0
+        let dnlh = dnlheat[code - 1]
+        let dnld = dnldummy[code - 1]
+        echo "dnl_heat_lsb_$&code = $&dnlh"
+        echo "dnl_dummy_lsb_$&code = $&dnld"
+      end
+      let code = code + 1
+    end
   else
     echo "dac bench failed: no usable step"
   end

@@ -1,16 +1,20 @@
-heat DAC into the bench pixel, full scale, bits 1 0 1
+heat DAC into the bench pixel, bits 1 0 1
 .include ../ip/heatdac.spice
 
 * supplies and reference
 vhvdd hvdd 0 {vdd}
 iref 0 ib dc 10u
 
-* word at full scale
-vword words 0 {vdd}
-rw0 words w0 1k
-rw1 words w1 1k
-rw2 words w2 1k
-rw3 words w3 1k
+* word, full scale unless set, and R_B of the bench pixel
+.param word = 15 rpix = 100k
+vw0 w0s 0 {vdd * (word - 2 * floor(word / 2))}
+vw1 w1s 0 {vdd * (floor(word / 2) - 2 * floor(word / 4))}
+vw2 w2s 0 {vdd * (floor(word / 4) - 2 * floor(word / 8))}
+vw3 w3s 0 {vdd * (floor(word / 8) - 2 * floor(word / 16))}
+rw0 w0s w0 1k
+rw1 w1s w1 1k
+rw2 w2s w2 1k
+rw3 w3s w3 1k
 
 * phases, carrier and bit
 vphi2 phi2 0 pulse(0 {vdd} 99.5n 1n 1n 89n 200n)
@@ -29,8 +33,8 @@ xdut w0 w1 w2 w3 dach dacd ib heat hvdd 0 heatdac
 vcouple heat couple 0
 cc couple pix 10p
 cpix pix 0 0.5p
-rpix pix 0 100k
-bpower power 0 v = v(pix) * v(pix) / 100k
+rpix pix 0 {rpix}
+bpower power 0 v = v(pix) * v(pix) / {rpix}
 
 .save v(pix) v(power) i(vcouple)
 .tran 0.1n 700n

@@ -1,12 +1,11 @@
-"""Picture of the drawn first integrator core for the datasheet (writes doc/int1_core_layout.png)."""
+"""Pictures of the drawn leaves for the datasheet (doc/CELL_layout.png, int1_core unless cells are named)."""
 import sys
 from pathlib import Path
 
 import pya
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE = ROOT / "build" / "gds" / "int1_core.gds"
-TARGET = ROOT / "doc" / "int1_core_layout.png"
+CELLS = sys.argv[1:] or ["int1_core"]
 
 # layer, colour, stipple (0 solid, 1 hollow, 5 sparse hatch)
 STYLE = [
@@ -22,24 +21,40 @@ STYLE = [
     ((126, 0), 0xe0a020, 5),
 ]
 
-if not SOURCE.exists():
-    sys.exit(f"{SOURCE.relative_to(ROOT)} is missing, run make layout first")
 
-view = pya.LayoutView()
-view.load_layout(str(SOURCE), False)
-view.max_hier()
-view.clear_layers()
-for (layer, datatype), colour, stipple in STYLE:
-    node = pya.LayerPropertiesNode()
-    node.source = f"{layer}/{datatype}@1"
-    node.fill_color = colour
-    node.frame_color = colour
-    node.dither_pattern = stipple
-    node.transparent = True
-    view.insert_layer(view.end_layers(), node)
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.zoom_fit()
-view.save_image(str(TARGET), 1100, 1300)
-print(f"wrote {TARGET.relative_to(ROOT)}, {TARGET.stat().st_size // 1024} kB")
+def render(cell):
+    source = ROOT / "build" / "gds" / f"{cell}.gds"
+    target = ROOT / "doc" / f"{cell}_layout.png"
+    if not source.exists():
+        sys.exit(f"{source.relative_to(ROOT)} is missing, run make layout first")
+
+    view = pya.LayoutView()
+    view.load_layout(str(source), False)
+    view.max_hier()
+    view.clear_layers()
+    for (layer, datatype), colour, stipple in STYLE:
+        node = pya.LayerPropertiesNode()
+        node.source = f"{layer}/{datatype}@1"
+        node.fill_color = colour
+        node.frame_color = colour
+        node.dither_pattern = stipple
+        node.transparent = True
+        view.insert_layer(view.end_layers(), node)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+
+    # the core keeps its old size; other leaves follow their own aspect
+    if cell == "int1_core":
+        width, height = 1100, 1300
+    else:
+        box = view.cellview(0).cell.dbbox()
+        width = 900
+        height = max(300, min(1300, round(width * box.height() / box.width())))
+    view.save_image(str(target), width, height)
+    print(f"wrote {target.relative_to(ROOT)}, {target.stat().st_size // 1024} kB")
+
+
+for name in CELLS:
+    render(name)

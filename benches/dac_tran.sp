@@ -15,6 +15,7 @@ rw0 w0s w0 1k
 rw1 w1s w1 1k
 rw2 w2s w2 1k
 rw3 w3s w3 1k
+vwordlevel wordlevel 0 {word}
 
 * phases, carrier and bit
 vphi2 phi2 0 pulse(0 {vdd} 99.5n 1n 1n 89n 200n)
@@ -36,7 +37,7 @@ cpix pix 0 0.5p
 rpix pix 0 {rpix}
 bpower power 0 v = v(pix) * v(pix) / {rpix}
 
-.save v(pix) v(power) i(vcouple)
+.save v(pix) v(power) i(vcouple) v(wordlevel)
 .tran 0.1n 700n
 
 .control
@@ -48,8 +49,10 @@ let charge = 1e99
 let energy = 1e99
 meas tran charge integ i(vcouple) from=95n to=295n
 meas tran energy integ v(power) from=95n to=295n
-* A dead or shorted heat pin would read as a perfect zero charge, so the energy must show a real swing.
-if (abs(charge) < 1e-9) & (energy > 1e-14) & (energy < 1e-9)
+* A dead or shorted heat pin would read as a perfect zero charge, so the energy must show a real swing,
+* a few percent or more of the word's share of full scale.
+let words = v(wordlevel)[0]
+if (abs(charge) < 1e-9) & (energy > 1e-14 * words * words / 225) & (energy < 1e-9)
   let chargefc = charge * 1e15
   let energyfj = energy * 1e15
   echo "dac_charge_fc = $&chargefc"

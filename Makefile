@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup test loop cpu blocks layout render crossings mismatch signoff pending clean
+.PHONY: all setup test loop cpu blocks layout render plots datasheet crossings mismatch signoff pending clean
 
 all: test
 
@@ -39,7 +39,26 @@ layout:
 	$(PYTHON_EXE) layout/cmfb.py
 
 render: layout
-	$(PYTHON_EXE) layout/render.py
+	$(PYTHON_EXE) layout/render.py int1_core ota1 cmfb
+
+# datasheet plots, outside CI; the DAC runs take about ten CPU seconds
+REVISION = $(shell git describe --always --dirty)
+DAC_LABEL = signoff sim signoff/seiro.toml dac --corner tt, without and with its 20 seeds, on commit $(REVISION)
+
+plots: setup render
+	signoff sim signoff/seiro.toml dac --corner tt --samples 0 --out build/sheet_dac
+	signoff sim signoff/seiro.toml dac --corner tt -j 1 --out build/sheet_dac_seeds
+	$(PYTHON) doc/plots/dac_linearity.py build/sheet_dac --seeds build/sheet_dac_seeds --label "$(DAC_LABEL)"
+	$(PYTHON) doc/plots/heat_range.py > build/heat_range.rst
+
+# The density plot needs finished loop runs at the three corners, for example from
+# signoff sim signoff/seiro.toml loop --corner tt,ss_cold,ff_hot --out build/loop_all, and names them.
+LOOP_RUNS ?=
+LOOP_LABEL ?=
+
+datasheet: plots
+	@test -n "$(LOOP_RUNS)" -a -n "$(LOOP_LABEL)" || { echo "set LOOP_RUNS to the loop runs' folder and LOOP_LABEL to their command and commit"; exit 1; }
+	$(PYTHON) doc/plots/loop_density.py $(foreach corner,$(CORNERS),$(corner)=$(LOOP_RUNS)) --label "$(LOOP_LABEL)"
 
 CROSSING_BENCHES := ota cds noise dac stability comparator swdrv levels bias dac_tran
 CROSSINGS := ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives

@@ -1,0 +1,695 @@
+SEIRO datasheet
+===============
+
+SEIRO reads one resistive microbolometer pixel and returns heat to it, so the pixel runs
+closed loop by capacitively coupled electrical substitution. It is a hard macro in IHP
+SG13G2 built on 3.3 V sg13_hv devices. The converter is a single-loop second-order 1-bit
+switched-capacitor delta-sigma modulator (Boser-Wooley, both integrator gains 0.5), clocked
+at 5 MHz for an oversampling ratio of 256 over a 9.77 kHz band. Its bitstream is the
+digital output, and the same bitstream gates a 4-bit current-steering heat DAC whose
+carrier reaches the pixel through a coupling capacitor. When the pixel absorbs more
+infrared power, the loop answers with fewer ones and less heat, and the ones-density is
+the reading.
+
+::
+
+   inp,inn ──► INT1 (CDS) ──► INT2 ──► COMPARATOR ──► y ──► SWDRV ──► bs ──► LVLDN ──► bs_core
+   wpp,wpn ──► (working point, test step)  ▲                          │ reference and DAC selects
+   vrefp,vrefn ────────────────────────────┴── selected by y ─────────┤
+   word[3:0], test_step ─► LVLUP ─────────────────────────────────────┤
+   phi1, phi1d, phi2, phi2d, carrier ─► SWDRV ─► every switch          ▼
+   ibias ─► BIAS ─► OTAs, heat DAC              HEATDAC (steered by y·phi2 and carrier) ─► heat
+
+How it works
+------------
+
+The first integrator samples the input on 500 fF capacitors in phi1 and integrates in
+phi2. It uses correlated double sampling (CDS). While it samples, storage capacitors at
+the OTA inputs take the OTA's offset and flicker noise, and a hold capacitor keeps the OTA
+in feedback, so the output stays valid through phi1 for the second integrator to sample.
+In phi2 the stored offset is subtracted. The second integrator is a plain bottom-plate
+integrator. The StrongARM comparator resets while phi1 is high and decides when phi1
+falls, and its SR latch holds the decision y until the next one, so y is settled before
+phi2d selects the references for both integrators. A ``bs`` of 1 means that the input was
+above the feedback level.
+
+At a DC input the ideal ones-density is (1 + (x + w/4) / 1.0 V) / 2, where x is inp − inn
+and w is wpp − wpn. For example, x = +0.25 V with w = 0 gives 0.625, which is 160 ones in
+256 clocks. The working-point input w sets the pixel's thermal operating point through a
+125 fF branch (Cwp), one quarter of the signal path's weight. With ``test_step`` high, the
+same branch returns to the crossed references in phi2, which adds +0.25 V of equivalent
+input and raises the density by 0.125. The step is retimed in the switch drivers so that
+it changes only while phi1 is high.
+
+The heat DAC has 15 unit current cells, binary-weighted by ``word``, and steers them
+between two poly loads of about 10 kΩ to hvdd. ``heat`` is one load's node and the other
+is a matched dummy. Only while y · phi2 is high does a cell's current follow the carrier,
+to the heat load in the carrier's high half and to the dummy in its low half. The carrier
+completes one whole period inside each phi2, so every one-bit puts a zero-mean ±0.8 V
+(full word) doublet on ``heat``. While the gate is off each cell splits its current
+between the loads, so the pin rests at the mean of its active levels and no step at the
+bit rate reaches the pixel. The heat in the pixel goes about as the word squared, and it
+rises as the pixel warms and R_B falls (Heat range below).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - avdd, dvdd, hvdd
+     - supply
+     - 3.0 to 3.6 V
+     - analog core, switch drivers and comparator, heat DAC
+   * - vdd_core
+     - supply
+     - 1.08 to 1.32 V
+     - core side of the level shifters
+   * - vss
+     - ground
+     -
+     -
+   * - ibias
+     - input
+     - 10 µA into the pin
+     - reference current
+   * - vcm
+     - input
+     - avdd/2
+     - common-mode reference
+   * - vrefp, vrefn
+     - input
+     - vcm ± 0.5 V
+     - 1.0 V differential full scale
+   * - inp, inn
+     - input
+     - ±1.0 V differential around vcm
+     - signal
+   * - wpp, wpn
+     - input
+     - ±1.0 V differential around vcm
+     - working point, ±0.25 of full scale
+   * - phi1, phi1d, phi2, phi2d
+     - input
+     - avdd
+     - non-overlapping phases, the d phases falling 4 ns later
+   * - carrier
+     - input
+     - avdd
+     - heat carrier, one period inside each phi2
+   * - word[3:0]
+     - input
+     - vdd_core
+     - heat amplitude
+   * - test_step
+     - input
+     - vdd_core
+     - adds +0.25 of full scale at the working-point input
+   * - bs
+     - output
+     - avdd
+     - bitstream, 1 when the input is above the feedback level
+   * - bs_core
+     - output
+     - vdd_core
+     - bitstream for core logic
+   * - heat
+     - output
+     - analog, ±0.8 V at the full word
+     - heat carrier to the coupling capacitor
+
+The subcircuit ``seiro`` in ``ip/seiro.spice`` takes its pins in the order avdd, dvdd,
+hvdd, vdd_core, vss, ibias, vcm, vrefp, vrefn, inp, inn, wpp, wpn, phi1, phi1d, phi2,
+phi2d, carrier, word0 to word3, test_step, bs, bs_core and heat.
+
+Operating conditions
+--------------------
+
+Every figure below was verified at three corners, which also set the supplies and the
+temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - avdd, dvdd, hvdd
+     - vdd_core
+     - Temperature
+     - Passives (res, cap, hbt)
+   * - tt
+     - tt
+     - 3.3 V
+     - 1.2 V
+     - 27 °C
+     - typical
+   * - ss_cold
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - −40 °C
+     - wcs
+   * - ff_hot
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - 85 °C
+     - bcs
+
+Each block's shortest bench was also run at four crossings of these (fast MOS at 85 °C and
+3.0 V, slow MOS at 85 °C and 3.0 V, and slow MOS with fast passives and the reverse), and
+the results are in the Corner crossings document.
+
+The clock period is 200 ns. All phases are avdd-level and must not overlap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - High from
+     - Low from
+     - Used by
+   * - phi1
+     - 0 ns
+     - 90 ns
+     - top-plate switches, comparator reset (decision on the falling edge)
+   * - phi1d
+     - 0 ns
+     - 94 ns
+     - input-plate switches
+   * - phi2
+     - 100 ns
+     - 190 ns
+     - top-plate switches, heat DAC gate with y
+   * - phi2d
+     - 100 ns
+     - 194 ns
+     - input-plate switches, reference selects with y
+   * - carrier
+     - 100 ns
+     - 145 ns
+     - heat DAC steering, one whole period inside phi2
+   * - core clock
+     - 150 ns
+     -
+     - a core-domain clock rising here samples a settled ``bs_core``, as the loop bench does
+
+The benches drive every clock with 1 ns edges through 50 Ω. The references come through
+10 Ω with 1 nF on each of vcm, vrefp and vrefn, and the signal and working-point inputs
+through 1 kΩ. ibias takes 10 µA from a current source. ``bs`` was loaded with
+200 fF and ``bs_core`` with 20 fF. A run where no heat is measured may hold the carrier
+low. The heat is then zero, and the converter works as before.
+
+The bench pixel that every heat figure was verified with is a behavioural resistor R_B of
+100 kΩ at 300 K with a linear TCR of −2 %/K, a thermal conductance of 5e-8 W/K and a time
+constant of 7 ms, on a node with 0.5 pF to ground, fed from ``heat`` through 10 pF. It is
+outside the macro.
+
+Results
+-------
+
+The rows below are the specification's, judged by ``signoff run signoff/seiro.toml`` in
+the clean-clone CI run (``.ci/run``) of commit 0050be6. The clean-clone CI run of commit
+46217be gave the same figures, and its loop runs are the ones plotted here. Rows with
+mismatch give the worst of 20 fixed seeds. Source says which netlists the bench simulated.
+"Extracted" means that ``int1_core``, ``ota1`` and ``cmfb`` came from their
+capacitance-only extraction and every other block from its schematic with estimated wire
+loads, and "schematic" that the bench holds only undrawn blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - CDS residual offset, worst of 20 seeds (mV)
+     - ≤ 0.5
+     - 0.220
+     - 0.180
+     - 0.279
+     - extracted
+   * - In-band input noise, estimate from .noise plus kT/C (µV rms)
+     - ≤ 30
+     - 22.9
+     - 18.9
+     - 27.0
+     - extracted
+   * - Heat DAC DNL, worst of 20 seeds (LSB)
+     - ≤ 0.25
+     - 0.034
+     - 0.037
+     - 0.033
+     - schematic
+   * - First integrator phase margin, differential and common mode (°)
+     - ≥ 60, ≥ 45
+     - 82.1, 92.2
+     - 80.9, 96.2
+     - 82.7, 89.2
+     - extracted
+   * - Second integrator phase margin, differential and common mode (°)
+     - ≥ 60, ≥ 45
+     - 76.5, 78.4
+     - 76.6, 78.1
+     - 76.3, 78.9
+     - extracted
+   * - Test step, ones-density shift
+     - 0.125 ± 0.02
+     - 0.121
+     - 0.121
+     - 0.117
+     - extracted
+   * - Ones-density error, worst of runs A, C and D
+     - ≤ 0.02
+     - 0.0039
+     - 0.0039
+     - 0.0039
+     - extracted
+   * - Heat per one-bit, difference between runs A and B (%)
+     - ≤ 5
+     - 0.58
+     - 0.054
+     - 0.053
+     - extracted
+   * - Power, all supplies less the heat into the pixel (mW)
+     - ≤ 5 at tt
+     - 1.93
+     - 1.72
+     - 2.14
+     - extracted
+   * - Start-up from the supply ramp (µs)
+     - ≤ 5
+     - 1.59
+     - 1.59
+     - 1.79
+     - extracted
+
+The switch drivers' retimed test step also passed its own row at fast MOS, 85 °C and
+3.0 V with no wrong edge. The model's SNDR at −6 dBFS, its agreement with the transistor
+densities, its closed-loop settling and the test logic are not built yet.
+
+The loop bench counts ones over 256 clocks after 12 start-up clocks and 32 settling clocks,
+from a supply ramp of 1 µs, in four runs of 300 clocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - inp − inn
+     - wpp − wpn
+     - test_step
+     - Ideal ones
+     - tt
+     - ss_cold
+     - ff_hot
+   * - A
+     - +0.25 V
+     - 0
+     - low
+     - 160
+     - 160
+     - 160
+     - 161
+   * - B
+     - +0.25 V
+     - 0
+     - high from clock 12
+     - 192
+     - 191
+     - 191
+     - 191
+   * - C
+     - −0.5 V
+     - 0
+     - low
+     - 64
+     - 63
+     - 64
+     - 64
+   * - D
+     - +0.3 V
+     - +0.8 V
+     - low
+     - 192
+     - 192
+     - 191
+     - 191
+
+In the same runs the heat per one-bit at the full word was 368, 417 and 320 fJ at tt,
+ss_cold and ff_hot with R_B near 100 kΩ, and the first integrator's settled peak was 0.610,
+0.692 and 0.679 V per side from vcm.
+
+.. image:: plots/loop_density.png
+   :alt: Ones-density of runs A to D at three corners beside the ideal line
+
+The plot is made by ``doc/plots/loop_density.py`` from the loop logs of the clean-clone CI
+run of commit 46217be (extracted). Runs B and D share one effective input (+0.5 V), B
+through the test step and D through the working point.
+
+Interface blocks
+~~~~~~~~~~~~~~~~
+
+These come from each block's own bench on the schematic, run as ``signoff sim
+signoff/seiro.toml BENCH --corner tt,ss_cold,ff_hot -j 1`` on commit 58fe2e1. No row judges
+them, so CI does not run them. The ``swdrv`` bench runs at 3.0 V at every corner, because
+its row in ``signoff/seiro.toml`` names that supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Level shifter delay, vdd_core up to avdd, ``lvlup_delay_ns`` (ns)
+     - 1.95
+     - 3.01
+     - 1.57
+   * - Level shifter delay, avdd down to vdd_core, ``lvldn_delay_ns`` (ns)
+     - 1.12
+     - 1.71
+     - 0.90
+   * - Phase non-overlap at the switches, ``swdrv_nonoverlap_ns`` (ns, 3.0 V)
+     - 5.39
+     - 5.33
+     - 5.43
+   * - Reference select after phi2d, ``swdrv_ref_delay_ns`` (ns, 3.0 V)
+     - 0.53
+     - 0.54
+     - 0.53
+   * - Bias outputs, each of three, ``bias_ib1_ua`` (µA)
+     - 10.04
+     - 10.02
+     - 10.06
+   * - Bias block supply current, ``bias_total_ua`` (µA)
+     - 40.1
+     - 40.1
+     - 40.2
+   * - Heat per one-bit of the DAC alone into the bench pixel, ``dac_energy_fj`` (fJ)
+     - 363
+     - 411
+     - 314
+
+The last row is the first one-bit from rest, on the heat DAC alone with its gates driven
+as the switch drivers form them. It lies 1.3 to 1.6% below the loop's figure.
+
+Mismatch
+--------
+
+The spread over the 20 fixed mismatch seeds of the CI run of commit 0050be6, read from its
+run logs. The worst is a magnitude, as the rows judge it, and the sigma is taken with
+n − 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - Corner
+     - Worst
+     - Mean
+     - Sigma
+   * - CDS residual offset, ``offset_mv`` (mV)
+     - extracted
+     - tt
+     - 0.220
+     - 0.064
+     - 0.055
+   * -
+     -
+     - ss_cold
+     - 0.180
+     - 0.053
+     - 0.049
+   * -
+     -
+     - ff_hot
+     - 0.279
+     - 0.080
+     - 0.065
+   * - Heat DAC DNL, ``dnl_lsb`` (LSB)
+     - schematic
+     - tt
+     - 0.034
+     - 0.014
+     - 0.008
+   * -
+     -
+     - ss_cold
+     - 0.037
+     - 0.017
+     - 0.008
+   * -
+     -
+     - ff_hot
+     - 0.033
+     - 0.013
+     - 0.008
+   * - Heat DAC idle split, ``idle_mismatch_mv`` (mV)
+     - schematic
+     - tt
+     - 5.83
+     - 2.03
+     - 1.34
+   * -
+     -
+     - ss_cold
+     - 7.36
+     - 2.44
+     - 1.80
+   * -
+     -
+     - ff_hot
+     - 4.81
+     - 1.73
+     - 1.14
+   * - Comparator offset, ``cmp_offset_signed_mv`` (mV)
+     - schematic
+     - tt
+     - 8.19
+     - −0.63
+     - 4.18
+
+Signed, the extracted offset has a mean of 0.006, 0.012 and 0.006 mV at tt, ss_cold and
+ff_hot, so what remains is random. The comparator offset comes from ``signoff sim
+mismatch/seiro.toml comparator_mismatch --corner tt -j 6`` on commit f408203 (``make
+mismatch``), read from a ramp in steps of 0.625 mV.
+
+.. image:: plots/dac_linearity.png
+   :alt: Heat DAC DNL and INL against code, nominal and over 20 seeds
+
+The DNL and INL of every code, nominal and on each of the 20 seeds, are made by
+``doc/plots/dac_linearity.py`` from ``signoff sim signoff/seiro.toml dac --corner tt
+--samples 0`` and the same bench with its 20 seeds (``-j 1``), on commit dbcaa1e
+(schematic). The heat and dummy curves are the two steering states. The worst seed's DNL
+here is 0.034 LSB, as in the CI run.
+
+Heat range
+----------
+
+In closed loop the pixel's infrared power and the heat from the DAC add up to the power
+that holds the pixel at its working point. The heat ranges from zero at density 0 to the
+full-scale power at density 1, so the word selects the optical range that the loop can
+balance. A smaller word gives finer heat steps over a smaller range. The pixel sits about
+20 K above ambient at its working point, where the bench pixel's R_B is 60 kΩ, and more
+heat reaches it there than at 100 kΩ.
+
+The table gives the heat per one-bit and the full-scale power (the heat per one-bit at
+5 MHz) at R_B = 60 kΩ for every word. For example, at tt with word 15 a 1 µW step of
+infrared power moves the density by about 0.36.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word
+     - Per one-bit, tt (fJ)
+     - Per one-bit, ss_cold (fJ)
+     - Per one-bit, ff_hot (fJ)
+     - Full scale, tt (µW)
+     - Full scale, ss_cold (µW)
+     - Full scale, ff_hot (µW)
+   * - 1
+     - 3.03
+     - 3.40
+     - 2.68
+     - 0.0152
+     - 0.0170
+     - 0.0134
+   * - 2
+     - 10.9
+     - 12.4
+     - 9.55
+     - 0.0547
+     - 0.0621
+     - 0.0478
+   * - 3
+     - 23.9
+     - 27.2
+     - 20.8
+     - 0.120
+     - 0.136
+     - 0.104
+   * - 4
+     - 41.9
+     - 47.8
+     - 36.4
+     - 0.210
+     - 0.239
+     - 0.182
+   * - 5
+     - 65.0
+     - 74.2
+     - 56.4
+     - 0.325
+     - 0.371
+     - 0.282
+   * - 6
+     - 93.1
+     - 106
+     - 80.7
+     - 0.465
+     - 0.531
+     - 0.403
+   * - 7
+     - 126
+     - 144
+     - 109
+     - 0.631
+     - 0.720
+     - 0.547
+   * - 8
+     - 164
+     - 188
+     - 142
+     - 0.821
+     - 0.938
+     - 0.711
+   * - 9
+     - 207
+     - 237
+     - 180
+     - 1.04
+     - 1.18
+     - 0.898
+   * - 10
+     - 255
+     - 292
+     - 221
+     - 1.28
+     - 1.46
+     - 1.11
+   * - 11
+     - 308
+     - 352
+     - 267
+     - 1.54
+     - 1.76
+     - 1.33
+   * - 12
+     - 365
+     - 416
+     - 317
+     - 1.83
+     - 2.08
+     - 1.58
+   * - 13
+     - 426
+     - 483
+     - 370
+     - 2.13
+     - 2.42
+     - 1.85
+   * - 14
+     - 490
+     - 554
+     - 427
+     - 2.45
+     - 2.77
+     - 2.13
+   * - 15
+     - 557
+     - 628
+     - 486
+     - 2.78
+     - 3.14
+     - 2.43
+
+The table is printed by ``doc/plots/heat_range.py``. It takes the heat per one-bit at the
+full word and 100 kΩ from the loop runs of the clean-clone CI run of commit 46217be
+(``heat_fj``, extracted), and scales it to each word and to 60 kΩ by the ``dac_tran``
+bench (the DAC alone into the bench pixel, schematic), swept as ``signoff sim
+signoff/seiro.toml dac_tran --corner tt,ss_cold,ff_hot --at word=1,...,15 --at
+rpix=100k,60k -j 1`` on commit 66b7649 and kept in ``doc/plots/heat_sweep.csv``. The
+script's ``--run`` option takes the full-word figure from another run's log, such as the
+model's own run of the DAC into the bench pixel.
+
+The sweep departs from the first-order rules in two ways. Heat grows by 1.50 to 1.52 times
+from 100 kΩ to 60 kΩ, not by the 1.67 of 1/R_B, because the 10 kΩ load at ``heat`` and the
+0.5 pF on the pixel node take part in the division. And the small words get more than
+their word-squared share of word 15, 3 to 5% more at word 7 and 22 to 24% more at word 1.
+
+Layout
+------
+
+Three leaves of the first integrator are drawn, and every result above marked extracted
+simulates them from their extraction.
+
+.. image:: int1_core_layout.png
+   :alt: int1_core as drawn
+
+``int1_core`` holds 42 capacitor units in one array of 80 with 38 dummies. Every group of
+each side with more than one unit (Cs, Cst, Ci, Ch) has its centroid at the array centre,
+and the p and n sides mirror each other. The top plates run on TopMetal1, the bottom
+plates on Metal4 and Metal5, and the two mirrored switch rows sit below the array.
+
+.. image:: ota1_layout.png
+   :alt: ota1 as drawn
+
+.. image:: cmfb_layout.png
+   :alt: cmfb as drawn
+
+``ota1`` (top) and ``cmfb`` (bottom) follow. The pictures are made by
+``layout/render.py int1_core ota1 cmfb`` from the GDS that ``make layout`` draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Area (µm²)
+     - Extracted wiring (fF)
+     - DRC
+     - LVS
+   * - ``int1_core``
+     - 35,291
+     - 879
+     - no error
+     - 82 devices, 27 ports
+   * - ``ota1``
+     - 7,843
+     - 264
+     - no error
+     - 18 devices, 9 ports
+   * - ``cmfb``
+     - 5,045
+     - 94
+     - no error
+     - 16 devices, 11 ports
+
+The areas, DRC and LVS come from each leaf's own configuration in the CI run of commit
+0050be6. The rest of the macro is not drawn yet.
+
+Making the plots
+----------------
+
+``make plots`` draws the layout pictures, runs the ``dac`` bench at tt with and without
+its seeds (about 10 CPU seconds), redraws the DAC plot and prints the heat table into
+``build/heat_range.rst``. ``make datasheet`` adds the density plot and needs finished loop
+runs at the three corners, given as ``LOOP_RUNS`` with their command and commit as
+``LOOP_LABEL``. Neither target is part of CI, but ``make test`` checks that the heat table
+here is the one that ``doc/plots/heat_range.py`` prints.

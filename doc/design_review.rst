@@ -52,7 +52,9 @@ is not built yet is named as such and stands in ``signoff/pending``.
      - medium
      - Voltage drive makes heat grow as 1/R_B. The model computes heat at the working-point
        temperature and the word selects the range.
-     - Not built yet: the model's ``settle_ms`` run and the datasheet's range table.
+     - The datasheet's heat range table, from a ``dac_tran`` sweep of every word at R_B of 100
+       and 60 kΩ, where heat grows 1.50 to 1.52 times. Not built yet: the model's
+       ``settle_ms`` run.
    * - 5
      - About 400 devices at 9 µs a PSP evaluation make a 600-clock loop deck take 40 to 50
        minutes at one corner.

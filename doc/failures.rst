@@ -35,6 +35,11 @@ A shorted heat pin read as a perfect zero charge
    Cause: with no swing, zero charge looks like a pass in ``dac_tran``.
    Fix: the bench prints its figures only when the energy per one-bit exceeds 10 fJ.
 
+Words 1 and 2 refused by the dead-pin check (bench)
+   Cause: the 10 fJ floor of ``dac_tran`` was set for the full word, and words 1 and 2 give
+   about 2 and 7 fJ, so the sweep for the datasheet's heat range stopped there.
+   Fix: the floor scales with the word squared, 10 fJ at word 15 and 0.04 fJ at word 1.
+
 OTAs and common-mode feedback
 -----------------------------
 

@@ -502,7 +502,9 @@ heat reaches it there than at 100 kΩ.
 
 The table gives the heat per one-bit and the full-scale power (the heat per one-bit at
 5 MHz) at R_B = 60 kΩ for every word. For example, at tt with word 15 a 1 µW step of
-infrared power moves the density by about 0.36.
+infrared power moves the density by about 0.36. A second-order loop overloads before
+density 0 or 1, so the usable range is narrower than the full scale. The transistor runs
+above cover densities from 0.25 to 0.75.
 
 .. list-table::
    :header-rows: 1
@@ -625,13 +627,13 @@ full word and 100 kΩ from the loop runs of the clean-clone CI run of commit 462
 (``heat_fj``, extracted), and scales it to each word and to 60 kΩ by the ``dac_tran``
 bench (the DAC alone into the bench pixel, schematic), swept as ``signoff sim
 signoff/seiro.toml dac_tran --corner tt,ss_cold,ff_hot --at word=1,...,15 --at
-rpix=100k,60k -j 1`` on commit 66b7649 and kept in ``doc/plots/heat_sweep.csv``. The
+rpix=100k,60k -j 1`` on commit 2b470ac and kept in ``doc/plots/heat_sweep.csv``. The
 script's ``--run`` option takes the full-word figure from another run's log, such as the
 model's own run of the DAC into the bench pixel.
 
 The sweep departs from the first-order rules in two ways. Heat grows by 1.50 to 1.52 times
-from 100 kΩ to 60 kΩ, not by the 1.67 of 1/R_B, because the 10 kΩ load at ``heat`` and the
-0.5 pF on the pixel node take part in the division. And the small words get more than
+from 100 kΩ to 60 kΩ, not by the 1.67 of 1/R_B, because ``heat`` is not an ideal voltage
+source. Its 10 kΩ load and the 0.5 pF on the pixel node share the carrier with R_B. And the small words get more than
 their word-squared share of word 15, 3 to 5% more at word 7 and 22 to 24% more at word 1.
 
 Layout

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole-circuit loop bench: four ngspice runs of the SEIRO macro side by side, from a supply ramp."""
+"""Whole-circuit loop bench: five ngspice runs of the SEIRO macro side by side, from a supply ramp."""
 
 import argparse
 import os
@@ -47,6 +47,15 @@ RUNS = {
 
 DECK = (ROOT / "benches" / "loop.sp").read_text()
 
+# Run E: the test logic drives test_step and counts bs_core through d_cosim, one segment a side
+BIST_RUN = dict(signal=0.25, working_point=0.0, step=False, carrier=False)
+BIST_SETTLE = 32
+BIST_COUNT = 64
+BIST_RESET_RELEASE = 1.1e-6
+BIST_CLOCKS = STARTUP_CLOCKS + 2 * (BIST_SETTLE + BIST_COUNT) + 12
+BIST_OUTPUTS = ["pass", "done"] + [f"base{bit}" for bit in reversed(range(BIST_COUNT.bit_length()))] + \
+    [f"step{bit}" for bit in reversed(range(BIST_COUNT.bit_length()))]
+
 
 def build_deck(name, settings, env, clocks, options):
     vdd = float(env["SIGNOFF_VDD"])
@@ -67,6 +76,92 @@ def build_deck(name, settings, env, clocks, options):
         every=f"{PROGRESS_CLOCKS * PERIOD:.6g}")
 
 
+def build_bist_deck(env, clocks, options, folder):
+    """Run E's deck: the loop deck with the BIST, compiled for Icarus, in place of the test_step source."""
+    vdd_core = float(env["SIGNOFF_VDD_CORE"])
+    image = folder / "bist.vvp"
+    image.unlink(missing_ok=True)
+    command = ["iverilog", "-g2012", f"-Pbist.SETTLE={BIST_SETTLE}", f"-Pbist.COUNT={BIST_COUNT}", "-Pbist.SEGMENTS=1",
+               "-o", str(image), str(ROOT / "rtl" / "bist.sv")]
+    try:
+        compiled = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        sys.exit(f"loop: cannot run iverilog for run e: {error}")
+    if compiled.returncode != 0:
+        sys.exit(f"loop: the BIST did not compile for run e:\n{compiled.stderr}")
+
+    # Bridges add 1 ns, so reset and test change 50 ns away from the 150 ns clock edge.
+    test_time = STARTUP_CLOCKS * PERIOD + 50e-9
+    outputs = " ".join(f"bist_{name}" for name in BIST_OUTPUTS)
+    nodes = " ".join(f"e_{name}" for name in BIST_OUTPUTS)
+    logic = f"""* test logic in Icarus through d_cosim, clocked at the core level rising at 150 ns
+vbist_clock bist_clock_a 0 pulse(0 {vdd_core} 150n 1n 1n 99n 200n)
+vbist_reset bist_reset_a 0 pwl(0 0 {BIST_RESET_RELEASE:.4g} 0 {BIST_RESET_RELEASE + 1e-9:.4g} {vdd_core})
+vbist_test bist_test_a 0 pwl(0 0 {test_time:.4g} 0 {test_time + 1e-9:.4g} {vdd_core})
+abist_in [bist_clock_a bist_reset_a bist_test_a bs_core] [bist_clock bist_reset bist_test bist_bs] bist_in
+.model bist_in adc_bridge(in_low={vdd_core / 2} in_high={vdd_core / 2})
+abist [bist_clock bist_reset bist_test bist_bs] [bist_test_step {outputs}] bist_logic
+.model bist_logic d_cosim simulation="ivlng" sim_args=["bist.vvp"]
+abist_out [bist_test_step {outputs}] [step_s {nodes}] bist_out
+.model bist_out dac_bridge(out_low=0 out_high={vdd_core} t_rise=1n t_fall=1n)
+.save v(step_s) v(bs_core) {" ".join(f"v({node})" for node in nodes.split())}
+"""
+    deck = build_deck("e", BIST_RUN, env, clocks, options)
+    source = "vstep_s step_s 0 0\n"
+    if deck.count(source) != 1:
+        sys.exit("loop: run e cannot find the test_step source in benches/loop.sp")
+    return deck.replace(source, logic)
+
+
+def measure_bist(folder, env, clocks):
+    """Run E's figures: the BIST's counts against the ones of bs at the same clocks."""
+    vdd = float(env["SIGNOFF_VDD"])
+    vdd_core = float(env["SIGNOFF_VDD_CORE"])
+    data = rawfile.read(folder / "run_e" / "run.raw")
+    time = data["time"]
+
+    def final(name):
+        return int(data[f"v(e_{name})"][-1] > vdd_core / 2)
+
+    def first_rise(node):
+        above = np.nonzero(data[node] > vdd_core / 2)[0]
+        if len(above) == 0:
+            raise lm.MeasureError(f"run e: {node} never rose")
+        return time[above[0]]
+
+    def count(side):
+        bits = [final(f"{side}{bit}") for bit in reversed(range(BIST_COUNT.bit_length()))]
+        return int("".join(map(str, bits)), 2)
+
+    if not final("done"):
+        raise lm.MeasureError(f"run e: done did not rise within {clocks} clocks")
+
+    # The step rises at the BIST clock edge that ends the base side's last counted clock.
+    step_rise = first_rise("v(step_s)")
+    edge = int(step_rise // PERIOD)
+    if not BIT_SAMPLE < step_rise - edge * PERIOD < BIT_SAMPLE + 20e-9:
+        raise lm.MeasureError(f"run e: test_step rose at {step_rise * 1e9:.1f} ns, away from a BIST clock edge")
+    done_edge = int(first_rise("v(e_done)") // PERIOD)
+
+    bits = lm.sample_bits(time, data["v(bs)"], vdd / 2, PERIOD, BIT_SAMPLE, clocks)
+    base_clocks = range(edge - BIST_COUNT + 1, edge + 1)
+    step_clocks = range(edge + BIST_SETTLE + 1, edge + BIST_SETTLE + BIST_COUNT + 1)
+    if base_clocks.start < 0 or step_clocks.stop > clocks:
+        raise lm.MeasureError("run e: the counted clocks are not all in the run")
+    expected = {"base": int(sum(bits[k] for k in base_clocks)), "step": int(sum(bits[k] for k in step_clocks))}
+    counted = {side: count(side) for side in ("base", "step")}
+
+    for side in ("base", "step"):
+        print(f"bist_count_{side} = {counted[side]}")
+        print(f"bs_count_{side} = {expected[side]}")
+    print(f"bist_difference = {counted['step'] - counted['base']}")
+    print(f"bist_pass = {final('pass')}")
+    print(f"# run e: base side counted over clocks {base_clocks.start} to {base_clocks.stop - 1}, "
+          f"step side over {step_clocks.start} to {step_clocks.stop - 1}")
+    print(f"bist_count_errors = {sum(counted[side] != expected[side] for side in counted)}")
+    print(f"bist_sequence_errors = {int(done_edge != edge + BIST_SETTLE + BIST_COUNT)}")
+
+
 class Run:
     def __init__(self, name, env, clocks, folder, options):
         self.name = name
@@ -74,7 +169,11 @@ class Run:
         self.folder = folder / f"run_{name}"
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "run.raw").unlink(missing_ok=True)
-        (self.folder / "run.sp").write_text(build_deck(name, RUNS[name], env, clocks, options))
+        if name == "e":
+            deck = build_bist_deck(env, clocks, options, self.folder)
+        else:
+            deck = build_deck(name, RUNS[name], env, clocks, options)
+        (self.folder / "run.sp").write_text(deck)
         self.log = open(self.folder / "run.log", "w")
         self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.folder,
                                         stdout=self.log, stderr=subprocess.STDOUT)
@@ -111,8 +210,7 @@ class Run:
 
 def run_all(names, env, clocks, folder, options, retry):
     """Runs side by side; returns CPU seconds, the options each finished with, and the failed runs."""
-    tstop = clocks * PERIOD
-    runs = {name: Run(name, env, clocks, folder, options) for name in names}
+    runs = {name: Run(name, env, clocks[name], folder, options) for name in names}
     cpu = {name: 0.0 for name in names}
     failed = []
     pending = {run.process.pid: name for name, run in runs.items()}
@@ -124,7 +222,8 @@ def run_all(names, env, clocks, folder, options, retry):
                 if reached is not None:
                     clock = round(reached / PERIOD)
                     rate = (cpu[name] + runs[name].cpu_so_far()) / clock
-                    print(f"# run {name}: clock {clock} of {clocks}, {rate:.2f} s of CPU a clock so far", flush=True)
+                    print(f"# run {name}: clock {clock} of {clocks[name]}, {rate:.2f} s of CPU a clock so far",
+                          flush=True)
             wallclock.sleep(5)
             continue
         if pid not in pending:
@@ -132,24 +231,24 @@ def run_all(names, env, clocks, folder, options, retry):
         name = pending.pop(pid)
         run = runs[name]
         cpu[name] += usage.ru_utime + usage.ru_stime
-        whole = run.finished_whole(status, tstop)
+        whole = run.finished_whole(status, clocks[name] * PERIOD)
         log_text = (run.folder / "run.log").read_text(errors="replace").lower()
         if not whole and "timestep too small" in log_text and retry and run.options != retry:
             (run.folder / "run.log").rename(run.folder / "run.first.log")
             print(f"# run {name}: timestep too small, made again with {retry}", flush=True)
-            runs[name] = Run(name, env, clocks, folder, retry)
+            runs[name] = Run(name, env, clocks[name], folder, retry)
             pending[runs[name].process.pid] = name
         elif not whole:
             failed.append(name)
         else:
-            print(f"# run {name}: finished, {cpu[name] / clocks:.2f} s of CPU a clock", flush=True)
+            print(f"# run {name}: finished, {cpu[name] / clocks[name]:.2f} s of CPU a clock", flush=True)
     return cpu, {name: run.options for name, run in runs.items()}, failed
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runs", default="a,b,c,d", help="runs to make, from a, b, c, d")
-    parser.add_argument("--clocks", type=int, default=STARTUP_CLOCKS + SETTLE_CLOCKS + COUNT_CLOCKS)
+    parser.add_argument("--runs", help="runs to make, from a, b, c, d, e (default all; a to d with --reference)")
+    parser.add_argument("--clocks", type=int, help="clocks of every run (default: run E its own, the others 300)")
     parser.add_argument("--measure-only", action="store_true", help="measure the runs already in SIGNOFF_DIR")
     parser.add_argument("--reference", action="store_true",
                         help=f"run at {REFERENCE} with no retry, to check the deck's options")
@@ -160,9 +259,13 @@ def main():
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDD_CORE"):
         if key not in env:
             sys.exit(f"loop: {key} is not set; run this through signoff")
+    if args.runs is None:
+        args.runs = "a,b,c,d" if args.reference else "a,b,c,d,e"
     names = [name.strip() for name in args.runs.split(",") if name.strip()]
-    if not names or any(name not in RUNS for name in names):
-        sys.exit(f"loop: runs must be taken from {', '.join(RUNS)}")
+    if not names or any(name not in RUNS and name != "e" for name in names):
+        sys.exit(f"loop: runs must be taken from {', '.join(RUNS)}, e")
+    clocks = {name: args.clocks or (BIST_CLOCKS if name == "e" else STARTUP_CLOCKS + SETTLE_CLOCKS + COUNT_CLOCKS)
+              for name in names}
 
     folder = Path(env["SIGNOFF_DIR"])
     started = wallclock.monotonic()
@@ -173,14 +276,22 @@ def main():
             options, retry = args.options, None
         else:
             options, retry = OPTIONS, RETRY
-        print(f"# {len(names)} runs of {args.clocks} clocks with options {options}", flush=True)
-        cpu, finished_with, failed = run_all(names, env, args.clocks, folder, options, retry)
+        print(f"# {len(names)} runs of {', '.join(str(clocks[name]) for name in names)} clocks with options {options}",
+              flush=True)
+        cpu, finished_with, failed = run_all(names, env, clocks, folder, options, retry)
         for name in names:
-            print(f"cpu_s_per_clock_{name} = {cpu[name] / args.clocks:.3f}")
+            print(f"cpu_s_per_clock_{name} = {cpu[name] / clocks[name]:.3f}")
             print(f"# run {name} finished with options {finished_with[name]}")
-        print(f"# wall time {wallclock.monotonic() - started:.0f} s for {args.clocks} clocks")
+        print(f"# wall time {wallclock.monotonic() - started:.0f} s")
         if failed:
             sys.exit(f"loop: ngspice failed in run(s) {', '.join(failed)}; see run_*/run.log")
+
+    if "e" in names:
+        measure_bist(folder, env, clocks["e"])
+        names.remove("e")
+        if not names:
+            return
+    args.clocks = clocks[names[0]]
 
     count_start = STARTUP_CLOCKS + SETTLE_CLOCKS
     if args.clocks < count_start + COUNT_CLOCKS:

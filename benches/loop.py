@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from seiro import bistmeasure as bm  # noqa: E402
 from seiro import loopmeasure as lm  # noqa: E402
 from seiro import rawfile  # noqa: E402
 
@@ -116,39 +117,28 @@ abist_out [bist_test_step {outputs}] [step_s {nodes}] bist_out
 def measure_bist(folder, env, clocks):
     """Run E's figures: the BIST's counts against the ones of bs at the same clocks."""
     vdd = float(env["SIGNOFF_VDD"])
-    vdd_core = float(env["SIGNOFF_VDD_CORE"])
+    core_threshold = float(env["SIGNOFF_VDD_CORE"]) / 2
     data = rawfile.read(folder / "run_e" / "run.raw")
     time = data["time"]
+    width = BIST_COUNT.bit_length()
 
     def final(name):
-        return int(data[f"v(e_{name})"][-1] > vdd_core / 2)
-
-    def first_rise(node):
-        above = np.nonzero(data[node] > vdd_core / 2)[0]
-        if len(above) == 0:
-            raise lm.MeasureError(f"run e: {node} never rose")
-        return time[above[0]]
+        return bm.word([data[f"v(e_{name})"][-1]], core_threshold)
 
     def count(side):
-        bits = [final(f"{side}{bit}") for bit in reversed(range(BIST_COUNT.bit_length()))]
-        return int("".join(map(str, bits)), 2)
+        return bm.word([data[f"v(e_{side}{bit})"][-1] for bit in reversed(range(width))], core_threshold)
 
     if not final("done"):
-        raise lm.MeasureError(f"run e: done did not rise within {clocks} clocks")
-
-    # The step rises at the BIST clock edge that ends the base side's last counted clock.
-    step_rise = first_rise("v(step_s)")
-    edge = int(step_rise // PERIOD)
-    if not BIT_SAMPLE < step_rise - edge * PERIOD < BIT_SAMPLE + 20e-9:
-        raise lm.MeasureError(f"run e: test_step rose at {step_rise * 1e9:.1f} ns, away from a BIST clock edge")
-    done_edge = int(first_rise("v(e_done)") // PERIOD)
+        raise bm.BistMeasureError(f"run e: done did not rise within {clocks} clocks")
+    step_rise = bm.first_rise(time, data["v(step_s)"], core_threshold)
+    base_clocks, step_clocks = bm.counted_clocks(step_rise, PERIOD, BIT_SAMPLE, BIST_SETTLE, BIST_COUNT)
+    if step_clocks.stop > clocks:
+        raise bm.BistMeasureError("run e: the step side's counted clocks are not all in the run")
+    done_clock = int(bm.first_rise(time, data["v(e_done)"], core_threshold) // PERIOD)
 
     bits = lm.sample_bits(time, data["v(bs)"], vdd / 2, PERIOD, BIT_SAMPLE, clocks)
-    base_clocks = range(edge - BIST_COUNT + 1, edge + 1)
-    step_clocks = range(edge + BIST_SETTLE + 1, edge + BIST_SETTLE + BIST_COUNT + 1)
-    if base_clocks.start < 0 or step_clocks.stop > clocks:
-        raise lm.MeasureError("run e: the counted clocks are not all in the run")
-    expected = {"base": int(sum(bits[k] for k in base_clocks)), "step": int(sum(bits[k] for k in step_clocks))}
+    expected = {"base": int(np.sum(bits[base_clocks.start:base_clocks.stop])),
+                "step": int(np.sum(bits[step_clocks.start:step_clocks.stop]))}
     counted = {side: count(side) for side in ("base", "step")}
 
     for side in ("base", "step"):
@@ -157,9 +147,9 @@ def measure_bist(folder, env, clocks):
     print(f"bist_difference = {counted['step'] - counted['base']}")
     print(f"bist_pass = {final('pass')}")
     print(f"# run e: base side counted over clocks {base_clocks.start} to {base_clocks.stop - 1}, "
-          f"step side over {step_clocks.start} to {step_clocks.stop - 1}")
+          f"step side over {step_clocks.start} to {step_clocks.stop - 1}, done at clock {done_clock}")
     print(f"bist_count_errors = {sum(counted[side] != expected[side] for side in counted)}")
-    print(f"bist_sequence_errors = {int(done_edge != edge + BIST_SETTLE + BIST_COUNT)}")
+    print(f"bist_sequence_errors = {int(done_clock != step_clocks.stop - 1)}")
 
 
 class Run:
@@ -385,5 +375,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (lm.MeasureError, rawfile.RawFileError, KeyError) as error:
+    except (lm.MeasureError, bm.BistMeasureError, rawfile.RawFileError, KeyError) as error:
         sys.exit(f"loop: {error}")

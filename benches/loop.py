@@ -136,6 +136,8 @@ def measure_bist(folder, env, clocks):
         raise bm.BistMeasureError("run e: the step side's counted clocks are not all in the run")
     done_clock = int(bm.first_rise(time, data["v(e_done)"], core_threshold) // PERIOD)
 
+    # At a DC input bs repeats every few clocks, so a window shifted by whole clocks would count
+    # the same. The clock at which done rises checks the window's place instead.
     bits = lm.sample_bits(time, data["v(bs)"], vdd / 2, PERIOD, BIT_SAMPLE, clocks)
     expected = {"base": int(np.sum(bits[base_clocks.start:base_clocks.stop])),
                 "step": int(np.sum(bits[step_clocks.start:step_clocks.stop]))}
@@ -150,6 +152,15 @@ def measure_bist(folder, env, clocks):
           f"step side over {step_clocks.start} to {step_clocks.stop - 1}, done at clock {done_clock}")
     print(f"bist_count_errors = {sum(counted[side] != expected[side] for side in counted)}")
     print(f"bist_sequence_errors = {int(done_clock != step_clocks.stop - 1)}")
+
+    # Cwp's crossed-reference select, driven by the BIST, may move only with phi2d as in run B
+    level = (data["v(xdut.tp)"] > vdd / 2).astype(int)
+    change = np.nonzero(np.diff(level))[0]
+    phase = np.mod(time[change], PERIOD)
+    rising = np.diff(level)[change] > 0
+    early_or_late = np.where(rising, (phase < 99e-9) | (phase > 112e-9), (phase < 193e-9) & (phase > 12e-9))
+    print(f"bist_ts_select_edges = {len(change)}")
+    print(f"bist_ts_select_errors = {int(np.sum(early_or_late))}")
 
 
 class Run:

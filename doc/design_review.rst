@@ -68,14 +68,19 @@ is not built yet is named as such and stands in ``signoff/pending``.
      - medium
      - The BIST alternates the step in segments of 32 settling and 256 counted clocks, which the
        thermal loop cannot follow.
-     - Not built yet: the logic and its bench.
+     - ``logic`` bench in CI (``tb/bist_tb.sv``). A behavioural modulator closed through a 7 ms
+       pixel at loop gains of 0, 10, 20 and 30 gives differences of 513 to 497 at the 0.125
+       step, and each of these cases must pass.
    * - 7
      - The loop bench drives ``test_step`` itself, so the BIST, its level shifter and its timing
        into Cwp are never shown together.
      - medium
      - Segment length and count become parameters, and a short BIST sequence runs inside a
        transistor run through d_cosim (see R2-2).
-     - Not built yet: the logic and the d_cosim run.
+     - ``loop`` run E at every corner in CI. The BIST in Icarus drives ``test_step`` into the
+       macro's ``lvlup`` and counts ``bs_core``, its counts are checked against ``bs`` (row
+       ``bist_counts_on_transistors``), and the run prints the edges of Cwp's select
+       (``bist_ts_select_errors``).
    * - 8
      - The BIST clock rises at 150 ns, so Cwp's selects could switch in the middle of phi2 and
        briefly short vcm to a reference.
@@ -113,7 +118,7 @@ is not built yet is named as such and stands in ``signoff/pending``.
      - medium
      - Segment length becomes a parameter next to the segment count, and a d_cosim run at each
        corner lets the BIST drive ``test_step`` and count ``bs_core`` over 32 + 64 clocks a side.
-     - Not built yet: the logic and the d_cosim run.
+     - ``loop`` run E, 216 clocks at every corner in CI, row ``bist_counts_on_transistors``.
    * - 11
      - One p-side Ci unit off its summing plate leaves the offset unchanged, because the offset
        bench divides drift by the gain measured in the same run, and LVS refuses such an open
@@ -142,7 +147,9 @@ is not built yet is named as such and stands in ``signoff/pending``.
      - medium
      - The window is 431 to 593 inclusive, with directed cases at 430, 431, 593 and 594 and
        modulator steps of 0.10, 0.125 and 0.15, each expecting its own flag.
-     - Not built yet: the logic, its bench and its ``[[fault]]``.
+     - ``logic`` bench in CI, which also runs the directed cases at 64 clocks a side (6, 7, 9
+       and 10), and the ``[[fault]]`` ``bist_low_bound_rounded_down``, whose window starts at
+       430 and fails two directed cases.
    * - 14
      - The noise bench built its own copy of the phi2 network with a 65 fF summing estimate, so a
        drawn core would leave the noise figure unchanged.

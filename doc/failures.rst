@@ -281,3 +281,25 @@ Via3 at the ends of the vss lines (V3.c1)
    Cause: the vss lines of the fan-out ended at the centre of the vias that join them, so
    Metal3 had no end enclosure. Only the kit's maximal deck checks this rule.
    Fix: the vss lines run 0.5 µm past the joining vias.
+
+Test logic
+----------
+
+Hold repair ran out of buffers in the flow
+   Cause: the first constraints gave the BIST clock 0.5 ns of uncertainty for hold as well
+   as setup. With a hold margin of 0.1 ns every register-to-register path missed hold by up
+   to 0.375 ns, and the repair after the clock tree stopped at its buffer limit (RSZ-0060)
+   after 101 buffers.
+   Fix: the uncertainty applies to setup only and the hold margin is 0.05 ns. The routed
+   BIST has 49 repair buffers and 0.12 ns of hold slack at the fast corner.
+
+The reset test read every known output as unknown
+   Cause: Icarus 13's ``$isunknown`` returned true on the concatenation of the BIST's
+   outputs while every bit was 0 or 1, so all 82 checks failed.
+   Fix: the test takes the reduction XOR of the outputs, which is x only when a bit is x or
+   z. A copy of the BIST whose reset leaves ``test_step`` out gives 18 unknowns in it.
+
+The self-checking bench crashed Icarus at load
+   Cause: ``vvp`` stopped with a segmentation fault before the first statement while the
+   bench kept the last sampled bits in a queue inside an automatic task.
+   Fix: the bits go into a COUNT-bit shift register at module level.

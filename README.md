@@ -309,6 +309,8 @@ ss_cold, where no run stopped, and 805 s at ff_hot, where runs A and B were made
 | `cpu` | run A of the loop for 20 clocks | CPU seconds a clock |
 | `comparator` | the comparator from a source through 1 kΩ (delay, polarity, offset ramp), and two more copies, each driven by the second integrator held in phi1 at +1 mV or −1 mV | `cmp_delay_ns`, `cmp_errors`, `cmp_offset_mv`, `cmp_offset_signed_mv`, `cmp_idd_ua`, `cmp_kickback_mv`, `cmp_kickback_diff_mv`, `cmp_decision_errors`, `cmp_held_input_mv` |
 | `dac_tran`, `bias`, `swdrv`, `levels` | each block's shortest bench | printed for the datasheet |
+| `logic` | the test logic's self-checking Icarus bench at 4096 and at 64 clocks a side, and its reset test (`benches/logic.py`) | `failures`, `reset_unknowns` |
+| `flow` | the test logic through the kit's stock OpenROAD flow, routed and timed at the slow and fast corners with a 5 % derate (`benches/flow.py`, `flow/`) | `violations`, `worst_slack_ns` |
 
 The loop runs share one deck. Each counts the ones-density over 256 clocks after 12
 start-up clocks and 32 settling clocks.
@@ -319,10 +321,49 @@ start-up clocks and 32 settling clocks.
 | B | +0.25 V | 0 | rises at clock 12, 150 ns | running | 0.750 |
 | C | −0.5 V | 0 | low | static | 0.250 |
 | D | +0.3 V | +0.8 V | low | static | 0.750 |
+| E | +0.25 V | 0 | driven by the BIST | static | 0.625, then 0.750 |
 
 Run D drives the working-point input, so a swapped or open working-point path moves its
-density to 0.55 or 0.65. The bench pixel is the plan's: R_B = 100 kΩ at 300 K with a TCR of
+density to 0.55 or 0.65. Run E is 216 clocks long and joins the test logic to the macro
+through ngspice's d_cosim with Icarus, with one segment of 32 settling and 64 counted clocks
+a side (see Test logic below). The bench pixel is the plan's: R_B = 100 kΩ at 300 K with a TCR of
 −2 %/K, 5e-8 W/K and 7 ms, 0.5 pF on its node, fed through 10 pF.
+
+## Test logic
+
+The BIST (`rtl/bist.sv`) runs in the 1.2 V domain from a copy of the modulator clock that
+rises at 150 ns, when `bs_core` has settled. While `test` is high it alternates `test_step`
+in segments of SETTLE settling and COUNT counted clocks, SEGMENTS segments a side, and
+counts the ones of `bs_core` on each side. It raises `done` at the end, and `pass` with it
+when the step count minus the base count lies from 431 to 593 at the default 4096 clocks a
+side. The window is the whole counts inside 0.105 to 0.145 of COUNT × SEGMENTS, so it
+follows the parameters. Reset is asynchronous, because the BIST clock may not run while the
+supplies come up, and `test` passes through two synchronising registers.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | BIST clock, rising at 150 ns of each 200 ns period |
+| rst_n | input | asynchronous reset, active low |
+| test | input | starts a test when high; low returns the BIST to idle and clears it |
+| bs_core | input | bitstream from the macro |
+| test_step | output | to the macro's `test_step` pin |
+| done, pass | output | end of the test, and the difference inside the window |
+| count_base, count_step | output | ones counted on each side, 13 bits at the defaults |
+
+| Parameter | Default | Run E |
+|---|---|---|
+| SETTLE | 32 | 32 |
+| COUNT | 256 | 64 |
+| SEGMENTS | 16 | 1 |
+
+`signoff sim signoff/seiro.toml logic --corner tt` compiles and runs the three Icarus
+simulations in about 2 s and prints each case. `signoff sim signoff/seiro.toml flow --corner
+tt` runs the stock flow on two cores in `build/flow/` (about 100 s of CPU) and prints the
+violations and the worst setup or hold slack from the flow's own reports. Run E runs with
+the loop bench. To make it alone, run `python3 benches/loop.py --runs e` with
+`SIGNOFF_DIR`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_VDD`, `SIGNOFF_VDD_CORE`,
+`SIGNOFF_CORNER` and `SIGNOFF_TEMP` set as signoff sets them, and `SPICE_USERINIT_DIR`
+naming a folder whose `.spiceinit` loads the kit's OSDI models.
 
 ## Continuous integration
 

@@ -70,7 +70,8 @@ is not built yet is named as such and stands in ``signoff/pending``.
        thermal loop cannot follow.
      - ``logic`` bench in CI (``tb/bist_tb.sv``). A behavioural modulator closed through a 7 ms
        pixel at loop gains of 0, 10, 20 and 30 gives differences of 513 to 497 at the 0.125
-       step, and each of these cases must pass.
+       step (``signoff sim signoff/seiro.toml logic`` at commit 25d773e, behavioural model in
+       Icarus), and each of these cases must pass.
    * - 7
      - The loop bench drives ``test_step`` itself, so the BIST, its level shifter and its timing
        into Cwp are never shown together.

@@ -290,8 +290,9 @@ Hold repair ran out of buffers in the flow
    as setup. With a hold margin of 0.1 ns every register-to-register path missed hold by up
    to 0.375 ns, and the repair after the clock tree stopped at its buffer limit (RSZ-0060)
    after 101 buffers.
-   Fix: the uncertainty applies to setup only and the hold margin is 0.05 ns. The routed
-   BIST has 49 repair buffers and 0.12 ns of hold slack at the fast corner.
+   Fix: the uncertainty applies to setup only and the hold margin is 0.05 ns. Routed by the
+   ``flow`` bench at commit f4aac47, the BIST has 49 repair buffers and 0.12 ns of hold
+   slack at the fast corner.
 
 The reset test read every known output as unknown
    Cause: Icarus 13's ``$isunknown`` returned true on the concatenation of the BIST's

@@ -357,9 +357,10 @@ supplies come up, and `test` passes through two synchronising registers.
 | SEGMENTS | 16 | 1 |
 
 `signoff sim signoff/seiro.toml logic --corner tt` compiles and runs the three Icarus
-simulations in about 2 s and prints each case. `signoff sim signoff/seiro.toml flow --corner
-tt` runs the stock flow on two cores in `build/flow/` (about 100 s of CPU) and prints the
-violations and the worst setup or hold slack from the flow's own reports. Run E runs with
+simulations and prints each case. `signoff sim signoff/seiro.toml flow --corner tt` runs the
+stock flow on two cores in `build/flow/` and prints the violations and the worst setup or
+hold slack from the flow's own reports. At commit f4aac47 the logic bench took about 2 s of
+CPU and the flow 100 s (78 s wall). Run E runs with
 the loop bench. To make it alone, run `python3 benches/loop.py --runs e` with
 `SIGNOFF_DIR`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_VDD`, `SIGNOFF_VDD_CORE`,
 `SIGNOFF_CORNER` and `SIGNOFF_TEMP` set as signoff sets them, and `SPICE_USERINIT_DIR`

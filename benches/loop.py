@@ -14,7 +14,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from seiro import blocks  # noqa: E402
 from seiro import loopmeasure as lm  # noqa: E402
+from seiro import model  # noqa: E402
 from seiro import rawfile  # noqa: E402
 
 PERIOD = 200e-9
@@ -146,6 +148,31 @@ def run_all(names, env, clocks, folder, options, retry):
     return cpu, {name: run.options for name, run in runs.items()}, failed
 
 
+def density_gap(env, folder, results, clocks):
+    """Model against runs A, C and D over the counted window, from the run's own states at its first clock."""
+    # The model runs without its noise: ngspice's transient makes no device noise, so a noisy model
+    # would differ from the transistors by its noise alone, and this row compares the loop's errors.
+    figures = blocks.simulate(env, folder / "model_blocks", jobs=2)
+    loop = model.Loop(figures, noise=False)
+    vdd = float(env["SIGNOFF_VDD"])
+    first = STARTUP_CLOCKS + SETTLE_CLOCKS
+    instant = first * PERIOD + PHASE_ENDS[0]
+    gaps = []
+    for name in ("a", "c", "d"):
+        data = results[name]
+        time = data["time"]
+        bits = lm.sample_bits(time, data["v(bs)"], vdd / 2, PERIOD, BIT_SAMPLE, clocks)
+        v1, v2 = (float(np.interp(instant, time, data[f"v(xdut.{net}p)"] - data[f"v(xdut.{net}n)"]))
+                  for net in ("o1", "o2"))
+        signal = RUNS[name]["signal"] + model.WORKING_POINT_GAIN * RUNS[name]["working_point"]
+        predicted, _, _ = loop.run(np.full(COUNT_CLOCKS, signal), v1, v2, bits[first - 1])
+        density = float(np.mean(predicted))
+        print(f"model_density_{name} = {density:.5f}")
+        gaps.append(abs(density - lm.ones_density(bits, first, COUNT_CLOCKS)))
+    print(f"density_gap = {max(gaps):.5f}")
+    print(f"model_block_cpu_s = {figures['block_cpu_s']:.1f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="a,b,c,d", help="runs to make, from a, b, c, d")
@@ -254,6 +281,9 @@ def main():
         startup = lm.settling_time(instants, modes, vcm, CM_TOLERANCE)
         print(f"startup_us = {startup * 1e6:.3f}")
 
+    if all(name in results for name in ("a", "c", "d")):
+        density_gap(env, folder, results, args.clocks)
+
     # Swing of the integrator states, taken where they have settled (finding 1); the switching
     # edge at the start of phi1 kicks int1 for about 1 ns, and that peak is printed apart.
     for net, figure in (("o1", "int1"), ("o2", "int2")):
@@ -274,5 +304,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (lm.MeasureError, rawfile.RawFileError, KeyError) as error:
+    except (lm.MeasureError, rawfile.RawFileError, blocks.BlockError, model.ModelError, KeyError) as error:
         sys.exit(f"loop: {error}")

@@ -51,6 +51,8 @@ def main():
     print(f"record_bits = {model.RECORD}")
     print(f"sndr_db = {sndr:.3f}")
     print(f"settle_ms = {settle:.4f}")
+    if settle == float("inf"):
+        print("# the pixel had not settled inside the run, 3 ms after the step")
     print(f"model_cpu_s = {time.process_time() - started:.2f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {children.ru_utime + children.ru_stime + time.process_time():.1f}")

@@ -33,7 +33,8 @@ PERIOD = 200e-9
 DECISION = 90e-9
 BIT_SAMPLE = 180e-9
 
-ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation interrupted due to error|timestep too small|simulation\(s\) aborted|"
+# A failed measure is left to the figures, which must then be missing.
+ERRORS = re.compile(r"^\s*(error|fatal)\b(?!: measure)|simulation interrupted due to error|timestep too small|simulation\(s\) aborted|"
                     r"unable to find definition|unable to open|no such command|too (few|many) parameters",
                     re.IGNORECASE | re.MULTILINE)
 

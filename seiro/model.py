@@ -279,8 +279,9 @@ class Pixel:
         if not abs(change) > 0:
             raise ModelError("the optical step moved the pixel by nothing")
         outside = np.nonzero(np.abs(rise[first:] - final) > tolerance * abs(change))[0]
+        # A pixel still outside the band late in the run has no settling time to give.
         if len(outside) and outside[-1] >= len(rise) - first - 2500:
-            raise ModelError("the pixel had not settled by the end of the run")
+            return math.inf
         last = outside[-1] + 1 if len(outside) else 0
         return last * PERIOD * 1e3
 

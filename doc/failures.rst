@@ -281,3 +281,14 @@ Via3 at the ends of the vss lines (V3.c1)
    Cause: the vss lines of the fan-out ended at the centre of the vias that join them, so
    Metal3 had no end enclosure. Only the kit's maximal deck checks this rule.
    Fix: the vss lines run 0.5 µm past the joining vias.
+
+Behavioural model
+-----------------
+
+A planted fault in OTA1 drew a short
+   Cause: ``layout/ota1.py`` straps the sources and the drains of a device on Metal2 at 30%
+   and 70% of its finger height, 0.4 µm wide, so on a device of several fingers 1 µm high
+   the two straps touch. A tail drawn 6 µm wide in six fingers was drawn with its drain
+   strap on its source strap (vss), and the OTA block run drew 2.7 mA and gave no GBW.
+   Fix: the planted fault is a length slip in the cascode bias diode instead. Every
+   multi-finger device of OTA1 has fingers 5 µm high or more.

@@ -289,9 +289,8 @@ while its four runs go. The log first names the deck's options, then gives a lin
 run every 20 clocks with the clock reached and the CPU a clock so far, and a line when the
 run finishes. At the end signoff prints every figure of the bench (densities and ones
 counts, heat, power, start-up and swings) and its verdict on each row that names one. The
-row model_agreement judges density_gap, which only the model can give, so until the model
-exists signoff reports that figure as missing, exits non-zero, and make ends with Error 1.
-The other figures are still valid. In the clean-clone CI run of commit 0050be6 on 8 cores
+row model_agreement judges density_gap, which the bench takes from the behavioural model
+after the four runs, with block runs of its own at the same corner. In the clean-clone CI run of commit 0050be6 on 8 cores
 the loop bench took 615 s at tt, where run A was made again at reltol 1e-4, 495 s at
 ss_cold, where no run stopped, and 805 s at ff_hot, where runs A and B were made again.
 
@@ -304,9 +303,10 @@ ss_cold, where no run stopped, and 805 s at ff_hot, where runs A and B were made
 | `dac` | heatdac at DC, 16 codes in each steering state | `dnl_lsb`, `inl_lsb`, `lsb_ua` |
 | `stability` | loop gain by injection between each core and its OTA input, with the cores' switches held static in each phase, differential and common mode | `int1_pm_deg`, `int2_pm_deg`, `int1_cm_pm_deg`, `int2_cm_pm_deg` |
 | `ota` | each OTA open loop, loaded by its own core in the integrating phase | `*_gain_db`, `*_gbw_mhz`, `*_slew_v_us`, `*_swing_v` |
-| `loop` | the whole macro from a supply ramp, four ngspice runs side by side (`benches/loop.py` fills the deck `benches/loop.sp`) | `density_error`, `density_shift`, `heat_fj`, `heat_mismatch_pct`, `power_mw`, `startup_us`, `int1_peak_v` |
+| `loop` | the whole macro from a supply ramp, four ngspice runs side by side (`benches/loop.py` fills the deck `benches/loop.sp`), then the model from the runs' states | `density_error`, `density_shift`, `heat_fj`, `heat_mismatch_pct`, `power_mw`, `startup_us`, `int1_peak_v`, `density_gap` |
 | `loop_reference` | the same four runs at reltol 1e-4 with default tolerances, to check the loop deck's options | `density_*`, `ones_*` |
 | `cpu` | run A of the loop for 20 clocks | CPU seconds a clock |
+| `model` | block runs at the corner, then the behavioural model (`benches/model.py`) | `sndr_db`, `settle_ms` and every model parameter |
 | `comparator` | the comparator from a source through 1 kΩ (delay, polarity, offset ramp), and two more copies, each driven by the second integrator held in phi1 at +1 mV or −1 mV | `cmp_delay_ns`, `cmp_errors`, `cmp_offset_mv`, `cmp_offset_signed_mv`, `cmp_idd_ua`, `cmp_kickback_mv`, `cmp_kickback_diff_mv`, `cmp_decision_errors`, `cmp_held_input_mv` |
 | `dac_tran`, `bias`, `swdrv`, `levels` | each block's shortest bench | printed for the datasheet |
 
@@ -323,6 +323,35 @@ start-up clocks and 32 settling clocks.
 Run D drives the working-point input, so a swapped or open working-point path moves its
 density to 0.55 or 0.65. The bench pixel is the plan's: R_B = 100 kΩ at 300 K with a TCR of
 −2 %/K, 5e-8 W/K and 7 ms, 0.5 pF on its node, fed through 10 pF.
+
+## Behavioural model
+
+`seiro/model.py` is the loop in numpy and numba, one update a clock, with states in volts
+differential. Each integrator adds its capacitor ratio times its input less the selected
+reference, less the gain error and leak of its OTA's DC gain, settles for the 88 ns left of
+phi2 under its closed-loop time constant and slew rate, and clips at its OTA's measured
+swing. The first integrator also carries its residual offset after CDS and its sampled
+noise (the kT/C and OTA terms of the noise estimate, drawn from a seeded generator), and the
+comparator has an offset and a hysteresis. The pixel loop holds the bench pixel 30 K above
+ambient, where R_B is 40 kΩ, with word 11 and 0.8 V on the working-point input. A bridge at
+1.0 V reads R_B against its working-point value, and a fixed conditioning gain of 24 between
+the bridge and the input gives a loop gain near 30 at tt. The heat per one-bit is the
+model's own DAC run at word 15 into 100 kΩ, scaled by word² and by 100 kΩ / R_B.
+
+The `model` command bench (`benches/model.py`) simulates every figure it uses at its own
+corner, in five block runs under `$SIGNOFF_DIR/blocks`, two at a time: the `ota`, `cds` and
+`noise` decks, `benches/model_comparator.sp` (slow ramps up and down for the comparator's
+offset and hysteresis) and `benches/model_heat.sp` (switch drivers and heat DAC into the
+bench pixel). It prints `sndr_db` for a −6 dBFS sine from a Blackman-Harris FFT of 2^16 bits
+over the 9.77 kHz band, `settle_ms` for a 1 µW optical step to 5%, and every parameter it
+used. Run it with `signoff sim signoff/seiro.toml model --corner tt --out build/model`. It
+costs about 110 CPU seconds a corner, nearly all in the block runs. Its tests, with known
+answers for the quantization noise, the SNDR code and the thermal time constant, are in
+`tests/test_model.py` and run with `make test`. The loop bench runs the same model with its
+noise off, because ngspice's transient makes none, from the integrator states of runs A, C
+and D at clock 44, and prints `density_gap`. The planted fault
+`tests/faults/ota1_cascode_bias_length.patch` draws OTA1's cascode bias diode 20 µm long,
+and the model's clipping fails `sndr`.
 
 ## Continuous integration
 
@@ -349,9 +378,10 @@ CI leaves them out, and `swdrv` runs only once, at ff_hot with 3.0 V, for the ro
 `swdrv_test_step_fast_low_supply` that the corner crossings added. They are listed in
 `signoff/pending` under `block_benches`.
 
-The measurement code in `seiro/` (raw-file reader, loop figures, noise estimate) is product
-code with its own tests in `tests/`. The model, the test logic and its flow, their two
-planted faults and the datasheet are not built yet, and they stand in `signoff/pending`.
+The measurement code in `seiro/` (raw-file reader, loop figures, noise estimate, block
+figures and the behavioural model) is product code with its own tests in `tests/`. The test
+logic and its flow, its planted fault and the datasheet are not built yet, and they stand in
+`signoff/pending`.
 
 Design decisions and their review are in `doc/design_review.rst`, the failures met on the
 way in `doc/failures.rst`, and the corner crossings in `doc/crossings.rst`.

@@ -32,10 +32,19 @@ def main():
     for name, value in loop.parameters.items():
         if name not in figures:
             print(f"{name} = {value:.6g}")
+    print(f"settle_time_ns = {model.SETTLE_TIME * 1e9:.6g}")
+    print(f"int1_gate_estimate_ff = {model.GATE1 * 1e15:.6g}")
+    print(f"int2_ci_ff = {model.CI2 * 1e15:.6g}")
+    print(f"int2_cs_ff = {model.CS2 * 1e15:.6g}")
+    print(f"int2_summing_parasitic_ff = {model.SUMMING2_PARASITIC * 1e15:.6g}")
+    print(f"noise_seed = {model.NOISE_SEED}")
     sndr = model.model_sndr(loop)
 
     pixel = model.Pixel(figures["heat_fj"])
     print(f"conditioning_gain = {pixel.gain:.6g}")
+    print(f"pixel_tau_ms = {model.TAU_THERMAL * 1e3:.6g}")
+    print(f"pixel_conductance_w_k = {model.G_THERMAL:.6g}")
+    print(f"bridge_v = {model.BRIDGE:.6g}")
     print(f"heat_word = {model.WORD}")
     print(f"working_rise_k = {pixel.working_rise:.6g}")
     print(f"working_resistance_kohm = {pixel.resistance * 1e-3:.6g}")

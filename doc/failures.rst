@@ -309,3 +309,14 @@ The self-checking bench crashed Icarus at load
    Cause: ``vvp`` stopped with a segmentation fault before the first statement while the
    bench kept the last sampled bits in a queue inside an automatic task.
    Fix: the bits go into a COUNT-bit shift register at module level.
+
+Behavioural model
+-----------------
+
+A planted fault in OTA1 drew a short
+   Cause: ``layout/ota1.py`` straps the sources and the drains of a device on Metal2 at 30%
+   and 70% of its finger height, 0.4 µm wide, so on a device of several fingers 1 µm high
+   the two straps touch. A tail drawn 6 µm wide in six fingers was drawn with its drain
+   strap on its source strap (vss), and the OTA block run drew 2.7 mA and gave no GBW.
+   Fix: the planted fault is a length slip in the cascode bias diode instead. Every
+   multi-finger device of OTA1 has fingers 5 µm high or more.

@@ -23,20 +23,24 @@ rphi2d phi2d_s phi2d 50
 vcarrier_s carrier_s 0 pulse(0 {vdd} 100n 1n 1n 44n 200n)
 rcarrier carrier_s carrier 50
 
-* every clock a one-bit, word at full scale
+* every clock a one-bit; the model bench sets the word and R_B of the pixel's working point
+.param word = 15 rpix = 100k
 vy y_s 0 {vdd}
 ry y_s y 50
-vword w 0 {vdd}
+vw0 w0 0 {vdd * (word - 2 * floor(word / 2))}
+vw1 w1 0 {vdd * (floor(word / 2) - 2 * floor(word / 4))}
+vw2 w2 0 {vdd * (floor(word / 4) - 2 * floor(word / 8))}
+vw3 w3 0 {vdd * (floor(word / 8) - 2 * floor(word / 16))}
 xdrv phi1 phi1d phi2 phi2d carrier y 0 p1 p1b p2 p2b p1d p1db
 + rp rpb rn rnb tp tpb tn tnb dach dacd bs dvdd 0 swdrv
-xdac w w w w dach dacd ib3 heat hvdd 0 heatdac
+xdac w0 w1 w2 w3 dach dacd ib3 heat hvdd 0 heatdac
 
-* bench pixel at 300 K: 10 pF coupling, 0.5 pF node, R_B 100 kohm
+* bench pixel: 10 pF coupling, 0.5 pF node, R_B held at rpix
 vheat_i heat heat_c 0
 ccouple heat_c pix 10p
 cpix pix 0 0.5p
-rpix pix 0 100k
-bjoule joule 0 v = v(pix) * v(pix) / 100k
+rpix pix 0 {rpix}
+bjoule joule 0 v = v(pix) * v(pix) / {rpix}
 
 .control
 save v(joule) v(heat)

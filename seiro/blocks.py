@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from seiro import noise, rawfile
+from seiro import model, noise, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -152,6 +152,12 @@ def simulate(env, folder, jobs=2):
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     cells = netlist_cells(Path(netlist).read_text(errors="replace"))
     decks = {name: prepare(name, (BENCHES / deck).read_text(), header, netlist, cells) for name, deck in DECKS.items()}
+
+    # heat per one-bit at the pixel's working point, where the model needs it
+    default = ".param word = 15 rpix = 100k"
+    if decks["heat"].count(default) != 1:
+        raise BlockError(f"{DECKS['heat']} has no line '{default}' to set the working point in")
+    decks["heat"] = decks["heat"].replace(default, f".param word = {model.WORD} rpix = {model.working_resistance():.6g}")
     folder = Path(folder)
     started = time.monotonic()
     logs, cpu = run_decks(decks, folder, jobs)

@@ -62,6 +62,13 @@ class ModelError(ValueError):
     pass
 
 
+def working_resistance(working_rise=WORKING_RISE):
+    resistance = R_AMBIENT * (1 + TCR * working_rise)
+    if resistance <= 0:
+        raise ModelError("the working point lies beyond the bolometer's range")
+    return resistance
+
+
 @numba.njit(cache=True)
 def settle(step, tau, slew, time):
     """Output move reached in time by a single-pole loop of time constant tau that slews at slew."""
@@ -247,18 +254,16 @@ def model_sndr(loop, seed=NOISE_SEED):
 
 
 class Pixel:
-    """The bench bolometer at its working point, heated by the modulator's one-bits."""
+    """The bench bolometer at its working point, heated by the modulator's one-bits at word WORD."""
 
-    def __init__(self, heat_fj_ambient, word=WORD, working_rise=WORKING_RISE, gain=CONDITIONING_GAIN,
+    def __init__(self, heat_fj_working, working_rise=WORKING_RISE, gain=CONDITIONING_GAIN,
                  working_point=WORKING_POINT_INPUT):
-        if not (math.isfinite(heat_fj_ambient) and heat_fj_ambient > 0):
-            raise ModelError(f"heat per one-bit of {heat_fj_ambient} fJ is not a positive number")
-        self.resistance = R_AMBIENT * (1 + TCR * working_rise)
-        if self.resistance <= 0:
-            raise ModelError("the working point lies beyond the bolometer's range")
-        # The heat pin is a voltage source through the coupling capacitor, so heat goes as 1/R_B,
-        # and as word squared; R_B is taken at the working point, which the loop holds within a kelvin.
-        self.energy = heat_fj_ambient * 1e-15 * (word / 15) ** 2 * R_AMBIENT / self.resistance
+        if not (math.isfinite(heat_fj_working) and heat_fj_working > 0):
+            raise ModelError(f"heat per one-bit of {heat_fj_working} fJ is not a positive number")
+        self.resistance = working_resistance(working_rise)
+        # The heat per one-bit comes from the DAC run at the working point's word and R_B. Heat goes
+        # neither exactly as 1/R_B nor as word squared, so it is not scaled from another point.
+        self.energy = heat_fj_working * 1e-15
         self.working_rise = working_rise
         self.gain = gain
         self.offset_input = WORKING_POINT_GAIN * working_point

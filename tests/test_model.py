@@ -67,7 +67,7 @@ def test_sndr_needs_a_signal_in_band_and_finite_data():
 
 @pytest.mark.parametrize("gain", [10.0, 30.0])
 def test_thermal_time_constant(gain):
-    pixel = model.Pixel(371.0, gain=gain)
+    pixel = model.Pixel(500.0, gain=gain)
     expected = model.TAU_THERMAL / (1 + pixel.loop_gain)
     assert pixel.time_constant() == pytest.approx(expected)
     rise = pixel.step_response(IdealLoop(), 1e-6, 0.4e-3, 4e-3, seed=1)
@@ -81,12 +81,15 @@ def test_thermal_time_constant(gain):
 
 
 def test_loop_gain_follows_heat_and_conditioning():
-    base = model.Pixel(371.0)
-    assert model.Pixel(371.0 / 2).loop_gain == pytest.approx(base.loop_gain / 2)
-    assert model.Pixel(371.0, gain=base.gain * 2).loop_gain == pytest.approx(base.loop_gain * 2)
-    # heat goes as word squared and as 1/R_B at the working point
-    assert model.Pixel(371.0, word=15).energy == pytest.approx(371e-15 / (1 - 0.02 * model.WORKING_RISE))
-    assert model.Pixel(371.0, word=5).energy == pytest.approx(model.Pixel(371.0, word=15).energy / 9)
+    base = model.Pixel(500.0)
+    assert model.Pixel(500.0 / 2).loop_gain == pytest.approx(base.loop_gain / 2)
+    assert model.Pixel(500.0, gain=base.gain * 2).loop_gain == pytest.approx(base.loop_gain * 2)
+    # the heat is measured at the working point and taken as it is
+    assert base.energy == pytest.approx(500e-15)
+    # the bridge reads R_B against its working value, so a hotter point reads steeper
+    assert model.Pixel(500.0, working_rise=10.0).slope == pytest.approx(base.slope * 40.0 / 80.0)
+    with pytest.raises(model.ModelError):
+        model.Pixel(500.0, working_rise=60.0)
 
 
 def test_model_sndr_near_its_noise_floor():

@@ -45,11 +45,29 @@ render: layout
 REVISION = $(shell git describe --always --dirty)
 DAC_LABEL = signoff sim signoff/seiro.toml dac --corner tt, without and with its 20 seeds, on commit $(REVISION)
 
+# The model plots read the command.log of a model bench run at tt, given as MODEL_RUN with its
+# command and commit as MODEL_LABEL. Without MODEL_RUN, make plots runs the bench itself (about
+# two CPU minutes, two block runs at a time).
+MODEL_RUN ?=
+MODEL_LABEL ?=
+ifeq ($(MODEL_RUN),)
+MODEL_LOG := build/sheet_model/spec/model/tt/command.log
+MODEL_NAME = signoff sim signoff/seiro.toml model --corner tt on commit $(REVISION)
+else
+MODEL_LOG := $(MODEL_RUN)
+MODEL_NAME = $(MODEL_LABEL)
+endif
+
 plots: setup render
 	signoff sim signoff/seiro.toml dac --corner tt --samples 0 --out build/sheet_dac
 	signoff sim signoff/seiro.toml dac --corner tt -j 1 --out build/sheet_dac_seeds
 	$(PYTHON) doc/plots/dac_linearity.py build/sheet_dac --seeds build/sheet_dac_seeds --label "$(DAC_LABEL)"
 	$(PYTHON) doc/plots/heat_range.py > build/heat_range.rst
+ifeq ($(MODEL_RUN),)
+	signoff sim signoff/seiro.toml model --corner tt -j 1 --out build/sheet_model
+endif
+	@test -n "$(MODEL_NAME)" || { echo "set MODEL_LABEL to the model run's command and commit"; exit 1; }
+	$(PYTHON) doc/plots/model_curves.py $(MODEL_LOG) --label "$(MODEL_NAME)"
 
 # The density plot needs finished loop runs at the three corners, for example from
 # signoff sim signoff/seiro.toml loop --corner tt,ss_cold,ff_hot --out build/loop_all, and names them.

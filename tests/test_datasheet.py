@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -118,3 +119,67 @@ def test_dac_plot_needs_every_code(tmp_path):
     log.write_text("\n".join(line for line in lines if not line.startswith("dnl_dummy_lsb_7 ")) + "\n")
     with pytest.raises(KeyError, match="dnl_dummy_lsb_7"):
         dac_linearity.per_code(log)
+
+
+MODEL_FIGURES = {
+    "ota1_gain_db": 70.685, "ota1_gbw_mhz": 96.4373, "ota1_slew_v_us": 37.8099, "ota1_swing_v": 0.978223,
+    "ota2_gain_db": 67.9298, "ota2_gbw_mhz": 76.9639, "ota2_slew_v_us": 31.0969, "ota2_swing_v": 1.00318,
+    "heat_fj": 413.695, "heat_swing_v": 0.517264, "cds_gain": 0.510761, "int1_offset_mv": 0.0164558,
+    "noise_ota_uv": 12.8691, "noise_ktc_sampling_uv": 12.5636, "noise_ktc_storage_uv": 14.1713,
+    "input_noise_uv": 22.8972, "cs_ff": 516.454, "cwp_ff": 133.749, "cst_ff": 526.529, "ci_ff": 1016.87,
+    "summing_ff": 933.352, "cmp_offset_mv": 0.0, "cmp_hysteresis_mv": -1.21,
+}
+
+
+def model_log(figures):
+    """A model bench log printed as benches/model.py prints it, from exact figures."""
+    from seiro import model
+    loop = model.Loop(figures)
+    pixel = model.Pixel(figures["heat_fj"])
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    lines += [f"{name} = {value:.6g}" for name, value in loop.parameters.items() if name not in figures]
+    lines += [f"heat_per_bit_working_fj = {pixel.energy * 1e15:.6g}", f"thermal_loop_gain = {pixel.loop_gain:.6g}",
+              f"sndr_db = {model.model_sndr(loop):.3f}", f"settle_ms = {pixel.settle_ms(loop):.4f}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_model_curves_rebuild_the_logged_loop():
+    import model_curves
+    loop, pixel, printed = model_curves.rebuild(model_log(MODEL_FIGURES))
+    sndr, settle = model_curves.check_results(loop, pixel, printed)
+    assert sndr == pytest.approx(printed["sndr_db"], abs=model_curves.SNDR_TOLERANCE_DB)
+    assert settle == pytest.approx(printed["settle_ms"], abs=model_curves.SETTLE_TOLERANCE_MS)
+    assert pixel.energy == pytest.approx(413.695e-15)
+
+
+def test_model_curves_refuse_a_missing_or_garbled_log():
+    import model_curves
+    text = model_log(MODEL_FIGURES)
+    for dropped in ("ota1_swing_v", "noise_ota_uv", "heat_fj", "int1_tau_ns", "sndr_db"):
+        short = "\n".join(line for line in text.splitlines() if not line.startswith(f"{dropped} ="))
+        with pytest.raises(model_curves.CurveError, match=dropped):
+            model_curves.rebuild(short)
+    with pytest.raises(model_curves.CurveError, match="ota2_gbw_mhz"):
+        model_curves.rebuild(text.replace("ota2_gbw_mhz = 76.9639", "ota2_gbw_mhz = fast"))
+    with pytest.raises(model_curves.CurveError, match="int1_tau_ns"):
+        model_curves.rebuild(text.replace("int1_tau_ns = ", "int1_tau_ns = 1"))
+
+
+def test_model_curves_catch_a_log_from_another_loop():
+    import model_curves
+    text = model_log(MODEL_FIGURES)
+    sndr = next(line for line in text.splitlines() if line.startswith("sndr_db ="))
+    loop, pixel, printed = model_curves.rebuild(text.replace(sndr, "sndr_db = 80.000"))
+    with pytest.raises(model_curves.CurveError, match="SNDR"):
+        model_curves.check_results(loop, pixel, printed)
+
+
+def test_model_curves_level_sndr_matches_the_bench_code():
+    import model_curves
+    from seiro import model
+    loop = model.Loop(MODEL_FIGURES)
+    values = model_curves.output(loop, model.SINE_AMPLITUDE)
+    signal, rest = model_curves.signal_and_rest(values)
+    assert 10 * math.log10(signal / rest) == pytest.approx(model.sndr_db(values), abs=1e-9)
+    assert model_curves.clipping_onset([80.0, 85.0, 70.0], [80.05, 85.0, 75.0]) == 2
+    assert model_curves.clipping_onset([80.0], [80.05]) is None

@@ -26,11 +26,11 @@ BLOCK_FIGURES = blocks.OTA_FIGURES + blocks.HEAT_FIGURES + [
     "cmp_offset_mv", "cmp_hysteresis_mv",
 ]
 
-# The log prints six significant digits. A change of one part in a million in a block figure
-# gives another bit sequence and moves the SNDR by up to about 0.03 dB, so the rebuilt loop is
-# held to 0.1 dB of the log and not to its last digit.
+# The log prints six significant digits, and the SNDR of one seeded record is chaotic in the
+# block figures: half a unit in the sixth digit of int1_offset_mv at ss_cold (commit 228269c)
+# moved it by 0.25 dB. The rebuilt loop is held to 0.5 dB of the log, and its parameters closely.
 PARAMETER_TOLERANCE = 2e-5
-SNDR_TOLERANCE_DB = 0.1
+SNDR_TOLERANCE_DB = 0.5
 SETTLE_TOLERANCE_MS = 0.01
 
 # finer near full scale, where the loop overloads and the swing clips
@@ -40,6 +40,9 @@ STEP_W = 1e-6
 STEP_BEFORE = 0.4e-3
 STEP_AFTER = 3e-3
 SETTLE_BAND = 0.05
+
+# further noise seeds, for the spread of the SNDR at -6 dBFS
+SPREAD_SEEDS = [model.NOISE_SEED + k for k in range(1, 11)]
 
 
 class CurveError(ValueError):
@@ -225,6 +228,9 @@ def main():
         sys.exit(f"model_curves: {log}: {error}")
     print(f"sndr_db = {sndr:.3f} (log {printed['sndr_db']:.3f})")
     print(f"settle_ms = {settle:.4f} (log {printed['settle_ms']:.4f})")
+    spread = [model.model_sndr(loop, seed=seed) for seed in SPREAD_SEEDS]
+    print(f"sndr_seeds_db = {min(spread):.2f} to {max(spread):.2f}, mean {np.mean(spread):.2f}, "
+          f"sigma {np.std(spread, ddof=1):.2f} over {len(spread)} further seeds")
     out = Path(args.out)
 
     draw_spectrum(loop, args.label, out / "model_spectrum.png")

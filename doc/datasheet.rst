@@ -129,8 +129,10 @@ phi2d, carrier, word0 to word3, test_step, bs, bs_core and heat.
 Operating conditions
 --------------------
 
-Every figure below was verified at three corners, which also set the supplies and the
-temperature.
+Every transistor-level figure below was simulated at these three corners, which also set
+the supplies and the temperature, and the behavioural model takes its block figures from block
+runs at the same three corners. The test logic is timed at the standard-cell library's own slow
+and fast corners (Test logic below).
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +206,7 @@ through 1 kΩ. ibias takes 10 µA from a current source. ``bs`` was loaded with
 200 fF and ``bs_core`` with 20 fF. A run where no heat is measured may hold the carrier
 low. The heat is then zero, and the converter works as before.
 
-The bench pixel that every heat figure was verified with is a behavioural resistor R_B of
+The bench pixel that every heat figure was simulated with is a behavioural resistor R_B of
 100 kΩ at 300 K with a linear TCR of −2 %/K, a thermal conductance of 5e-8 W/K and a time
 constant of 7 ms, on a node with 0.5 pF to ground, fed from ``heat`` through 10 pF. It is
 outside the macro.
@@ -291,8 +293,9 @@ loads, and "schematic" that the bench holds only undrawn blocks.
      - extracted
 
 The switch drivers' retimed test step also passed its own row at fast MOS, 85 °C and
-3.0 V with no wrong edge. The model's SNDR at −6 dBFS, its agreement with the transistor
-densities, its closed-loop settling and the test logic are not built yet.
+3.0 V with no wrong edge. The model's SNDR at −6 dBFS, its closed-loop settling and its
+agreement with the transistor densities are given under Behavioural model, and the test
+logic's figures under Test logic, each with its own run.
 
 The loop bench counts ones over 256 clocks after 12 start-up clocks and 32 settling clocks,
 from a supply ramp of 1 µs, in four runs of 300 clocks.
@@ -398,6 +401,382 @@ its row in ``signoff/seiro.toml`` names that supply.
 
 The last row is the first one-bit from rest, on the heat DAC alone with its gates driven
 as the switch drivers form them. It lies 1.3 to 1.6% below the loop's figure.
+
+Behavioural model
+-----------------
+
+The behavioural model (``seiro/model.py``) runs the modulator one clock at a time, with its
+states in volts differential, and closes the heat loop through the bench pixel. Each
+integrator adds its capacitor ratio times its input less the selected reference. Its OTA's
+finite DC gain gives a gain error and a leak, the charge transfer settles for the 88 ns left
+of phi2 under the closed-loop time constant and the slew rate, and the state clips at the
+OTA's measured swing (twice the swing per side, as the states are differential). The first
+integrator also carries its residual offset after CDS and its sampled noise, which is white,
+drawn from a seeded generator and sized so that its in-band share equals the kT/C and OTA
+terms of the noise estimate. The comparator has an offset and a hysteresis. The second
+integrator is not drawn, so it keeps its design ratio of 0.5 and fixed capacitances (1 pF
+integrating, 500 fF sampling and 50 fF at the summing node), and the first OTA's input gate
+is taken as 50 fF.
+
+The pixel loop holds the bench pixel 30 K above ambient, where R_B is 40 kΩ, with word 11 and
+0.8 V on the working-point input. A bridge at 1.0 V reads R_B against its working-point value,
+and a fixed conditioning gain of 24 takes it to the modulator input, so a kelvin of pixel
+temperature is 24 × 1.0 V × 2 %/K × 100 kΩ / 40 kΩ = 1.2 V of input. Every one-bit puts the
+heat per one-bit at the working point into the pixel. The thermal loop gain is that slope
+times half the full-scale heat power per volt of reference, over the thermal conductance. At
+tt it is 24.8, which shortens the pixel's 7 ms to 0.271 ms.
+
+The ``model`` command bench simulates every block figure at its own corner, in five block
+runs, and prints them with the model's parameters, ``sndr_db`` and ``settle_ms``. Its block
+runs hold the netlists that signoff builds, so ``int1_core``, ``ota1`` and ``cmfb`` come from
+their extraction and every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block figure
+     - Block run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - OTA1 DC gain (dB)
+     - ``benches/ota.sp``
+     - 70.7
+     - 68.1
+     - 71.6
+   * - OTA1 gain-bandwidth (MHz)
+     - ``benches/ota.sp``
+     - 96.4
+     - 105.2
+     - 91.6
+   * - OTA1 slew rate per side (V/µs)
+     - ``benches/ota.sp``
+     - 37.8
+     - 34.5
+     - 41.3
+   * - OTA1 output swing per side (V)
+     - ``benches/ota.sp``
+     - 0.978
+     - 0.941
+     - 0.992
+   * - OTA2 DC gain (dB)
+     - ``benches/ota.sp``
+     - 67.9
+     - 66.2
+     - 68.5
+   * - OTA2 gain-bandwidth (MHz)
+     - ``benches/ota.sp``
+     - 77.0
+     - 80.7
+     - 75.7
+   * - OTA2 slew rate per side (V/µs)
+     - ``benches/ota.sp``
+     - 31.1
+     - 29.7
+     - 34.6
+   * - OTA2 output swing per side (V)
+     - ``benches/ota.sp``
+     - 1.003
+     - 0.944
+     - 1.049
+   * - First integrator residual offset after CDS (mV)
+     - ``benches/cds.sp``
+     - 0.016
+     - 0.018
+     - 0.021
+   * - Input noise, kT/C and OTA terms (µV rms)
+     - ``benches/noise.sp``
+     - 22.90
+     - 18.86
+     - 26.96
+   * - First integrator Cs and Ci (fF)
+     - ``benches/noise.sp``
+     - 516, 1017
+     - 566, 1116
+     - 467, 918
+   * - Comparator offset and hysteresis (mV)
+     - ``benches/model_comparator.sp``
+     - 0.00, −1.21
+     - 0.00, −0.81
+     - −0.05, −1.71
+   * - Heat per one-bit at word 11 and 40 kΩ (fJ)
+     - ``benches/model_heat.sp``
+     - 413.7
+     - 466.5
+     - 360.9
+
+The residual offset is the CDS run's drift per clock over the integrator's gain, and the
+capacitances are those that the noise run prints. A negative
+hysteresis means that the rising threshold lies below the falling one, so the latch leans
+towards toggling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SNDR at −6 dBFS, ``sndr_db`` (dB)
+     - ≥ 80, stretch ≥ 86
+     - 83.52
+     - 84.96
+     - 82.13
+   * - 5% settling after a 1 µW optical step, ``settle_ms`` (ms)
+     - stretch ≤ 1
+     - 0.815
+     - 0.726
+     - 0.927
+   * - Thermal loop gain, ``thermal_loop_gain``
+     -
+     - 24.8
+     - 28.0
+     - 21.7
+   * - Closed-loop thermal time constant (ms)
+     -
+     - 0.271
+     - 0.241
+     - 0.309
+   * - Full-scale heat power at the working point (µW)
+     -
+     - 2.07
+     - 2.33
+     - 1.80
+
+These come from the model, with block figures from ``signoff sim signoff/seiro.toml model
+--corner tt``, ``--corner ss_cold`` and ``--corner ff_hot`` on commit 228269c. The SNDR
+meets its limit at every corner and the stretch of 86 dB at none, and the settling meets its
+stretch at every corner. The SNDR comes from one seeded noise record. Over ten further seeds,
+as ``doc/plots/model_curves.py`` prints them from the same logs, it spans 82.8 to 84.8 dB at
+tt (sigma 0.62 dB), 84.4 to 86.6 dB at ss_cold and 81.5 to 83.3 dB at ff_hot, so every seed
+meets 80 dB and the best seed at ss_cold reaches 86.6 dB.
+
+.. image:: plots/model_spectrum.png
+   :alt: Model output spectrum at −6 dBFS with the band edge
+
+The model's output spectrum for a −6 dBFS sine at 2.37 kHz, over the record that
+``sndr_db`` uses (2^16 bits, Blackman-Harris window), with the 9.77 kHz band edge dashed.
+The plot is made by ``doc/plots/model_curves.py`` from the log of ``signoff sim
+signoff/seiro.toml model --corner tt`` on commit 228269c. The source is the model, with block
+figures from that run (schematic with ``int1_core``, ``ota1`` and ``cmfb`` extracted). The
+script rebuilds the loop from the printed figures and gets 83.55 dB, against the log's
+83.52 dB, because the log keeps six digits and the SNDR of one record moves with the last of
+them.
+
+.. image:: plots/model_sndr_level.png
+   :alt: Model SNDR against input level, with and without clipping
+
+The model's SNDR against input level, in 2.5 dB steps from −100 to −10 dBFS and 0.5 dB steps
+above, all with the same seeded noise. The dashed line is the same loop with its clipping
+removed. The two agree up to −2 dBFS, where the SNDR peaks at 85.6 dB. From −1.5 dBFS the
+integrator states reach the measured swing and clipping costs 0.4 dB, and 2.6 dB at −0.5 dBFS.
+At 0 dBFS the loop overloads with or without clipping. Generator, run and source are those of
+the spectrum above.
+
+.. image:: plots/model_step.png
+   :alt: Model closed-loop pixel step with its 5% band
+
+The model's pixel rise after a 1 µW optical step at tt, with the band of ±5% of the final
+rise (775 mK) and the settling time of 0.815 ms. Generator, run and source are those of the
+spectrum above.
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench runs the model with its noise off, because ngspice's transient makes none,
+from the integrator states of runs A, C and D at clock 44, and counts its ones over the same
+256 clocks as the transistors. ``density_gap`` is the largest difference in density, and the
+limit is 0.01. The transistor counts are those of the loop runs of the clean-clone CI run of
+commit 46217be (extracted), and the model is that of commit f7f9196.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt, transistors and model
+     - ss_cold, transistors and model
+     - ff_hot, transistors and model
+   * - A
+     - 160, 160
+     - 160, 160
+     - 161, 160
+   * - C
+     - 63, 64
+     - 64, 64
+     - 64, 65
+   * - D
+     - 192, 192
+     - 191, 192
+     - 191, 192
+   * - ``density_gap``
+     - 0.0039
+     - 0.0039
+     - 0.0039
+
+At every corner the model and the transistors differ by at most one count in 256.
+
+Test logic
+----------
+
+The BIST (``rtl/bist.sv``) checks the modulator in production through its test step. It runs
+in the 1.2 V domain. While ``test`` is high it alternates ``test_step`` in segments of SETTLE
+settling clocks and COUNT counted clocks, SEGMENTS segments a side, base side first, and
+counts the ones of ``bs_core`` in the counted clocks of each side. When both sides are counted
+it raises ``done``, and ``pass`` with it when the step count less the base count lies inside
+0.105 to 0.145 of COUNT × SEGMENTS in whole counts. The counts and flags hold until ``test``
+falls, which returns the BIST to idle and clears it. Short alternating segments keep the
+pixel's thermal loop, whose time constant is near 0.3 ms, from cancelling much of the step,
+as the logic bench's loop-gain cases below show.
+
+At the defaults a test takes 2 × 16 × 288 = 9,216 clocks (1.84 ms at 5 MHz) after ``test`` is
+synchronised, counts 4,096 clocks a side and passes a difference of 431 to 593. The ideal
+difference is 512.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - BIST clock, 1.2 V, rising at 150 ns of each 200 ns modulator period
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - test
+     - input
+     - starts a test when high, and low returns the BIST to idle and clears it
+   * - bs_core
+     - input
+     - bitstream from the macro
+   * - test_step
+     - output
+     - to the macro's ``test_step`` pin
+   * - done
+     - output
+     - both sides counted
+   * - pass
+     - output
+     - with ``done``, the difference lies inside the window
+   * - count_base, count_step
+     - output
+     - ones counted on each side, 13 bits at the defaults
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Run E
+   * - SETTLE
+     - 32
+     - 32
+   * - COUNT
+     - 256
+     - 64
+   * - SEGMENTS
+     - 16
+     - 1
+   * - Window (counts)
+     - 431 to 593
+     - 7 to 9
+
+The integrator must drive ``clk`` as a vdd_core copy of the modulator clock that rises at
+150 ns of the period, 50 ns after phi2 rises, when ``bs_core`` has settled. The BIST's
+``test_step`` then changes well before phi1 rises, and the switch drivers retime it to phi1.
+``rst_n`` is asynchronous, because the BIST clock may not run while the supplies come up, and
+must be held low until they are up and released away from a rising clock edge. ``test`` may
+change at any time, as it passes through two synchronising registers. ``done``, ``pass`` and
+the counts can be read at leisure once ``done`` is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic bench case
+     - Loop gain 0
+     - Loop gain 10
+     - Loop gain 20
+     - Loop gain 30
+     - Result
+   * - Modulator step 0.10, difference
+     - 409
+     - 397
+     - 402
+     - 394
+     - fail, as expected
+   * - Modulator step 0.125, difference
+     - 513
+     - 506
+     - 500
+     - 497
+     - pass
+   * - Modulator step 0.15, difference
+     - 613
+     - 604
+     - 597
+     - 594
+     - fail, as expected
+
+``signoff sim signoff/seiro.toml logic --corner tt`` on commit f4aac47 runs the
+self-checking bench in Icarus at the defaults and at the run E sizes, and the reset test. It
+reported ``failures`` 0 and ``reset_unknowns`` 0. Directed bitstreams with differences of
+430, 431, 593 and 594 gave ``pass`` 0, 1, 1 and 0, so both window edges fall where they
+should. In the modulator cases a behavioural second-order modulator feeds the BIST, and the
+pixel's loop gain feeds the density back against the step. The reset test holds every output
+known while reset is held and after it is released.
+
+The flow is the kit's stock OpenROAD flow on the ihp-sg13g2 standard cells, timed at its slow
+(1.08 V, 125 °C) and fast (1.32 V, −40 °C) libraries with a 5% derate, and run as ``signoff
+sim signoff/seiro.toml flow --corner tt`` on commit f4aac47.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack (ns)
+     - 27.18
+     - 28.59
+   * - Hold slack (ns)
+     - 0.29
+     - 0.12
+
+The routed logic has no violations, and its worst slack is the fast corner's hold slack of
+0.1235 ns. It holds 43 flip-flops and 49 repair buffers in 5,666 µm² of core area.
+
+Run E of the loop bench puts the BIST, compiled for Icarus with SETTLE 32, COUNT 64 and one
+segment a side, into the whole circuit on transistors through ngspice's d_cosim, with run A's
+inputs (+0.25 V, no working point). The BIST drives ``test_step`` and counts ``bs_core``, and
+the bench counts the ones of ``bs`` at the same clocks. It was run as ``python3
+benches/loop.py --runs e`` with the tt, ss_cold and ff_hot headers that signoff wrote for
+commit 46217be, on commit 2ea7230.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Base and step counts of the BIST
+     - 40, 48
+     - 40, 48
+     - 40, 48
+   * - Base and step ones of ``bs``
+     - 40, 48
+     - 40, 48
+     - 40, 48
+   * - Difference, ``pass``
+     - 8, 1
+     - 8, 1
+     - 8, 1
+   * - ``bist_count_errors``
+     - 0
+     - 0
+     - 0
 
 Mismatch
 --------
@@ -631,6 +1010,15 @@ rpix=100k,60k -j 1`` on commit 2b470ac and kept in ``doc/plots/heat_sweep.csv``.
 script's ``--run`` option takes the full-word figure from another run's log, such as the
 model's own run of the DAC into the bench pixel.
 
+The model holds the pixel 10 K warmer than this table, at 40 kΩ, and its working point
+cross-checks the table's scaling. At word 11 and R_B = 40 kΩ the model
+bench's own run of the switch drivers and heat DAC gives 413.7 fJ per one-bit at tt
+(``signoff sim signoff/seiro.toml model --corner tt`` on commit 228269c, Behavioural model
+above), and the table's rule at that word and R_B gives 410.3 fJ, 0.8% less. The rule's
+figure is 367.96 fJ scaled by the ``dac_tran`` runs at word 11 and 40 kΩ (404.9 fJ) and at
+word 15 and 100 kΩ (363.1 fJ), from ``signoff sim signoff/seiro.toml dac_tran --corner tt --at
+word=11,15 --at rpix=100k,40k -j 1`` on commit 293f363 (schematic).
+
 The sweep departs from the first-order rules in two ways. Heat grows by 1.50 to 1.52 times
 from 100 kΩ to 60 kΩ, not by the 1.67 of 1/R_B, because ``heat`` is not an ideal voltage
 source. Its 10 kΩ load and the 0.5 pF on the pixel node share the carrier with R_B. And the small words get more than
@@ -690,8 +1078,12 @@ Making the plots
 ----------------
 
 ``make plots`` draws the layout pictures, runs the ``dac`` bench at tt with and without
-its seeds (about 10 CPU seconds), redraws the DAC plot and prints the heat table into
-``build/heat_range.rst``. ``make datasheet`` adds the density plot and needs finished loop
+its seeds (about 10 CPU seconds), redraws the DAC plot, prints the heat table into
+``build/heat_range.rst`` and redraws the three model plots. These read a model bench log
+given as ``MODEL_RUN``, with its command and commit as ``MODEL_LABEL``. Without
+``MODEL_RUN`` the target runs the model bench at tt itself, which takes about two CPU
+minutes. The model plots take about 3 s, and the script stops if its rebuilt loop does not
+give the log's parameters, its SNDR within 0.5 dB and its settling time. ``make datasheet`` adds the density plot and needs finished loop
 runs at the three corners, given as ``LOOP_RUNS`` with their command and commit as
 ``LOOP_LABEL``. Neither target is part of CI, but ``make test`` checks that the heat table
 here is the one that ``doc/plots/heat_range.py`` prints.

@@ -377,8 +377,9 @@ noise (the kT/C and OTA terms of the noise estimate, drawn from a seeded generat
 comparator has an offset and a hysteresis. The pixel loop holds the bench pixel 30 K above
 ambient, where R_B is 40 kΩ, with word 11 and 0.8 V on the working-point input. A bridge at
 1.0 V reads R_B against its working-point value, and a fixed conditioning gain of 24 between
-the bridge and the input gives a loop gain near 30 at tt. The heat per one-bit is the
-model's own DAC run at word 15 into 100 kΩ, scaled by word² and by 100 kΩ / R_B.
+the bridge and the input gives a loop gain of about 25 at tt. The heat per one-bit is the
+model's own run of the switch drivers and heat DAC at word 11 into 40 kΩ, the working point's
+word and R_B.
 
 The `model` command bench (`benches/model.py`) simulates every figure it uses at its own
 corner, in five block runs under `$SIGNOFF_DIR/blocks`, two at a time: the `ota`, `cds` and

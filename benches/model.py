@@ -24,8 +24,9 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
 
     figures = blocks.simulate(env, folder / "blocks", args.jobs)
+    # full precision, so that the model can be rebuilt from this log
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value!r}")
 
     started = time.process_time()
     loop = model.Loop(figures)

@@ -875,13 +875,13 @@ Heat range
 In closed loop the pixel's infrared power and the heat from the DAC add up to the power
 that holds the pixel at its working point. The heat ranges from zero at density 0 to the
 full-scale power at density 1, so the word selects the optical range that the loop can
-balance. A smaller word gives finer heat steps over a smaller range. The pixel sits about
-20 K above ambient at its working point, where the bench pixel's R_B is 60 kΩ, and more
-heat reaches it there than at 100 kΩ.
+balance. A smaller word gives finer heat steps over a smaller range. The behavioural model
+holds the pixel 30 K above ambient, where the bench pixel's R_B is 40 kΩ, and about twice
+as much heat reaches it there as at 100 kΩ.
 
 The table gives the heat per one-bit and the full-scale power (the heat per one-bit at
-5 MHz) at R_B = 60 kΩ for every word. For example, at tt with word 15 a 1 µW step of
-infrared power moves the density by about 0.36. A second-order loop overloads before
+5 MHz) at R_B = 40 kΩ for every word. For example, at tt with word 15 a 1 µW step of
+infrared power moves the density by about 0.27. A second-order loop overloads before
 density 0 or 1, so the usable range is narrower than the full scale. The transistor runs
 above cover densities from 0.25 to 0.75.
 
@@ -896,133 +896,130 @@ above cover densities from 0.25 to 0.75.
      - Full scale, ss_cold (µW)
      - Full scale, ff_hot (µW)
    * - 1
-     - 3.03
-     - 3.40
-     - 2.68
-     - 0.0152
-     - 0.0170
-     - 0.0134
+     - 4.04
+     - 4.49
+     - 3.61
+     - 0.0202
+     - 0.0225
+     - 0.0181
    * - 2
-     - 10.9
-     - 12.4
-     - 9.55
-     - 0.0547
-     - 0.0621
-     - 0.0478
+     - 14.6
+     - 16.4
+     - 12.8
+     - 0.0729
+     - 0.0821
+     - 0.0642
    * - 3
-     - 23.9
-     - 27.2
-     - 20.8
-     - 0.120
-     - 0.136
-     - 0.104
+     - 31.9
+     - 36.0
+     - 27.9
+     - 0.159
+     - 0.180
+     - 0.140
    * - 4
-     - 41.9
-     - 47.8
-     - 36.4
-     - 0.210
-     - 0.239
-     - 0.182
+     - 55.9
+     - 63.2
+     - 48.9
+     - 0.279
+     - 0.316
+     - 0.244
    * - 5
-     - 65.0
-     - 74.2
-     - 56.4
-     - 0.325
-     - 0.371
-     - 0.282
+     - 86.6
+     - 98.0
+     - 75.7
+     - 0.433
+     - 0.490
+     - 0.378
    * - 6
-     - 93.1
-     - 106
-     - 80.7
-     - 0.465
-     - 0.531
-     - 0.403
+     - 124
+     - 140
+     - 108
+     - 0.620
+     - 0.702
+     - 0.542
    * - 7
-     - 126
-     - 144
-     - 109
-     - 0.631
-     - 0.720
-     - 0.547
+     - 168
+     - 190
+     - 147
+     - 0.840
+     - 0.952
+     - 0.734
    * - 8
-     - 164
-     - 188
-     - 142
-     - 0.821
-     - 0.938
-     - 0.711
+     - 219
+     - 248
+     - 191
+     - 1.09
+     - 1.24
+     - 0.955
    * - 9
-     - 207
-     - 237
-     - 180
-     - 1.04
-     - 1.18
-     - 0.898
+     - 276
+     - 313
+     - 241
+     - 1.38
+     - 1.56
+     - 1.21
    * - 10
-     - 255
-     - 292
-     - 221
-     - 1.28
-     - 1.46
-     - 1.11
+     - 340
+     - 385
+     - 297
+     - 1.70
+     - 1.93
+     - 1.48
    * - 11
-     - 308
-     - 352
-     - 267
-     - 1.54
-     - 1.76
-     - 1.33
+     - 410
+     - 465
+     - 358
+     - 2.05
+     - 2.32
+     - 1.79
    * - 12
-     - 365
-     - 416
-     - 317
-     - 1.83
-     - 2.08
-     - 1.58
-   * - 13
-     - 426
-     - 483
-     - 370
-     - 2.13
-     - 2.42
-     - 1.85
-   * - 14
-     - 490
-     - 554
-     - 427
-     - 2.45
-     - 2.77
-     - 2.13
-   * - 15
-     - 557
-     - 628
-     - 486
-     - 2.78
-     - 3.14
+     - 487
+     - 550
+     - 425
      - 2.43
+     - 2.75
+     - 2.13
+   * - 13
+     - 568
+     - 640
+     - 497
+     - 2.84
+     - 3.20
+     - 2.49
+   * - 14
+     - 654
+     - 735
+     - 574
+     - 3.27
+     - 3.67
+     - 2.87
+   * - 15
+     - 744
+     - 833
+     - 654
+     - 3.72
+     - 4.17
+     - 3.27
 
 The table is printed by ``doc/plots/heat_range.py``. It takes the heat per one-bit at the
 full word and 100 kΩ from the loop runs of the clean-clone CI run of commit 46217be
-(``heat_fj``, extracted), and scales it to each word and to 60 kΩ by the ``dac_tran``
+(``heat_fj``, extracted), and scales it to each word and to 40 kΩ by the ``dac_tran``
 bench (the DAC alone into the bench pixel, schematic), swept as ``signoff sim
 signoff/seiro.toml dac_tran --corner tt,ss_cold,ff_hot --at word=1,...,15 --at
-rpix=100k,60k -j 1`` on commit 2b470ac and kept in ``doc/plots/heat_sweep.csv``. The
-script's ``--run`` option takes the full-word figure from another run's log, such as the
-model's own run of the DAC into the bench pixel.
+rpix=100k,40k -j 5`` on commit 9f341c0 and kept in ``doc/plots/heat_sweep.csv``. The
+script's ``--run`` option takes the full-word figure from another run's log.
 
-The model holds the pixel 10 K warmer than this table, at 40 kΩ, and its working point
-cross-checks the table's scaling. At word 11 and R_B = 40 kΩ the model
-bench's own run of the switch drivers and heat DAC gives 413.7 fJ per one-bit at tt
-(``signoff sim signoff/seiro.toml model --corner tt`` on commit 228269c, Behavioural model
-above), and the table's rule at that word and R_B gives 410.3 fJ, 0.8% less. The rule's
-figure is 367.96 fJ scaled by the ``dac_tran`` runs at word 11 and 40 kΩ (404.9 fJ) and at
-word 15 and 100 kΩ (363.1 fJ), from ``signoff sim signoff/seiro.toml dac_tran --corner tt --at
-word=11,15 --at rpix=100k,40k -j 1`` on commit 293f363 (schematic).
+The model's own run of the switch drivers and heat DAC into the bench pixel, at word 11
+and 40 kΩ, cross-checks the table. It gives 413.7, 466.5 and 360.9 fJ per one-bit at tt,
+ss_cold and ff_hot (``signoff sim signoff/seiro.toml model --corner tt`` and ``--corner
+ss_cold,ff_hot`` on commit 228269c, Behavioural model above), against 410, 465 and 358 fJ
+in the table, within 1%.
 
-The sweep departs from the first-order rules in two ways. Heat grows by 1.50 to 1.52 times
-from 100 kΩ to 60 kΩ, not by the 1.67 of 1/R_B, because ``heat`` is not an ideal voltage
-source. Its 10 kΩ load and the 0.5 pF on the pixel node share the carrier with R_B. And the small words get more than
-their word-squared share of word 15, 3 to 5% more at word 7 and 22 to 24% more at word 1.
+The sweep departs from the first-order rules in two ways. Heat grows by 2.00 to 2.05 times
+from 100 kΩ to 40 kΩ, not by the 2.5 of 1/R_B, because ``heat`` is not an ideal voltage
+source. Its 10 kΩ load and the 0.5 pF on the pixel node share the carrier with R_B. And
+the small words get more than their word-squared share of word 15, 3 to 5% more at word 7
+and 21 to 24% more at word 1.
 
 Layout
 ------

@@ -50,11 +50,12 @@ is not built yet is named as such and stands in ``signoff/pending``.
      - In closed loop the pixel sits 20 K or more above ambient, where a current drive loses heat
        as I²R_B and cannot balance a 1 µW step.
      - medium
-     - Voltage drive makes heat grow as 1/R_B. The model computes heat at the working-point
+     - Voltage drive makes heat grow as R_B falls. The model computes heat at the working-point
        temperature and the word selects the range.
-     - The datasheet's heat range table, from a ``dac_tran`` sweep of every word at R_B of 100
-       and 60 kΩ, where heat grows 1.50 to 1.52 times. Not built yet: the model's
-       ``settle_ms`` run.
+     - The ``model`` bench, whose own DAC run into the bench pixel at word 11 and 40 kΩ (30 K
+       above ambient) sets the loop gain of its ``settle_ms`` run, and the datasheet's heat
+       range table, from a ``dac_tran`` sweep of every word at R_B of 100 and 40 kΩ, where
+       heat grows 2.00 to 2.05 times.
    * - 5
      - About 400 devices at 9 µs a PSP evaluation make a 600-clock loop deck take 40 to 50
        minutes at one corner.

@@ -38,8 +38,8 @@ WORKING_POINT_INPUT = 0.8
 BRIDGE = VREF
 
 # Conditioning gain between the pixel bridge and the modulator input. It is fixed, as it would
-# be on the board, not trimmed per corner: 24 gives a loop gain near 30 at tt and keeps it above
-# 20 where the heat per one-bit is lowest (ff_hot, about 14% below tt), so that 5% settling stays
+# be on the board, not trimmed per corner: 24 gives a loop gain near 25 at tt and keeps it above
+# 20 where the heat per one-bit is lowest (ff_hot, about 13% below tt), so that 5% settling stays
 # inside 1 ms everywhere. A larger gain buys little speed and moves the density further for the
 # same temperature noise.
 CONDITIONING_GAIN = 24.0

@@ -8,7 +8,9 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent.parent))
 from runlog import need, read_figures  # noqa: E402
+from seiro import model  # noqa: E402
 
 CLOCK_HZ = 5e6
 FULL_WORD = 15
@@ -20,10 +22,10 @@ SWEEP = HERE / "heat_sweep.csv"
 RUN_HEAT_FJ = {"tt": 367.96, "ss_cold": 417.29, "ff_hot": 319.51}
 RUN_RESISTANCE = 100e3
 
-# bench pixel: 100 kohm at 300 K with a linear TCR of -2 %/K, about 20 K above ambient in closed loop
-PIXEL_RESISTANCE = 100e3
-PIXEL_TCR = -0.02
-WORKING_RISE_K = 20.0
+# bench pixel: 100 kohm at 300 K with a linear TCR of -2 %/K, held at the model's working point
+PIXEL_RESISTANCE = model.R_AMBIENT
+PIXEL_TCR = model.TCR
+WORKING_RISE_K = model.WORKING_RISE
 
 
 def pixel_resistance(rise_k, nominal=PIXEL_RESISTANCE, tcr=PIXEL_TCR):

@@ -215,12 +215,15 @@ Results
 -------
 
 The rows below are the specification's, judged by ``signoff run signoff/seiro.toml`` in
-the clean-clone CI run (``.ci/run``) of commit 0050be6. The clean-clone CI run of commit
-46217be gave the same figures, and its loop runs are the ones plotted here. Rows with
-mismatch give the worst of 20 fixed seeds. Source says which netlists the bench simulated.
-"Extracted" means that ``int1_core``, ``ota1`` and ``cmfb`` came from their
-capacitance-only extraction and every other block from its schematic with estimated wire
-loads, and "schematic" that the bench holds only undrawn blocks.
+the clean-clone CI run (``.ci/run``) of commit a1085df, which ended in SIGNOFF PASS. The
+clean-clone CI runs of commits 0050be6 and 46217be gave the same figures for the rows that
+they had, and the loop runs of 46217be are the ones plotted here. Rows with mismatch give
+the worst of 20 fixed seeds. Source says which netlists the bench simulated. "Extracted"
+means that ``int1_core``, ``ota1`` and ``cmfb`` came from their capacitance-only
+extraction and every other block from its schematic with estimated wire loads,
+"schematic" that the bench holds only undrawn blocks, and "model" that the figure comes
+from the behavioural model with block figures simulated on the extracted netlists at the
+same corner.
 
 .. list-table::
    :header-rows: 1
@@ -291,6 +294,48 @@ loads, and "schematic" that the bench holds only undrawn blocks.
      - 1.59
      - 1.79
      - extracted
+   * - SNDR at −6 dBFS (dB)
+     - ≥ 80
+     - 83.5
+     - 85.0
+     - 82.1
+     - model
+   * - SNDR at −6 dBFS, stretch (dB)
+     - ≥ 86
+     - 83.5
+     - 85.0
+     - 82.1
+     - model, missed
+   * - Closed-loop 5% settling for a 1 µW step, stretch (ms)
+     - ≤ 1
+     - 0.815
+     - 0.726
+     - 0.927
+     - model
+   * - Model against transistor density, worst of runs A, C and D
+     - ≤ 0.01
+     - 0.0039
+     - 0.0039
+     - 0.0039
+     - extracted and model
+   * - Run E, BIST counts that differ from ``bs``
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, BIST in Icarus
+   * - Test logic bench failures and reset unknowns
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - Icarus
+   * - Test logic flow violations, worst slack (ns)
+     - 0, ≥ 0
+     - 0, 0.124
+     -
+     -
+     - OpenROAD
 
 The switch drivers' retimed test step also passed its own row at fast MOS, 85 °C and
 3.0 V with no wrong edge. The model's SNDR at −6 dBFS, its closed-loop settling and its
@@ -545,7 +590,8 @@ towards toggling.
      - 1.80
 
 These come from the model, with block figures from ``signoff sim signoff/seiro.toml model
---corner tt``, ``--corner ss_cold`` and ``--corner ff_hot`` on commit 228269c. The SNDR
+--corner tt``, ``--corner ss_cold`` and ``--corner ff_hot`` on commit 228269c, and the
+model bench of the clean-clone CI run of commit a1085df gave the same figures. The SNDR
 meets its limit at every corner and the stretch of 86 dB at none, and the settling meets its
 stretch at every corner. The SNDR comes from one seeded noise record. Over ten further seeds,
 as ``doc/plots/model_curves.py`` prints them from the same logs, it spans 82.8 to 84.8 dB at
@@ -588,7 +634,8 @@ The loop bench runs the model with its noise off, because ngspice's transient ma
 from the integrator states of runs A, C and D at clock 44, and counts its ones over the same
 256 clocks as the transistors. ``density_gap`` is the largest difference in density, and the
 limit is 0.01. The transistor counts are those of the loop runs of the clean-clone CI run of
-commit 46217be (extracted), and the model is that of commit f7f9196.
+commit 46217be (extracted), and the model is that of commit f7f9196. The loop bench of the
+clean-clone CI run of commit a1085df, with its own model, gave the same counts.
 
 .. list-table::
    :header-rows: 1
@@ -721,7 +768,8 @@ the counts can be read at leisure once ``done`` is high.
 
 ``signoff sim signoff/seiro.toml logic --corner tt`` on commit f4aac47 runs the
 self-checking bench in Icarus at the defaults and at the run E sizes, and the reset test. It
-reported ``failures`` 0 and ``reset_unknowns`` 0. Directed bitstreams with differences of
+reported ``failures`` 0 and ``reset_unknowns`` 0, as did the clean-clone CI run of commit
+a1085df. Directed bitstreams with differences of
 430, 431, 593 and 594 gave ``pass`` 0, 1, 1 and 0, so both window edges fall where they
 should. In the modulator cases a behavioural second-order modulator feeds the BIST, and the
 pixel's loop gain feeds the density back against the step. The reset test holds every output
@@ -729,7 +777,8 @@ known while reset is held and after it is released.
 
 The flow is the kit's stock OpenROAD flow on the ihp-sg13g2 standard cells, timed at its slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) libraries with a 5% derate, and run as ``signoff
-sim signoff/seiro.toml flow --corner tt`` on commit f4aac47.
+sim signoff/seiro.toml flow --corner tt`` on commit f4aac47. The clean-clone CI run of
+commit a1085df gave the same violations and worst slack.
 
 .. list-table::
    :header-rows: 1
@@ -752,7 +801,8 @@ segment a side, into the whole circuit on transistors through ngspice's d_cosim,
 inputs (+0.25 V, no working point). The BIST drives ``test_step`` and counts ``bs_core``, and
 the bench counts the ones of ``bs`` at the same clocks. It was run as ``python3
 benches/loop.py --runs e`` with the tt, ss_cold and ff_hot headers that signoff wrote for
-commit 46217be, on commit 2ea7230.
+commit 46217be, on commit 2ea7230. The loop bench of the clean-clone CI run of commit
+a1085df made run E at each corner beside runs A to D and gave the same counts.
 
 .. list-table::
    :header-rows: 1

@@ -26,9 +26,10 @@ is not built yet is named as such and stands in ``signoff/pending``.
      - Both OTAs and every integrator switch are sized to hold gain over vcm ± 0.8 V at ss_cold
        and 3.0 V. The OTA bench reports the swing at which gain falls 6 dB, and the loop bench
        reports the first integrator's peak excursion.
-     - ``ota`` bench (``ota1_swing_v``, ``ota2_swing_v``) at every corner through ``make
-       blocks``, outside CI because no row names it; ``loop`` bench ``int1_peak_v`` in CI. The
-       model's clipping test is not built yet.
+     - The ``ota`` deck (``ota1_swing_v``, ``ota2_swing_v``) inside the ``model`` bench at
+       every corner in CI, where the model clips at that swing; ``loop`` bench ``int1_peak_v``
+       in CI; ``tests/test_model.py``, in which a small swing drops the model's SNDR; and the
+       ``[[fault]]`` ``ota1_cascode_bias_length``, whose swing of 0.13 V fails ``sndr``.
    * - 2
      - A current output into the 100 kΩ pixel at a 20 MHz carrier loses heat to node
        capacitance (59 % left at 50 fF, 33 % at 100 fF), and the heat row, which compares two
@@ -107,8 +108,10 @@ is not built yet is named as such and stands in ``signoff/pending``.
      - low
      - OTA1 is sized for GBW of at least 60 MHz and slew of at least 40 V/µs at ss_cold with the
        full summing-node load.
-     - ``ota`` bench at every corner with the phi2 load, through ``make blocks`` (outside CI,
-       because no row names it).
+     - The ``ota`` deck with the extracted core as its phi2 load, run inside the ``model``
+       bench at every corner in CI. OTA1 slews at 34.5 V/µs at ss_cold, under the 40 V/µs
+       of the fix (Design failures, OTAs), and the model settles each integrator with the
+       slew measured there.
    * - R2-1
      - Runs A to D varied only the signal input and the test step, so a swapped or dead
        working-point input would pass every row.
@@ -166,4 +169,6 @@ is not built yet is named as such and stands in ``signoff/pending``.
        so the 86 dB stretch row would print as met.
      - low
      - The model adds the OTA's sampled noise from the same corner's noise terms.
-     - Not built yet: the model.
+     - The ``model`` bench, which prints ``noise_ota_uv`` and the kT/C terms beside
+       ``sndr_db`` at every corner in CI. With them the SNDR is 82.1 to 85.0 dB and the
+       86 dB stretch row is missed at every corner.

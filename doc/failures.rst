@@ -76,6 +76,18 @@ OTA swing of 0.75 to 0.77 V per side at 85 °C and 3.0 V
    every crossing, and OTA1 keeps 68.1 dB and 41.2 V/µs at ss_cold, where the sinks now sit
    at the edge of saturation.
 
+OTA1 slew under its 40 V/µs budget with its real load
+   Cause: the OTA bench first loaded OTA1 with ideal capacitors standing for its phi2
+   network, and read 41.2 V/µs at ss_cold (commit 6c6565d). With its own extracted core in
+   the integrating phase as the load, OTA1 slews at 37.8, 34.5 and 41.3 V/µs at tt, ss_cold
+   and ff_hot (the ``ota`` deck inside the ``model`` bench, commit 228269c). The 40 V/µs
+   figure came from the settling budget, in which slewing takes 14 of phi2's 90 ns.
+   Fix: none in the circuit. About 16% more tail current would restore 40 V/µs at ss_cold,
+   past OTA1's 300 µA budget. At 34.5 V/µs the slewing takes about 16 ns, which leaves
+   72 ns for the 53 ns of linear settling. The model settles each integrator with the
+   measured slew, and its SNDR is highest at ss_cold (Behavioural model in the datasheet),
+   so the slew is not what limits it.
+
 Operating points of the OTA bench fell back to transients at ss_cold (bench)
    Cause: a common-mode fixture with a gain of 100.
    Fix: a tanh-limited fixture with a gain of 10 through 1 GΩ.

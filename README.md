@@ -292,7 +292,8 @@ inp − inn and wp is wpp − wpn. With test_step high the density rises by 0.12
 
 The project needs the machine's EDA tools on the path: ngspice 45 with the IHP SG13G2 kit
 under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE` for the layouts, Magic and
-Netgen, and `signoff`, the sign-off command that judges every figure against the
+Netgen, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`
+for the test logic, and `signoff`, the sign-off command that judges every figure against the
 specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`.
 
@@ -420,7 +421,9 @@ offset and hysteresis) and `benches/model_heat.sp` (switch drivers and heat DAC 
 bench pixel). It prints `sndr_db` for a −6 dBFS sine from a Blackman-Harris FFT of 2^16 bits
 over the 9.77 kHz band, `settle_ms` for a 1 µW optical step to 5%, and every parameter it
 used. Run it with `signoff sim signoff/seiro.toml model --corner tt --out build/model`. It
-costs about 110 CPU seconds a corner, nearly all in the block runs. Its tests, with known
+cost 116 to 120 CPU seconds a corner in the clean-clone CI run of commit a1085df, nearly
+all in the block runs. `make setup` installs numpy, numba and matplotlib from
+`requirements.txt`. Its tests, with known
 answers for the quantization noise, the SNDR code and the thermal time constant, are in
 `tests/test_model.py` and run with `make test`. The loop bench runs the same model with its
 noise off, because ngspice's transient makes none, from the integrator states of runs A, C

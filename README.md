@@ -443,8 +443,10 @@ machine, started at 08:07 on 2026-12-21, took 1509 s (25 minutes) from `.ci/run`
 last line, SIGNOFF PASS for `seiro`: `make test` (66 tests) and the three leaves'
 configurations took about 2 minutes, the `seiro` configuration's rows 22 minutes, most of
 them the loop bench at its three corners side by side, and the faults 94 s. The flow
-took 102 s of CPU and 192 s of wall time among the other benches. The run before the
-model and the test logic were added, of commit 46217be, took 1185 s. The landing of
+took 102 s of CPU and 192 s of wall time among the other benches. A second clean-clone
+run, of commit 6f48585 (documents changed only), started at 08:35, took 1622 s and gave
+the same figures and verdicts. The run before the model and the test logic were added, of
+commit 46217be, took 1185 s. The landing of
 commit 58fe2e1, the same work as 46217be, recorded 1080 s on the machine that ran it, and
 that of commit f70e8d5 4165 s (69 minutes). This run is well under
 the 90-minute budget, and the loop bench's own time limit is 90 minutes. A loop run

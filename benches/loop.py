@@ -155,14 +155,20 @@ def measure_bist(folder, env, clocks):
     print(f"bist_count_errors = {sum(counted[side] != expected[side] for side in counted)}")
     print(f"bist_sequence_errors = {int(done_clock != step_clocks.stop - 1)}")
 
-    # Cwp's crossed-reference select, driven by the BIST, may move only with phi2d as in run B
+    # Cwp's crossed-reference select, driven by the BIST, as in run B
+    edges, errors = select_edges(data, vdd)
+    print(f"bist_ts_select_edges = {edges}")
+    print(f"bist_ts_select_errors = {errors}")
+
+
+def select_edges(data, vdd):
+    """Edges of Cwp's crossed-reference select, and those away from a phi2d edge, where it may move."""
     level = (data["v(xdut.tp)"] > vdd / 2).astype(int)
     change = np.nonzero(np.diff(level))[0]
-    phase = np.mod(time[change], PERIOD)
+    phase = np.mod(data["time"][change], PERIOD)
     rising = np.diff(level)[change] > 0
     early_or_late = np.where(rising, (phase < 99e-9) | (phase > 112e-9), (phase < 193e-9) & (phase > 12e-9))
-    print(f"bist_ts_select_edges = {len(change)}")
-    print(f"bist_ts_select_errors = {int(np.sum(early_or_late))}")
+    return len(change), int(np.sum(early_or_late))
 
 
 class Run:
@@ -365,14 +371,9 @@ def main():
         print(f"heat_mismatch_pct = {lm.relative_difference_pct(heat['a'], heat['b']):.3f}")
 
         # Cwp's crossed-reference select may move only with phi2d (design review, row 8)
-        data = results["b"]
-        level = (data["v(xdut.tp)"] > vdd / 2).astype(int)
-        change = np.nonzero(np.diff(level))[0]
-        phase = np.mod(data["time"][change], PERIOD)
-        rising = np.diff(level)[change] > 0
-        early_or_late = np.where(rising, (phase < 99e-9) | (phase > 112e-9), (phase < 193e-9) & (phase > 12e-9))
-        print(f"ts_select_edges = {len(change)}")
-        print(f"ts_select_errors = {int(np.sum(early_or_late))}")
+        edges, errors = select_edges(results["b"], vdd)
+        print(f"ts_select_edges = {edges}")
+        print(f"ts_select_errors = {errors}")
 
     if "a" in results:
         data = results["a"]

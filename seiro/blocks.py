@@ -20,11 +20,12 @@ DECKS = {
     "cds": "cds.sp",
     "noise": "noise.sp",
     "comparator": "model_comparator.sp",
-    "heat": "model_heat.sp",
+    "heat": "dac_tran.sp",
 }
 OTA_FIGURES = [f"{ota}_{name}" for ota in ("ota1", "ota2") for name in ("gain_db", "gbw_mhz", "slew_v_us", "swing_v")]
 CDS_FIGURES = ["gain", "drift_uv_per_clock"]
-HEAT_FIGURES = ["heat_fj", "heat_swing_v"]
+# heat per one-bit and the one-bit's net charge into the pixel, as the dac_tran deck names them
+HEAT_FIGURES = {"heat_fj": "dac_energy_fj", "heat_charge_fc": "dac_charge_fc"}
 
 # comparator ramp of model_comparator.sp
 RAMP_SPAN = 10e-3
@@ -166,7 +167,8 @@ def simulate(env, folder, jobs=2):
     try:
         found.update(figures(logs["ota"], OTA_FIGURES))
         cds = figures(logs["cds"], CDS_FIGURES)
-        found.update(figures(logs["heat"], HEAT_FIGURES))
+        heat = figures(logs["heat"], list(HEAT_FIGURES.values()))
+        found.update({name: heat[printed] for name, printed in HEAT_FIGURES.items()})
     except BlockError as error:
         raise BlockError(f"{error} ({folder})") from None
     if not cds["gain"] > 0.125:

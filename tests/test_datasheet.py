@@ -124,7 +124,7 @@ def test_dac_plot_needs_every_code(tmp_path):
 MODEL_FIGURES = {
     "ota1_gain_db": 70.685, "ota1_gbw_mhz": 96.4373, "ota1_slew_v_us": 37.8099, "ota1_swing_v": 0.978223,
     "ota2_gain_db": 67.9298, "ota2_gbw_mhz": 76.9639, "ota2_slew_v_us": 31.0969, "ota2_swing_v": 1.00318,
-    "heat_fj": 413.695, "heat_swing_v": 0.517264, "cds_gain": 0.510761, "int1_offset_mv": 0.0164558,
+    "heat_fj": 404.904, "heat_charge_fc": 0.0512, "cds_gain": 0.510761, "int1_offset_mv": 0.0164558,
     "noise_ota_uv": 12.8691, "noise_ktc_sampling_uv": 12.5636, "noise_ktc_storage_uv": 14.1713,
     "input_noise_uv": 22.8972, "cs_ff": 516.454, "cwp_ff": 133.749, "cst_ff": 526.529, "ci_ff": 1016.87,
     "summing_ff": 933.352, "cmp_offset_mv": 0.0, "cmp_hysteresis_mv": -1.21,

@@ -19,16 +19,17 @@ import pngsave  # noqa: E402
 from seiro import blocks, model  # noqa: E402
 
 # what blocks.simulate hands to the model, as benches/model.py prints it
-BLOCK_FIGURES = blocks.OTA_FIGURES + blocks.HEAT_FIGURES + [
+BLOCK_FIGURES = blocks.OTA_FIGURES + list(blocks.HEAT_FIGURES) + [
     "cds_gain", "int1_offset_mv",
     "noise_ota_uv", "noise_ktc_sampling_uv", "noise_ktc_storage_uv", "input_noise_uv",
     "cs_ff", "cwp_ff", "cst_ff", "ci_ff", "summing_ff",
     "cmp_offset_mv", "cmp_hysteresis_mv",
 ]
 
-# The log prints six significant digits, and the SNDR of one seeded record is chaotic in the
-# block figures: half a unit in the sixth digit of int1_offset_mv at ss_cold (commit 228269c)
-# moved it by 0.25 dB. The rebuilt loop is held to 0.5 dB of the log, and its parameters closely.
+# The SNDR of one seeded record is chaotic in the block figures: half a unit in the sixth digit
+# of int1_offset_mv at ss_cold (commit 228269c) moved it by 0.25 dB. Logs before the bench printed
+# its block figures in full held six digits, so the rebuilt loop is held to 0.5 dB of the log,
+# and its parameters closely.
 PARAMETER_TOLERANCE = 2e-5
 SNDR_TOLERANCE_DB = 0.5
 SETTLE_TOLERANCE_MS = 0.01

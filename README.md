@@ -411,14 +411,13 @@ comparator has an offset and a hysteresis. The pixel loop holds the bench pixel 
 ambient, where R_B is 40 kΩ, with word 11 and 0.8 V on the working-point input. A bridge at
 1.0 V reads R_B against its working-point value, and a fixed conditioning gain of 24 between
 the bridge and the input gives a loop gain of about 25 at tt. The heat per one-bit is the
-model's own run of the switch drivers and heat DAC at word 11 into 40 kΩ, the working point's
-word and R_B.
+model's own run of the `dac_tran` deck (the heat DAC into the bench pixel) at word 11 and
+40 kΩ, the working point's word and R_B.
 
 The `model` command bench (`benches/model.py`) simulates every figure it uses at its own
 corner, in five block runs under `$SIGNOFF_DIR/blocks`, two at a time: the `ota`, `cds` and
 `noise` decks, `benches/model_comparator.sp` (slow ramps up and down for the comparator's
-offset and hysteresis) and `benches/model_heat.sp` (switch drivers and heat DAC into the
-bench pixel). It prints `sndr_db` for a −6 dBFS sine from a Blackman-Harris FFT of 2^16 bits
+offset and hysteresis) and the `dac_tran` deck at the working point. It prints `sndr_db` for a −6 dBFS sine from a Blackman-Harris FFT of 2^16 bits
 over the 9.77 kHz band, `settle_ms` for a 1 µW optical step to 5%, and every parameter it
 used. Run it with `signoff sim signoff/seiro.toml model --corner tt --out build/model`. It
 cost 116 to 120 CPU seconds a corner in the clean-clone CI run of commit a1085df, nearly

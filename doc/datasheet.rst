@@ -469,7 +469,7 @@ and a fixed conditioning gain of 24 takes it to the modulator input, so a kelvin
 temperature is 24 × 1.0 V × 2 %/K × 100 kΩ / 40 kΩ = 1.2 V of input. Every one-bit puts the
 heat per one-bit at the working point into the pixel. The thermal loop gain is that slope
 times half the full-scale heat power per volt of reference, over the thermal conductance. At
-tt it is 24.8, which shortens the pixel's 7 ms to 0.271 ms.
+tt it is 24.3, which shortens the pixel's 7 ms to 0.277 ms.
 
 The ``model`` command bench simulates every block figure at its own corner, in five block
 runs, and prints them with the model's parameters, ``sndr_db`` and ``settle_ms``. Its block
@@ -545,10 +545,10 @@ their extraction and every other block from its schematic.
      - 0.00, −0.81
      - −0.05, −1.71
    * - Heat per one-bit at word 11 and 40 kΩ (fJ)
-     - ``benches/model_heat.sp``
-     - 413.7
-     - 466.5
-     - 360.9
+     - ``benches/dac_tran.sp``
+     - 404.9
+     - 457.4
+     - 352.5
 
 The residual offset is the CDS run's drift per clock over the integrator's gain, and the
 capacitances are those that the noise run prints. A negative
@@ -570,33 +570,32 @@ towards toggling.
      - 82.13
    * - 5% settling after a 1 µW optical step, ``settle_ms`` (ms)
      - stretch ≤ 1
-     - 0.815
-     - 0.726
-     - 0.927
+     - 0.831
+     - 0.739
+     - 0.948
    * - Thermal loop gain, ``thermal_loop_gain``
      -
-     - 24.8
-     - 28.0
-     - 21.7
+     - 24.3
+     - 27.4
+     - 21.2
    * - Closed-loop thermal time constant (ms)
      -
-     - 0.271
-     - 0.241
-     - 0.309
+     - 0.277
+     - 0.246
+     - 0.316
    * - Full-scale heat power at the working point (µW)
      -
-     - 2.07
-     - 2.33
-     - 1.80
+     - 2.02
+     - 2.29
+     - 1.76
 
 These come from the model, with block figures from ``signoff sim signoff/seiro.toml model
---corner tt``, ``--corner ss_cold`` and ``--corner ff_hot`` on commit 228269c, and the
-model bench of the clean-clone CI run of commit a1085df gave the same figures. The SNDR
-meets its limit at every corner and the stretch of 86 dB at none, and the settling meets its
-stretch at every corner. The SNDR comes from one seeded noise record. Over ten further seeds,
-as ``doc/plots/model_curves.py`` prints them from the same logs, it spans 82.8 to 84.8 dB at
-tt (sigma 0.62 dB), 84.4 to 86.6 dB at ss_cold and 81.5 to 83.3 dB at ff_hot, so every seed
-meets 80 dB and the best seed at ss_cold reaches 86.6 dB.
+--corner tt,ss_cold,ff_hot -j 3`` on commit 8bc714d. The SNDR meets its limit at every
+corner and the stretch of 86 dB at none, and the settling meets its stretch at every
+corner. The SNDR comes from one seeded noise record. Over ten further seeds, as
+``doc/plots/model_curves.py`` prints them from the same logs, it spans 82.8 to 84.7 dB at tt
+(sigma 0.64 dB), 84.4 to 86.0 dB at ss_cold and 81.5 to 83.6 dB at ff_hot, so every seed
+meets 80 dB and none reaches 86 dB.
 
 .. image:: plots/model_spectrum.png
    :alt: Model output spectrum at −6 dBFS with the band edge
@@ -604,19 +603,18 @@ meets 80 dB and the best seed at ss_cold reaches 86.6 dB.
 The model's output spectrum for a −6 dBFS sine at 2.37 kHz, over the record that
 ``sndr_db`` uses (2^16 bits, Blackman-Harris window), with the 9.77 kHz band edge dashed.
 The plot is made by ``doc/plots/model_curves.py`` from the log of ``signoff sim
-signoff/seiro.toml model --corner tt`` on commit 228269c. The source is the model, with block
+signoff/seiro.toml model --corner tt`` on commit 8bc714d. The source is the model, with block
 figures from that run (schematic with ``int1_core``, ``ota1`` and ``cmfb`` extracted). The
-script rebuilds the loop from the printed figures and gets 83.55 dB, against the log's
-83.52 dB, because the log keeps six digits and the SNDR of one record moves with the last of
-them.
+script rebuilds the loop from the printed figures and gets the log's 83.52 dB.
 
 .. image:: plots/model_sndr_level.png
    :alt: Model SNDR against input level, with and without clipping
 
 The model's SNDR against input level, in 2.5 dB steps from −100 to −10 dBFS and 0.5 dB steps
 above, all with the same seeded noise. The dashed line is the same loop with its clipping
-removed. The two agree up to −2 dBFS, where the SNDR peaks at 85.6 dB. From −1.5 dBFS the
-integrator states reach the measured swing and clipping costs 0.4 dB, and 2.6 dB at −0.5 dBFS.
+removed. The two agree up to −2 dBFS, and the SNDR peaks at 85.7 dB at −2.5 dBFS. From
+−1.5 dBFS the integrator states reach the measured swing and clipping costs 0.4 dB, and
+2.6 dB at −0.5 dBFS.
 At 0 dBFS the loop overloads with or without clipping. Generator, run and source are those of
 the spectrum above.
 
@@ -624,7 +622,7 @@ the spectrum above.
    :alt: Model closed-loop pixel step with its 5% band
 
 The model's pixel rise after a 1 µW optical step at tt, with the band of ±5% of the final
-rise (775 mK) and the settling time of 0.815 ms. Generator, run and source are those of the
+rise (791 mK) and the settling time of 0.831 ms. Generator, run and source are those of the
 spectrum above.
 
 Agreement with the transistors
@@ -1059,11 +1057,12 @@ signoff/seiro.toml dac_tran --corner tt,ss_cold,ff_hot --at word=1,...,15 --at
 rpix=100k,40k -j 5`` on commit 9f341c0 and kept in ``doc/plots/heat_sweep.csv``. The
 script's ``--run`` option takes the full-word figure from another run's log.
 
-The model's own run of the switch drivers and heat DAC into the bench pixel, at word 11
-and 40 kΩ, cross-checks the table. It gives 413.7, 466.5 and 360.9 fJ per one-bit at tt,
-ss_cold and ff_hot (``signoff sim signoff/seiro.toml model --corner tt`` and ``--corner
-ss_cold,ff_hot`` on commit 228269c, Behavioural model above), against 410, 465 and 358 fJ
-in the table, within 1%.
+The model runs the same ``dac_tran`` deck at word 11 and 40 kΩ at its own corner and takes
+its heat per one-bit as it is: 404.9, 457.4 and 352.5 fJ at tt, ss_cold and ff_hot
+(``signoff sim signoff/seiro.toml model --corner tt,ss_cold,ff_hot -j 3`` on commit
+8bc714d, Behavioural model above). The table gives 410, 465 and 358 fJ there, 1.3 to 1.7%
+more, because it scales the ``dac_tran`` runs to the loop bench's whole-circuit figure at
+the full word, which is 1.3% above the ``dac_tran`` run there at tt.
 
 The sweep departs from the first-order rules in two ways. Heat grows by 2.00 to 2.05 times
 from 100 kΩ to 40 kΩ, not by the 2.5 of 1/R_B, because ``heat`` is not an ideal voltage

@@ -215,9 +215,10 @@ Results
 -------
 
 The rows below are the specification's, judged by ``signoff run signoff/seiro.toml`` in
-the clean-clone CI run (``.ci/run``) of commit a1085df, which ended in SIGNOFF PASS. The
-clean-clone CI runs of commits 0050be6 and 46217be gave the same figures for the rows that
-they had, and the loop runs of 46217be are the ones plotted here. Rows with mismatch give
+the clean-clone CI run (``.ci/run``) of commit a8bedd7, which ended in SIGNOFF PASS. The
+clean-clone CI runs of commits 0050be6, 46217be and a1085df gave the same figures for the
+rows that they had, except the settling of a1085df, taken with a heat per one-bit about 2%
+higher, and the loop runs of 46217be are the ones plotted here. Rows with mismatch give
 the worst of 20 fixed seeds. Source says which netlists the bench simulated. "Extracted"
 means that ``int1_core``, ``ota1`` and ``cmfb`` came from their capacitance-only
 extraction and every other block from its schematic with estimated wire loads,
@@ -308,9 +309,9 @@ same corner.
      - model, missed
    * - Closed-loop 5% settling for a 1 µW step, stretch (ms)
      - ≤ 1
-     - 0.815
-     - 0.726
-     - 0.927
+     - 0.831
+     - 0.739
+     - 0.948
      - model
    * - Model against transistor density, worst of runs A, C and D
      - ≤ 0.01

@@ -52,8 +52,10 @@ switch rows sit below the array.
 
 Figures at the three corners of the specification (tt: 3.3 V, 27 °C; ss_cold: 3.0 V,
 −40 °C; ff_hot: 3.6 V, 85 °C), read from the reports and run logs of `.ci/run` on a clean
-clone of commit a1085df, which started at 08:07 on 2026-12-21 and ended in SIGNOFF PASS on
-all four configurations. Later commits change only documents. Every row's bench simulates
+clone of commit a8bedd7, which started at 09:08 on 2026-12-21 and ended in SIGNOFF PASS on
+all four configurations. Later commits change only documents. The runs of commits a1085df
+and 6f48585 gave the same figures, but for the settling row, whose heat per one-bit then
+came from a second DAC-into-pixel deck. Every row's bench simulates
 `int1_core`, `ota1` and `cmfb` from their extracted layouts and the other blocks from the
 schematic, except `dac_dnl`, whose bench holds only the heat DAC, which is not drawn
 (signoff's value table marks such mixed runs "schematic"). The `sndr` and settling rows
@@ -85,7 +87,7 @@ the distance from the worst corner to the limit.
 | flow_violations (OpenROAD) | 0 | 0 | | | met |
 | flow_slack, worst of setup and hold at slow and fast (ns) | ≥ 0 | 0.124 | | | 0.124 |
 | sndr_stretch, model (dB, stretch) | ≥ 86 | 83.5 | 85.0 | 82.1 | missed by 3.9 |
-| settling_stretch, model, 1 µW step to 5 % (ms, stretch) | ≤ 1 | 0.815 | 0.726 | 0.927 | 0.073 |
+| settling_stretch, model, 1 µW step to 5 % (ms, stretch) | ≤ 1 | 0.831 | 0.739 | 0.948 | 0.052 |
 
 `cds_offset` had been 0.447, 0.373 and 0.543 mV on the extracted core, over its limit,
 until the gate and hold-plate bus lines of `int1_core` were moved next to its switch rows
@@ -129,7 +131,7 @@ it. The wiring is the extracted capacitance. The offset row of `int1_core` runs 
 The `model` bench runs the `ota` deck at every corner in CI, with each OTA loaded by its
 own core in the integrating phase, OTA1 from its extracted layout and OTA2 from the
 schematic. No row judges these figures. They come from the clean-clone CI run of commit
-a1085df, read from the model bench's logs and its block run of the deck.
+a1085df, and that of a8bedd7 gave the same, read from the model bench's logs and its block run of the deck.
 
 | Figure | tt | ss_cold | ff_hot | Budget of the plan |
 |---|---|---|---|---|
@@ -410,7 +412,7 @@ noise (the kT/C and OTA terms of the noise estimate, drawn from a seeded generat
 comparator has an offset and a hysteresis. The pixel loop holds the bench pixel 30 K above
 ambient, where R_B is 40 kΩ, with word 11 and 0.8 V on the working-point input. A bridge at
 1.0 V reads R_B against its working-point value, and a fixed conditioning gain of 24 between
-the bridge and the input gives a loop gain of about 25 at tt. The heat per one-bit is the
+the bridge and the input gives a loop gain of about 24 at tt. The heat per one-bit is the
 model's own run of the `dac_tran` deck (the heat DAC into the bench pixel) at word 11 and
 40 kΩ, the working point's word and R_B.
 
@@ -420,7 +422,7 @@ corner, in five block runs under `$SIGNOFF_DIR/blocks`, two at a time: the `ota`
 offset and hysteresis) and the `dac_tran` deck at the working point. It prints `sndr_db` for a −6 dBFS sine from a Blackman-Harris FFT of 2^16 bits
 over the 9.77 kHz band, `settle_ms` for a 1 µW optical step to 5%, and every parameter it
 used. Run it with `signoff sim signoff/seiro.toml model --corner tt --out build/model`. It
-cost 116 to 120 CPU seconds a corner in the clean-clone CI run of commit a1085df, nearly
+cost 108 to 117 CPU seconds a corner in the clean-clone CI run of commit a8bedd7, nearly
 all in the block runs. `make setup` installs numpy, numba and matplotlib from
 `requirements.txt`. Its tests, with known
 answers for the quantization noise, the SNDR code and the thermal time constant, are in
@@ -437,25 +439,26 @@ and the model's clipping fails `sndr`.
 in `signoff/`: `cmfb`, `int1_core` and `ota1` (DRC, LVS, extraction and each leaf's own
 row), then `seiro` (every row of the specification at the three corners, with 20 mismatch
 seeds for the offset and the DAC DNL, the model, the test logic and its flow, and the
-three planted faults). The clean-clone run of commit a1085df on this project's 8-core
-machine, started at 08:07 on 2026-12-21, took 1509 s (25 minutes) from `.ci/run` to its
-last line, SIGNOFF PASS for `seiro`: `make test` (66 tests) and the three leaves'
-configurations took about 2 minutes, the `seiro` configuration's rows 22 minutes, most of
-them the loop bench at its three corners side by side, and the faults 94 s. The flow
-took 102 s of CPU and 192 s of wall time among the other benches. A second clean-clone
-run, of commit 6f48585 (documents changed only), started at 08:35, took 1622 s and gave
-the same figures and verdicts. The run before the model and the test logic were added, of
-commit 46217be, took 1185 s. The landing of
-commit 58fe2e1, the same work as 46217be, recorded 1080 s on the machine that ran it, and
-that of commit f70e8d5 4165 s (69 minutes). This run is well under
-the 90-minute budget, and the loop bench's own time limit is 90 minutes. A loop run
-that stops is made again at reltol 1e-4, and that rerun sets the time.
+three planted faults). The clean-clone run of commit a8bedd7 on this project's 8-core
+machine, started at 09:08 on 2026-12-21, took 1431 s (24 minutes) from `.ci/run` to its
+last line, `SIGNOFF PASS seiro: 3 passed; not applicable: logic, liberty, arcs, reference,
+rebuilt, goals`: `make test` (66 tests) and the three leaves' configurations took about
+2 minutes, the `seiro` configuration's rows 21 minutes, most of them the loop bench at its
+three corners side by side (800, 705 and 1005 s at tt, ss_cold and ff_hot), and the faults
+91 s. The runs of commits a1085df and 6f48585 took 1509 and 1622 s, and the flow took
+102 s of CPU and 192 s of wall time among the other benches there. The run before the
+model and the test logic were added, of commit 46217be, took 1185 s. The landing of commit
+58fe2e1, the same work as 46217be, recorded 1080 s on the machine that ran it, and that of
+commit f70e8d5 4165 s (69 minutes). This run is well under the 90-minute budget, and the
+loop bench's own time limit is 90 minutes. A loop run that stops is made again at reltol
+1e-4, and that rerun sets the time.
 
 `signoff run` runs only benches that a row names. The `cpu`, `loop_reference`, `dac_tran`,
 `bias`, `comparator` and `levels` benches print figures that no row judges, so CI leaves
 them out, and `swdrv` runs only once, at ff_hot with 3.0 V, for the row
 `swdrv_test_step_fast_low_supply` that the corner crossings added. They are listed in
-`signoff/pending` under `block_benches`. The `ota` deck runs in CI inside the `model` bench.
+`signoff/pending` under `block_benches`. The `ota` and `dac_tran` decks run in CI inside
+the `model` bench, at the model's own settings.
 
 The measurement code in `seiro/` (raw-file reader, loop and run E figures, noise estimate,
 block figures and the behavioural model) is product code with its own tests in `tests/`,

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 requirements and the plan and worked concrete cases through it. A second reading of the
 plan added two cases (R2-1 and R2-2). Findings 11 to 15 come from a reading of the later
 steps (the drawn core, the model, the test logic and the CPU budget) against the landed
-netlists and results, in which nothing was simulated. Each row below gives the failing case, how severe
+netlists and results, in which nothing was simulated. Findings 16 to 18 come from a
+reading of the steps beyond the specification (the noise margin, the on-chip carrier, the
+decimation filter and the rest of the macro drawn), again with nothing simulated. Each row below gives the failing case, how severe
 it is, what the design does about it and which bench or test covers it now. A part that
 is not built yet is named as such and stands in ``signoff/pending``.
 
@@ -172,3 +174,37 @@ is not built yet is named as such and stands in ``signoff/pending``.
      - The ``model`` bench, which prints ``noise_ota_uv`` and the kT/C terms beside
        ``sndr_db`` at every corner in CI. With them the SNDR is 82.1 to 85.0 dB and the
        86 dB stretch row is missed at every corner.
+   * - 16
+     - An on-chip carrier oscillator that runs on through the window loses heat at the fast
+       corner while its duty cycle still looks right. Its half period C·V/I moves ±10 % with the
+       capacitor corners alone, and below 45 ns a second period starts inside the 90 ns window,
+       so the energy per one-bit falls 4.4 % at 44 ns and 11.4 % at 40.5 ns. The heat row
+       compares two densities that shift alike and passes.
+     - high
+     - The carrier is a one-shot in each window: it rises with phi2, falls when a bias current's
+       ramp on a ``cap_cmim`` unit reaches its threshold, and stays low until phi2 falls. Its
+       high half must lie from 35 to 55 ns at every corner and crossing, its energy per one-bit
+       within 5 % of the bench carrier's, and the model takes its heat from the mode the loop
+       uses.
+     - Not built yet: ``carosc``, its bench and its rows stand in ``signoff/pending``.
+   * - 17
+     - A sinc³ filter straight down by 256 does not deliver the 9.77 kHz band. Its output rate
+       of 19.53 kS/s leaves no transition band, it is 11.8 dB down at the band edge, and a
+       10.53 kHz tone aliases to 9.0 kHz only 4.1 dB below a real 9 kHz tone. A 1 kHz SNDR check
+       cannot see it.
+     - medium
+     - A sinc³ stage by 64 (0.67 dB droop at 9.77 kHz), then a symmetric FIR by 2 to 39.06 kS/s
+       that corrects the droop and rejects 29.3 kHz and up. Known answers at 1, 9 and 30 kHz,
+       and the decimated SNDR judged over the whole band.
+     - Not built yet: ``rtl/decimator.sv``, its reference, benches and flow stand in
+       ``signoff/pending``.
+   * - 18
+     - The noise target did not match the SNDR and power targets. 24 µV at ff_hot gives about
+       83.1 dB on the model, short of the 84 dB aimed for there, and 3 mW at 85.0 dB would lower
+       the Schreier figure of merit to 150.1 dB.
+     - low
+     - At most 21.5 µV at every corner, extracted, and power only as the figure of merit
+       allows: P_tt ≤ 1.93 mW × 10^((SNDR_tt − 83.5 dB)/10).
+     - The ``noise`` and ``model`` benches at every corner in CI, with the drawn core and OTA1
+       extracted, the ``power`` row at tt, and the figure of merit that the README's results
+       compute from ``sndr_db`` and ``power_mw`` of the same CI run.

@@ -1,0 +1,577 @@
+Verification
+============
+
+SEIRO is judged by ``signoff`` on the benches below, at the specification's three corners
+(tt: 3.3 V, 27 °C; ss_cold: 3.0 V, −40 °C; ff_hot: 3.6 V, 85 °C), with 20 fixed mismatch
+seeds where matching matters. The README gives every row's result with its margin. Here we
+keep the detail behind those rows: what each bench simulates, the test logic and the
+behavioural model, the block figures that no row judges, the mismatch spreads, the
+comparator's kickback, the loop deck's cost and the history of CI's run time. Every figure
+names the run that made it and whether it comes from the schematic, the extracted layout or
+the model.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it simulates
+     - Figures
+   * - ``cds``
+     - int1 loaded by ``int2_core`` itself, 61 clocks; the offset is the output drift at zero input divided by the gain measured in the same run
+     - ``offset_mv``, ``gain``
+   * - ``noise``
+     - ``.noise`` of OTA1 with ``int1_core`` held in its integrating phase, then kT/C from the capacitances that the same deck measures by AC on the core (``benches/noise_post.py``)
+     - ``input_noise_uv`` and its parts, ``noise_*_ff``
+   * - ``dac``
+     - heatdac at DC, 16 codes in each steering state
+     - ``dnl_lsb``, ``inl_lsb``, ``lsb_ua``
+   * - ``stability``
+     - loop gain by injection between each core and its OTA input, with the cores' switches held static in each phase, differential and common mode
+     - ``int1_pm_deg``, ``int2_pm_deg``, ``int1_cm_pm_deg``, ``int2_cm_pm_deg``
+   * - ``ota``
+     - each OTA open loop, loaded by its own core in the integrating phase
+     - ``*_gain_db``, ``*_gbw_mhz``, ``*_slew_v_us``, ``*_swing_v``
+   * - ``loop``
+     - the whole macro from a supply ramp, five ngspice runs side by side (``benches/loop.py`` fills the deck ``benches/loop.sp``), then the model from the runs' states
+     - ``density_error``, ``density_shift``, ``heat_fj``, ``heat_mismatch_pct``, ``power_mw``, ``startup_us``, ``int1_peak_v``, ``density_gap``, ``bist_count_errors`` (run E)
+   * - ``loop_reference``
+     - runs A to D at reltol 1e-4 with default tolerances, to check the loop deck's options
+     - ``density_*``, ``ones_*``
+   * - ``cpu``
+     - run A of the loop for 20 clocks
+     - CPU seconds a clock
+   * - ``model``
+     - block runs at the corner, then the behavioural model (``benches/model.py``)
+     - ``sndr_db``, ``settle_ms`` and every model parameter
+   * - ``comparator``
+     - the comparator from a source through 1 kΩ (delay, polarity, offset ramp), and two more copies, each driven by the second integrator held in phi1 at +1 mV or −1 mV
+     - ``cmp_delay_ns``, ``cmp_errors``, ``cmp_offset_mv``, ``cmp_offset_signed_mv``, ``cmp_idd_ua``, ``cmp_kickback_mv``, ``cmp_kickback_diff_mv``, ``cmp_decision_errors``, ``cmp_held_input_mv``
+   * - ``dac_tran``, ``bias``, ``swdrv``, ``levels``
+     - each block's shortest bench
+     - printed for the datasheet
+   * - ``logic``
+     - the test logic's self-checking Icarus bench at 4096 and at 64 clocks a side, and its reset test (``benches/logic.py``)
+     - ``failures``, ``reset_unknowns``
+   * - ``flow``
+     - the test logic through the kit's stock OpenROAD flow, routed and timed at the slow and fast corners with a 5 % derate (``benches/flow.py``, ``flow/``)
+     - ``violations``, ``worst_slack_ns``
+
+The loop runs share one deck. Each counts the ones-density over 256 clocks after 12
+start-up clocks and 32 settling clocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - inp − inn
+     - wpp − wpn
+     - test_step
+     - carrier
+     - Ideal density
+   * - A
+     - +0.25 V
+     - 0
+     - low
+     - running
+     - 0.625
+   * - B
+     - +0.25 V
+     - 0
+     - rises at clock 12, 150 ns
+     - running
+     - 0.750
+   * - C
+     - −0.5 V
+     - 0
+     - low
+     - static
+     - 0.250
+   * - D
+     - +0.3 V
+     - +0.8 V
+     - low
+     - static
+     - 0.750
+   * - E
+     - +0.25 V
+     - 0
+     - driven by the BIST
+     - static
+     - 0.625, then 0.750
+
+Run D drives the working-point input, so a swapped or open working-point path moves its
+density to 0.55 or 0.65. Run E is 216 clocks long and joins the test logic to the macro
+through ngspice's d_cosim with Icarus, with one segment of 32 settling and 64 counted clocks
+a side (see Test logic below). The bench pixel is the plan's: R_B = 100 kΩ at 300 K with a TCR of
+−2 %/K, 5e-8 W/K and 7 ms, 0.5 pF on its node, fed through 10 pF.
+
+``make loop``, ``cpu``, ``blocks``, ``crossings``, ``mismatch``, ``plots`` and ``datasheet`` is part of CI.
+
+``make loop`` runs the loop bench at tt through ``signoff sim`` and follows the bench's log
+while its five runs go. The log first names the deck's options, then gives a line for each
+run every 20 clocks with the clock reached and the CPU a clock so far, and a line when the
+run finishes. At the end signoff prints every figure of the bench (densities and ones
+counts, heat, power, start-up and swings) and its verdict on each row that names one. The
+row model_agreement judges density_gap, which the bench takes from the behavioural model
+after the runs, with block runs of its own at the same corner. In the clean-clone CI run of commit a1085df on 8 cores,
+with every other bench of the configuration running beside it, the loop bench took 850 s
+at tt, where run A was made again at reltol 1e-4, 740 s at ss_cold, where no run stopped,
+and 1030 s at ff_hot, where runs A and B were made again. Run E cost 1.70 to 1.74 s of CPU
+a clock against 1.0 to 1.3 s for runs A to D that did not stop, and the model's block runs
+about 80 to 100 s of CPU a corner.
+
+Test logic
+----------
+
+The BIST (``rtl/bist.sv``) runs in the 1.2 V domain from a copy of the modulator clock that
+rises at 150 ns, when ``bs_core`` has settled. While ``test`` is high it alternates ``test_step``
+in segments of SETTLE settling and COUNT counted clocks, SEGMENTS segments a side, and
+counts the ones of ``bs_core`` on each side. It raises ``done`` at the end, and ``pass`` with it
+when the step count minus the base count lies from 431 to 593 at the default 4096 clocks a
+side. The window is the whole counts inside 0.105 to 0.145 of COUNT × SEGMENTS, so it
+follows the parameters. Reset is asynchronous, because the BIST clock may not run while the
+supplies come up, and ``test`` passes through two synchronising registers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - BIST clock, rising at 150 ns of each 200 ns period
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - test
+     - input
+     - starts a test when high; low returns the BIST to idle and clears it
+   * - bs_core
+     - input
+     - bitstream from the macro
+   * - test_step
+     - output
+     - to the macro's ``test_step`` pin
+   * - done, pass
+     - output
+     - end of the test, and the difference inside the window
+   * - count_base, count_step
+     - output
+     - ones counted on each side, 13 bits at the defaults
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Run E
+   * - SETTLE
+     - 32
+     - 32
+   * - COUNT
+     - 256
+     - 64
+   * - SEGMENTS
+     - 16
+     - 1
+
+``signoff sim signoff/seiro.toml logic --corner tt`` compiles and runs the three Icarus
+simulations and prints each case. ``signoff sim signoff/seiro.toml flow --corner tt`` runs the
+stock flow on two cores in ``build/flow/`` and prints the violations and the worst setup or
+hold slack from the flow's own reports. At commit f4aac47 the logic bench took about 2 s of
+CPU and the flow 100 s (78 s wall). Run E runs with
+the loop bench. To make it alone, run ``python3 benches/loop.py --runs e`` with
+``SIGNOFF_DIR``, ``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_VDD``, ``SIGNOFF_VDD_CORE``,
+``SIGNOFF_CORNER`` and ``SIGNOFF_TEMP`` set as signoff sets them, and ``SPICE_USERINIT_DIR``
+naming a folder whose ``.spiceinit`` loads the kit's OSDI models.
+
+Behavioural model
+-----------------
+
+``seiro/model.py`` is the loop in numpy and numba, one update a clock, with states in volts
+differential. Each integrator adds its capacitor ratio times its input less the selected
+reference, less the gain error and leak of its OTA's DC gain, settles for the 88 ns left of
+phi2 under its closed-loop time constant and slew rate, and clips at its OTA's measured
+swing. The first integrator also carries its residual offset after CDS and its sampled
+noise (the kT/C and OTA terms of the noise estimate, drawn from a seeded generator), and the
+comparator has an offset and a hysteresis. The pixel loop holds the bench pixel 30 K above
+ambient, where R_B is 40 kΩ, with word 11 and 0.8 V on the working-point input. A bridge at
+1.0 V reads R_B against its working-point value, and a fixed conditioning gain of 24 between
+the bridge and the input gives a loop gain of about 24 at tt. The heat per one-bit is the
+model's own run of the ``dac_tran`` deck (the heat DAC into the bench pixel) at word 11 and
+40 kΩ, the working point's word and R_B.
+
+The ``model`` command bench (``benches/model.py``) simulates every figure it uses at its own
+corner, in five block runs under ``$SIGNOFF_DIR/blocks``, two at a time: the ``ota``, ``cds`` and
+``noise`` decks, ``benches/model_comparator.sp`` (slow ramps up and down for the comparator's
+offset and hysteresis) and the ``dac_tran`` deck at the working point. It prints ``sndr_db`` for a −6 dBFS sine from a Blackman-Harris FFT of 2^16 bits
+over the 9.77 kHz band, ``settle_ms`` for a 1 µW optical step to 5%, and every parameter it
+used. Run it with ``signoff sim signoff/seiro.toml model --corner tt --out build/model``. It
+cost 108 to 117 CPU seconds a corner in the clean-clone CI run of commit a8bedd7, nearly
+all in the block runs. ``make setup`` installs numpy, numba and matplotlib from
+``requirements.txt``. Its tests, with known
+answers for the quantization noise, the SNDR code and the thermal time constant, are in
+``tests/test_model.py`` and run with ``make test``. The loop bench runs the same model with its
+noise off, because ngspice's transient makes none, from the integrator states of runs A, C
+and D at clock 44, and prints ``density_gap``. The planted fault
+``tests/faults/ota1_cascode_bias_length.patch`` draws OTA1's cascode bias diode 20 µm long,
+and the model's clipping fails ``sndr``.
+
+OTAs
+----
+
+The ``model`` bench runs the ``ota`` deck at every corner in CI, with each OTA loaded by its
+own core in the integrating phase, OTA1 from its extracted layout and OTA2 from the
+schematic. No row judges these figures. They come from the clean-clone CI run of commit
+a1085df, and that of a8bedd7 gave the same, read from the model bench's logs and its block run of the deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Budget of the plan
+   * - OTA1 DC gain (dB)
+     - 70.7
+     - 68.1
+     - 71.6
+     - ≥ 66
+   * - OTA1 GBW with its phi2 load (MHz)
+     - 96.4
+     - 105.2
+     - 91.6
+     - ≥ 60
+   * - OTA1 slew (V/µs)
+     - 37.8
+     - 34.5
+     - 41.3
+     - ≥ 40
+   * - OTA1 swing where gain falls 6 dB, per side (V)
+     - 0.978
+     - 0.941
+     - 0.992
+     - ≥ 0.8
+   * - OTA1 supply current (µA)
+     - 261
+     - 256
+     - 264
+     - ≤ 300
+   * - OTA2 DC gain (dB)
+     - 67.9
+     - 66.2
+     - 68.5
+     - ≥ 60
+   * - OTA2 GBW (MHz)
+     - 77.0
+     - 80.7
+     - 75.7
+     - ≥ 30
+   * - OTA2 swing (V)
+     - 1.003
+     - 0.944
+     - 1.049
+     - ≥ 0.8
+   * - OTA2 supply current (µA)
+     - 124
+     - 122
+     - 126
+     - ≤ 150
+
+OTA1's slew is under the plan's 40 V/µs at tt and ss_cold. It had read 41.2 V/µs at ss_cold
+while the bench loaded the OTA with ideal capacitors, and the real core's load costs about
+7 V/µs there (Design failures, OTAs). About 16% more current would restore it, past the
+300 µA budget. The model settles each integrator with the slew measured here, and its SNDR
+is highest at ss_cold, so we keep the OTA as it is. The swing at slow MOS, 85 °C and 3.0 V
+is 0.811 V (Corner crossings document).
+
+Mismatch
+--------
+
+Spread over the 20 fixed mismatch seeds of the CI run above, read from its run logs. The
+first columns are magnitudes, as the rows judge them; the sigma is taken with n − 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Seeds
+     - Worst
+     - Mean
+     - Sigma
+   * - cds residual offset, ``offset_mv`` (mV), extracted core
+     - tt
+     - 20
+     - 0.220
+     - 0.064
+     - 0.055
+   * -
+     - ss_cold
+     - 20
+     - 0.180
+     - 0.053
+     - 0.049
+   * -
+     - ff_hot
+     - 20
+     - 0.279
+     - 0.080
+     - 0.065
+   * - heat DAC DNL, ``dnl_lsb`` (LSB), schematic
+     - tt
+     - 20
+     - 0.034
+     - 0.014
+     - 0.008
+   * -
+     - ss_cold
+     - 20
+     - 0.037
+     - 0.017
+     - 0.008
+   * -
+     - ff_hot
+     - 20
+     - 0.033
+     - 0.013
+     - 0.008
+   * - heat DAC idle split, ``idle_mismatch_mv`` (mV), schematic
+     - tt
+     - 20
+     - 5.83
+     - 2.03
+     - 1.34
+   * -
+     - ss_cold
+     - 20
+     - 7.36
+     - 2.44
+     - 1.80
+   * -
+     - ff_hot
+     - 20
+     - 4.81
+     - 1.73
+     - 1.14
+
+Signed (the drift divided by the gain of the same run), the extracted core's offset has a
+mean of 0.006, 0.012 and 0.006 mV and a sigma of 0.086, 0.072 and 0.104 mV at tt, ss_cold
+and ff_hot, so what remains is random. On the schematic the sigma at tt was 0.079 mV
+(``signoff sim signoff/seiro.toml cds --corner tt -j 2`` on commit 660ff59), and with the
+first drawing of the core 0.163 mV, before its gate and hold-plate lines were moved.
+
+The comparator bench has no sampled row in ``signoff/seiro.toml``, so ``mismatch/seiro.toml``
+adds one (the plan's budget of 10 mV for the standard deviation). It runs the deck as its
+own bench with the decision time allowed to fail, because the decision time finds no edge
+once the mismatch offset exceeds the bench's ±1 mV steps. The figures come from
+``signoff sim mismatch/seiro.toml comparator_mismatch --corner tt -j 6`` on commit f408203
+(schematic), which judged the row met with a sigma of 4.18 mV, and the mean was read from
+its twenty run logs. The offset is read from a ramp in steps of 0.625 mV. ``make mismatch``
+makes the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Seeds
+     - Worst
+     - Mean
+     - Sigma
+   * - comparator offset, ``cmp_offset_signed_mv`` (mV)
+     - tt
+     - 20
+     - 8.19
+     - −0.63
+     - 4.18
+
+Comparator kickback
+-------------------
+
+The comparator's clock edges kick the second integrator's outputs, and the loop bench sees
+up to 0.2 V at int2's output on every edge. The comparator bench therefore drives two more
+comparators from copies of int2 itself, held in phi1 as when the comparator decides, one
+at +1 mV and one at −1 mV. Their outputs meet the kickback through int2's own closed-loop
+output impedance, and the bench counts wrong decisions over 75 clocks a copy. The figures
+come from ``signoff sim crossings/seiro.toml comparator --corner
+tt,ss_cold,ff_hot,ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives -j 2`` on commit
+8eaf9a5 (schematic), the run that also gave the comparator's crossings. The next commit
+changed only the bench's supply-current measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - largest move of one int2 output, ``cmp_kickback_mv`` (mV)
+     - 226
+     - 169
+     - 291
+   * - largest move of int2's differential output, ``cmp_kickback_diff_mv`` (mV)
+     - 9.6
+     - 7.9
+     - 11.5
+   * - wrong decisions at ±1 mV out of 150, ``cmp_decision_errors``
+     - 0
+     - 0
+     - 0
+   * - held input, smaller of the two, ``cmp_held_input_mv`` (mV)
+     - 1.000
+     - 1.000
+     - 1.000
+   * - decision time at 1 mV from a 1 kΩ source, ``cmp_delay_ns`` (ns)
+     - 2.42
+     - 2.50
+     - 2.38
+
+The kick is mostly common mode, and no decision at ±1 mV went wrong at any of the three
+corners. The bench limits its steps to 0.5 ns to keep the run near four minutes. The
+decision time and offset moved by 5 ps and not at all against 0.1 ns steps, but the mean
+supply current ``cmp_idd_ua`` depends on the step limit (1.8 µA at 0.1 ns, 6.9 µA at
+0.5 ns, at tt) and is not given here.
+
+Loop cost
+---------
+
+Time-step control, not the device count, sets most of a whole-circuit run's cost. The loop
+deck (``benches/loop.sp``, filled in by ``benches/loop.py``) therefore runs with looser
+tolerances than the block benches: reltol 3e-4, ``chgtol=1e-13``, ``vntol=3e-5``,
+``abstol=3e-10``, gear integration and the KLU solver. A run that stops with 'timestep too
+small' is made again once at reltol 1e-4, and the bench prints the options with which each
+run finished. In the clean-clone CI runs of commits 0050be6 and a1085df three runs stopped
+(of twelve and of fifteen), run A at tt and runs A and B at ff_hot, each with the trouble at
+node vcm; in the CI run of commit a4219e3 seven of twelve had stopped. Run E has not stopped
+yet. So these options buy less than the table below suggests
+(Design failures, Benches). The offset, noise and stability benches
+keep the default tolerances, because what they measure is as small as what these options
+move.
+
+The CPU a clock was measured side by side at tt, with the first landing's deck (commit
+d2455f5 and its netlists) and this deck on the current netlists with the three drawn
+leaves extracted, all started together on one machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and options
+     - Run A, 20 clocks (s of CPU a clock)
+     - Against the first deck
+   * - first landing's deck, reltol 3e-4
+     - 7.45
+     - 1
+   * - this deck
+     - 4.45
+     - 0.60
+   * - this deck with ``trtol=14``
+     - 3.80
+     - 0.51
+   * - this deck with ``trtol=25``
+     - 3.43
+     - 0.46
+
+The four ran together as ``signoff sim signoff/seiro.toml cpu --corner tt`` on commit bbac9a1
+(with copies for the two trials) and on d2455f5. On the schematic, before the leaves were
+drawn, the same pairing had given 0.52 to 0.54 over 20 clocks and 0.48 and 0.52 for runs A
+and D over 300 clocks, so the extraction costs about a tenth. The target of half is
+therefore not met. Both ``trtol`` settings failed over 300 clocks: at 25 the time step
+collapsed in runs A and B, and at 14 run B stopped with 'timestep too small' after clock
+180, and its rerun at reltol 1e-4 cost more than the option saved. The target stays in
+``signoff/pending`` as ``loop_cpu`` (Design failures, Whole circuit).
+
+The densities were checked against the ``loop_reference`` bench, which makes the same four
+runs at reltol 1e-4 with the default tolerances. Both ran at tt on the schematic
+netlists of commit 45ccc7a, before the leaves were drawn. Each count is the ones
+over the 256 counted clocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - This deck
+     - Reference
+     - Difference
+   * - A
+     - 161
+     - 161
+     - 0
+   * - B
+     - 191
+     - 191
+     - 0
+   * - C
+     - 64
+     - 65
+     - −1
+   * - D
+     - 192
+     - 192
+     - 0
+
+This deck's run C stopped there with 'timestep too small' at 9.3 µs and was made again at
+reltol 1e-4, so its count carries the rerun. The reference was made again at tt on commit
+bbac9a1 with the drawn leaves extracted, and gave 159, 191, 64 and 192 ones in runs A to D.
+On those netlists the ``trtol=14`` trial gave 160 in run A and 64 in run C, and the
+``trtol=25`` trial 191 in run D.
+
+CI run time
+-----------
+
+A CI run's wall time is set by the loop bench, whose three corners run side by side, and
+it scales with the machine's speed. Machines of this project's kind differ about threefold,
+so each time is given with the CPU that a clock of loop run C cost at tt in the same run
+(run C keeps its carrier static and never stopped). CI must finish within 120 minutes, and
+its time scaled to 3.2 s of CPU a clock must stay under 80 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Where
+     - Wall time
+     - Notes
+   * - a8bedd7
+     - clean clone, 8 cores
+     - 1431 s
+     - ``make test`` (66 tests) and the three leaves about 2 minutes, the loop bench 800, 705
+       and 1005 s at tt, ss_cold and ff_hot, the faults 91 s; run A at ff_hot made again at
+       reltol 1e-4
+   * - 6f48585
+     - clean clone, 8 cores
+     - 1622 s
+     -
+   * - a1085df
+     - clean clone, 8 cores
+     - 1509 s
+     - the flow took 102 s of CPU and 192 s of wall time among the other benches
+   * - 120cbe3
+     - another machine of the same kind, nothing else running
+     - about 92 minutes
+     - runs A to D cost 3.1 to 4.2 s of CPU a clock (run C at tt 3.53 s), 84 minutes scaled to
+       3.2 s a clock
+   * - 46217be
+     - clean clone, 8 cores
+     - 1185 s
+     - before the model and the test logic
+   * - 58fe2e1
+     - landing
+     - 1080 s
+     - the same work as 46217be
+   * - f70e8d5
+     - landing
+     - 4165 s
+     - seven of twelve loop runs stopped and were made again at reltol 1e-4
+
+``signoff run`` runs only the benches that a row names. The ``cpu``, ``loop_reference``,
+``dac_tran``, ``bias``, ``comparator`` and ``levels`` benches print figures that no row
+judges, so CI leaves them out, and ``swdrv`` runs only once, at ff_hot with 3.0 V, for the
+row ``swdrv_test_step_fast_low_supply`` that the corner crossings added. They are listed in
+``signoff/pending`` under ``block_benches``. The ``ota`` and ``dac_tran`` decks run in CI
+inside the ``model`` bench, at the model's own settings.

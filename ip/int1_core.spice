@@ -20,11 +20,15 @@ xsbp_ts bp vrefn tp tpb avdd vss tgate wn=1u wp=2u  $ crossed reference adds Cwp
 xcwpp jp bp cap_cmim w=9.075u l=9.075u  $ Cwp = Cs/4 sets the 0.25 FS working-point range and test step
 
 * p side, offset storage
-xsjp_cm jp vcm p1 p1b avdd vss tgate wn=0.5u wp=0.5u  $ minimum, its channel charge mismatch lands on the summing node; tau near 8 ns on 1.2 pF
-xcstp1 gp jp cap_cmim w=9.075u l=9.075u  $ Cst 500 fF, its kT/C stays near 10 uV in band
-xcstp2 gp jp cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
-xcstp3 gp jp cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
-xcstp4 gp jp cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xsjp_cm jp vcm p1 p1b avdd vss tgate wn=0.5u wp=0.5u  $ minimum, its channel charge mismatch lands on the summing node; tau near 12 ns on 1.7 pF, seven in phi1
+xcstp1 jp gp cap_cmim w=9.075u l=9.075u  $ Cst 1 pF as eight units keeps its kT/C near 10 uV in band at 85 C; top plate on the summing node, so the gate takes the bottom plate
+xcstp2 jp gp cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xcstp3 jp gp cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xcstp4 jp gp cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xcstp5 jp gp cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xcstp6 jp gp cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xcstp7 jp gp cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xcstp8 jp gp cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
 
 * p side, integration
 xsjp_s jp sp p2 p2b avdd vss tgate wn=2u wp=0.5u  $ 1.7 kohm near vcm, about 2 ns with Ci; PMOS minimum, near vcm it adds charge but little conductance
@@ -61,11 +65,15 @@ xsbn_ts bn vrefp tp tpb avdd vss tgate wn=1u wp=2u  $ crossed reference adds Cwp
 xcwpn jn bn cap_cmim w=9.075u l=9.075u  $ Cwp = Cs/4 sets the 0.25 FS working-point range and test step
 
 * n side, offset storage
-xsjn_cm jn vcm p1 p1b avdd vss tgate wn=0.5u wp=0.5u  $ minimum, its channel charge mismatch lands on the summing node; tau near 8 ns on 1.2 pF
-xcstn1 gn jn cap_cmim w=9.075u l=9.075u  $ Cst 500 fF, its kT/C stays near 10 uV in band
-xcstn2 gn jn cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
-xcstn3 gn jn cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
-xcstn4 gn jn cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xsjn_cm jn vcm p1 p1b avdd vss tgate wn=0.5u wp=0.5u  $ minimum, its channel charge mismatch lands on the summing node; tau near 12 ns on 1.7 pF, seven in phi1
+xcstn1 jn gn cap_cmim w=9.075u l=9.075u  $ Cst 1 pF as eight units keeps its kT/C near 10 uV in band at 85 C; top plate on the summing node, so the gate takes the bottom plate
+xcstn2 jn gn cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xcstn3 jn gn cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xcstn4 jn gn cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xcstn5 jn gn cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xcstn6 jn gn cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xcstn7 jn gn cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
+xcstn8 jn gn cap_cmim w=9.075u l=9.075u $ unit of Cst, separate for matching
 
 * n side, integration
 xsjn_s jn sn p2 p2b avdd vss tgate wn=2u wp=0.5u  $ 1.7 kohm near vcm, about 2 ns with Ci; PMOS minimum, near vcm it adds charge but little conductance

@@ -1,5 +1,5 @@
 """Layout of the SEIRO first integrator core, drawn from the kit's PCells."""
-from kit import Drawing, clock_lines, drop_to_lines, span, vss_spines
+from kit import Drawing, clock_lines, drop_to_lines, nm, span, vss_spines
 
 # switches of the p side: name, plate net, source net, on phase, off phase, nmos W, pmos W (um)
 SWITCHES = [
@@ -21,34 +21,45 @@ PARTNER = {"ap": "an", "bp": "bn", "jp": "jn", "sp": "sn", "gp": "gn", "hp": "hn
 PARTNER.update({n: p for p, n in list(PARTNER.items())})
 
 # capacitor groups: top plate, bottom plate
-GROUPS = {"Cs": ("jp", "ap"), "Cwp": ("jp", "bp"), "Cst": ("gp", "jp"), "Ci": ("sp", "outp"), "Ch": ("hp", "outp")}
+# Cst turns its top plate to the summing node, so that every unit on jp shares one TopMetal1 run with Cs and Cwp.
+GROUPS = {"Cs": ("jp", "ap"), "Cwp": ("jp", "bp"), "Cst": ("jp", "gp"), "Ci": ("sp", "outp"), "Ch": ("hp", "outp")}
 
-# left half of the array, columns 0 to 2 from the left, rows 0 to 7 from the bottom; "-" is a dummy.
+# left half of the array, columns 0 to 2 from the left, rows 0 to 9 from the bottom; "-" is a dummy.
 # Lower-case names belong to the n side. Columns 3 to 5 are the mirror image with the sides exchanged.
 LEFT_COLUMNS = [
-    ["Ci", "Ci", "Ci", "Ci", "ci", "ci", "ci", "ci"],
-    ["Cs", "Cs", "Cst", "Cst", "cst", "cst", "cs", "cs"],
-    ["-", "Ch", "Ch", "Cwp", "-", "ch", "ch", "-"],
+    ["-", "Ci", "Ci", "Ci", "Ci", "ci", "ci", "ci", "ci", "-"],
+    ["Cs", "Cst", "Cst", "Cst", "Cst", "cst", "cst", "cst", "cst", "cs"],
+    ["Ch", "Ch", "-", "Cs", "Cwp", "-", "cs", "-", "ch", "ch"],
 ]
 
 CLOCKS = ["p1", "p1b", "p2", "p2b", "p1d", "p1db", "rp", "rpb", "rn", "rnb", "tp", "tpb", "tn", "tnb"]
-# Bus lines from the array (first) down to the switch rows (last). The gate lines gp and gn sit last, nearest
-# the switches, and the hold plates hp and hn next to them: the gate-hold switch's two Metal2 drops then run side
-# by side for a few microns only. Where they ran 40 um together they coupled gate to hold plate by 10 fF, and hp
-# steps to vcm each phi2, so that charge carried the OTA's offset into the integrator every clock.
-BUSES = ["vss", "outp", "vss", "outn", "vss", "sp", "vss", "sn", "vss", "jp", "vss", "jn", "vss", "ap", "vss", "an",
-         "vss", "bp", "vss", "bn", "vss", "vcm", "vrefp", "vrefn", "inp inn", "wpp wpn", "avdd",
-         "vss", "hp", "vss", "hn", "vss", "gp", "vss", "gn"]
+
+# Bus lines from the array (first) down to the switch rows (last). The summing, integrating and gate nets each
+# have two lines, one under the array that joins their tracks and one over the switches that joins their
+# terminals, tied by a single Metal4 drop. Every track and terminal drop of these nets then stays a few microns
+# long, and their wiring is what sets the kT/C of Cst at the input.
+BUSES = ["vss", "jp", "gp", "sp", "vss", "sn", "gn", "jn",
+         "vss", "outp", "vss", "outn", "vss", "ap", "vss", "an", "vss", "bp", "vss", "bn",
+         "vss", "vcm", "vrefp", "vrefn", "inp inn", "wpp wpn", "avdd",
+         "vss", "hp", "vss", "hn", "vss", "jp jn", "sp sn", "vss", "gp gn"]
+SPLIT = ["jp", "jn", "gp", "gn", "sp", "sn"]
+
+# The gate lines gp and gn sit last, nearest the switches, and the hold plates hp and hn next to them: the
+# gate-hold switch's two Metal2 drops then run side by side for a few microns only. Where they ran 40 um
+# together they coupled gate to hold plate by 10 fF, and hp steps to vcm each phi2, so that charge carried the
+# OTA's offset into the integrator every clock.
 
 MIM = 9.075
 ROW_GAP = 2.4
 PITCH_Y = MIM + ROW_GAP
-TM1_WIDTH = 2.0
+TM1_WIDTH = 1.7
 TM1_SPACE = 1.8
 M4_WIDTH = 0.5
 M4_SPACE = 0.6
 M4_MARGIN = 0.8
-TM1_MARGIN = 1.6
+M4_CLEAR = 2.0
+TM1_CLEAR = 8.0
+TM1_MARGIN = 3.0
 BUS_WIDTH = 0.4
 BUS_PITCH = 1.5
 DEVICE_PITCH = 2.0
@@ -87,37 +98,65 @@ for kind in set(grid.values()) - {"-"}:
         centroid = (sum(c for c, r in units) / len(units), sum(r for c, r in units) / len(units))
         assert centroid == ((len(columns) - 1) / 2, (rows - 1) / 2), (kind, centroid)
 
-# stacks: runs of equal groups in a column, each joined by bridges and leaving by one stub
-stacks = []
+# runs: units of one column whose plates share a net, top and bottom plates apart, each joined by bridges
+# and leaving by one stub from its lowest unit
+runs = []
 for column in range(len(columns)):
-    row = 0
-    while row < rows:
-        kind = grid[column, row]
-        end = row
-        while end + 1 < rows and grid[column, end + 1] == kind:
-            end += 1
-        if kind != "-":
-            stacks.append((column, row, end, kind))
-        row = end + 1
+    for layer_name, plate in (("tm1", 0), ("m4", 1)):
+        row = 0
+        while row < rows:
+            kind = grid[column, row]
+            end = row
+            while end + 1 < rows and kind != "-" and grid[column, end + 1] != "-" \
+                    and nets(grid[column, end + 1])[plate] == nets(kind)[plate]:
+                end += 1
+            if kind != "-":
+                runs.append((column, row, end, nets(kind)[plate], layer_name))
+            row = end + 1
+
+# links: a top-plate run that meets a unit of its own net in the column to its left joins it across the gap
+# on Metal5, under the gap's tracks, and needs no track of its own
+half = len(LEFT_COLUMNS)
+links = []
+for column, first, last, net, layer_name in runs:
+    if layer_name != "tm1" or not 0 < column < half:
+        continue
+    free = [row for row in range(last, first - 1, -1) if nets(grid[column - 1, row])[0] == net
+            and not any(r[0] == column - 1 and r[1] == row and r[4] == "m4" for r in runs)]
+    if free:
+        links.append((column, free[0], net))
+linked = {(column, net) for column, row, net in links}
 
 # gap contents: the column left of a gap sends bottom plates, the one right of it top plates (left half)
-half = len(LEFT_COLUMNS)
 gaps = {}
 for gap in range(half + 1):
-    tops = sorted((s for s in stacks if s[0] == gap and gap < half), key=lambda s: -s[1])
-    bottoms = sorted((s for s in stacks if s[0] == gap - 1), key=lambda s: s[1])
-    gaps[gap] = ([("m4", s) for s in bottoms], [("tm1", s) for s in tops])
+    tops = sorted((r for r in runs if r[0] == gap and gap < half and r[4] == "tm1" and (r[0], r[3]) not in linked),
+                  key=lambda r: -r[1])
+    bottoms = sorted((r for r in runs if r[0] == gap - 1 and r[4] == "m4"), key=lambda r: r[1])
+    gaps[gap] = (bottoms, tops)
+
+
+def clash(net, other):
+    """Tracks that must not run at the minimum space: p beside n on the summing, integrating and gate nets,
+    which counts twice in the differential charge, and any of these beside a hold or switched plate."""
+    kinds = {name[0] for name in (net, other)}
+    sides = {name[-1] for name in (net, other)}
+    return bool(kinds & set("jsg")) and (len(sides) > 1 and kinds <= set("jsg") or bool(kinds & set("hab")))
+
+
+def spaces(runs_in_gap, space, clear):
+    return [clear if clash(previous[3], run[3]) else space for previous, run in zip(runs_in_gap, runs_in_gap[1:])]
 
 
 def gap_width(gap):
     bottoms, tops = gaps[gap]
     width = 0
     if bottoms:
-        width += M4_MARGIN + len(bottoms) * M4_WIDTH + (len(bottoms) - 1) * M4_SPACE
+        width += M4_MARGIN + len(bottoms) * M4_WIDTH + sum(spaces(bottoms, M4_SPACE, M4_CLEAR))
     if tops:
-        width += TM1_MARGIN + len(tops) * TM1_WIDTH + (len(tops) - 1) * TM1_SPACE
+        width += TM1_MARGIN + len(tops) * TM1_WIDTH + sum(spaces(list(reversed(tops)), TM1_SPACE, TM1_CLEAR))
     if bottoms and tops:
-        width += 1.0
+        width += TM1_CLEAR if clash(bottoms[-1][3], tops[0][3]) else 1.0
     elif bottoms:
         width += M4_MARGIN
     else:
@@ -145,32 +184,32 @@ for (column, row), kind in grid.items():
 tracks = []
 
 
-def add_track(column, first, kind, layer_name, x_track):
-    top_net, bottom_net = nets(kind)
-    net = top_net if layer_name == "tm1" else bottom_net
+def add_track(column, first, net, layer_name, x_track):
     tracks.append((net, layer_name, x_track, column, first))
     tracks.append((PARTNER.get(net, net), layer_name, -x_track, len(columns) - 1 - column, first))
 
 
 for gap in range(half + 1):
     bottoms, tops = gaps[gap]
-    x = x_mim[gap - 1] + MIM + M4_MARGIN if gap > 0 else None
-    for _, (column, first, last, kind) in bottoms:
-        add_track(column, first, kind, "m4", x + M4_WIDTH / 2)
-        x += M4_WIDTH + M4_SPACE
-    x = x_mim[gap] - TM1_MARGIN if gap < half else None
-    for _, (column, first, last, kind) in reversed(tops):
-        add_track(column, first, kind, "tm1", x - TM1_WIDTH / 2)
-        x -= TM1_WIDTH + TM1_SPACE
+    if bottoms:
+        x = x_mim[gap - 1] + MIM + M4_MARGIN
+        for (column, first, last, net, layer_name), space in zip(bottoms, spaces(bottoms, M4_SPACE, M4_CLEAR) + [0]):
+            add_track(column, first, net, "m4", x + M4_WIDTH / 2)
+            x += M4_WIDTH + space
+    if tops:
+        x = x_mim[gap] - TM1_MARGIN
+        lowest_first = list(reversed(tops))
+        for (column, first, last, net, layer_name), space in zip(lowest_first, spaces(lowest_first, TM1_SPACE, TM1_CLEAR) + [0]):
+            add_track(column, first, net, "tm1", x - TM1_WIDTH / 2)
+            x -= TM1_WIDTH + space
 
-# bridges inside each stack, top plates on TopMetal1 and bottom plates on Metal5
-for column, first, last, kind in stacks:
+# bridges inside each run, top plates on TopMetal1 and bottom plates on Metal5
+for column, first, last, net, layer_name in runs:
     xc = x_mim[column] + MIM / 2
     for row in range(first, last):
-        rect("tm1", xc - 2, y_mim[row] + MIM / 2, xc + 2, y_mim[row + 1] + MIM / 2)
-        rect("m5", xc - 2, y_mim[row] + MIM / 2, xc + 2, y_mim[row + 1] + MIM / 2)
+        rect("tm1" if layer_name == "tm1" else "m5", xc - 2, y_mim[row] + MIM / 2, xc + 2, y_mim[row + 1] + MIM / 2)
 
-# stubs from the lowest unit of each stack to its tracks
+# stubs from the lowest unit of each run to its track
 for net, layer_name, x_track, column, first in tracks:
     y = y_mim[first] + MIM / 2
     xc = x_mim[column] + MIM / 2
@@ -180,6 +219,21 @@ for net, layer_name, x_track, column, first in tracks:
         edge = x_track + (0.35 if x_track > xc else -0.35)
         rect("m5", xc, y - 0.6, edge, y + 0.6)
         square("via4", x_track, y, 0.19)
+
+# links across the gaps, mirrored for the right half
+LINK_OFFSET = 1.9
+for column, row, net in links:
+    y = y_mim[row] + MIM / 2
+    x_left, x_right = x_mim[column - 1] + MIM + LINK_OFFSET, x_mim[column] - LINK_OFFSET
+    for sign in (1, -1):
+        rect("tm1", sign * (x_mim[column - 1] + MIM / 2), y - TM1_WIDTH / 2, sign * (x_left + 0.7), y + TM1_WIDTH / 2)
+        rect("tm1", sign * (x_mim[column] + MIM / 2), y - TM1_WIDTH / 2, sign * (x_right - 0.7), y + TM1_WIDTH / 2)
+        rect("m5", sign * (x_left - 0.5), y - 0.5, sign * (x_right + 0.5), y + 0.5)
+        square("topvia1", sign * x_left, y, 0.42)
+        square("topvia1", sign * x_right, y, 0.42)
+    passing = [x for other, layer_name, x, c, first in tracks if layer_name == "tm1" and first > row
+               and x_left < x < x_right]
+    assert all(x < x_right - 0.7 - TM1_SPACE - TM1_WIDTH / 2 for x in passing), (column, row, net)
 
 # dummies: both plates on vss, joined on Metal5 around the ring
 ring_columns = (-1, len(columns))
@@ -216,12 +270,13 @@ for (column, row), kind in grid.items():
             rect(name, x1 if dx else xc - width, y1 if dy else yc - width, x2 if dx else xc + width, y2 if dy else yc + width)
         square("topvia1", xc + dx * (MIM / 2 + 1.9), yc + dy * (MIM / 2 + 1.9), 0.42)
 
-# the inner dummy pair at the centre: tie across the centre gap and drop to vss
-centre_row = next(row for row in range(rows) if grid[half - 1, row] == "-" and 0 < row < rows - 1)
-yc = y_mim[centre_row] + MIM / 2
-square("topvia1", 0, yc, 0.42)
-square("via4", 0, yc - 1.2, 0.19)
-tracks.append(("vss", "m4", 0.0, None, centre_row))
+# inner dummies of the centre columns: tied across the centre gap and dropped to vss there
+centre_rows = [row for row in range(rows) if grid[half - 1, row] == "-" and 0 < row < rows - 1]
+for row in centre_rows:
+    square("topvia1", 0, y_mim[row] + MIM / 2, 0.42)
+    square("via4", 0, y_mim[row] + MIM / 2 - 1.2, 0.19)
+yc = y_mim[max(centre_rows)] + MIM / 2
+tracks.append(("vss", "m4", 0.0, None, max(centre_rows)))
 
 # fan-out: tracks leave the array downwards, the top plates drop from TopMetal1 to Metal4
 y_drop = y_mim[-1] - 4.5
@@ -325,20 +380,41 @@ for clock in CLOCKS:
 
 drop_to_lines(drawing, terminals, gates, y_bus, y_clock)
 
-# bus lines: each reaches its own terminals, the vss lines run the full width and are joined at both ends
+full = span([x_mim[-1], x_mim[len(columns)] + MIM], 0)
+
+# split nets: one Metal4 drop ties the upper line to the lower one, at the free place nearest the terminals
 reach = {}
 for net, layer_name, x_track, column, first in tracks:
-    reach.setdefault(net, []).append(x_track)
+    reach.setdefault((net, 0), []).append(x_track)
 for net, x, y in terminals:
-    reach.setdefault(net, []).append(x)
-full = span([x_mim[-1], x_mim[len(columns)] + MIM], 0)
-for entry in BUSES:
-    for net in entry.split():
-        for y_line in y_bus[net]:
-            x1, x2 = span(full, 0.5) if net == "vss" else span(reach.get(net, [0]))
-            rect("m3", x1, y_line - BUS_WIDTH / 2, x2, y_line + BUS_WIDTH / 2)
-        x_label = min(reach.get(net, [full[0]]))
-        label("m3", net, x_label, y_bus[net][0])
+    reach.setdefault((net, -1 if net in SPLIT else 0), []).append(x)
+verticals = [(net, x_track, y_bus[net][0]) for net, layer_name, x_track, column, first in tracks]
+verticals += [("vss", x_spine, y_bus["vss"][-1]) for x_spine in full]
+for net in SPLIT:
+    y_top, y_bottom = y_bus[net][0], y_bus[net][-1]
+    middle = sum(reach[net, -1]) / len(reach[net, -1])
+    blocking = [(other, x) for other, x, y_end in verticals if y_end < y_top + 0.5]
+    candidates = sorted((middle + step * 0.05 for step in range(-2000, 2001)), key=lambda x: abs(x - middle))
+    x_tie = next(x for x in candidates if all(
+        abs(x - x_other) >= M4_WIDTH + (M4_CLEAR if clash(net, other) else M4_SPACE) for other, x_other in blocking))
+    x_tie = nm(x_tie) / 1000
+    verticals.append((net, x_tie, y_bottom))
+    reach[net, 0].append(x_tie)
+    reach[net, -1].append(x_tie)
+    rect("m4", x_tie - M4_WIDTH / 2, y_bottom - 0.25, x_tie + M4_WIDTH / 2, y_top + 0.25)
+    square("via3", x_tie, y_top, 0.19)
+    square("via3", x_tie, y_bottom, 0.19)
+
+# bus lines: each reaches its own tracks and terminals, the vss lines run the full width and are joined at both ends
+for net in y_bus:
+    for index in (0, -1) if net in SPLIT else (0,):
+        if net != "vss":
+            x1, x2 = span(reach.get((net, index), [0]))
+            rect("m3", x1, y_bus[net][index] - BUS_WIDTH / 2, x2, y_bus[net][index] + BUS_WIDTH / 2)
+    label("m3", net, min(reach.get((net, 0), [full[0]])), y_bus[net][0])
+for y_line in y_bus["vss"]:
+    x1, x2 = span(full, 0.5)
+    rect("m3", x1, y_line - BUS_WIDTH / 2, x2, y_line + BUS_WIDTH / 2)
 vss_spines(drawing, full, y_bus["vss"], M4_WIDTH)
 clock_lines(drawing, gates, y_clock, CLOCKS, BUS_WIDTH)
 

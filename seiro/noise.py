@@ -12,7 +12,7 @@ OSR = 256
 CDS_DELAY = PERIOD / 2
 
 # capacitances the noise bench measures, with a window twice the design value either way
-DESIGN_FF = {"cs": 500, "cwp": 125, "cst": 500, "ci": 1000, "summing": 690}
+DESIGN_FF = {"cs": 500, "cwp": 125, "cst": 1000, "ci": 1000, "summing": 690}
 
 
 class NoiseError(ValueError):

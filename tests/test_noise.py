@@ -6,7 +6,7 @@ from seiro import noise
 LOG = """noise_out_cm_v = 1.65
 noise_cs_ff = 500.0
 noise_cwp_ff = 125.0
-noise_cst_ff = 500.0
+noise_cst_ff = 1000.0
 noise_ci_ff = 1000.0
 noise_summing_ff = 690.0
 noise_summing_parasitic_ff = 65.0
@@ -73,6 +73,12 @@ def test_capacitances_from_the_log():
     assert set(values) == {"cs", "cwp", "cst", "ci", "summing"}
 
 
+def test_storage_capacitor_window_follows_the_design():
+    assert noise.read_capacitances(LOG.replace("noise_cst_ff = 1000.0", "noise_cst_ff = 1030.0"))["cst"] == pytest.approx(1030e-15)
+    with pytest.raises(noise.NoiseError):
+        noise.read_capacitances(LOG.replace("noise_cst_ff = 1000.0", "noise_cst_ff = 480.0"))
+
+
 def test_missing_and_garbled_inputs_fail(tmp_path):
     with pytest.raises(noise.NoiseError):
         noise.read_spectrum(tmp_path / "absent.raw")
@@ -101,7 +107,7 @@ def test_estimate_known_answer():
     parts = noise.estimate(frequency, density, capacitance, 300.0)
     ota = np.sqrt(2 * (5e-9) ** 2 * 1e9 / 256) * 2
     sampling = np.sqrt(4 * 1.380649e-23 * 300 * 625e-15 / (500e-15 ** 2 * 256))
-    storage = np.sqrt(2 * 1.380649e-23 * 300 / 500e-15 / 256) * 690 / 500
+    storage = np.sqrt(2 * 1.380649e-23 * 300 / 1000e-15 / 256) * 690 / 500
     assert parts["noise_ota_uv"] == pytest.approx(ota * 1e6, rel=0.01)
     assert parts["noise_ktc_sampling_uv"] == pytest.approx(sampling * 1e6, rel=1e-6)
     assert parts["noise_ktc_storage_uv"] == pytest.approx(storage * 1e6, rel=1e-6)

@@ -34,20 +34,20 @@ LEFT_COLUMNS = [
 
 CLOCKS = ["p1", "p1b", "p2", "p2b", "p1d", "p1db", "rp", "rpb", "rn", "rnb", "tp", "tpb", "tn", "tnb"]
 
-# Bus lines from the array (first) down to the switch rows (last). The summing, integrating and gate nets each
-# have two lines, one under the array that joins their tracks and one over the switches that joins their
-# terminals, tied by a single Metal4 drop. Every track and terminal drop of these nets then stays a few microns
-# long, and their wiring is what sets the kT/C of Cst at the input.
+# Bus lines from the array (first) down to the switch rows (last). The summing, integrating and gate nets have
+# two lines each, one under the array that joins their tracks and one over the switches that joins their
+# terminals, tied by a single Metal4 drop, so that none of their tracks or terminal drops runs the whole bus.
+# Their wiring sets the kT/C of Cst at the input. Over the switches the p and n lines share a row, each over its
+# own side.
+# The gate lines gp and gn sit last, nearest the switches, and the hold plates hp and hn above them: the
+# gate-hold switch's two Metal2 drops then run side by side for a few microns only. Where they ran 40 um
+# together they coupled gate to hold plate by 10 fF, and hp steps to vcm each phi2, so that charge carried the
+# OTA's offset into the integrator every clock.
 BUSES = ["vss", "jp", "gp", "sp", "vss", "sn", "gn", "jn",
          "vss", "outp", "vss", "outn", "vss", "ap", "vss", "an", "vss", "bp", "vss", "bn",
          "vss", "vcm", "vrefp", "vrefn", "inp inn", "wpp wpn", "avdd",
          "vss", "hp", "vss", "hn", "vss", "jp jn", "sp sn", "vss", "gp gn"]
 SPLIT = ["jp", "jn", "gp", "gn", "sp", "sn"]
-
-# The gate lines gp and gn sit last, nearest the switches, and the hold plates hp and hn next to them: the
-# gate-hold switch's two Metal2 drops then run side by side for a few microns only. Where they ran 40 um
-# together they coupled gate to hold plate by 10 fF, and hp steps to vcm each phi2, so that charge carried the
-# OTA's offset into the integrator every clock.
 
 MIM = 9.075
 ROW_GAP = 2.4
@@ -60,6 +60,7 @@ M4_MARGIN = 0.8
 M4_CLEAR = 2.0
 TM1_CLEAR = 8.0
 TM1_MARGIN = 3.0
+LINK_OFFSET = 1.9
 BUS_WIDTH = 0.4
 BUS_PITCH = 1.5
 DEVICE_PITCH = 2.0
@@ -121,19 +122,22 @@ links = []
 for column, first, last, net, layer_name in runs:
     if layer_name != "tm1" or not 0 < column < half:
         continue
-    free = [row for row in range(last, first - 1, -1) if nets(grid[column - 1, row])[0] == net
-            and not any(r[0] == column - 1 and r[1] == row and r[4] == "m4" for r in runs)]
+    stubs = {r[1] for r in runs if r[0] == column - 1 and (r[4] == "m4" or column == 1)}
+    free = [row for row in range(last, first - 1, -1) if nets(grid[column - 1, row])[0] == net and row not in stubs]
     if free:
         links.append((column, free[0], net))
 linked = {(column, net) for column, row, net in links}
 
-# gap contents: the column left of a gap sends bottom plates, the one right of it top plates (left half)
+# gap contents: the column left of a gap sends bottom plates, the one right of it top plates (left half). The
+# outer column sends its top plates inwards as well, beyond its bottom plates, which keeps its tracks and lines
+# one column nearer the centre.
 gaps = {}
 for gap in range(half + 1):
-    tops = sorted((r for r in runs if r[0] == gap and gap < half and r[4] == "tm1" and (r[0], r[3]) not in linked),
+    tops = sorted((r for r in runs if r[0] == gap and 0 < gap < half and r[4] == "tm1" and (r[0], r[3]) not in linked),
                   key=lambda r: -r[1])
     bottoms = sorted((r for r in runs if r[0] == gap - 1 and r[4] == "m4"), key=lambda r: r[1])
-    gaps[gap] = (bottoms, tops)
+    outer = sorted((r for r in runs if r[0] == 0 and gap == 1 and r[4] == "tm1"), key=lambda r: r[1])
+    gaps[gap] = (bottoms, outer, tops)
 
 
 def clash(net, other):
@@ -149,15 +153,20 @@ def spaces(runs_in_gap, space, clear):
 
 
 def gap_width(gap):
-    bottoms, tops = gaps[gap]
+    bottoms, outer, tops = gaps[gap]
     width = 0
     if bottoms:
         width += M4_MARGIN + len(bottoms) * M4_WIDTH + sum(spaces(bottoms, M4_SPACE, M4_CLEAR))
+    if outer:
+        width += (TM1_CLEAR if clash(bottoms[-1][3], outer[0][3]) else 1.0) + len(outer) * TM1_WIDTH
+        width += sum(spaces(outer, TM1_SPACE, TM1_CLEAR))
     if tops:
         width += TM1_MARGIN + len(tops) * TM1_WIDTH + sum(spaces(list(reversed(tops)), TM1_SPACE, TM1_CLEAR))
-    if bottoms and tops:
+    if outer and tops:
+        width += TM1_CLEAR if clash(outer[-1][3], tops[0][3]) else TM1_SPACE
+    elif bottoms and tops:
         width += TM1_CLEAR if clash(bottoms[-1][3], tops[0][3]) else 1.0
-    elif bottoms:
+    elif bottoms or outer:
         width += M4_MARGIN
     else:
         width += TM1_MARGIN
@@ -190,12 +199,17 @@ def add_track(column, first, net, layer_name, x_track):
 
 
 for gap in range(half + 1):
-    bottoms, tops = gaps[gap]
+    bottoms, outer, tops = gaps[gap]
     if bottoms:
         x = x_mim[gap - 1] + MIM + M4_MARGIN
         for (column, first, last, net, layer_name), space in zip(bottoms, spaces(bottoms, M4_SPACE, M4_CLEAR) + [0]):
             add_track(column, first, net, "m4", x + M4_WIDTH / 2)
             x += M4_WIDTH + space
+    if outer:
+        x += TM1_CLEAR if clash(bottoms[-1][3], outer[0][3]) else 1.0
+        for (column, first, last, net, layer_name), space in zip(outer, spaces(outer, TM1_SPACE, TM1_CLEAR) + [0]):
+            add_track(column, first, net, "tm1", x + TM1_WIDTH / 2)
+            x += TM1_WIDTH + space
     if tops:
         x = x_mim[gap] - TM1_MARGIN
         lowest_first = list(reversed(tops))
@@ -221,7 +235,6 @@ for net, layer_name, x_track, column, first in tracks:
         square("via4", x_track, y, 0.19)
 
 # links across the gaps, mirrored for the right half
-LINK_OFFSET = 1.9
 for column, row, net in links:
     y = y_mim[row] + MIM / 2
     x_left, x_right = x_mim[column - 1] + MIM + LINK_OFFSET, x_mim[column] - LINK_OFFSET
@@ -380,9 +393,8 @@ for clock in CLOCKS:
 
 drop_to_lines(drawing, terminals, gates, y_bus, y_clock)
 
+# what each line reaches, and the Metal4 that runs down through the bus
 full = span([x_mim[-1], x_mim[len(columns)] + MIM], 0)
-
-# split nets: one Metal4 drop ties the upper line to the lower one, at the free place nearest the terminals
 reach = {}
 for net, layer_name, x_track, column, first in tracks:
     reach.setdefault((net, 0), []).append(x_track)
@@ -390,20 +402,27 @@ for net, x, y in terminals:
     reach.setdefault((net, -1 if net in SPLIT else 0), []).append(x)
 verticals = [(net, x_track, y_bus[net][0]) for net, layer_name, x_track, column, first in tracks]
 verticals += [("vss", x_spine, y_bus["vss"][-1]) for x_spine in full]
-for net in SPLIT:
-    y_top, y_bottom = y_bus[net][0], y_bus[net][-1]
+
+
+def free(net, x):
+    return all(abs(x - x_other) >= M4_WIDTH + (M4_CLEAR if clash(net, other) else M4_SPACE)
+               for other, x_other, y_end in verticals if y_end < y_bus[net][0] + 0.5 and other != net)
+
+
+# split nets: the Metal4 drop from the upper line to the lower one goes at the free place nearest the
+# terminals, at mirrored places for p and n
+for net in SPLIT[::2]:
+    partner = PARTNER[net]
     middle = sum(reach[net, -1]) / len(reach[net, -1])
-    blocking = [(other, x) for other, x, y_end in verticals if y_end < y_top + 0.5]
     candidates = sorted((middle + step * 0.05 for step in range(-2000, 2001)), key=lambda x: abs(x - middle))
-    x_tie = next(x for x in candidates if all(
-        abs(x - x_other) >= M4_WIDTH + (M4_CLEAR if clash(net, other) else M4_SPACE) for other, x_other in blocking))
-    x_tie = nm(x_tie) / 1000
-    verticals.append((net, x_tie, y_bottom))
-    reach[net, 0].append(x_tie)
-    reach[net, -1].append(x_tie)
-    rect("m4", x_tie - M4_WIDTH / 2, y_bottom - 0.25, x_tie + M4_WIDTH / 2, y_top + 0.25)
-    square("via3", x_tie, y_top, 0.19)
-    square("via3", x_tie, y_bottom, 0.19)
+    x_tie = nm(next(x for x in candidates if free(net, x) and free(partner, -x))) / 1000
+    for name, x in ((net, x_tie), (partner, -x_tie)):
+        verticals.append((name, x, y_bus[name][-1]))
+        reach[name, 0].append(x)
+        reach[name, -1].append(x)
+        rect("m4", x - M4_WIDTH / 2, y_bus[name][-1] - 0.25, x + M4_WIDTH / 2, y_bus[name][0] + 0.25)
+        square("via3", x, y_bus[name][0], 0.19)
+        square("via3", x, y_bus[name][-1], 0.19)
 
 # bus lines: each reaches its own tracks and terminals, the vss lines run the full width and are joined at both ends
 for net in y_bus:

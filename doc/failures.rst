@@ -165,6 +165,24 @@ Residual offset over the limit once the core was extracted
    0.180 mV at ss_cold and 0.279 mV at ff_hot (``signoff sim signoff/seiro.toml cds
    --samples 20`` at each corner), inside the design target of 0.35 mV.
 
+Storage noise of 16.8 uV at ff_hot, extracted
+   Cause: Cst was 500 fF and the noise bench counted 283 to 285 fF at the summing node besides Cs,
+   Cwp and Cst (``noise_summing_parasitic_ff``), which put the storage term at 14.2, 11.6 and
+   16.8 uV at tt, ss_cold and ff_hot. The bench drives the p-side gate through ``vsig``, so the
+   figure also holds the core's wiring on the gate nets, weighted by 1 + Csum/Cst, about 2.5 with
+   Cst at 500 fF. On copies of the extracted tt netlist of ``signoff sim signoff/seiro.toml noise
+   --corner tt`` on commit 120cbe3, with chosen wire capacitances deleted by a script outside the
+   project, the figure fell from 283 fF to 171 fF without the core's wiring on jp and jn, to 154 fF
+   without it on gp and gn, and to 215 fF without it on sp and sn. Every track of these nets ran
+   from the array to a single bus line and every switch drop met that line from 40 um below.
+   Fix: Cst is 1 pF, eight units a side, with its top plate on the summing node so that Cs, Cwp and
+   Cst share runs of TopMetal1, and the summing, integrating and gate nets leave the array on short
+   split lines (Layout, below). The bench now counts 142 fF, and the storage term is 8.71, 7.20 and
+   10.22 uV at tt, ss_cold and ff_hot (``signoff sim signoff/seiro.toml noise --corner
+   ff_hot,tt,ss_cold`` on commit 8776eaf, extracted). The summing-node reset now sees about 1.7 pF,
+   so its time constant is near 12 ns, seven of them in phi1. We kept it minimum because its channel
+   charge mismatch lands on the summing node.
+
 Whole circuit
 -------------
 
@@ -298,6 +316,32 @@ Via3 at the ends of the vss lines (V3.c1)
    Cause: the vss lines of the fan-out ended at the centre of the vias that join them, so
    Metal3 had no end enclosure. Only the kit's maximal deck checks this rule.
    Fix: the vss lines run 0.5 µm past the joining vias.
+
+Storage noise of 11.0 uV at ff_hot with Cst at 1 pF
+   Cause: the first drawing of the eight-unit Cst gave each of the summing, integrating and gate nets
+   a line under the array that joins its tracks and one over the switches that joins its terminals,
+   and took the bench's figure from 283 fF to 258 fF at tt. Most of what remained was substrate
+   capacitance of track edges (the kit's extraction gives TopMetal1 37 aF/um of edge to substrate)
+   and p and n tracks side by side in the gaps, which count twice in the differential charge: jp to
+   jn was 16 fF and jp to hp 13 fF. Keeping those pairs 4 um apart on TopMetal1 and 2 um on Metal4
+   gave 199.5 fF at tt and 199.8 fF at ff_hot, with a storage term of 9.34 and 11.03 uV
+   (``signoff sim signoff/seiro.toml noise --corner tt``, then ``--corner ff_hot``, on a working
+   copy after commit 120cbe3). The bus pitch is no lever: on the old core 3 um raised the figure to
+   317 fF through longer drops and 1 um to 294 fF through closer lines. Cst with its bottom plate on
+   the summing node, in the same map, gave 205 fF against 190 fF, because its units then cannot
+   share a run with Cs and Cwp.
+   Fix: see the next entry.
+
+Storage noise of 10.7 uV at ff_hot with wider track spacing
+   Cause: with 8 um between clashing TopMetal1 tracks, tracks 3 um from the plates and 1.64 um wide,
+   the figure was 177.4 fF and the storage term 10.73 uV at ff_hot (same command, working copy). The
+   Cs and Cwp units of the centre columns each kept a track of their own, and that of the right half
+   runs 70 um down the gap.
+   Fix: a top-plate run that meets a unit of its own net in the column to its left joins it by a
+   Metal5 link under the gap's tracks, so jp and jn keep one track in each half. That gave 156.8 fF
+   and 10.42 uV at ff_hot (commit d618042). The outer column then sends its tracks inwards, beyond
+   its own bottom-plate tracks, which brings the integrating nets' lines a column nearer the centre:
+   142.4 fF and 10.22 uV at ff_hot (commit 8776eaf).
 
 Test logic
 ----------

@@ -3,26 +3,26 @@ from kit import Drawing, nm, pya
 
 # devices: name, drain, gate, source, W (um), L (um), fingers
 NMOS = {
-    "mb1": ("ib", "ib", "vss", 5, 2, 1),
-    "mb2": ("vbcm", "ib", "vss", 2.5, 2, 1),
-    "mb4": ("vbpc", "ib", "vss", 2.5, 2, 1),
+    "mb1": ("ib", "ib", "vss", 3, 2, 1),
+    "mb2": ("vbcm", "ib", "vss", 1.5, 2, 1),
+    "mb4": ("vbpc", "ib", "vss", 1.5, 2, 1),
     "mb7": ("vbnc", "vbnc", "vss", 0.6, 2, 1),
-    "m0": ("tail", "ib", "vss", 60, 2, 6),
-    "m1": ("foldn", "inp", "tail", 40, 0.5, 4),
-    "m2": ("foldp", "inn", "tail", 40, 0.5, 4),
-    "m7": ("outn", "vbnc", "sinkn", 40, 1, 4),
-    "m8": ("outp", "vbnc", "sinkp", 40, 1, 4),
-    "m9": ("sinkn", "ib", "vss", 30, 2, 6),
-    "m10": ("sinkp", "ib", "vss", 30, 2, 6),
+    "m0": ("tail", "ib", "vss", 45, 2, 6),
+    "m1": ("foldn", "inp", "tail", 60, 0.5, 4),
+    "m2": ("foldp", "inn", "tail", 60, 0.5, 4),
+    "m7": ("outn", "vbnc", "sinkn", 90, 1, 6),
+    "m8": ("outp", "vbnc", "sinkp", 90, 1, 6),
+    "m9": ("sinkn", "ib", "vss", 22.5, 2, 4),
+    "m10": ("sinkp", "ib", "vss", 22.5, 2, 4),
 }
 PMOS = {
-    "mb3": ("vbcm", "vbcm", "avdd", 3, 0.5, 1),
+    "mb3": ("vbcm", "vbcm", "avdd", 3, 1, 1),
     "mb5": ("vbpc", "vbpc", "avdd", 3, 2, 1),
-    "mb6": ("vbnc", "vbcm", "avdd", 3, 0.5, 1),
-    "m3": ("foldn", "cmc", "avdd", 72, 0.5, 6),
-    "m4": ("foldp", "cmc", "avdd", 72, 0.5, 6),
-    "m5": ("outn", "vbpc", "foldn", 64, 0.8, 4),
-    "m6": ("outp", "vbpc", "foldp", 64, 0.8, 4),
+    "mb6": ("vbnc", "vbcm", "avdd", 3, 1, 1),
+    "m3": ("foldn", "cmc", "avdd", 90, 1, 6),
+    "m4": ("foldp", "cmc", "avdd", 90, 1, 6),
+    "m5": ("outn", "vbpc", "foldn", 96, 0.8, 6),
+    "m6": ("outp", "vbpc", "foldp", 96, 0.8, 6),
 }
 
 # placement from left to right; a matched pair is split in halves and placed A B B A

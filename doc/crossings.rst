@@ -68,9 +68,10 @@ two benches that were mended afterwards and run again at the crossings alone:
   bench and its integrator copies started from 0 V. That commit printed the supply current
   ``cmp_idd_ua`` as failed, so it is missing below. The mean supply current of this bench
   depends on its step limit in any case.
-- ``ota`` on commit 6c6565d, after the cascode-bias diodes of both OTAs were resized (see
-  Findings). OTA1 is drawn by then, so its figures in this bench come from its extracted
-  layout, and OTA2 is still the schematic.
+- ``ota`` on commit df081a1, after OTA1 was resized for noise and slew (see Findings).
+  The bench loads each OTA with its own core in the integrating phase. OTA1's figures come
+  from its extracted layout, and OTA2 is still the schematic. The cascode-bias diodes of
+  both OTAs had been resized before, on commit 6c6565d.
 
 Both reruns are the same ``signoff sim crossings/seiro.toml`` command with the one bench
 named. The loop bench is not run at the crossings.
@@ -117,16 +118,16 @@ gives the nominal offset and ``dac`` the nominal DNL.
    ``noise.noise_ktc_sampling_uv``, 14.6, 13.3, 11.8, 13.3
    ``noise.noise_ktc_storage_uv``, 12.9, 11.5, 10.4, 11.5
    ``noise.input_noise_uv``, 24.6, 22, 19.8, 22
-   ``ota.ota1_gain_db``, 70.4, 69.9, 68.1, 70.4
-   ``ota.ota1_gbw_mhz``, 89.4, 81.4, 111, 85.8
-   ``ota.ota1_pm_open_deg``, 91.7, 92.6, 92.6, 92
-   ``ota.ota1_slew_v_us``, 44.1, 41.6, 42.8, 42.4
-   ``ota.ota1_swing_v``, 0.823, 0.811, 0.941, 0.823
-   ``ota.ota1_current_ua``, 262, 261, 256, 262
+   ``ota.ota1_gain_db``, 69.7, 69.1, 68.9, 69.7
+   ``ota.ota1_gbw_mhz``, 144, 156, 177, 129
+   ``ota.ota1_pm_open_deg``, 98.2, 100, 96.6, 103
+   ``ota.ota1_slew_v_us``, 47.8, 38.6, 47.7, 41
+   ``ota.ota1_swing_v``, 0.834, 0.822, 0.95, 0.834
+   ``ota.ota1_current_ua``, 322, 320, 311, 322
    ``ota.ota2_gain_db``, 67.7, 66.7, 66.2, 67.7
-   ``ota.ota2_gbw_mhz``, 75.9, 68.2, 90.7, 71.1
-   ``ota.ota2_pm_open_deg``, 86.6, 88.8, 86.2, 87.7
-   ``ota.ota2_slew_v_us``, 35.3, 35.6, 33.9, 32.8
+   ``ota.ota2_gbw_mhz``, 76.1, 65.2, 93.1, 65.8
+   ``ota.ota2_pm_open_deg``, 94, 99.4, 94.7, 96
+   ``ota.ota2_slew_v_us``, 33.9, 28.5, 34.9, 29
    ``ota.ota2_swing_v``, 0.834, 0.827, 0.944, 0.834
    ``ota.ota2_current_ua``, 125, 124, 122, 125
    ``stability.int1_pm_deg``, 74, 74.8, 71.9, 73.9
@@ -182,6 +183,15 @@ OTA swing at 85 °C and 3.0 V
    The NMOS diode still drifts by 0.17 V from −40 °C to 85 °C, and only its centre has
    moved. A cascode bias that follows the sinks, such as a diode stacked on a triode copy
    of the sink, would give the gain back and has not been tried.
+
+OTA1 after its resizing for noise and slew
+   OTA1 now runs a 150 µA tail, 75 µA sinks and folding sources at lower gm/Id
+   (Design failures, OTAs). It keeps at least 68.9 dB, 129 MHz and 0.822 V per side at
+   every crossing, with the least swing at ``ss_hot_3v0``, where each rail leaves about
+   0.7 V for a current source and its cascode. Its slew there is 38.6 V/µs,
+   under the 40 V/µs of the settling budget, which is set for the specification's corners,
+   where it is 45.0, 41.0 and 49.5 V/µs. Slow MOS with slow passives at 85 °C is the
+   slowest combination, because the core's capacitors are largest there.
 
 Test step latch in ``swdrv`` at fast MOS and 3.0 V
    The first run gave two test step errors at ``ff_hot_3v0`` and ``ff_slow_passives``. The

@@ -82,11 +82,45 @@ OTA1 slew under its 40 V/µs budget with its real load
    the integrating phase as the load, OTA1 slews at 37.8, 34.5 and 41.3 V/µs at tt, ss_cold
    and ff_hot (the ``ota`` deck inside the ``model`` bench, commit 228269c). The 40 V/µs
    figure came from the settling budget, in which slewing takes 14 of phi2's 90 ns.
-   Fix: none in the circuit. About 16% more tail current would restore 40 V/µs at ss_cold,
-   past OTA1's 300 µA budget. At 34.5 V/µs the slewing takes about 16 ns, which leaves
-   72 ns for the 53 ns of linear settling. The model settles each integrator with the
-   measured slew, and its SNDR is highest at ss_cold (Behavioural model in the datasheet),
-   so the slew is not what limits it.
+   Fix: the tail runs at 150 µA and each sink at 75 µA, half the tail, so that both edges
+   slew alike. OTA1 then slews at 45.0, 41.0 and 49.5 V/µs at tt, ss_cold and ff_hot and
+   draws 319 µA at tt (``signoff sim signoff/seiro.toml ota --corner tt,ss_cold,ff_hot -j 2``
+   on commit 59b7b51, OTA1 extracted).
+
+OTA1 noise term of 14.0 µV at ff_hot, over its 10.5 µV target
+   Cause: the OTA term is OTA1's own noise held on Ci, roughly kT/(βC) times the OTA's
+   excess noise factor. In the OTA of commit 120cbe3 the folding sources gave 46% of it at
+   ff_hot, the input pair 30% and the sinks 21% (the noise bench's raw file, extracted). The
+   folding sources and sinks can run at a lower gm/Id only as far as the headroom at 85 °C
+   and 3.0 V allows, and a wider input pair loads Cst with its gate, which lowers β. With
+   input devices 40, 56 and 80 µm wide the term read 14.9, 14.7 and 14.6 µV at ff_hot
+   (schematic, hand runs of the noise deck).
+   Fix: folding sources at 90/1 near 0.3 V of overdrive (gm/Id 5 against 7), sinks from a
+   3/2 unit near 0.38 V, the tail at 150 µA and the sinks at 75 µA for the slew.
+   ``signoff sim signoff/seiro.toml noise --corner tt,ss_cold,ff_hot -j 2`` on commit
+   59b7b51 (extracted) gives 11.8, 9.6 and 14.0 µV against 12.9, 10.4 and 15.3 µV. The
+   folding sources now give 38%, the input pair 36% and the sinks 21%. The target at
+   ff_hot is missed by 3.5 µV.
+
+OTA1 noise term of 13.1 µV at ff_hot with capacitors across its outputs
+   Cause: with the excess factor near 2.7, what is left is the capacitance that sets the
+   noise bandwidth. Two antiparallel 62.5 fF ``cap_cmim`` units across the outputs
+   (125 fF), with the tail at 180 µA and the sinks at 90 µA to keep the slew, gave 11.0, 9.0
+   and 13.1 µV at tt, ss_cold and ff_hot, and 40.1 V/µs, 66.4 dB and 368 µA at ss_cold
+   (``signoff sim signoff/seiro.toml noise`` and ``ota``, one corner a run, extracted, on a
+   copy of commit df081a1 with the change, which was not committed).
+   Fix: not kept. The 0.9 µV at ff_hot cost about 55 µA and left 0.4 dB of gain margin at
+   ss_cold, and the macro's power would rise faster than the lower noise lifts the SNDR.
+
+OTA1 noise term of 13.4 µV at ff_hot with the tail at four times the sink current (schematic)
+   Cause: the folding current is the sink current plus half the tail, so a larger tail
+   raises the input pair's gm against that of the folding sources and sinks. A 300 µA
+   tail with 75 µA sinks, 120/0.5 input devices and 135/1 folding sources took the term at
+   ff_hot from 14.3 to 13.4 µV, at 458 µA and with an open-loop phase margin of 68° at
+   ss_cold (hand runs of the noise and ota decks with OTA1's schematic in place of its
+   extraction, not through signoff; the two agreed within 2% on the old OTA).
+   Fix: not kept, far over the current budget. No sizing inside about 400 µA came near
+   10.5 µV at ff_hot, so the best figure stays 14.0 µV (commit 59b7b51, 319 µA at tt).
 
 Operating points of the OTA bench fell back to transients at ss_cold (bench)
    Cause: a common-mode fixture with a gain of 100.

@@ -93,8 +93,8 @@ OTA1 noise term of 14.0 µV at ff_hot, over its 10.5 µV target
    ff_hot, the input pair 30% and the sinks 21% (the noise bench's raw file, extracted). The
    folding sources and sinks can run at a lower gm/Id only as far as the headroom at 85 °C
    and 3.0 V allows, and a wider input pair loads Cst with its gate, which lowers β. With
-   input devices 40, 56 and 80 µm wide the term read 14.9, 14.7 and 14.6 µV at ff_hot
-   (schematic, hand runs of the noise deck).
+   the new folding sources and input devices 40, 56 and 80 µm wide the term read 14.9,
+   14.7 and 14.6 µV at ff_hot (schematic, hand runs of the noise deck).
    Fix: folding sources at 90/1 near 0.3 V of overdrive (gm/Id 5 against 7), sinks from a
    3/2 unit near 0.38 V, the tail at 150 µA and the sinks at 75 µA for the slew.
    ``signoff sim signoff/seiro.toml noise --corner tt,ss_cold,ff_hot -j 2`` on commit
@@ -118,7 +118,7 @@ OTA1 noise term of 13.4 µV at ff_hot with the tail at four times the sink curre
    tail with 75 µA sinks, 120/0.5 input devices and 135/1 folding sources took the term at
    ff_hot from 14.3 to 13.4 µV, at 458 µA and with an open-loop phase margin of 68° at
    ss_cold (hand runs of the noise and ota decks with OTA1's schematic in place of its
-   extraction, not through signoff; the two agreed within 2% on the old OTA).
+   extraction, not through signoff). On the old OTA the two agreed within 2%.
    Fix: not kept, far over the current budget. No sizing inside about 400 µA came near
    10.5 µV at ff_hot, so the best figure stays 14.0 µV (commit 59b7b51, 319 µA at tt).
 

@@ -2,7 +2,7 @@
 .subckt ota1 inp inn outp outn cmc vbcm ib avdd vss
 
 * bias
-xmb1 ib ib vss vss sg13_hv_nmos w=3u l=2u ng=1 $ 10 uA reference diode, unit for every NMOS mirror; 3/2 runs the sinks near 0.38 V of overdrive for less gm and noise
+xmb1 ib ib vss vss sg13_hv_nmos w=3u l=2u ng=1 $ 10 uA reference diode and unit of every NMOS mirror, 3/2 runs the sinks near 0.38 V of overdrive for less gm
 xmb2 vbcm ib vss vss sg13_hv_nmos w=1.5u l=2u ng=1 $ 5 uA into the vbcm replica, half a unit to save current
 xmb3 vbcm vbcm avdd avdd sg13_hv_pmos w=3u l=1u ng=1 $ replica of xm3 at 1/30 of its width and current
 xmb4 vbpc ib vss vss sg13_hv_nmos w=1.5u l=2u ng=1 $ 5 uA into the PMOS cascode bias

@@ -1080,10 +1080,12 @@ simulates them from their extraction.
 .. image:: int1_core_layout.png
    :alt: int1_core as drawn
 
-``int1_core`` holds 42 capacitor units in one array of 80 with 38 dummies. Every group of
-each side with more than one unit (Cs, Cst, Ci, Ch) has its centroid at the array centre,
-and the p and n sides mirror each other. The top plates run on TopMetal1, the bottom
-plates on Metal4 and Metal5, and the two mirrored switch rows sit below the array.
+``int1_core`` holds 50 capacitor units in one array of six columns by ten rows inside a
+ring of dummies, 96 places in all. Every group of each side with more than one unit (Cs,
+Cst, Ci, Ch) has its centroid at the array centre, and the p and n sides mirror each other.
+The top plates run on TopMetal1, the bottom plates on Metal4 and Metal5, and the two
+mirrored switch rows sit below the array. Cst has its top plate on the summing node and its
+bottom plate on the OTA gate.
 
 .. image:: ota1_layout.png
    :alt: ota1 as drawn

@@ -31,9 +31,8 @@ PHASE_ENDS = (85e-9, 185e-9)
 
 # Time-step control sets most of a run's cost, so chgtol, vntol and abstol are loosened here
 # and the densities are checked against REFERENCE runs (--reference), which keep the default
-# tolerances. chgtol=3e-13 collapsed the time step in runs A and D. At reltol 1e-3 two of four
-# runs stopped with 'timestep too small' just after phi1 fell; a run that stops is made again
-# once with RETRY.
+# tolerances. chgtol=3e-13 collapsed the time step in runs A and D. A run that still stops is
+# made again once with RETRY.
 OPTIONS = "reltol=3e-4 chgtol=1e-13 vntol=3e-5 abstol=3e-10 klu"
 RETRY = "reltol=1e-4 chgtol=1e-13 vntol=3e-5 abstol=3e-10 klu"
 REFERENCE = "reltol=1e-4"
@@ -258,7 +257,7 @@ def density_gap(env, folder, results, clocks):
     """Model against runs A, C and D over the counted window, from the run's own states at its first clock."""
     # The model runs without its noise: ngspice's transient makes no device noise, so a noisy model
     # would differ from the transistors by its noise alone, and this row compares the loop's errors.
-    figures = blocks.simulate(env, folder / "model_blocks", jobs=2)
+    figures = blocks.simulate(env, folder / "model_blocks", jobs=2, noise_free=True)
     loop = model.Loop(figures, noise=False)
     vdd = float(env["SIGNOFF_VDD"])
     first = STARTUP_CLOCKS + SETTLE_CLOCKS
@@ -316,6 +315,7 @@ def main():
         for name in names:
             print(f"cpu_s_per_clock_{name} = {cpu[name] / clocks[name]:.3f}")
             print(f"# run {name} finished with options {finished_with[name]}")
+        print(f"loop_retries = {sum(finished_with[name] != options for name in names)}")
         print(f"# wall time {wallclock.monotonic() - started:.0f} s")
         if failed:
             sys.exit(f"loop: ngspice failed in run(s) {', '.join(failed)}; see run_*/run.log")

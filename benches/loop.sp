@@ -45,6 +45,14 @@ rphi2d phi2d_s phi2d 50
 vcarrier_s carrier_s 0 {carrier}
 rcarrier carrier_s carrier 50
 
+* Breakpoints every 0.5 ns from 91.5 to 93 ns, where the comparator decides after phi1 falls.
+* Without them the decision was taken in one or two steps of 0.2 to 0.3 ns, Newton now and then
+* diverged there to NaN, and every retry of the step restarted from the NaN until the run
+* stopped with 'timestep too small'. The node it names (vcm) is only the first unknown in the
+* deck's order. This source drives nothing.
+vgrid grid 0 pulse(0 1 91.5n 0.5n 0.5n 0.5n 200n)
+rgrid grid 0 1meg
+
 * core-domain controls
 vword word_s 0 pwl(0 0 {ramp} {vdd_core})
 rword0 word_s word0 50

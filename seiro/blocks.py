@@ -24,6 +24,7 @@ DECKS = {
 }
 OTA_FIGURES = [f"{ota}_{name}" for ota in ("ota1", "ota2") for name in ("gain_db", "gbw_mhz", "slew_v_us", "swing_v")]
 CDS_FIGURES = ["gain", "drift_uv_per_clock"]
+NOISE_SPECTRUM = "noise_spectrum.raw"
 # heat per one-bit and the one-bit's net charge into the pixel, as the dac_tran deck names them
 HEAT_FIGURES = {"heat_fj": "dac_energy_fj", "heat_charge_fc": "dac_charge_fc"}
 
@@ -145,8 +146,22 @@ def comparator_thresholds(vectors):
     return (threshold_up + threshold_down) / 2, threshold_up - threshold_down
 
 
-def simulate(env, folder, jobs=2):
-    """Runs the block decks at the corner in env and returns every model parameter they give."""
+def without_noise_analysis(deck_text):
+    """The noise deck with its .noise analysis cut out, keeping the AC runs that measure the capacitances."""
+    lines = deck_text.split("\n")
+    starts = [index for index, line in enumerate(lines) if line.lower().startswith("noise ")]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == f"write {NOISE_SPECTRUM}"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise BlockError(f"{DECKS['noise']} has no single noise analysis ending in 'write {NOISE_SPECTRUM}'")
+    return "\n".join(lines[:starts[0]] + lines[ends[0] + 1:])
+
+
+def simulate(env, folder, jobs=2, noise_free=False):
+    """Runs the block decks at the corner in env and returns every model parameter they give.
+
+    With noise_free, only what model.Loop(noise=False) reads is simulated: no .noise analysis and
+    no dac_tran deck.
+    """
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
         if key not in env:
             raise BlockError(f"{key} is not set; run this through signoff")
@@ -154,11 +169,15 @@ def simulate(env, folder, jobs=2):
     cells = netlist_cells(Path(netlist).read_text(errors="replace"))
     decks = {name: prepare(name, (BENCHES / deck).read_text(), header, netlist, cells) for name, deck in DECKS.items()}
 
-    # heat per one-bit at the pixel's working point, where the model needs it
-    default = ".param word = 15 rpix = 100k"
-    if decks["heat"].count(default) != 1:
-        raise BlockError(f"{DECKS['heat']} has no line '{default}' to set the working point in")
-    decks["heat"] = decks["heat"].replace(default, f".param word = {model.WORD} rpix = {model.working_resistance():.6g}")
+    if noise_free:
+        del decks["heat"]
+        decks["noise"] = without_noise_analysis(decks["noise"])
+    else:
+        # heat per one-bit at the pixel's working point, where the model needs it
+        default = ".param word = 15 rpix = 100k"
+        if decks["heat"].count(default) != 1:
+            raise BlockError(f"{DECKS['heat']} has no line '{default}' to set the working point in")
+        decks["heat"] = decks["heat"].replace(default, f".param word = {model.WORD} rpix = {model.working_resistance():.6g}")
     folder = Path(folder)
     started = time.monotonic()
     logs, cpu = run_decks(decks, folder, jobs)
@@ -167,8 +186,9 @@ def simulate(env, folder, jobs=2):
     try:
         found.update(figures(logs["ota"], OTA_FIGURES))
         cds = figures(logs["cds"], CDS_FIGURES)
-        heat = figures(logs["heat"], list(HEAT_FIGURES.values()))
-        found.update({name: heat[printed] for name, printed in HEAT_FIGURES.items()})
+        if not noise_free:
+            heat = figures(logs["heat"], list(HEAT_FIGURES.values()))
+            found.update({name: heat[printed] for name, printed in HEAT_FIGURES.items()})
     except BlockError as error:
         raise BlockError(f"{error} ({folder})") from None
     if not cds["gain"] > 0.125:
@@ -177,12 +197,13 @@ def simulate(env, folder, jobs=2):
     found["int1_offset_mv"] = cds["drift_uv_per_clock"] * 1e-3 / cds["gain"]
 
     try:
-        frequency, density = noise.read_spectrum(folder / "noise" / "noise_spectrum.raw")
         capacitance = noise.read_capacitances(logs["noise"])
-        terms = noise.estimate(frequency, density, capacitance, float(env["SIGNOFF_TEMP"]) + 273.15)
+        if not noise_free:
+            frequency, density = noise.read_spectrum(folder / "noise" / NOISE_SPECTRUM)
+            terms = noise.estimate(frequency, density, capacitance, float(env["SIGNOFF_TEMP"]) + 273.15)
+            found.update({name: float(value) for name, value in terms.items()})
     except noise.NoiseError as error:
         raise BlockError(f"noise: {error}") from None
-    found.update({name: float(value) for name, value in terms.items()})
     for name in ("cs", "cwp", "cst", "ci", "summing"):
         found[f"{name}_ff"] = capacitance[name] * 1e15
 

@@ -58,6 +58,12 @@ NOISE_SEED = 20261221
 GAIN, LEAK, GAIN_ERROR, TAU, SLEW, CLIP, OFFSET = range(7)
 
 
+# block figures that the loop reads, and those that only its noise needs
+LOOP_FIGURES = [f"{ota}_{name}" for ota in ("ota1", "ota2") for name in ("gain_db", "gbw_mhz", "slew_v_us", "swing_v")] + \
+    ["int1_offset_mv", "cs_ff", "cst_ff", "ci_ff", "summing_ff", "cmp_offset_mv", "cmp_hysteresis_mv"]
+NOISE_FIGURES = ["noise_ktc_sampling_uv", "noise_ktc_storage_uv", "noise_ota_uv"]
+
+
 class ModelError(ValueError):
     pass
 
@@ -151,6 +157,9 @@ class Loop:
         self.figures = dict(figures)
         self.noise = noise
         f = self.figures
+        missing = [name for name in LOOP_FIGURES + (NOISE_FIGURES if noise else []) if name not in f]
+        if missing:
+            raise ModelError(f"the block figures lack {', '.join(missing)}")
         self.parameters = {}
         beta1 = (f["ci_ff"] / (f["ci_ff"] + f["summing_ff"])) * (f["cst_ff"] / (f["cst_ff"] + GATE1 * 1e15))
         beta2 = CI2 / (CI2 + CS2 + SUMMING2_PARASITIC)
@@ -165,8 +174,10 @@ class Loop:
                                      f["ota2_swing_v"], beta2, 0.0)
         self.comparator = np.array([f["cmp_offset_mv"] * 1e-3, f["cmp_hysteresis_mv"] * 1e-3])
         # in-band terms of white sampled noise are its per-sample deviation over sqrt(OSR)
-        terms = [f["noise_ktc_sampling_uv"], f["noise_ktc_storage_uv"], f["noise_ota_uv"]]
-        self.noise_sigma = math.sqrt(sum(t ** 2 for t in terms)) * 1e-6 * math.sqrt(OSR) if noise else 0.0
+        if noise:
+            self.noise_sigma = math.sqrt(sum(f[name] ** 2 for name in NOISE_FIGURES)) * 1e-6 * math.sqrt(OSR)
+        else:
+            self.noise_sigma = 0.0
         self.parameters["noise_sample_uv"] = self.noise_sigma * 1e6
         self.parameters["cmp_offset_mv"] = f["cmp_offset_mv"]
         self.parameters["cmp_hysteresis_mv"] = f["cmp_hysteresis_mv"]

@@ -152,8 +152,15 @@ def test_missing_or_garbled_figure_fails():
                     "ota1_gain_db = 70.7\nota1_gain_db = 70.7\n"):
         with pytest.raises(blocks.BlockError):
             blocks.figures(garbled, ["ota1_gain_db"])
-    with pytest.raises(KeyError):
+    with pytest.raises(model.ModelError, match="ota2_swing_v"):
         model.Loop({name: value for name, value in FIGURES.items() if name != "ota2_swing_v"})
+    quiet = {name: value for name, value in FIGURES.items() if not name.startswith("noise_")}
+    with pytest.raises(model.ModelError, match="noise_ota_uv"):
+        model.Loop(quiet)
+    assert model.Loop(quiet, noise=False).noise_sigma == 0.0
+    for name in ("cmp_hysteresis_mv", "summing_ff", "int1_offset_mv"):
+        with pytest.raises(model.ModelError, match=name):
+            model.Loop({key: value for key, value in quiet.items() if key != name}, noise=False)
     with pytest.raises(model.ModelError):
         loop_with(ota1_gbw_mhz=-5)
     with pytest.raises(model.ModelError):

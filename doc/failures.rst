@@ -224,6 +224,48 @@ A stopped loop run started again from zero inside the same ngspice process
    bench's own rerun starts at once. A 12-clock run C that stops at 1.31 µs was checked to
    be made again directly, and a 50-clock run D to pause twice and reach its end.
 
+Loop runs stopped at "vcm" during the comparator's decision
+   Cause: numerical, in the comparator and the switch drivers, not at vcm. A copy of run A
+   at ff_hot that saved every node (the deck of commit 120cbe3 without its ``.save`` lines)
+   stopped with 'timestep too small' at 44.8923 µs, clock 224 and 92.3 ns into it, exactly
+   where the bench's own run stopped. In its last accepted step, 0.29 ns long, ``y`` rose
+   from 0.84 to 1.48 V and ``yb`` fell from 3.58 to 3.21 V, and the inner nodes of the
+   switch drivers' NAND stacks that ``y`` gates (``nrp``, ``nh1``, ``nd1``) and the latch's
+   ``ny`` each moved by 0.5 to 0.6 V, while vcm sat at 1.79999934 V. In every clock from 200
+   to 224 where ``y`` changed, it moved by 0.49 to 1.28 V in one step of 0.19 to 0.30 ns.
+   The same copy without the 1 nF capacitors on vcm and the references stopped in 13 s of
+   CPU, at 0.693194 µs with ``y`` rising through mid-rail as well, and served for the
+   checks. With ``set ngdebug`` each of the ten shorter retries of the failed step printed
+   "node vcm is nan", and ``show all`` after the stop gave NaN in every device, so Newton
+   had diverged to NaN once and every retry restarted from it. Sparse in place of KLU,
+   ``itl4=40`` and the bench pixel's B sources clamped all stopped at the same instant. With
+   the comparator and switch drivers placed first in ``seiro``, it stopped at the same
+   instant "with node xdut.xcmp.tail": ngspice names the first unknown in its node order
+   that failed, and in the loop deck that is vcm, after the four supplies and vcm's own
+   source. A 10-clock run D at ``trtol=3`` stopped the same way at 0.892474 µs, so a
+   tighter ``trtol`` alone did not help. We did not find which device's evaluation first
+   gave NaN.
+   Fix: the loop deck places breakpoints at 91.5, 92, 92.5 and 93 ns of every clock through
+   a source that drives nothing, so ngspice takes short steps through the decision. The
+   two quick cases then ran to their ends (20 and 10 clocks). The supplies, references,
+   clocks and options are unchanged. Over 40 clocks of run A at ff_hot, side by side, the
+   breakpoints cost 6 % of CPU (177 s against 167 s). On commit 8d88e4e,
+   ``signoff sim signoff/seiro.toml loop --corner ff_hot`` finished all five runs at the
+   deck's own options, and at tt runs A, C, D and E (run B is the next entry).
+
+Run B at tt stopped at the phi1 breakpoint of clock 32
+   Cause: numerical, at a quiet instant. With the decision breakpoints of commit 8d88e4e,
+   ``signoff sim signoff/seiro.toml loop --corner tt`` finished runs A, C, D and E at the
+   deck's own options, but run B stopped with 'timestep too small' at exactly 6.4 µs,
+   "trouble with node vcm". A copy that saved every node stopped at the same instant. Its
+   last accepted step was 2.1 ns long and ended 0.23 ps before the breakpoint of phi1's
+   rising edge, so the next step was a sliver of 0.23 ps. Nothing moved faster than 23 mV
+   in that step, and ``set ngdebug`` again gave "node vcm is nan" on every retry. The
+   bench's rerun at reltol 1e-4 ran at 8.8 s of CPU a clock and was stopped by hand after
+   40 clocks, so run B has no figures at tt.
+   Not fixed: the decision breakpoints do not cover a Newton divergence at a sliver step,
+   and the rerun stays as the fallback.
+
 Benches
 -------
 

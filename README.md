@@ -219,15 +219,21 @@ supply current `cmp_idd_ua` depends on the step limit (1.8 µA at 0.1 ns, 6.9 µ
 Time-step control, not the device count, sets most of a whole-circuit run's cost. The loop
 deck (`benches/loop.sp`, filled in by `benches/loop.py`) therefore runs with looser
 tolerances than the block benches: reltol 3e-4, `chgtol=1e-13`, `vntol=3e-5`,
-`abstol=3e-10`, gear integration and the KLU solver. A run that stops with 'timestep too
-small' is made again once at reltol 1e-4, and the bench prints the options with which each
-run finished. In the clean-clone CI runs of commits 0050be6 and a1085df three runs stopped
-(of twelve and of fifteen), run A at tt and runs A and B at ff_hot, each with the trouble at
-node vcm; in the CI run of commit a4219e3 seven of twelve had stopped. Run E has not stopped
-yet. So these options buy less than the table below suggests
-(Design failures, Benches). The offset, noise and stability benches
-keep the default tolerances, because what they measure is as small as what these options
-move.
+`abstol=3e-10`, gear integration and the KLU solver. In every clock the deck also places
+breakpoints at 91.5, 92, 92.5 and 93 ns, where the comparator decides after phi1 falls,
+through a source that drives nothing. Without them the decision took one or two steps of
+0.2 to 0.3 ns, Newton now and then diverged there to NaN, and the run stopped with
+'timestep too small'. ngspice named node vcm only because it is the deck's first unknown
+(Design failures, Whole circuit). In the clean-clone CI runs of commits 0050be6 and a1085df
+three runs had stopped at "vcm" (of twelve and of fifteen), and seven of twelve in that of
+a4219e3, most of them about 92 ns into a clock. With the breakpoints, on commit 8d88e4e,
+all five runs at ff_hot and runs A, C, D and E at tt finished at the deck's own options.
+Run B at tt still stopped, at a 0.23 ps step just before phi1's edge, which the
+breakpoints do not cover. They cost 6 % of CPU over 40 clocks of run A at ff_hot. A run
+that still stops is made again once at reltol 1e-4 with a line in the log, and the bench
+prints the options with which each run finished and the number of such reruns
+(`loop_retries`). The offset, noise and stability benches keep the default
+tolerances, because what they measure is as small as what these options move.
 
 The CPU a clock was measured side by side at tt, with the first landing's deck (commit
 d2455f5 and its netlists) and this deck on the current netlists with the three drawn
@@ -428,7 +434,9 @@ all in the block runs. `make setup` installs numpy, numba and matplotlib from
 answers for the quantization noise, the SNDR code and the thermal time constant, are in
 `tests/test_model.py` and run with `make test`. The loop bench runs the same model with its
 noise off, because ngspice's transient makes none, from the integrator states of runs A, C
-and D at clock 44, and prints `density_gap`. The planted fault
+and D at clock 44, and prints `density_gap`. Its block runs are the `ota`, `cds` and
+comparator decks and the noise deck's capacitance measurement without its `.noise`
+analysis, because the noise terms and the heat per one-bit are not used there. The planted fault
 `tests/faults/ota1_cascode_bias_length.patch` draws OTA1's cascode bias diode 20 µm long,
 and the model's clipping fails `sndr`.
 

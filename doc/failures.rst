@@ -251,7 +251,8 @@ Loop runs stopped at "vcm" during the comparator's decision
    clocks and options are unchanged. Over 40 clocks of run A at ff_hot, side by side, the
    breakpoints cost 6 % of CPU (177 s against 167 s). On commit 8d88e4e,
    ``signoff sim signoff/seiro.toml loop --corner ff_hot`` finished all five runs at the
-   deck's own options, and at tt runs A, C, D and E (run B is the next entry).
+   deck's own options, and so did the same run at ss_cold. At tt runs A, C, D and E
+   finished (run B is the next entry).
 
 Run B at tt stopped at the phi1 breakpoint of clock 32
    Cause: numerical, at a quiet instant. With the decision breakpoints of commit 8d88e4e,

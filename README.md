@@ -227,7 +227,8 @@ through a source that drives nothing. Without them the decision took one or two 
 (Design failures, Whole circuit). In the clean-clone CI runs of commits 0050be6 and a1085df
 three runs had stopped at "vcm" (of twelve and of fifteen), and seven of twelve in that of
 a4219e3, most of them about 92 ns into a clock. With the breakpoints, on commit 8d88e4e,
-all five runs at ff_hot and runs A, C, D and E at tt finished at the deck's own options.
+all five runs at ff_hot and at ss_cold and runs A, C, D and E at tt finished at the deck's
+own options.
 Run B at tt still stopped, at a 0.23 ps step just before phi1's edge, which the
 breakpoints do not cover. They cost 6 % of CPU over 40 clocks of run A at ff_hot. A run
 that still stops is made again once at reltol 1e-4 with a line in the log, and the bench

@@ -31,11 +31,14 @@ PHASE_ENDS = (85e-9, 185e-9)
 
 # Time-step control sets most of a run's cost, so chgtol, vntol and abstol are loosened here
 # and the densities are checked against REFERENCE runs (--reference), which keep the default
-# tolerances. chgtol=3e-13 collapsed the time step in runs A and D. At reltol 1e-3 two of four
-# runs stopped with 'timestep too small' just after phi1 fell; a run that stops is made again
-# once with RETRY.
+# tolerances. chgtol=3e-13 collapsed the time step in runs A and D.
 OPTIONS = "reltol=3e-4 chgtol=1e-13 vntol=3e-5 abstol=3e-10 klu"
-RETRY = "reltol=1e-4 chgtol=1e-13 vntol=3e-5 abstol=3e-10 klu"
+MAX_STEP = "5n"
+
+# A run that still stops is made again with the same options and a shorter maximum step, which
+# moves every time point at about the first run's cost, and only then at reltol 1e-4, which costs
+# several times more.
+RETRIES = [(OPTIONS, "4n"), ("reltol=1e-4 chgtol=1e-13 vntol=3e-5 abstol=3e-10 klu", MAX_STEP)]
 REFERENCE = "reltol=1e-4"
 R_PIXEL = 1e5
 PROGRESS_CLOCKS = 20
@@ -60,7 +63,7 @@ BIST_OUTPUTS = ["pass", "done"] + [f"base{bit}" for bit in reversed(range(BIST_C
     [f"step{bit}" for bit in reversed(range(BIST_COUNT.bit_length()))]
 
 
-def build_deck(name, settings, env, clocks, options):
+def build_deck(name, settings, env, clocks, options, max_step=MAX_STEP):
     vdd = float(env["SIGNOFF_VDD"])
     vdd_core = float(env["SIGNOFF_VDD_CORE"])
     vcm = vdd / 2
@@ -72,14 +75,14 @@ def build_deck(name, settings, env, clocks, options):
     carrier = f"pulse(0 {vdd} 100n 1n 1n 44n 200n)" if settings["carrier"] else "0"
     return DECK.format(
         name=name.upper(), header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
-        options=options, ramp=RAMP, vdd=vdd, vdd_core=vdd_core, vcm=vcm, vrefp=vcm + 0.5, vrefn=vcm - 0.5,
+        options=options, max_step=max_step, ramp=RAMP, vdd=vdd, vdd_core=vdd_core, vcm=vcm, vrefp=vcm + 0.5, vrefn=vcm - 0.5,
         inp=vcm + settings["signal"] / 2, inn=vcm - settings["signal"] / 2,
         wpp=vcm + settings["working_point"] / 2, wpn=vcm - settings["working_point"] / 2,
         carrier=carrier, step=step, rpix=R_PIXEL, tstop=f"{clocks * PERIOD:.6g}",
         every=f"{PROGRESS_CLOCKS * PERIOD:.6g}")
 
 
-def build_bist_deck(env, clocks, options, folder):
+def build_bist_deck(env, clocks, options, max_step, folder):
     """Run E's deck: the loop deck with the BIST, compiled for Icarus, in place of the test_step source."""
     vdd_core = float(env["SIGNOFF_VDD_CORE"])
     image = folder / "bist.vvp"
@@ -109,7 +112,7 @@ abist_out [bist_test_step {outputs}] [step_s {nodes}] bist_out
 .model bist_out dac_bridge(out_low=0 out_high={vdd_core} t_rise=1n t_fall=1n)
 .save v(step_s) v(bs_core) {" ".join(f"v({node})" for node in nodes.split())}
 """
-    deck = build_deck("e", BIST_RUN, env, clocks, options)
+    deck = build_deck("e", BIST_RUN, env, clocks, options, max_step)
     source = "vstep_s step_s 0 0\n"
     if deck.count(source) != 1:
         sys.exit("loop: run e cannot find the test_step source in benches/loop.sp")
@@ -172,16 +175,17 @@ def select_edges(data, vdd):
 
 
 class Run:
-    def __init__(self, name, env, clocks, folder, options):
+    def __init__(self, name, env, clocks, folder, options, max_step=MAX_STEP):
         self.name = name
         self.options = options
+        self.max_step = max_step
         self.folder = folder / f"run_{name}"
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "run.raw").unlink(missing_ok=True)
         if name == "e":
-            deck = build_bist_deck(env, clocks, options, self.folder)
+            deck = build_bist_deck(env, clocks, options, max_step, self.folder)
         else:
-            deck = build_deck(name, RUNS[name], env, clocks, options)
+            deck = build_deck(name, RUNS[name], env, clocks, options, max_step)
         (self.folder / "run.sp").write_text(deck)
         self.log = open(self.folder / "run.log", "w")
         self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.folder,
@@ -217,9 +221,10 @@ class Run:
         return len(time) > 1 and time[-1] >= tstop * (1 - 1e-9)
 
 
-def run_all(names, env, clocks, folder, options, retry):
+def run_all(names, env, clocks, folder, options, retries):
     """Runs side by side; returns CPU seconds, the options each finished with, and the failed runs."""
     runs = {name: Run(name, env, clocks[name], folder, options) for name in names}
+    attempts = {name: 0 for name in names}
     cpu = {name: 0.0 for name in names}
     failed = []
     pending = {run.process.pid: name for name, run in runs.items()}
@@ -242,23 +247,27 @@ def run_all(names, env, clocks, folder, options, retry):
         cpu[name] += usage.ru_utime + usage.ru_stime
         whole = run.finished_whole(status, clocks[name] * PERIOD)
         log_text = (run.folder / "run.log").read_text(errors="replace").lower()
-        if not whole and "timestep too small" in log_text and retry and run.options != retry:
-            (run.folder / "run.log").rename(run.folder / "run.first.log")
-            print(f"# run {name}: timestep too small, made again with {retry}", flush=True)
-            runs[name] = Run(name, env, clocks[name], folder, retry)
+        if not whole and "timestep too small" in log_text and attempts[name] < len(retries):
+            retry_options, retry_step = retries[attempts[name]]
+            attempts[name] += 1
+            (run.folder / "run.log").rename(run.folder / f"run.stopped{attempts[name]}.log")
+            print(f"# run {name}: timestep too small, made again with {retry_options}, maximum step {retry_step}",
+                  flush=True)
+            runs[name] = Run(name, env, clocks[name], folder, retry_options, retry_step)
             pending[runs[name].process.pid] = name
         elif not whole:
             failed.append(name)
         else:
             print(f"# run {name}: finished, {cpu[name] / clocks[name]:.2f} s of CPU a clock", flush=True)
-    return cpu, {name: run.options for name, run in runs.items()}, failed
+    return cpu, {name: f"{run.options}, maximum step {run.max_step}" for name, run in runs.items()}, \
+        {name: attempts[name] for name in names}, failed
 
 
 def density_gap(env, folder, results, clocks):
     """Model against runs A, C and D over the counted window, from the run's own states at its first clock."""
     # The model runs without its noise: ngspice's transient makes no device noise, so a noisy model
     # would differ from the transistors by its noise alone, and this row compares the loop's errors.
-    figures = blocks.simulate(env, folder / "model_blocks", jobs=2)
+    figures = blocks.simulate(env, folder / "model_blocks", jobs=2, noise_free=True)
     loop = model.Loop(figures, noise=False)
     vdd = float(env["SIGNOFF_VDD"])
     first = STARTUP_CLOCKS + SETTLE_CLOCKS
@@ -305,17 +314,18 @@ def main():
     started = wallclock.monotonic()
     if not args.measure_only:
         if args.reference:
-            options, retry = REFERENCE, None
+            options, retries = REFERENCE, []
         elif args.options:
-            options, retry = args.options, None
+            options, retries = args.options, []
         else:
-            options, retry = OPTIONS, RETRY
-        print(f"# {len(names)} runs of {', '.join(str(clocks[name]) for name in names)} clocks with options {options}",
-              flush=True)
-        cpu, finished_with, failed = run_all(names, env, clocks, folder, options, retry)
+            options, retries = OPTIONS, RETRIES
+        print(f"# {len(names)} runs of {', '.join(str(clocks[name]) for name in names)} clocks with options {options}, "
+              f"maximum step {MAX_STEP}", flush=True)
+        cpu, finished_with, attempts, failed = run_all(names, env, clocks, folder, options, retries)
         for name in names:
             print(f"cpu_s_per_clock_{name} = {cpu[name] / clocks[name]:.3f}")
             print(f"# run {name} finished with options {finished_with[name]}")
+        print(f"loop_retries = {sum(attempts.values())}")
         print(f"# wall time {wallclock.monotonic() - started:.0f} s")
         if failed:
             sys.exit(f"loop: ngspice failed in run(s) {', '.join(failed)}; see run_*/run.log")

@@ -122,6 +122,84 @@ OTA1 noise term of 13.4 µV at ff_hot with the tail at four times the sink curre
    Fix: not kept, far over the current budget. No sizing inside about 400 µA came near
    10.5 µV at ff_hot, so the best figure stays 14.0 µV (commit 59b7b51, 319 µA at tt).
 
+Input noise of 21.6 µV at ff_hot once Cst was 1 pF
+   Cause: with the core's Cst at 1 pF and OTA1 of commit 59b7b51 the total was 18.54 µV at tt
+   and 21.60 µV at ff_hot, of which OTA1 gave 10.27 and 12.14 µV (``signoff sim
+   signoff/seiro.toml noise``, commit 647fc99, extracted). At ff_hot the folding sources gave 38%
+   of OTA1's term, the input pair 36% and the sinks 21%, and half of the held noise lay above
+   40 MHz. The held noise goes as F/(βC), with F near 2.8, so the
+   input pair's gm helps only through F and the load capacitance through C.
+   Tried, with OTA1's schematic in place of its extraction in copies of the noise and ``ota``
+   decks of that run (not through signoff; the schematic read 12.39 µV at ff_hot where the
+   extraction reads 12.14 µV):
+
+   - the pair at 90/0.5 and 120/0.5 with the same 150 µA tail gave 12.29 and 12.36 µV at
+     ff_hot, since its gm/Id rises little and its gate loads Cst;
+   - a 225 µA and a 300 µA tail with the sinks kept at 75 µA and the folding sources widened
+     to the same overdrive gave 11.75 and 11.52 µV at 394 and 469 µA;
+   - 125 fF across the outputs with the sinks at 90 µA gave 11.70 µV at 378 µA, and 10.57 µV
+     with 250 fF, a 300 µA tail and 100 µA sinks at 517 µA;
+   - with the sinks at 75 µA and a 240 µA tail, 250 fF gave 10.18 µV at 409 µA and 41.1 V/µs at
+     ss_cold, and 375 fF with a 300 µA tail gave 9.50 µV but only 37.4 V/µs at ss_cold.
+
+   A larger tail is therefore worth more once the sinks stay at the current that the slew
+   needs, and capacitance across the outputs costs current only through the slew.
+   Fix: a 240 µA tail with a 90/0.5 pair, 90 µA sinks, folding sources at 126/1 (210 µA, the
+   replica's W/I), and two antiparallel 250 fF ``cap_cmim`` units across the outputs
+   (500 fF). OTA1 draws 438 µA at tt, 119 µA more than before. By that current alone the
+   macro comes to about 2.5 mW at tt (the loop bench was not run), inside the 3.38 mW that
+   the figure of merit allows at the model's 85.93 dB. ``signoff sim signoff/seiro.toml
+   noise ota stability --corner tt,ss_cold,ff_hot -j 2`` on commit 5660959 (OTA1, int1_core
+   and cmfb extracted) gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+      * - ``noise_ota_uv``
+        - 7.85
+        - 6.46
+        - 9.31
+      * - ``input_noise_uv``
+        - 17.31
+        - 14.43
+        - 20.15
+      * - ``ota1_slew_v_us``
+        - 44.0
+        - 41.4
+        - 46.9
+      * - ``ota1_gain_db``
+        - 71.7
+        - 70.4
+        - 71.9
+      * - ``ota1_gbw_mhz``
+        - 104
+        - 110
+        - 100
+      * - ``ota1_swing_v``
+        - 0.996
+        - 0.948
+        - 1.027
+      * - ``ota1_current_ua``
+        - 438
+        - 427
+        - 445
+      * - ``int1_pm_deg``
+        - 80.5
+        - 77.6
+        - 82.8
+      * - ``int1_cm_pm_deg``
+        - 84.8
+        - 86.3
+        - 84.8
+
+   The model bench (``signoff sim signoff/seiro.toml model``, one corner a run, same commit)
+   gives 85.93 dB at tt and 84.52 dB at ff_hot, against 85.53 and 84.14 dB before. The 86 dB
+   stretch row at tt is still missed by 0.07 dB.
+
 Operating points of the OTA bench fell back to transients at ss_cold (bench)
    Cause: a common-mode fixture with a gain of 100.
    Fix: a tanh-limited fixture with a gain of 10 through 1 GΩ.

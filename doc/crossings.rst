@@ -68,7 +68,7 @@ two benches that were mended afterwards and run again at the crossings alone:
   bench and its integrator copies started from 0 V. That commit printed the supply current
   ``cmp_idd_ua`` as failed, so it is missing below. The mean supply current of this bench
   depends on its step limit in any case.
-- ``ota`` on commit df081a1, after OTA1 was resized for noise and slew (see Findings).
+- ``ota`` on commit 5660959, after OTA1's second resizing for noise (see Findings).
   The bench loads each OTA with its own core in the integrating phase. OTA1's figures come
   from its extracted layout, and OTA2 is still the schematic. The cascode-bias diodes of
   both OTAs had been resized before, on commit 6c6565d.
@@ -118,12 +118,12 @@ gives the nominal offset and ``dac`` the nominal DNL.
    ``noise.noise_ktc_sampling_uv``, 14.6, 13.3, 11.8, 13.3
    ``noise.noise_ktc_storage_uv``, 12.9, 11.5, 10.4, 11.5
    ``noise.input_noise_uv``, 24.6, 22, 19.8, 22
-   ``ota.ota1_gain_db``, 69.7, 69.1, 68.9, 69.7
-   ``ota.ota1_gbw_mhz``, 144, 156, 177, 129
-   ``ota.ota1_pm_open_deg``, 98.2, 100, 96.6, 103
-   ``ota.ota1_slew_v_us``, 47.8, 38.6, 47.7, 41
-   ``ota.ota1_swing_v``, 0.834, 0.822, 0.95, 0.834
-   ``ota.ota1_current_ua``, 322, 320, 311, 322
+   ``ota.ota1_gain_db``, 70.9, 70.3, 70.4, 70.9
+   ``ota.ota1_gbw_mhz``, 105, 93.3, 129, 89.9
+   ``ota.ota1_pm_open_deg``, 89.3, 92.2, 88.3, 92.2
+   ``ota.ota1_slew_v_us``, 46.8, 40.5, 48, 40.3
+   ``ota.ota1_swing_v``, 0.834, 0.821, 0.948, 0.834
+   ``ota.ota1_current_ua``, 443, 440, 427, 443
    ``ota.ota2_gain_db``, 67.7, 66.7, 66.2, 67.7
    ``ota.ota2_gbw_mhz``, 76.1, 65.2, 93.1, 65.8
    ``ota.ota2_pm_open_deg``, 94, 99.4, 94.7, 96
@@ -184,14 +184,13 @@ OTA swing at 85 °C and 3.0 V
    moved. A cascode bias that follows the sinks, such as a diode stacked on a triode copy
    of the sink, would give the gain back and has not been tried.
 
-OTA1 after its resizing for noise and slew
-   OTA1 now runs a 150 µA tail, 75 µA sinks and folding sources at lower gm/Id
-   (Design failures, OTAs). It keeps at least 68.9 dB, 129 MHz and 0.822 V per side at
-   every crossing, with the least swing at ``ss_hot_3v0``, where each rail leaves about
-   0.7 V for a current source and its cascode. Its slew there is 38.6 V/µs,
-   under the 40 V/µs of the settling budget, which is set for the specification's corners,
-   where it is 45.0, 41.0 and 49.5 V/µs. Slow MOS with slow passives at 85 °C is the
-   slowest combination, because the core's capacitors are largest there.
+OTA1 after its resizing for noise
+   OTA1 now runs a 240 µA tail, 90 µA sinks and 500 fF across its outputs (Design failures,
+   OTAs). It keeps at least 70.3 dB, 89.9 MHz and 0.821 V per side at every crossing, with
+   the least swing at ``ss_hot_3v0``, where each rail leaves about 0.7 V for a current source
+   and its cascode. Its slew is at least 40.3 V/µs at every crossing, the least at
+   ``ff_slow_passives`` and ``ss_hot_3v0``, where the core's capacitors are largest. The
+   first resizing had left 38.6 V/µs at ``ss_hot_3v0``.
 
 Test step latch in ``swdrv`` at fast MOS and 3.0 V
    The first run gave two test step errors at ``ff_hot_3v0`` and ``ff_slow_passives``. The

@@ -198,7 +198,9 @@ Input noise of 21.6 µV at ff_hot once Cst was 1 pF
 
    The model bench (``signoff sim signoff/seiro.toml model``, one corner a run, same commit)
    gives 85.93 dB at tt and 84.52 dB at ff_hot, against 85.53 and 84.14 dB before. The 86 dB
-   stretch row at tt is still missed by 0.07 dB.
+   stretch row at tt is still missed by 0.07 dB. The worst of 20 offset seeds at ff_hot is
+   0.295 mV (``signoff sim signoff/seiro.toml cds --corner ff_hot --samples 20 -j 2``, same
+   commit, extracted), against 0.279 mV before.
 
 Operating points of the OTA bench fell back to transients at ss_cold (bench)
    Cause: a common-mode fixture with a gain of 100.

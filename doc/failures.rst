@@ -537,3 +537,21 @@ A planted fault in OTA1 drew a short
    strap on its source strap (vss), and the OTA block run drew 2.7 mA and gave no GBW.
    Fix: the planted fault is a length slip in the cascode bias diode instead. Every
    multi-finger device of OTA1 has fingers 5 µm high or more.
+
+Model SNDR at tt under the 86 dB stretch row, three attempts
+   Cause: the kT/C of Cs and Cwp is fixed at 12.7 µV at tt by the 500 fF sampling
+   capacitors, so the 86 dB stretch row at −6 dBFS leaves about 11.5 µV for the OTA and
+   storage terms together. The three attempts each ran the ``model`` bench at tt, with
+   ``int1_core``, ``ota1`` and ``cmfb`` extracted:
+
+   1. OTA1 resized for slew and lower folding gm, old core: 83.9 dB, 22.3 µV in all
+      (commit eb07d79).
+   2. The core with Cst at 1 pF and the summing wiring halved, with that OTA1: 85.53 dB,
+      18.54 µV (OTA 10.27, storage 8.71 µV), on a merge of the two (commit 647fc99).
+   3. OTA1 with 240 µA of tail, 90 µA sinks and 500 fF across its outputs: 85.93 dB,
+      17.31 µV (OTA 7.85 µV), commit 5660959.
+
+   Fix: none kept beyond the third. The stretch row stays missed at tt by less than the
+   0.6 dB spread of one seeded record, and it stands in ``signoff/pending`` with its best
+   figure. More capacitance across OTA1's outputs needs more sink current to hold
+   40 V/µs, and the figure of merit already falls with each added milliwatt.

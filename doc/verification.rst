@@ -229,7 +229,7 @@ OTAs
 The ``model`` bench runs the ``ota`` deck at every corner in CI, with each OTA loaded by its
 own core in the integrating phase, OTA1 from its extracted layout and OTA2 from the
 schematic. No row judges these figures. They come from the clean-clone CI run of commit
-a1085df, and that of a8bedd7 gave the same, read from the model bench's logs and its block run of the deck.
+c661ecd, read from the model bench's block runs of the deck.
 
 .. list-table::
    :header-rows: 1
@@ -238,32 +238,32 @@ a1085df, and that of a8bedd7 gave the same, read from the model bench's logs and
      - tt
      - ss_cold
      - ff_hot
-     - Budget of the plan
+     - Budget
    * - OTA1 DC gain (dB)
-     - 70.7
-     - 68.1
-     - 71.6
+     - 71.7
+     - 70.4
+     - 71.9
      - ≥ 66
    * - OTA1 GBW with its phi2 load (MHz)
-     - 96.4
-     - 105.2
-     - 91.6
+     - 103.8
+     - 109.7
+     - 100.4
      - ≥ 60
    * - OTA1 slew (V/µs)
-     - 37.8
-     - 34.5
-     - 41.3
+     - 44.0
+     - 41.4
+     - 46.9
      - ≥ 40
    * - OTA1 swing where gain falls 6 dB, per side (V)
-     - 0.978
-     - 0.941
-     - 0.992
+     - 0.996
+     - 0.948
+     - 1.027
      - ≥ 0.8
    * - OTA1 supply current (µA)
-     - 261
-     - 256
-     - 264
-     - ≤ 300
+     - 438
+     - 427
+     - 445
+     - set by the figure of merit
    * - OTA2 DC gain (dB)
      - 67.9
      - 66.2
@@ -285,18 +285,21 @@ a1085df, and that of a8bedd7 gave the same, read from the model bench's logs and
      - 126
      - ≤ 150
 
-OTA1's slew is under the plan's 40 V/µs at tt and ss_cold. It had read 41.2 V/µs at ss_cold
-while the bench loaded the OTA with ideal capacitors, and the real core's load costs about
-7 V/µs there (Design failures, OTAs). About 16% more current would restore it, past the
-300 µA budget. The model settles each integrator with the slew measured here, and its SNDR
-is highest at ss_cold, so we keep the OTA as it is. The swing at slow MOS, 85 °C and 3.0 V
-is 0.811 V (Corner crossings document).
+OTA1 was resized twice for noise margin (Design failures, OTAs). It now runs a 240 µA tail,
+90 µA sinks, folding sources at a gm/Id near 5, and two antiparallel 250 fF units across its
+outputs, which narrow the bandwidth that sets its held noise. Its slew is back above
+40 V/µs with the real core as its load. Its current went from 261 to 438 µA at tt, past the
+first plan's 300 µA, because the power budget beyond the specification is set by the
+Schreier figure of merit at tt (README, Results). The swing at slow MOS, 85 °C and 3.0 V is
+0.821 V and the slew there 40.5 V/µs (Corner crossings document).
 
 Mismatch
 --------
 
-Spread over the 20 fixed mismatch seeds of the CI run above, read from its run logs. The
-first columns are magnitudes, as the rows judge them; the sigma is taken with n − 1.
+Spread over the 20 fixed mismatch seeds, read from the run logs of the clean-clone CI run
+of commit c661ecd. The first columns are magnitudes, as the rows judge them; the sigma is
+taken with n − 1. The heat DAC is unchanged and gave the same figures as the run of commit
+a8bedd7.
 
 .. list-table::
    :header-rows: 1
@@ -310,21 +313,21 @@ first columns are magnitudes, as the rows judge them; the sigma is taken with n 
    * - cds residual offset, ``offset_mv`` (mV), extracted core
      - tt
      - 20
-     - 0.220
-     - 0.064
-     - 0.055
+     - 0.275
+     - 0.082
+     - 0.076
    * -
      - ss_cold
      - 20
-     - 0.180
-     - 0.053
-     - 0.049
+     - 0.253
+     - 0.070
+     - 0.066
    * -
      - ff_hot
      - 20
-     - 0.279
-     - 0.080
-     - 0.065
+     - 0.295
+     - 0.096
+     - 0.087
    * - heat DAC DNL, ``dnl_lsb`` (LSB), schematic
      - tt
      - 20
@@ -363,10 +366,16 @@ first columns are magnitudes, as the rows judge them; the sigma is taken with n 
      - 1.14
 
 Signed (the drift divided by the gain of the same run), the extracted core's offset has a
-mean of 0.006, 0.012 and 0.006 mV and a sigma of 0.086, 0.072 and 0.104 mV at tt, ss_cold
-and ff_hot, so what remains is random. On the schematic the sigma at tt was 0.079 mV
-(``signoff sim signoff/seiro.toml cds --corner tt -j 2`` on commit 660ff59), and with the
-first drawing of the core 0.163 mV, before its gate and hold-plate lines were moved.
+mean of −0.013, −0.007 and −0.020 mV and a sigma of 0.112, 0.097 and 0.130 mV at tt, ss_cold
+and ff_hot, so what remains is random. With the core drawn before the noise redesign
+(four Cst units a side, the CI run of commit a8bedd7) the sigma was 0.086, 0.072 and
+0.104 mV. The redrawn core has about 4 fF between each OTA gate and its sampling bottom
+plate (4.06 fF on the p side and 4.36 fF on the n side in its extraction), from
+neighbouring plates and Metal4 tracks, which may account for part of the rise. That cause
+was not isolated. The worst seed stays inside the design target of 0.35 mV. On
+the schematic the sigma at tt was 0.079 mV (``signoff sim signoff/seiro.toml cds --corner
+tt -j 2`` on commit 660ff59), and with the first drawing of the core 0.163 mV, before its
+gate and hold-plate lines were moved.
 
 The comparator bench has no sampled row in ``signoff/seiro.toml``, so ``mismatch/seiro.toml``
 adds one (the plan's budget of 10 mV for the standard deviation). It runs the deck as its

@@ -117,18 +117,20 @@ a side, 6).
 The drawn leaves' own configurations judged DRC, LVS and the rows below in the same CI
 run. The offset row of `signoff/int1_core.toml` is nominal (no mismatch samples), on the
 extracted core alone, and its planted fault (the p side's sampling top plate jp routed
-along the phi1 line) must fail it.
+on Metal4 along the phi1 line, about 1 fF) must fail it.
 
 | Leaf | Area (µm²) | Wiring (fF) | DRC | LVS | Own row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| `int1_core` | 35,291 | 879 | no error | 82 devices, 27 ports | nominal offset (mV) | ≤ 0.5 | 0.026 | 0.023 | 0.038 |
-| `ota1` | 7,843 | 264 | no error | 18 devices, 9 ports | int1 differential phase margin (°) | ≥ 60 | 85.1 | 84.2 | 85.5 |
-| `cmfb` | 5,045 | 94 | no error | 16 devices, 11 ports | int1 common-mode phase margin (°) | ≥ 45 | 91.7 | 95.4 | 88.9 |
+| `int1_core` | 44,093 | 902 | no error | 90 devices, 27 ports | nominal offset (mV) | ≤ 0.5 | 0.010 | 0.009 | 0.016 |
+| `ota1` | 13,052 | 394 | no error | 20 devices, 9 ports | int1 differential phase margin (°) | ≥ 60 | 79.7 | 76.6 | 82.2 |
+| `cmfb` | 5,045 | 94 | no error | 16 devices, 11 ports | int1 common-mode phase margin (°) | ≥ 45 | 87.2 | 88.2 | 87.7 |
 
 All three configurations ended in SIGNOFF PASS. With the planted fault, the core's
-nominal offset rose to 5.69, 4.74 and 6.83 mV at tt, ss_cold and ff_hot, so the row caught
+nominal offset rose to 5.74, 4.78 and 6.90 mV at tt, ss_cold and ff_hot, so the row caught
 it. The wiring is the extracted capacitance. The offset row of `int1_core` runs the same
 `cds` bench as `cds_offset`, without mismatch, which is why it sits so far under its limit.
+`int1_core` grew by a quarter for its eight Cst units a side, and `ota1` by two thirds for
+its wider devices and the 500 fF across its outputs.
 
 Block figures that no row judges (the OTAs, the mismatch spreads, the comparator's
 kickback), the benches, the test logic, the behavioural model and the loop deck's cost are

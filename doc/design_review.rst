@@ -207,4 +207,7 @@ is not built yet is named as such and stands in ``signoff/pending``.
        allows: P_tt ≤ 1.93 mW × 10^((SNDR_tt − 83.5 dB)/10).
      - The ``noise`` and ``model`` benches at every corner in CI, with the drawn core and OTA1
        extracted, the ``power`` row at tt, and the figure of merit that the README's results
-       compute from ``sndr_db`` and ``power_mw`` of the same CI run.
+       compute from ``sndr_db`` and ``power_mw`` of the same CI run. In the clean-clone CI run
+       of commit c661ecd the noise is 17.3, 14.4 and 20.1 µV and the SNDR 85.9, 87.2 and
+       84.5 dB at tt, ss_cold and ff_hot, with 2.51 mW and a figure of merit of 151.8 dB at
+       tt.

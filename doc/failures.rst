@@ -403,6 +403,16 @@ Run B at tt stopped at the phi1 breakpoint of clock 32
    on a 1-clock run C with both stops planted by a script outside the project (two reruns,
    ``loop_retries = 2``). How often the 4 ns rerun itself stops is not known yet.
 
+Run C at ss_cold stopped in the CI run of commit c661ecd
+   Cause: not found. With the decision breakpoints, run C at ss_cold (carrier static) stopped
+   with 'timestep too small' at 17.5142 µs, clock 87 and 114 ns into it, during phi2 and
+   away from the decision, with a last step of 6.25e-21 s and ngspice again naming vcm. The
+   other 14 runs of that CI run finished at the deck's own options.
+   Fix, in part: the bench made the run again at its own options with a 4 ns maximum step,
+   and that rerun finished with the ideal 64 ones, so the stop cost about one run's CPU in
+   place of the seven that a rerun at reltol 1e-4 costs. The stop itself is not mended, and
+   it stands in ``signoff/pending``.
+
 Benches
 -------
 

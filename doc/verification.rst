@@ -559,6 +559,12 @@ its time scaled to 3.2 s of CPU a clock must stay under 80 minutes.
      - Where
      - Wall time
      - Notes
+   * - c661ecd
+     - clean clone, 8 cores
+     - 4331 s
+     - run C at tt 3.54 s of CPU a clock, 65 minutes scaled to 3.2 s a clock; loop bench 2517,
+       2647 and 2522 s at tt, ss_cold and ff_hot; run C at ss_cold made again once with a 4 ns
+       maximum step
    * - a8bedd7
      - clean clone, 8 cores
      - 1431 s

@@ -215,16 +215,17 @@ Results
 -------
 
 The rows below are the specification's, judged by ``signoff run signoff/seiro.toml`` in
-the clean-clone CI run (``.ci/run``) of commit a8bedd7, which ended in SIGNOFF PASS. The
-clean-clone CI runs of commits 0050be6, 46217be and a1085df gave the same figures for the
-rows that they had, except the settling of a1085df, taken with a heat per one-bit about 2%
-higher, and the loop runs of 46217be are the ones plotted here. Rows with mismatch give
-the worst of 20 fixed seeds. Source says which netlists the bench simulated. "Extracted"
-means that ``int1_core``, ``ota1`` and ``cmfb`` came from their capacitance-only
-extraction and every other block from its schematic with estimated wire loads,
-"schematic" that the bench holds only undrawn blocks, and "model" that the figure comes
-from the behavioural model with block figures simulated on the extracted netlists at the
-same corner.
+the clean-clone CI run (``.ci/run``) of commit c661ecd, which carries the redesigned first
+integrator (Noise before and after the redesign, below). The rows of the loop bench (test
+step, ones-density error, heat, power, start-up, model against transistor density and
+run E) and the flow's row are still those of the clean-clone CI run of commit a8bedd7, on
+the former first integrator, because the loop bench and the flow of the later run had not
+finished when this sheet was made. Rows with mismatch give the worst of 20 fixed seeds.
+Source says which netlists the bench simulated. "Extracted" means that ``int1_core``,
+``ota1`` and ``cmfb`` came from their capacitance-only extraction and every other block
+from its schematic with estimated wire loads, "schematic" that the bench holds only undrawn
+blocks, and "model" that the figure comes from the behavioural model with block figures
+simulated on the extracted netlists at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -237,15 +238,15 @@ same corner.
      - Source
    * - CDS residual offset, worst of 20 seeds (mV)
      - ≤ 0.5
-     - 0.220
-     - 0.180
-     - 0.279
+     - 0.275
+     - 0.253
+     - 0.295
      - extracted
    * - In-band input noise, estimate from .noise plus kT/C (µV rms)
      - ≤ 30
-     - 22.9
-     - 18.9
-     - 27.0
+     - 17.3
+     - 14.4
+     - 20.1
      - extracted
    * - Heat DAC DNL, worst of 20 seeds (LSB)
      - ≤ 0.25
@@ -255,9 +256,9 @@ same corner.
      - schematic
    * - First integrator phase margin, differential and common mode (°)
      - ≥ 60, ≥ 45
-     - 82.1, 92.2
-     - 80.9, 96.2
-     - 82.7, 89.2
+     - 80.5, 84.8
+     - 77.6, 86.3
+     - 82.8, 84.8
      - extracted
    * - Second integrator phase margin, differential and common mode (°)
      - ≥ 60, ≥ 45
@@ -297,20 +298,20 @@ same corner.
      - extracted
    * - SNDR at −6 dBFS (dB)
      - ≥ 80
-     - 83.5
-     - 85.0
-     - 82.1
+     - 85.9
+     - 87.2
+     - 84.5
      - model
    * - SNDR at −6 dBFS, stretch (dB)
      - ≥ 86
-     - 83.5
-     - 85.0
-     - 82.1
-     - model, missed
+     - 85.9
+     - 87.2
+     - 84.5
+     - model, met at ss_cold only
    * - Closed-loop 5% settling for a 1 µW step, stretch (ms)
      - ≤ 1
-     - 0.831
-     - 0.739
+     - 0.832
+     - 0.741
      - 0.948
      - model
    * - Model against transistor density, worst of runs A, C and D
@@ -401,6 +402,74 @@ The plot is made by ``doc/plots/loop_density.py`` from the loop logs of the clea
 run of commit 46217be (extracted). Runs B and D share one effective input (+0.5 V), B
 through the test step and D through the working point.
 
+Noise before and after the redesign
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit c661ecd redesigned the first integrator for noise margin. Cst went from 500 fF to
+1 pF a side (eight 125 fF units) with its top plate on the summing node, and the redrawn
+array brought the wiring that the noise bench counts at the summing node
+(``noise_summing_parasitic_ff``) from about 285 fF to 142 fF. OTA1's tail went from 120 to
+240 µA, its sinks from 60 to 90 µA and its folding sources from 120 to 210 µA, and two
+antiparallel 250 fF units across its outputs narrow its noise bandwidth. In the ``ota`` deck
+that the CI run's model bench runs (extracted), OTA1 draws 438, 427 and 445 µA at tt,
+ss_cold and ff_hot (``ota1_current_ua``), where it drew 261, 256 and 264 µA in the
+clean-clone CI run of commit a8bedd7, and it slews at 41.4 V/µs or more at every corner.
+
+The table gives the terms of the input noise estimate and the model's SNDR at −6 dBFS.
+"Before" is the run of commit 120cbe3 with the three leaves extracted. "After" is the
+clean-clone CI run of commit c661ecd, with the noise terms from its ``noise`` bench
+(extracted) and the SNDR from its ``model`` bench (model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - tt, after
+     - ss_cold, before
+     - ss_cold, after
+     - ff_hot, before
+     - ff_hot, after
+   * - OTA1, ``noise_ota_uv`` (µV rms)
+     - 12.9
+     - 7.8
+     - 10.4
+     - 6.5
+     - 15.3
+     - 9.3
+   * - kT/C of Cs and Cwp, ``noise_ktc_sampling_uv`` (µV rms)
+     - 12.6
+     - 12.7
+     - 10.6
+     - 10.7
+     - 14.4
+     - 14.7
+   * - Storage, ``noise_ktc_storage_uv`` (µV rms)
+     - 14.2
+     - 8.7
+     - 11.6
+     - 7.2
+     - 16.8
+     - 10.2
+   * - Total, ``input_noise_uv`` (µV rms)
+     - 22.9
+     - 17.3
+     - 18.9
+     - 14.4
+     - 27.0
+     - 20.1
+   * - Model SNDR at −6 dBFS, ``sndr_db`` (dB)
+     - 83.5
+     - 85.9
+     - 85.0
+     - 87.2
+     - 82.1
+     - 84.5
+
+The OTA and storage terms fell by about 40%, and the sampling term of Cs and Cwp, which
+did not change, is now the largest. The total fell by 2.3 to 2.5 dB and the SNDR rose by
+2.2 to 2.4 dB, so the model's SNDR still follows the noise.
+
 Interface blocks
 ~~~~~~~~~~~~~~~~
 
@@ -487,24 +556,24 @@ their extraction and every other block from its schematic.
      - ff_hot
    * - OTA1 DC gain (dB)
      - ``benches/ota.sp``
-     - 70.7
-     - 68.1
-     - 71.6
+     - 71.7
+     - 70.4
+     - 71.9
    * - OTA1 gain-bandwidth (MHz)
      - ``benches/ota.sp``
-     - 96.4
-     - 105.2
-     - 91.6
+     - 103.8
+     - 109.7
+     - 100.4
    * - OTA1 slew rate per side (V/µs)
      - ``benches/ota.sp``
-     - 37.8
-     - 34.5
-     - 41.3
+     - 44.0
+     - 41.4
+     - 46.9
    * - OTA1 output swing per side (V)
      - ``benches/ota.sp``
-     - 0.978
-     - 0.941
-     - 0.992
+     - 0.996
+     - 0.948
+     - 1.027
    * - OTA2 DC gain (dB)
      - ``benches/ota.sp``
      - 67.9
@@ -527,19 +596,19 @@ their extraction and every other block from its schematic.
      - 1.049
    * - First integrator residual offset after CDS (mV)
      - ``benches/cds.sp``
-     - 0.016
-     - 0.018
-     - 0.021
+     - −0.019
+     - −0.014
+     - −0.027
    * - Input noise, kT/C and OTA terms (µV rms)
      - ``benches/noise.sp``
-     - 22.90
-     - 18.86
-     - 26.96
-   * - First integrator Cs and Ci (fF)
+     - 17.31
+     - 14.43
+     - 20.15
+   * - First integrator Cs, Ci and Cst (fF)
      - ``benches/noise.sp``
-     - 516, 1017
-     - 566, 1116
-     - 467, 918
+     - 505, 999, 1022
+     - 554, 1098, 1120
+     - 456, 900, 923
    * - Comparator offset and hysteresis (mV)
      - ``benches/model_comparator.sp``
      - 0.00, −1.21
@@ -566,13 +635,13 @@ towards toggling.
      - ff_hot
    * - SNDR at −6 dBFS, ``sndr_db`` (dB)
      - ≥ 80, stretch ≥ 86
-     - 83.52
-     - 84.96
-     - 82.13
+     - 85.93
+     - 87.19
+     - 84.52
    * - 5% settling after a 1 µW optical step, ``settle_ms`` (ms)
      - stretch ≤ 1
-     - 0.831
-     - 0.739
+     - 0.832
+     - 0.741
      - 0.948
    * - Thermal loop gain, ``thermal_loop_gain``
      -
@@ -590,40 +659,42 @@ towards toggling.
      - 2.29
      - 1.76
 
-These come from the model, with block figures from ``signoff sim signoff/seiro.toml model
---corner tt,ss_cold,ff_hot -j 3`` on commit 8bc714d. The SNDR meets its limit at every
-corner and the stretch of 86 dB at none, and the settling meets its stretch at every
-corner. The SNDR comes from one seeded noise record. Over ten further seeds, as
-``doc/plots/model_curves.py`` prints them from the same logs, it spans 82.8 to 84.7 dB at tt
-(sigma 0.64 dB), 84.4 to 86.0 dB at ss_cold and 81.5 to 83.6 dB at ff_hot, so every seed
-meets 80 dB and none reaches 86 dB.
+These come from the model, with block figures from the model bench of the clean-clone CI run
+of commit c661ecd (``signoff run signoff/seiro.toml``). The SNDR meets its limit at every
+corner. It meets the stretch of 86 dB only at ss_cold, and misses it by 0.07 dB at tt and
+1.5 dB at ff_hot. The settling meets its stretch at every corner. The SNDR comes from one
+seeded noise record. Over ten further seeds, as ``doc/plots/model_curves.py`` prints them
+from the same logs, it spans 85.2 to 87.1 dB at tt (sigma 0.61 dB), 86.5 to 88.5 dB at
+ss_cold and 84.0 to 85.7 dB at ff_hot. Every seed meets 80 dB, and whether tt reaches 86 dB
+depends on the seed.
 
 .. image:: plots/model_spectrum.png
    :alt: Model output spectrum at −6 dBFS with the band edge
 
 The model's output spectrum for a −6 dBFS sine at 2.37 kHz, over the record that
 ``sndr_db`` uses (2^16 bits, Blackman-Harris window), with the 9.77 kHz band edge dashed.
-The plot is made by ``doc/plots/model_curves.py`` from the log of ``signoff sim
-signoff/seiro.toml model --corner tt`` on commit 8bc714d. The source is the model, with block
-figures from that run (schematic with ``int1_core``, ``ota1`` and ``cmfb`` extracted). The
-script rebuilds the loop from the printed figures and gets the log's 83.52 dB.
+The plot is made by ``doc/plots/model_curves.py`` from the log of the model bench at tt in
+the clean-clone CI run of commit c661ecd. The source is the model, with block figures from
+that run (schematic with ``int1_core``, ``ota1`` and ``cmfb`` extracted). The script rebuilds
+the loop from the printed figures and gets the log's 85.93 dB.
 
 .. image:: plots/model_sndr_level.png
    :alt: Model SNDR against input level, with and without clipping
 
 The model's SNDR against input level, in 2.5 dB steps from −100 to −10 dBFS and 0.5 dB steps
 above, all with the same seeded noise. The dashed line is the same loop with its clipping
-removed. The two agree up to −2 dBFS, and the SNDR peaks at 85.7 dB at −2.5 dBFS. From
-−1.5 dBFS the integrator states reach the measured swing and clipping costs 0.4 dB, and
-2.6 dB at −0.5 dBFS.
-At 0 dBFS the loop overloads with or without clipping. Generator, run and source are those of
-the spectrum above.
+removed. The two agree within 0.1 dB up to −1.5 dBFS, and the SNDR peaks at 88.2 dB at
+−3 dBFS. At −1 dBFS the integrator states reach the measured swing, and the clipped loop
+reads 0.4 dB above the free one there, within the scatter of one seeded record (sigma
+0.61 dB over seeds at −6 dBFS). Clipping costs 2.6 dB at −0.5 dBFS. At 0 dBFS the loop
+overloads with or without clipping. Generator, run and source are those of the spectrum
+above.
 
 .. image:: plots/model_step.png
    :alt: Model closed-loop pixel step with its 5% band
 
 The model's pixel rise after a 1 µW optical step at tt, with the band of ±5% of the final
-rise (791 mK) and the settling time of 0.831 ms. Generator, run and source are those of the
+rise (791 mK) and the settling time of 0.832 ms. Generator, run and source are those of the
 spectrum above.
 
 Agreement with the transistors
@@ -830,9 +901,11 @@ a1085df made run E at each corner beside runs A to D and gave the same counts.
 Mismatch
 --------
 
-The spread over the 20 fixed mismatch seeds of the CI run of commit 0050be6, read from its
-run logs. The worst is a magnitude, as the rows judge it, and the sigma is taken with
-n − 1.
+The spread over the 20 fixed mismatch seeds, read from the run logs of the ``cds`` and ``dac``
+benches. The CDS rows come from the clean-clone CI run of commit c661ecd and the heat DAC rows
+from the CI run of commit 0050be6. The DAC is unchanged since then, and the later run's worst
+DNL is the same. The worst is a magnitude, as the rows judge it, and the mean and sigma
+(taken with n − 1) are those of the magnitudes.
 
 .. list-table::
    :header-rows: 1
@@ -846,21 +919,21 @@ n − 1.
    * - CDS residual offset, ``offset_mv`` (mV)
      - extracted
      - tt
-     - 0.220
-     - 0.064
-     - 0.055
+     - 0.275
+     - 0.082
+     - 0.076
    * -
      -
      - ss_cold
-     - 0.180
-     - 0.053
-     - 0.049
+     - 0.253
+     - 0.070
+     - 0.066
    * -
      -
      - ff_hot
-     - 0.279
-     - 0.080
-     - 0.065
+     - 0.295
+     - 0.096
+     - 0.087
    * - Heat DAC DNL, ``dnl_lsb`` (LSB)
      - schematic
      - tt
@@ -904,8 +977,9 @@ n − 1.
      - −0.63
      - 4.18
 
-Signed, the extracted offset has a mean of 0.006, 0.012 and 0.006 mV at tt, ss_cold and
-ff_hot, so what remains is random. The comparator offset comes from ``signoff sim
+Signed (the drift per clock over the gain, as each log prints them), the extracted offset has
+a mean of −0.013, −0.007 and −0.020 mV at tt, ss_cold and ff_hot against a sigma of 0.112,
+0.097 and 0.130 mV, so what remains is random. The comparator offset comes from ``signoff sim
 mismatch/seiro.toml comparator_mismatch --corner tt -j 6`` on commit f408203 (``make
 mismatch``), read from a ramp in steps of 0.625 mV.
 
@@ -1061,9 +1135,10 @@ script's ``--run`` option takes the full-word figure from another run's log.
 The model runs the same ``dac_tran`` deck at word 11 and 40 kΩ at its own corner and takes
 its heat per one-bit as it is: 404.9, 457.4 and 352.5 fJ at tt, ss_cold and ff_hot
 (``signoff sim signoff/seiro.toml model --corner tt,ss_cold,ff_hot -j 3`` on commit
-8bc714d, Behavioural model above). The table gives 410, 465 and 358 fJ there, 1.3 to 1.7%
-more, because it scales the ``dac_tran`` runs to the loop bench's whole-circuit figure at
-the full word, which is 1.3% above the ``dac_tran`` run there at tt.
+8bc714d, and the same in the clean-clone CI run of commit c661ecd). The table gives 410,
+465 and 358 fJ there, 1.3 to 1.7% more, because it scales the ``dac_tran`` runs to the loop
+bench's whole-circuit figure at the full word, which is 1.3% above the ``dac_tran`` run
+there at tt.
 
 The sweep departs from the first-order rules in two ways. Heat grows by 2.00 to 2.05 times
 from 100 kΩ to 40 kΩ, not by the 2.5 of 1/R_B, because ``heat`` is not an ideal voltage
@@ -1105,23 +1180,25 @@ bottom plate on the OTA gate.
      - DRC
      - LVS
    * - ``int1_core``
-     - 35,291
-     - 879
+     - 44,093
+     - 902
      - no error
-     - 82 devices, 27 ports
+     - 90 devices, 27 ports
    * - ``ota1``
-     - 7,843
-     - 264
+     - 13,052
+     - 394
      - no error
-     - 18 devices, 9 ports
+     - 20 devices, 9 ports
    * - ``cmfb``
      - 5,045
      - 94
      - no error
      - 16 devices, 11 ports
 
-The areas, DRC and LVS come from each leaf's own configuration in the CI run of commit
-0050be6. The rest of the macro is not drawn yet.
+The areas, extracted wiring, DRC and LVS come from each leaf's own configuration
+(``signoff/int1_core.toml``, ``signoff/ota1.toml`` and ``signoff/cmfb.toml``) in the
+clean-clone CI run of commit c661ecd. The wiring is the capacitance-only extraction's total
+for the leaf. The rest of the macro is not drawn yet.
 
 Making the plots
 ----------------

@@ -216,11 +216,10 @@ Results
 
 The rows below are the specification's, judged by ``signoff run signoff/seiro.toml`` in
 the clean-clone CI run (``.ci/run``) of commit c661ecd, which carries the redesigned first
-integrator (Noise before and after the redesign, below). The rows of the loop bench (test
-step, ones-density error, heat, power, start-up, model against transistor density and
-run E) and the flow's row are still those of the clean-clone CI run of commit a8bedd7, on
-the former first integrator, because the loop bench and the flow of the later run had not
-finished when this sheet was made. Rows with mismatch give the worst of 20 fixed seeds.
+integrator (Noise before and after the redesign, below). Its spec check passed all 21 rows,
+and the stretch rows are reported beside them without being judged. The run's planted-fault
+check had not finished when these figures were taken, so its final verdict is not given
+here. Rows with mismatch give the worst of 20 fixed seeds.
 Source says which netlists the bench simulated. "Extracted" means that ``int1_core``,
 ``ota1`` and ``cmfb`` came from their capacitance-only extraction and every other block
 from its schematic with estimated wire loads, "schematic" that the bench holds only undrawn
@@ -268,27 +267,27 @@ simulated on the extracted netlists at the same corner.
      - extracted
    * - Test step, ones-density shift
      - 0.125 ± 0.02
-     - 0.121
-     - 0.121
-     - 0.117
+     - 0.125
+     - 0.125
+     - 0.125
      - extracted
    * - Ones-density error, worst of runs A, C and D
      - ≤ 0.02
-     - 0.0039
-     - 0.0039
-     - 0.0039
+     - 0
+     - 0
+     - 0
      - extracted
    * - Heat per one-bit, difference between runs A and B (%)
      - ≤ 5
-     - 0.58
-     - 0.054
-     - 0.053
+     - 0.135
+     - 0.154
+     - 0.111
      - extracted
    * - Power, all supplies less the heat into the pixel (mW)
      - ≤ 5 at tt
-     - 1.93
-     - 1.72
-     - 2.14
+     - 2.51
+     - 2.23
+     - 2.79
      - extracted
    * - Start-up from the supply ramp (µs)
      - ≤ 5
@@ -316,7 +315,7 @@ simulated on the extracted netlists at the same corner.
      - model
    * - Model against transistor density, worst of runs A, C and D
      - ≤ 0.01
-     - 0.0039
+     - 0
      - 0.0039
      - 0.0039
      - extracted and model
@@ -365,21 +364,21 @@ from a supply ramp of 1 µs, in four runs of 300 clocks.
      - 160
      - 160
      - 160
-     - 161
+     - 160
    * - B
      - +0.25 V
      - 0
      - high from clock 12
      - 192
-     - 191
-     - 191
-     - 191
+     - 192
+     - 192
+     - 192
    * - C
      - −0.5 V
      - 0
      - low
      - 64
-     - 63
+     - 64
      - 64
      - 64
    * - D
@@ -388,18 +387,21 @@ from a supply ramp of 1 µs, in four runs of 300 clocks.
      - low
      - 192
      - 192
-     - 191
-     - 191
+     - 192
+     - 192
 
-In the same runs the heat per one-bit at the full word was 368, 417 and 320 fJ at tt,
-ss_cold and ff_hot with R_B near 100 kΩ, and the first integrator's settled peak was 0.610,
-0.692 and 0.679 V per side from vcm.
+Every run gave the ideal count at every corner. At ss_cold run C stopped once with
+"timestep too small" and was made again at its own options with a 4 ns maximum step, which
+ran to the end (``loop_retries`` 1). Every other run finished at the deck's own options.
+In the same runs the heat per one-bit at the full word was 370, 417 and 321 fJ at tt,
+ss_cold and ff_hot with R_B near 100 kΩ, and the first integrator's settled peak was 0.619,
+0.635 and 0.685 V per side from vcm.
 
 .. image:: plots/loop_density.png
    :alt: Ones-density of runs A to D at three corners beside the ideal line
 
 The plot is made by ``doc/plots/loop_density.py`` from the loop logs of the clean-clone CI
-run of commit 46217be (extracted). Runs B and D share one effective input (+0.5 V), B
+run of commit c661ecd (extracted). Runs B and D share one effective input (+0.5 V), B
 through the test step and D through the working point.
 
 Noise before and after the redesign
@@ -469,6 +471,13 @@ clean-clone CI run of commit c661ecd, with the noise terms from its ``noise`` be
 The OTA and storage terms fell by about 40%, and the sampling term of Cs and Cwp, which
 did not change, is now the largest. The total fell by 2.3 to 2.5 dB and the SNDR rose by
 2.2 to 2.4 dB, so the model's SNDR still follows the noise.
+
+The power at tt rose from 1.93 to 2.51 mW (``power_mw`` of the loop bench, extracted),
+which is about OTA1's extra 177 µA at 3.3 V. The Schreier figure of merit,
+SNDR + 10·log10(9765.6 Hz / P), taken with the model's ``sndr_db`` and the loop bench's
+``power_mw`` of the same CI run, is 151.8 dB at tt, where it was 150.5 dB before. It is
+153.6 dB at ss_cold and 150.0 dB at ff_hot, the worst corner, so the lower noise is worth
+more than the current that it costs.
 
 Interface blocks
 ~~~~~~~~~~~~~~~~
@@ -703,9 +712,8 @@ Agreement with the transistors
 The loop bench runs the model with its noise off, because ngspice's transient makes none,
 from the integrator states of runs A, C and D at clock 44, and counts its ones over the same
 256 clocks as the transistors. ``density_gap`` is the largest difference in density, and the
-limit is 0.01. The transistor counts are those of the loop runs of the clean-clone CI run of
-commit 46217be (extracted), and the model is that of commit f7f9196. The loop bench of the
-clean-clone CI run of commit a1085df, with its own model, gave the same counts.
+limit is 0.01. The transistor and model counts are those of the loop bench in the clean-clone
+CI run of commit c661ecd (extracted and model).
 
 .. list-table::
    :header-rows: 1
@@ -717,17 +725,17 @@ clean-clone CI run of commit a1085df, with its own model, gave the same counts.
    * - A
      - 160, 160
      - 160, 160
-     - 161, 160
+     - 160, 160
    * - C
-     - 63, 64
      - 64, 64
+     - 64, 63
      - 64, 65
    * - D
      - 192, 192
-     - 191, 192
-     - 191, 192
+     - 192, 192
+     - 192, 192
    * - ``density_gap``
-     - 0.0039
+     - 0
      - 0.0039
      - 0.0039
 
@@ -838,17 +846,16 @@ the counts can be read at leisure once ``done`` is high.
 
 ``signoff sim signoff/seiro.toml logic --corner tt`` on commit f4aac47 runs the
 self-checking bench in Icarus at the defaults and at the run E sizes, and the reset test. It
-reported ``failures`` 0 and ``reset_unknowns`` 0, as did the clean-clone CI run of commit
-a1085df. Directed bitstreams with differences of
-430, 431, 593 and 594 gave ``pass`` 0, 1, 1 and 0, so both window edges fall where they
+reported ``failures`` 0 and ``reset_unknowns`` 0, as did the clean-clone CI runs of commits
+a1085df and c661ecd. Directed bitstreams with differences of 430, 431, 593 and 594 gave ``pass`` 0, 1, 1 and 0, so both window edges fall where they
 should. In the modulator cases a behavioural second-order modulator feeds the BIST, and the
 pixel's loop gain feeds the density back against the step. The reset test holds every output
 known while reset is held and after it is released.
 
 The flow is the kit's stock OpenROAD flow on the ihp-sg13g2 standard cells, timed at its slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) libraries with a 5% derate, and run as ``signoff
-sim signoff/seiro.toml flow --corner tt`` on commit f4aac47. The clean-clone CI run of
-commit a1085df gave the same violations and worst slack.
+sim signoff/seiro.toml flow --corner tt`` on commit f4aac47. The clean-clone CI runs of
+commits a1085df and c661ecd gave the same violations and worst slack.
 
 .. list-table::
    :header-rows: 1
@@ -869,10 +876,10 @@ The routed logic has no violations, and its worst slack is the fast corner's hol
 Run E of the loop bench puts the BIST, compiled for Icarus with SETTLE 32, COUNT 64 and one
 segment a side, into the whole circuit on transistors through ngspice's d_cosim, with run A's
 inputs (+0.25 V, no working point). The BIST drives ``test_step`` and counts ``bs_core``, and
-the bench counts the ones of ``bs`` at the same clocks. It was run as ``python3
-benches/loop.py --runs e`` with the tt, ss_cold and ff_hot headers that signoff wrote for
-commit 46217be, on commit 2ea7230. The loop bench of the clean-clone CI run of commit
-a1085df made run E at each corner beside runs A to D and gave the same counts.
+the bench counts the ones of ``bs`` at the same clocks. The table gives run E of the loop
+bench in the clean-clone CI run of commit c661ecd, made at each corner beside runs A to D.
+The window for these sizes is 7 to 9, so the differences of 7 at tt and 9 at ss_cold pass
+at the window's edges.
 
 .. list-table::
    :header-rows: 1
@@ -882,16 +889,16 @@ a1085df made run E at each corner beside runs A to D and gave the same counts.
      - ss_cold
      - ff_hot
    * - Base and step counts of the BIST
-     - 40, 48
-     - 40, 48
+     - 41, 48
+     - 39, 48
      - 40, 48
    * - Base and step ones of ``bs``
-     - 40, 48
-     - 40, 48
+     - 41, 48
+     - 39, 48
      - 40, 48
    * - Difference, ``pass``
-     - 8, 1
-     - 8, 1
+     - 7, 1
+     - 9, 1
      - 8, 1
    * - ``bist_count_errors``
      - 0
@@ -1130,7 +1137,10 @@ full word and 100 kΩ from the loop runs of the clean-clone CI run of commit 462
 bench (the DAC alone into the bench pixel, schematic), swept as ``signoff sim
 signoff/seiro.toml dac_tran --corner tt,ss_cold,ff_hot --at word=1,...,15 --at
 rpix=100k,40k -j 5`` on commit 9f341c0 and kept in ``doc/plots/heat_sweep.csv``. The
-script's ``--run`` option takes the full-word figure from another run's log.
+script's ``--run`` option takes the full-word figure from another run's log. The loop bench
+of the clean-clone CI run of commit c661ecd gave 369.6, 416.8 and 320.9 fJ at the full
+word, within 0.5% of the figures that the table is scaled to, so the table was not made
+again.
 
 The model runs the same ``dac_tran`` deck at word 11 and 40 kΩ at its own corner and takes
 its heat per one-bit as it is: 404.9, 457.4 and 352.5 fJ at tt, ss_cold and ff_hot

@@ -472,12 +472,12 @@ The OTA and storage terms fell by about 40%, and the sampling term of Cs and Cwp
 did not change, is now the largest. The total fell by 2.3 to 2.5 dB and the SNDR rose by
 2.2 to 2.4 dB, so the model's SNDR still follows the noise.
 
-The power at tt rose from 1.93 to 2.51 mW (``power_mw`` of the loop bench, extracted),
-which is about OTA1's extra 177 µA at 3.3 V. The Schreier figure of merit,
-SNDR + 10·log10(9765.6 Hz / P), taken with the model's ``sndr_db`` and the loop bench's
-``power_mw`` of the same CI run, is 151.8 dB at tt, where it was 150.5 dB before. It is
-153.6 dB at ss_cold and 150.0 dB at ff_hot, the worst corner, so the lower noise is worth
-more than the current that it costs.
+The power at tt rose from 1.93 mW in the clean-clone CI run of commit a8bedd7 to 2.51 mW
+(``power_mw`` of the loop bench, extracted), which is about OTA1's extra 177 µA at 3.3 V.
+The Schreier figure of merit, SNDR + 10·log10(9765.6 Hz / P), taken with the model's
+``sndr_db`` and the loop bench's ``power_mw`` of the same CI run, is 151.8 dB at tt, where
+it was 150.5 dB before. It is 153.6 dB at ss_cold and 150.0 dB at ff_hot, the worst
+corner, so the lower noise is worth more than the current that it costs.
 
 Interface blocks
 ~~~~~~~~~~~~~~~~
@@ -847,9 +847,10 @@ the counts can be read at leisure once ``done`` is high.
 ``signoff sim signoff/seiro.toml logic --corner tt`` on commit f4aac47 runs the
 self-checking bench in Icarus at the defaults and at the run E sizes, and the reset test. It
 reported ``failures`` 0 and ``reset_unknowns`` 0, as did the clean-clone CI runs of commits
-a1085df and c661ecd. Directed bitstreams with differences of 430, 431, 593 and 594 gave ``pass`` 0, 1, 1 and 0, so both window edges fall where they
-should. In the modulator cases a behavioural second-order modulator feeds the BIST, and the
-pixel's loop gain feeds the density back against the step. The reset test holds every output
+a1085df and c661ecd. Directed bitstreams with differences of 430, 431, 593 and 594 gave
+``pass`` 0, 1, 1 and 0, so both window edges fall where they should. In the modulator
+cases a behavioural second-order modulator feeds the BIST, and the pixel's loop gain feeds
+the density back against the step. The reset test holds every output
 known while reset is held and after it is released.
 
 The flow is the kit's stock OpenROAD flow on the ihp-sg13g2 standard cells, timed at its slow

@@ -216,10 +216,10 @@ Results
 
 The rows below are the specification's, judged by ``signoff run signoff/seiro.toml`` in
 the clean-clone CI run (``.ci/run``) of commit c661ecd, which carries the redesigned first
-integrator (Noise before and after the redesign, below). Its spec check passed all 21 rows,
-and the stretch rows are reported beside them without being judged. The run's planted-fault
-check had not finished when these figures were taken, so its final verdict is not given
-here. Rows with mismatch give the worst of 20 fixed seeds.
+integrator (Noise before and after the redesign, below). Every configuration of that run
+ended in SIGNOFF PASS. Its spec check passed all 21 rows of ``seiro``, and the stretch rows
+are reported beside them without being judged. Rows with mismatch give the worst of 20
+fixed seeds.
 Source says which netlists the bench simulated. "Extracted" means that ``int1_core``,
 ``ota1`` and ``cmfb`` came from their capacitance-only extraction and every other block
 from its schematic with estimated wire loads, "schematic" that the bench holds only undrawn

@@ -99,7 +99,7 @@ same ones at tt and one count apart at ss_cold and ff_hot, so `density_gap` is a
 count in 256. In run E the test logic counted 41, 39 and 40 ones on the base side and 48 on
 the step side at tt, ss_cold and ff_hot, the same as `bs` over the same clocks, and raised
 `pass`. At 64 counted clocks a side its window is 7 to 9, so the differences of 7 and 9 at
-tt and ss_cold sit on its edges; the row judges the counts against `bs`, not the flag. Of the 15
+tt and ss_cold sit on its edges. The row judges the counts against `bs`, not the flag. Of the 15
 loop runs, run C at ss_cold stopped once with 'timestep too small' at 17.514 µs and was
 made again at its own options with a 4 ns maximum step (Design failures, Whole circuit).
 

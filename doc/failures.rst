@@ -411,7 +411,10 @@ Run C at ss_cold stopped in the CI run of commit c661ecd
    Fix, in part: the bench made the run again at its own options with a 4 ns maximum step,
    and that rerun finished with the ideal 64 ones, so the stop cost about one run's CPU in
    place of the seven that a rerun at reltol 1e-4 costs. The stop itself is not mended, and
-   it stands in ``signoff/pending``.
+   it stands in ``signoff/pending``. A 92-clock run C made alone afterwards from the CI run's
+   ss_cold netlists (``python3 benches/loop.py --runs c --clocks 92`` with the deck's own
+   options and no rerun) stopped at exactly 17.5142 µs again, so the stop is repeatable and
+   does not depend on the run's length or on the load of the machine.
 
 Benches
 -------

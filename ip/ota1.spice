@@ -4,7 +4,7 @@
 * bias
 xmb1 ib ib vss vss sg13_hv_nmos w=3u l=2u ng=1 $ 10 uA reference diode and unit of every NMOS mirror, 3/2 runs the sinks near 0.38 V of overdrive for less gm
 xmb2 vbcm ib vss vss sg13_hv_nmos w=1.5u l=2u ng=1 $ 5 uA into the vbcm replica, half a unit to save current
-xmb3 vbcm vbcm avdd avdd sg13_hv_pmos w=3u l=1u ng=1 $ replica of xm3 at 1/30 of its width and current
+xmb3 vbcm vbcm avdd avdd sg13_hv_pmos w=3u l=1u ng=1 $ replica of xm3 at 1/42 of its width and current
 xmb4 vbpc ib vss vss sg13_hv_nmos w=1.5u l=2u ng=1 $ 5 uA into the PMOS cascode bias
 xmb5 vbpc vbpc avdd avdd sg13_hv_pmos w=3u l=2u ng=1 $ 3/2 keeps vbpc high enough for the top swing at 85 C and 3.0 V, 2.5/2 left 0.80 V of swing there
 xmb6 vbnc vbcm avdd avdd sg13_hv_pmos w=3u l=1u ng=1 $ 5 uA mirrored from the replica

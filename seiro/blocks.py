@@ -22,7 +22,7 @@ DECKS = {
     "comparator": "model_comparator.sp",
     "heat": "dac_tran.sp",
 }
-OTA_FIGURES = [f"{ota}_{name}" for ota in ("ota1", "ota2") for name in ("gain_db", "gbw_mhz", "slew_v_us", "swing_v")]
+OTA_FIGURES = model.OTA_FIGURES
 CDS_FIGURES = ["gain", "drift_uv_per_clock"]
 NOISE_SPECTRUM = "noise_spectrum.raw"
 # heat per one-bit and the one-bit's net charge into the pixel, as the dac_tran deck names them

@@ -59,8 +59,9 @@ GAIN, LEAK, GAIN_ERROR, TAU, SLEW, CLIP, OFFSET = range(7)
 
 
 # block figures that the loop reads, and those that only its noise needs
-LOOP_FIGURES = [f"{ota}_{name}" for ota in ("ota1", "ota2") for name in ("gain_db", "gbw_mhz", "slew_v_us", "swing_v")] + \
-    ["int1_offset_mv", "cs_ff", "cst_ff", "ci_ff", "summing_ff", "cmp_offset_mv", "cmp_hysteresis_mv"]
+OTA_FIGURES = [f"{ota}_{name}" for ota in ("ota1", "ota2") for name in ("gain_db", "gbw_mhz", "slew_v_us", "swing_v")]
+LOOP_FIGURES = OTA_FIGURES + ["int1_offset_mv", "cs_ff", "cst_ff", "ci_ff", "summing_ff", "cmp_offset_mv",
+                              "cmp_hysteresis_mv"]
 NOISE_FIGURES = ["noise_ktc_sampling_uv", "noise_ktc_storage_uv", "noise_ota_uv"]
 
 

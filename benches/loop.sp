@@ -83,9 +83,10 @@ ctherm dtemp 0 3.5e-10
 .tran 1n {tstop} 0 {max_step} uic
 
 * The run pauses at every mark, which prints the time reached to the log for the bench to follow.
-* Pausing and resuming leaves every time point as it was. A resume after an aborted run starts
-* the transient again from zero, so the loop ends as soon as a mark is not reached, and the
-* bench makes the run again with its own options.
+* A resume takes a different first step after the mark than an unbroken run, so the time points
+* from there on are not those of a run without marks. A resume after an aborted run starts the
+* transient again from zero, so the loop ends as soon as a mark is not reached, and the bench
+* makes the run again with its own options.
 .control
 let mark = {every}
 stop when time > $&mark

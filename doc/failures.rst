@@ -415,6 +415,16 @@ Run C at ss_cold stopped in the CI run of commit c661ecd
    ss_cold netlists (``python3 benches/loop.py --runs c --clocks 92`` with the deck's own
    options and no rerun) stopped at exactly 17.5142 µs again, so the stop is repeatable and
    does not depend on the run's length or on the load of the machine.
+   Tried: an 18 µs copy of that deck stopped at 17.5142 µs in 7 minutes, and ``set ngdebug``
+   again gave "node vcm is nan" on every retry. Its last accepted step was 2.81 ns long, with
+   OTA1 slewing (``o1p`` falling 35 mV a ns) and nothing else moving. With ``itl4=40`` the run
+   took exactly the same 16,985 time points, so no earlier step had needed more than ten
+   Newton iterations, and the first attempt of the failing step still went to NaN. More
+   iterations therefore do not help: the divergence comes within one attempt. The same copy
+   without its pauses ran past 18 µs, and so did one with Sparse in place of KLU, but their
+   time points left the stopping run's at 4.0 µs (the first resume) and at 0.71 µs (round-off
+   of the other solver), so neither shows a fix. The deck's note that a resume keeps every
+   time point was wrong and has been corrected. The stop stays open in ``signoff/pending``.
 
 Benches
 -------

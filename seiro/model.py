@@ -223,10 +223,10 @@ def sine_input(amplitude=SINE_AMPLITUDE, frequency_bin=SINE_BIN, record=RECORD, 
     return amplitude * np.sin(2 * np.pi * frequency_bin * n / record)
 
 
-def spectrum(values):
+def spectrum(values, shortest=2 ** 10):
     """One-sided power of each bin under a Blackman-Harris window, summing to the mean square."""
     values = np.asarray(values, dtype=float)
-    if len(values) < 2 ** 10 or not np.all(np.isfinite(values)):
+    if len(values) < shortest or not np.all(np.isfinite(values)):
         raise ModelError("record is too short or not finite")
     n = np.arange(len(values))
     a = (0.35875, 0.48829, 0.14128, 0.01168)
@@ -236,9 +236,9 @@ def spectrum(values):
     return power
 
 
-def band_powers(values, osr=OSR, signal_bins=SIGNAL_BINS, dc_bins=DC_BINS):
+def band_powers(values, osr=OSR, signal_bins=SIGNAL_BINS, dc_bins=DC_BINS, shortest=2 ** 10):
     """Signal power and the rest of the band (N / (2 OSR) bins), with the signal at the largest bin."""
-    power = spectrum(values)
+    power = spectrum(values, shortest)
     edge = len(values) // (2 * osr)
     band = power[dc_bins:edge + 1]
     peak = int(np.argmax(band)) + dc_bins
@@ -253,16 +253,21 @@ def band_powers(values, osr=OSR, signal_bins=SIGNAL_BINS, dc_bins=DC_BINS):
     return signal, float(np.mean(rest)) * edge
 
 
-def sndr_db(values, osr=OSR):
-    signal, rest = band_powers(values, osr)
+def sndr_db(values, osr=OSR, shortest=2 ** 10):
+    signal, rest = band_powers(values, osr, shortest=shortest)
     if not rest > 0:
         raise ModelError("no noise in band")
     return 10 * math.log10(signal / rest)
 
 
-def model_sndr(loop, seed=NOISE_SEED):
+def sine_bits(loop, seed=NOISE_SEED):
+    """Bits of the -6 dBFS sine record, its lead included."""
     bits, _, _ = loop.run(sine_input(), seed=seed)
-    return sndr_db((2.0 * bits[LEAD_CLOCKS:] - 1.0) * VREF)
+    return bits
+
+
+def model_sndr(loop, seed=NOISE_SEED):
+    return sndr_db((2.0 * sine_bits(loop, seed)[LEAD_CLOCKS:] - 1.0) * VREF)
 
 
 class Pixel:

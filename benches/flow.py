@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Flow bench: the test logic through the kit's stock OpenROAD flow, routed and timed at the slow and fast corners."""
+"""Flow bench: the test logic and the decimator through the kit's stock OpenROAD flow, routed and timed at the slow and fast corners."""
 
 import json
 import os
@@ -15,6 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 CORES = 2
 
+# design, its configuration; run one after the other
+DESIGNS = [("bist", "flow/config.mk"), ("decimator", "flow/decimator/config.mk")]
+
 # violation counts of the finished design, from the flow's metrics
 FINISH_COUNTS = [
     "finish__timing__drv__setup_violation_count",
@@ -28,6 +31,7 @@ ROUTE_COUNTS = [
     "detailedroute__antenna__violating__nets",
 ]
 SLACKS = ["finish__timing__setup__ws", "finish__timing__hold__ws"]
+AREA = "finish__design__instance__area"
 
 
 def fail(message):
@@ -57,34 +61,28 @@ def checked_violators(report):
     return match.group(1).count("VIOLATED")
 
 
-def main():
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home or not Path(flow_home, "Makefile").is_file():
-        fail("FLOW_HOME does not hold the OpenROAD flow")
-    for tool in ("make", "yosys", "openroad"):
-        if shutil.which(tool) is None:
-            fail(f"{tool} is not installed")
-
-    if WORK.exists():
-        shutil.rmtree(WORK)
-    WORK.mkdir(parents=True)
-
+def run(design, config, flow_home):
+    """One design through the flow; its counts by name, its two slacks and its area."""
+    work = WORK / design
+    work.mkdir(parents=True)
     # Yosys's abc hangs under a long TMPDIR
     environment = dict(os.environ, TMPDIR="/tmp")
-    command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={ROOT}/flow/config.mk",
-               f"WORK_HOME={WORK}", f"SEIRO_ROOT={ROOT}", f"NUM_CORES={CORES}", "finish"]
+    command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={ROOT / config}",
+               f"WORK_HOME={work}", f"SEIRO_ROOT={ROOT}", f"NUM_CORES={CORES}", "finish"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.monotonic()
-    with open(WORK / "make.log", "w") as log:
-        status = subprocess.run(command, cwd=WORK, env=environment, stdout=log, stderr=subprocess.STDOUT).returncode
+    with open(work / "make.log", "w") as log:
+        status = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT).returncode
     wall = time.monotonic() - started
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# flow: {usage.ru_utime + usage.ru_stime:.0f} s of CPU, {wall:.0f} s wall, log in {WORK / 'make.log'}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"# {design}: {cpu:.0f} s of CPU, {wall:.0f} s wall, log in {work / 'make.log'}")
     if status != 0:
-        fail(f"make stopped with status {status}; see {WORK / 'make.log'}")
+        fail(f"make stopped with status {status} on {design}; see {work / 'make.log'}")
 
-    logs = WORK / "logs" / "ihp-sg13g2" / "bist" / "base"
-    reports = WORK / "reports" / "ihp-sg13g2" / "bist" / "base"
-    finish = metrics(logs / "6_report.json", FINISH_COUNTS + SLACKS)
+    logs = work / "logs" / "ihp-sg13g2" / design / "base"
+    reports = work / "reports" / "ihp-sg13g2" / design / "base"
+    finish = metrics(logs / "6_report.json", FINISH_COUNTS + SLACKS + [AREA])
     route = metrics(logs / "5_2_route.json", ROUTE_COUNTS)
 
     drc_report = reports / "5_route_drc.rpt"
@@ -97,13 +95,35 @@ def main():
     route["detailedroute__route__drc_errors"] = max(route["detailedroute__route__drc_errors"], listed_drc)
     counts = {**{key: finish[key] for key in FINISH_COUNTS}, **route, "6_finish.rpt VIOLATED": violators}
     for key, value in counts.items():
-        print(f"# {key}: {value:g}")
-    print(f"# 5_route_drc.rpt: {listed_drc} violations listed")
+        print(f"# {design} {key}: {value:g}")
+    print(f"# {design} 5_route_drc.rpt: {listed_drc} violations listed")
     for key in SLACKS:
-        print(f"# {key}: {finish[key]:.4f} ns")
+        print(f"# {design} {key}: {finish[key]:.4f} ns")
+    print(f"# {design} {AREA}: {finish[AREA]:.0f} um2")
+    return counts, [finish[key] for key in SLACKS]
 
-    print(f"violations = {sum(int(value) for value in counts.values())}")
-    print(f"worst_slack_ns = {min(finish[key] for key in SLACKS):.4f}")
+
+def main():
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not Path(flow_home, "Makefile").is_file():
+        fail("FLOW_HOME does not hold the OpenROAD flow")
+    for tool in ("make", "yosys", "openroad"):
+        if shutil.which(tool) is None:
+            fail(f"{tool} is not installed")
+
+    if WORK.exists():
+        shutil.rmtree(WORK)
+    WORK.mkdir(parents=True)
+
+    violations = 0
+    slacks = []
+    for design, config in DESIGNS:
+        counts, design_slacks = run(design, config, flow_home)
+        violations += sum(int(value) for value in counts.values())
+        slacks += design_slacks
+
+    print(f"violations = {violations}")
+    print(f"worst_slack_ns = {min(slacks):.4f}")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from seiro import blocks, model  # noqa: E402
+from seiro import blocks, decimator, model  # noqa: E402
 
 
 def main():
@@ -41,6 +41,10 @@ def main():
     print(f"noise_seed = {model.NOISE_SEED}")
     sndr = model.model_sndr(loop)
 
+    # the same bits through the decimation filter, as many words as the record holds bits
+    words_kept = model.RECORD // (decimator.SINC_FACTOR * decimator.FIR_FACTOR)
+    decimated = decimator.decimated_sndr_db(model.sine_bits(loop), words_kept)
+
     pixel = model.Pixel(figures["heat_fj"])
     print(f"conditioning_gain = {pixel.gain:.6g}")
     print(f"pixel_tau_ms = {model.TAU_THERMAL * 1e3:.6g}")
@@ -60,6 +64,9 @@ def main():
     print(f"sine_frequency_hz = {model.SINE_BIN / (model.RECORD * model.PERIOD):.6g}")
     print(f"record_bits = {model.RECORD}")
     print(f"sndr_db = {sndr:.3f}")
+    print(f"decimated_words = {words_kept}")
+    print(f"decimated_sndr_db = {decimated:.3f}")
+    print(f"decimated_sndr_loss_db = {sndr - decimated:.3f}")
     print(f"settle_ms = {settle:.4f}")
     if settle == float("inf"):
         print("# the pixel had not settled inside the run, 3 ms after the step")
@@ -67,10 +74,11 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {children.ru_utime + children.ru_stime + time.process_time():.1f}")
     print("# SNDR at -6 dBFS from a Blackman-Harris FFT over the 9.77 kHz band, noise from the noise bench's terms")
+    print("# decimated SNDR over the same band from the last words of the same bits, through the bit-true filter")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (blocks.BlockError, model.ModelError, KeyError, OSError) as error:
+    except (blocks.BlockError, model.ModelError, decimator.DecimatorError, KeyError, OSError) as error:
         sys.exit(f"model: {error}")

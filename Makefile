@@ -63,6 +63,7 @@ plots: setup render
 	signoff sim signoff/seiro.toml dac --corner tt -j 1 --out build/sheet_dac_seeds
 	$(PYTHON) doc/plots/dac_linearity.py build/sheet_dac --seeds build/sheet_dac_seeds --label "$(DAC_LABEL)"
 	$(PYTHON) doc/plots/heat_range.py > build/heat_range.rst
+	$(PYTHON) doc/plots/decimator_response.py --label "seiro/decimator.py, the bit-true reference's taps, on commit $(REVISION)"
 ifeq ($(MODEL_RUN),)
 	signoff sim signoff/seiro.toml model --corner tt -j 1 --out build/sheet_model
 endif

@@ -540,6 +540,59 @@ The self-checking bench crashed Icarus at load
    bench kept the last sampled bits in a queue inside an automatic task.
    Fix: the bits go into a COUNT-bit shift register at module level.
 
+Decimation filter
+-----------------
+
+FIR stopband placed past the sinc words' Nyquist frequency
+   Cause: the first least-squares design took the first alias band at the sinc rate less
+   the band (68.4 kHz) in place of the output rate less the band (29.3 kHz), so its grid ran
+   backwards from 68.4 to 39.06 kHz, above the sinc words' Nyquist frequency. The fits
+   were unusable, with passband ripple of 4 dB or more at every length from 15 to 23 taps.
+   Fix: the stopband runs from 29.3 to 39.06 kHz. At 19 taps the response is flat to
+   0.0017 dB and 82.5 dB down from 29.3 to 48.8 kHz.
+
+FIR with a multiplier larger than the first integrator
+   Cause: the first FIR summed a symmetric pair a clock through one 20 × 16-bit signed
+   multiplier. The flow's synthesis mapped the decimator to 6502 cells and 92,300 µm²,
+   two thirds of it combinational, about twice ``int1_core``.
+   Fix: the pair sum is shifted to each set bit of its coefficient and added, one term a
+   clock, 49 clocks a word. Synthesis now gives 4211 cells and 70,839 µm², 39 % of it
+   registers.
+
+Decimator flow of 30 CPU minutes, against about one planned
+   Cause: the first pass of detailed routing left about 1,360 Metal2 spacing and short
+   violations on the decimator's 4,279 instances, and clearing them took 19 of the flow's
+   30 CPU minutes (``signoff sim signoff/seiro.toml flow`` on commit fea17c1). A trial at
+   30 % utilisation and a placement density of 0.5, without the repair after global
+   routing, still began with 1,319 violations and spent 5.4 CPU minutes on the first pass
+   against 6.1, so it was stopped there.
+   Fix: none yet. The flow stays at 45 % and 0.65, and the bench's time limit is 45
+   minutes. The delay line and the enable multiplexers in front of its registers (the kit
+   has no enable flip-flop) hold about half of the decimator's cells' area.
+
+The decimator bench did not compile (bench)
+   Cause: a loop variable was named ``edge``, which is a keyword of SystemVerilog, and
+   Icarus reported a chain of syntax errors.
+   Fix: the variable is ``rising``.
+
+Icarus refused the decimator's parameter check (bench)
+   Cause: Icarus 13 takes only a single string in an elaboration-time ``$error``, and the
+   check printed the factor with a format.
+   Fix: the message is a plain string.
+
+The model's SNDR code refused the word record
+   Cause: ``spectrum`` in ``seiro/model.py`` refuses records under 1024 values, and the
+   decimated record of the same 65536 clocks holds 512 words.
+   Fix: ``spectrum``, ``band_powers`` and ``sndr_db`` take the shortest length as an
+   argument. Both records have the same 128 bins across the band.
+
+Decimated SNDR above the bits' own on some seeds
+   Cause: over six noise seeds of the model the words gave 0.04 to 0.06 dB more SNDR than
+   the bits on four, because the last 512 words are centred about 680 clocks before the
+   bits of the same record and so see slightly different noise. A loss below zero would meet a lone maximum only
+   by being negative, which signoff fails.
+   Fix: the row ``decimated_sndr`` bounds the loss from −0.5 to 1 dB.
+
 Behavioural model
 -----------------
 

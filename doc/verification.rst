@@ -44,8 +44,8 @@ Benches
      - run A of the loop for 20 clocks
      - CPU seconds a clock
    * - ``model``
-     - block runs at the corner, then the behavioural model (``benches/model.py``)
-     - ``sndr_db``, ``settle_ms`` and every model parameter
+     - block runs at the corner, then the behavioural model (``benches/model.py``), and the model's record through the decimation filter
+     - ``sndr_db``, ``decimated_sndr_db``, ``decimated_sndr_loss_db``, ``settle_ms`` and every model parameter
    * - ``comparator``
      - the comparator from a source through 1 kΩ (delay, polarity, offset ramp), and two more copies, each driven by the second integrator held in phi1 at +1 mV or −1 mV
      - ``cmp_delay_ns``, ``cmp_errors``, ``cmp_offset_mv``, ``cmp_offset_signed_mv``, ``cmp_idd_ua``, ``cmp_kickback_mv``, ``cmp_kickback_diff_mv``, ``cmp_decision_errors``, ``cmp_held_input_mv``
@@ -53,11 +53,11 @@ Benches
      - each block's shortest bench
      - printed for the datasheet
    * - ``logic``
-     - the test logic's self-checking Icarus bench at 4096 and at 64 clocks a side, and its reset test (``benches/logic.py``)
+     - the test logic's self-checking Icarus bench at 4096 and at 64 clocks a side, the decimator's bench against its reference's words, and the reset test of each (``benches/logic.py``)
      - ``failures``, ``reset_unknowns``
    * - ``flow``
-     - the test logic through the kit's stock OpenROAD flow, routed and timed at the slow and fast corners with a 5 % derate (``benches/flow.py``, ``flow/``)
-     - ``violations``, ``worst_slack_ns``
+     - the test logic and then the decimator through the kit's stock OpenROAD flow, routed and timed at the slow and fast corners with a 5 % derate (``benches/flow.py``, ``flow/``)
+     - ``violations``, ``worst_slack_ns``, summed and worst over both designs
 
 The loop runs share one deck. Each counts the ones-density over 256 clocks after 12
 start-up clocks and 32 settling clocks.
@@ -179,15 +179,195 @@ supplies come up, and ``test`` passes through two synchronising registers.
      - 16
      - 1
 
-``signoff sim signoff/seiro.toml logic --corner tt`` compiles and runs the three Icarus
-simulations and prints each case. ``signoff sim signoff/seiro.toml flow --corner tt`` runs the
-stock flow on two cores in ``build/flow/`` and prints the violations and the worst setup or
-hold slack from the flow's own reports. At commit f4aac47 the logic bench took about 2 s of
-CPU and the flow 100 s (78 s wall). Run E runs with
+``signoff sim signoff/seiro.toml logic --corner tt`` compiles and runs the BIST's three
+Icarus simulations and the decimator's two (Decimation filter below), and prints each case.
+``signoff sim signoff/seiro.toml flow --corner tt`` runs the stock flow on two cores, first
+for the BIST in ``build/flow/bist/`` and then for the decimator in
+``build/flow/decimator/``, and prints each design's violations, setup and hold slack, area
+and CPU from the flow's own reports, then the sum of the violations and the worst slack. At
+commit f4aac47 the logic bench took about 2 s of CPU and the flow 100 s (78 s wall), with
+the BIST alone. Run E runs with
 the loop bench. To make it alone, run ``python3 benches/loop.py --runs e`` with
 ``SIGNOFF_DIR``, ``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_VDD``, ``SIGNOFF_VDD_CORE``,
 ``SIGNOFF_CORNER`` and ``SIGNOFF_TEMP`` set as signoff sets them, and ``SPICE_USERINIT_DIR``
 naming a folder whose ``.spiceinit`` loads the kit's OSDI models.
+
+Decimation filter
+-----------------
+
+The decimator (``rtl/decimator.sv``) turns ``bs_core`` into signed 20-bit words at
+39.06 kS/s that are flat over the whole 9.77 kHz band. It runs in the 1.2 V domain on the
+BIST clock, in two stages. A sinc³ stage decimates by 64 to 78.125 kS/s. Its registers are
+19 bits wide (3·log2 64 + 1) and wrap modulo 2^19, which leaves every sinc word exact, so
+no overflow needs to be detected. A symmetric 19-tap FIR then decimates by 2, lifts the
+sinc droop of 0.67 dB at the band edge and rejects 29.3 to 48.8 kHz, which would fold onto
+the band. We did not take sinc³ straight down by 256: at 19.53 kS/s it leaves no
+transition band, it is 3 dB down at 5.1 kHz and 11.8 dB down at the band edge, and a
+10.5 kHz tone folds to 9 kHz only 4 dB below a real one.
+
+After every second sinc word the FIR adds the sum of each symmetric pair of taps, shifted
+to each set bit of the pair's coefficient, one term a clock. The ten coefficients hold 49
+set bits, so a word takes 49 clocks and needs no multiplier. The sum is kept in full
+precision (37 bits), so the only rounding is that of the word. The taps sum to 2^15, and a
+steady ones-density d gives exactly 2^18·(2d − 1): all ones give +262144 and all zeros
+−262144. No bitstream can drive the sum past 1.56 times full scale, which the word holds.
+Rounding the word adds noise 113 dB under a −6 dBFS sine in the band (measured in
+``tests/test_decimator.py``), 27 dB under the modulator's own noise at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - BIST clock, rising at 150 ns of each 200 ns period
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - bs_core
+     - input
+     - bitstream from the macro, registered on entry
+   * - word[19:0]
+     - output
+     - signed word, two's complement, ±262144 at densities 1 and 0; holds until the next word
+   * - valid
+     - output
+     - high for one clock with each new word, every 128 clocks
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+   * - SINC_FACTOR
+     - 64
+     - a power of two from 64, so that the 49 clocks of a word fit between sinc words
+   * - FIR_FACTOR
+     - 2
+     - 1 and up
+
+The taps were designed by least squares on the sinc words' rate (1/droop up to 9.77 kHz,
+zero from 29.3 to 39.06 kHz, 400 points on each band), rounded to integers, and the
+centre tap takes what the DC gain needs. ``seiro/decimator.py`` holds the design and the
+taps, and ``make test`` checks that they agree with each other and with the RTL. Only
+sinc³ guards the bands around 78.1 kHz and its multiples, where the FIR repeats its
+passband, and it rejects the edges of the first of them (68.4 and 87.9 kHz) by 50.7 dB.
+The modulator's shaped noise there costs the decimated SNDR nothing measurable, but a tone
+from outside at those frequencies would fold into the band 50.7 dB down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - Gain of both stages (dB)
+     - sinc³ alone (dB)
+   * - 1 kHz
+     - −0.0002
+     - −0.007
+   * - 9 kHz
+     - +0.0004
+     - −0.571
+   * - 9.77 kHz, band edge
+     - −0.0013
+     - −0.673
+   * - 29.3 kHz, first alias
+     - −82.5
+     - −6.33
+   * - 30 kHz
+     - −95.1
+     - −6.66
+   * - worst over 29.3 to 48.8 kHz
+     - −82.5
+     -
+   * - worst over 68.4 to 87.9 kHz
+     - −50.7
+     - −51.4
+
+The passband ripple from DC to 9.77 kHz is 0.0017 dB peak to peak. These figures are the
+reference's response from its coefficients, which ``doc/plots/decimator_response.py`` draws
+into ``doc/plots/decimator_response.png``.
+``valid`` first rises at the 1458th rising clock edge after reset release (291.6 µs), with
+the first word whose window lies wholly after reset, and then every 128 clocks. The delay
+through the filter is 724.5 clocks (144.9 µs): each word is centred on the bit sampled that
+long before its valid edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - What it does
+     - Judged by
+   * - ``tests/test_decimator.py``
+     - known answers of the bit-true reference ``seiro/decimator.py``: all ones, all zeros
+       and two fixed densities, the sinc³ impulse response against three boxcars, the first
+       valid edge, gains at 1 kHz and 9 kHz within 0.2 dB, a full-scale 30 kHz tone at least
+       60 dB down, garbled and short bitstreams refused, words against a direct convolution
+       (at least 99 % equal, none more than 1 LSB apart), the rounding noise, and the case
+       files against their generator
+     - ``make test``
+   * - ``decimator`` in the ``logic`` bench
+     - ``tb/decimator_tb.sv`` feeds the 40960 bits of ``tests/cases/decimator_bits.mem``
+       and compares every word and the clock edge of its valid with
+       ``tests/cases/decimator_words.mem`` (309 words)
+     - ``failures``, row ``logic_bench``
+   * - ``decimator_reset`` in the ``logic`` bench
+     - ``tb/decimator_reset_tb.sv``: unknown bits while reset is held, a release between
+       edges and a second reset in a run; the first valid edge must be the 1458th
+     - ``reset_unknowns``, row ``logic_reset``
+   * - ``flow``
+     - the decimator through the stock flow after the test logic (``flow/decimator/``), with
+       the test logic's clock, derates and input delay of ``bs_core``
+     - ``violations``, ``worst_slack_ns``, rows ``flow_violations`` and ``flow_slack``
+   * - ``model``
+     - the model's −6 dBFS record (the bits that give ``sndr_db``) through the reference,
+       and the SNDR over the band of its last 512 words, which span as many clocks (65536)
+       as the bits
+     - ``decimated_sndr_loss_db``, row ``decimated_sndr`` (−0.5 to 1 dB)
+
+The case files are written by ``tests/cases/decimator_bitstream.py``: all ones and all
+zeros, the ideal loop's −6 dBFS sine on a DC of 0.3, a full-scale 30 kHz tone from a
+first-order loop, seeded random bits and a density of one third. Because ``make test``
+checks that the committed files are its output, a change to the reference that moves a
+word fails there until the files are written again. The planted fault
+``tests/faults/decimator_comb_delay_own_output.patch`` feeds the third comb's delay
+register from the comb's own output.
+
+The figures below come from runs on commit fea17c1. ``signoff sim signoff/seiro.toml logic``
+matched all 309 words with no unknown output. With the planted fault applied to a copy,
+the same bench counted 302 failed words and the row ``logic_bench`` failed.
+``signoff sim signoff/seiro.toml model --corner tt`` (int1_core, ota1 and cmfb extracted)
+gave ``sndr_db`` 85.930 dB and ``decimated_sndr_db`` 85.907 dB, a loss of 0.022 dB. The
+flow routed the decimator with no violation, as in the table. It took 1786 s of CPU and
+1002 s of wall time on two cores, 19 CPU minutes of it in detailed routing (Design
+failures, Decimation filter), against 237 s of CPU for the BIST in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flow figure
+     - Decimator
+     - BIST
+   * - instances
+     - 4279
+     -
+   * - cell area (µm²)
+     - 74,826
+     - 5,666
+   * - die area, at 45 % and 35 % utilisation (µm²)
+     - 186,425
+     - 24,761
+   * - worst setup slack, slow and fast with 5 % derate (ns)
+     - 29.63
+     - 27.18
+   * - worst hold slack (ns)
+     - 0.173
+     - 0.124
+   * - violations of every kind
+     - 0
+     - 0
 
 Behavioural model
 -----------------

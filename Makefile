@@ -26,7 +26,7 @@ cpu: setup layout
 	signoff sim signoff/seiro.toml cpu --corner tt
 	signoff sim signoff/seiro.toml cpu --corner ss_cold
 
-BLOCK_BENCHES := ota dac_tran bias comparator swdrv levels
+BLOCK_BENCHES := ota dac_tran bias comparator swdrv levels carosc
 CORNERS := tt ss_cold ff_hot
 
 blocks: setup layout
@@ -78,7 +78,7 @@ datasheet: plots
 	@test -n "$(LOOP_RUNS)" -a -n "$(LOOP_LABEL)" || { echo "set LOOP_RUNS to the loop runs' folder and LOOP_LABEL to their command and commit"; exit 1; }
 	$(PYTHON) doc/plots/loop_density.py $(foreach corner,$(CORNERS),$(corner)=$(LOOP_RUNS)) --label "$(LOOP_LABEL)"
 
-CROSSING_BENCHES := ota cds noise dac stability comparator swdrv levels bias dac_tran
+CROSSING_BENCHES := ota cds noise dac stability comparator swdrv levels bias dac_tran carosc
 CROSSINGS := ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives
 
 # one nominal run of each block bench at each crossing, outside CI

@@ -1,5 +1,7 @@
 heat DAC into the bench pixel, bits 1 0 1
 .include ../ip/heatdac.spice
+.include ../ip/bias.spice
+.include ../ip/carosc.spice
 
 * supplies and reference
 vhvdd hvdd 0 {vdd}
@@ -17,10 +19,20 @@ rw2 w2s w2 1k
 rw3 w3s w3 1k
 vwordlevel wordlevel 0 {word}
 
-* phases, carrier and bit
+* phases and bit
 vphi2 phi2 0 pulse(0 {vdd} 99.5n 1n 1n 89n 200n)
-vcarrier carrier 0 pulse(0 {vdd} 99.5n 1n 1n 44n 200n)
 vy y 0 pwl(0 {vdd} 289.5n {vdd} 290.5n 0 489.5n 0 490.5n {vdd})
+
+* carrier, carosc's own on its bias copy, or the ideal 45 ns pulse with internal = 0
+.param internal = 1
+vpulse pulse 0 pulse(0 {vdd} 99.5n 1n 1n 44n 200n)
+iosc 0 ibosc dc 10u
+vload load 0 0.8
+xbias ibosc load load load ramp hvdd 0 bias
+bp2b p2b 0 v = {vdd} - v(phi2)
+xosc phi2 p2b pulse 0 ramp oscout hvdd 0 carosc
+coscout oscout 0 25f
+bcarrier carrier 0 v = {internal} * v(oscout) + (1 - {internal}) * v(pulse)
 
 * steering gates as the switch drivers form them
 bdach dachs 0 v = {vdd} * (1 - (v(y) / {vdd}) * (v(phi2) / {vdd}) * (1 - v(carrier) / {vdd}))

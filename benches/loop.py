@@ -43,18 +43,19 @@ REFERENCE = "reltol=1e-4"
 R_PIXEL = 1e5
 PROGRESS_CLOCKS = 20
 
-# signal and working point in volts differential, test step, carrier
+# signal and working point in volts differential, test step, and the on-chip carrier (carrier_ext low)
+# or a static one (carrier_ext high); the carrier pin is held at 0 in every run
 RUNS = {
-    "a": dict(signal=0.25, working_point=0.0, step=False, carrier=True),
-    "b": dict(signal=0.25, working_point=0.0, step=True, carrier=True),
-    "c": dict(signal=-0.5, working_point=0.0, step=False, carrier=False),
-    "d": dict(signal=0.3, working_point=0.8, step=False, carrier=False),
+    "a": dict(signal=0.25, working_point=0.0, step=False, internal_carrier=True),
+    "b": dict(signal=0.25, working_point=0.0, step=True, internal_carrier=True),
+    "c": dict(signal=-0.5, working_point=0.0, step=False, internal_carrier=False),
+    "d": dict(signal=0.3, working_point=0.8, step=False, internal_carrier=False),
 }
 
 DECK = (ROOT / "benches" / "loop.sp").read_text()
 
 # Run E: the test logic drives test_step and counts bs_core through d_cosim, one segment a side
-BIST_RUN = dict(signal=0.25, working_point=0.0, step=False, carrier=False)
+BIST_RUN = dict(signal=0.25, working_point=0.0, step=False, internal_carrier=False)
 BIST_SETTLE = 32
 BIST_COUNT = 64
 BIST_RESET_RELEASE = 1.1e-6
@@ -72,13 +73,14 @@ def build_deck(name, settings, env, clocks, options, max_step=MAX_STEP):
         step = f"pwl(0 0 {step_time:.4g} 0 {step_time + 1e-9:.4g} {vdd_core})"
     else:
         step = "0"
-    carrier = f"pulse(0 {vdd} 100n 1n 1n 44n 200n)" if settings["carrier"] else "0"
+    # carrier_ext rises with the supplies where the carrier stays static
+    carrier_ext = "0" if settings["internal_carrier"] else f"pwl(0 0 {RAMP} {vdd_core})"
     return DECK.format(
         name=name.upper(), header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
         options=options, max_step=max_step, ramp=RAMP, vdd=vdd, vdd_core=vdd_core, vcm=vcm, vrefp=vcm + 0.5, vrefn=vcm - 0.5,
         inp=vcm + settings["signal"] / 2, inn=vcm - settings["signal"] / 2,
         wpp=vcm + settings["working_point"] / 2, wpn=vcm - settings["working_point"] / 2,
-        carrier=carrier, step=step, rpix=R_PIXEL, tstop=f"{clocks * PERIOD:.6g}",
+        carrier_ext=carrier_ext, step=step, rpix=R_PIXEL, tstop=f"{clocks * PERIOD:.6g}",
         every=f"{PROGRESS_CLOCKS * PERIOD:.6g}")
 
 

@@ -42,7 +42,7 @@ vphi2_s phi2_s 0 pulse(0 {vdd} 100n 1n 1n 89n 200n)
 rphi2 phi2_s phi2 50
 vphi2d_s phi2d_s 0 pulse(0 {vdd} 100n 1n 1n 93n 200n)
 rphi2d phi2d_s phi2d 50
-vcarrier_s carrier_s 0 {carrier}
+vcarrier_s carrier_s 0 0
 rcarrier carrier_s carrier 50
 
 * Breakpoints every 0.5 ns from 91.5 to 93 ns, where the comparator decides after phi1 falls.
@@ -53,6 +53,13 @@ rcarrier carrier_s carrier 50
 vgrid grid 0 pulse(0 1 91.5n 0.5n 0.5n 0.5n 200n)
 rgrid grid 0 1meg
 
+* Breakpoints every 2 ns from 138 to 154 ns, where carosc's ramp trips at every corner and
+* crossing. Without them the run took 5 ns steps along the ramp, stepped into the trip and
+* stopped there with 'timestep too small' in the same way. Breakpoints every 0.5 ns cost a
+* quarter more time points than these.
+vgrid_carrier grid_carrier 0 pwl(0 0 138n 0 140n 1 142n 0 144n 1 146n 0 148n 1 150n 0 152n 1 154n 0 200n 0) r=0
+rgrid_carrier grid_carrier 0 1meg
+
 * core-domain controls
 vword word_s 0 pwl(0 0 {ramp} {vdd_core})
 rword0 word_s word0 50
@@ -61,11 +68,13 @@ rword2 word_s word2 50
 rword3 word_s word3 50
 vstep_s step_s 0 {step}
 rstep step_s test_step 50
+vext_s ext_s 0 {carrier_ext}
+rext ext_s carrier_ext 50
 cbs_core bs_core 0 20f
 
 * macro
 xdut avdd dvdd hvdd vdd_core 0 ibias vcm vrefp vrefn inp inn wpp wpn
-+ phi1 phi1d phi2 phi2d carrier word0 word1 word2 word3 test_step bs bs_core heat seiro
++ phi1 phi1d phi2 phi2d carrier carrier_ext word0 word1 word2 word3 test_step bs bs_core heat seiro
 cbs bs 0 200f
 
 * bench pixel: 10 pF coupling, 0.5 pF node, R_B 100 kohm at 300 K with TCR -2 %/K

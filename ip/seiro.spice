@@ -1,10 +1,10 @@
 * SEIRO top level
 
 .subckt seiro avdd dvdd hvdd vdd_core vss ibias vcm vrefp vrefn inp inn wpp wpn
-+ phi1 phi1d phi2 phi2d carrier word0 word1 word2 word3 test_step bs bs_core heat
++ phi1 phi1d phi2 phi2d carrier carrier_ext word0 word1 word2 word3 test_step bs bs_core heat
 
 * bias
-xbias ibias ib1 ib2 ib3 avdd vss bias
+xbias ibias ib1 ib2 ib3 ib4 avdd vss bias
 
 * loop filter
 xint1 inp inn wpp wpn vrefp vrefn vcm o1p o1n ib1 p1 p1b p2 p2b p1d p1db
@@ -14,7 +14,7 @@ xint2 o1p o1n vrefp vrefn vcm o2p o2n ib2 p1 p1b p2 p2b p1d p1db
 
 * quantizer and switch drivers
 xcmp o2p o2n p1b y yb dvdd vss comparator
-xdrv phi1 phi1d phi2 phi2d carrier y ts p1 p1b p2 p2b p1d p1db
+xdrv phi1 phi1d phi2 phi2d carsel y ts p1 p1b p2 p2b p1d p1db
 + rp rpb rn rnb tp tpb tn tnb dach dacd bs dvdd vss swdrv
 
 * core-domain crossings
@@ -23,9 +23,11 @@ xup1 word1 w1 w1b vdd_core avdd vss lvlup
 xup2 word2 w2 w2b vdd_core avdd vss lvlup
 xup3 word3 w3 w3b vdd_core avdd vss lvlup
 xupts test_step ts tsb vdd_core dvdd vss lvlup
+xupce carrier_ext ce ceb vdd_core dvdd vss lvlup
 xdn bs bs_core vdd_core vss lvldn
 
 * heat feedback
+xosc p2 p2b carrier ce ib4 carsel dvdd vss carosc
 xdac w0 w1 w2 w3 dach dacd ib3 heat hvdd vss heatdac
 
 * wire estimates
@@ -36,4 +38,5 @@ cw_o2n o2n 0 20f
 cw_y y 0 10f
 cw_bs bs 0 20f
 cw_heat heat 0 40f
+cw_carsel carsel 0 15f
 .ends seiro

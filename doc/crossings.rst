@@ -58,9 +58,9 @@ Runs
 ----
 
 ``make crossings`` runs ``signoff sim crossings/seiro.toml ota cds noise dac stability
-comparator swdrv levels bias dac_tran --corner ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives
+comparator swdrv levels bias dac_tran carosc --corner ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives
 --samples 0 -j 2``. The figures below come from that command on commit 84d9ef6, except
-two benches that were mended afterwards and run again at the crossings alone:
+the benches that were mended or added afterwards and run again at the crossings alone:
 
 - ``swdrv`` on commit 79683e8, because the first run counted the test step latch's power-up
   state as wrong edges (see Findings);
@@ -73,7 +73,10 @@ two benches that were mended afterwards and run again at the crossings alone:
   from its extracted layout, and OTA2 is still the schematic. The cascode-bias diodes of
   both OTAs had been resized before, on commit 6c6565d.
 
-Both reruns are the same ``signoff sim crossings/seiro.toml`` command with the one bench
+- ``carosc``, the on-chip carrier's bench, with ``bias``, which gained carosc's 5 µA
+  output, and ``dac_tran``, which now takes its carrier from carosc, on commit 0339b9c.
+
+Every rerun is the same ``signoff sim crossings/seiro.toml`` command with the one bench
 named. The loop bench is not run at the crossings.
 
 Figures
@@ -85,11 +88,20 @@ gives the nominal offset and ``dac`` the nominal DNL.
 .. csv-table::
    :header: Figure, ff_hot_3v0, ss_hot_3v0, ss_fast_passives, ff_slow_passives
 
-   ``bias.bias_ib1_ua``, 10, 10, 10, 10
-   ``bias.bias_ib2_ua``, 10, 10, 10, 10
-   ``bias.bias_ib3_ua``, 10, 10, 10, 10
-   ``bias.bias_total_ua``, 40.1, 40, 40, 40.1
-   ``bias.bias_load_span_pct``, 0.143, 0.144, 0.137, 0.143
+   ``bias.bias_ib1_ua``, 9.99, 9.97, 9.94, 9.99
+   ``bias.bias_ib2_ua``, 9.99, 9.97, 9.94, 9.99
+   ``bias.bias_ib3_ua``, 9.99, 9.97, 9.94, 9.99
+   ``bias.bias_ib4_ua``, 5.02, 5.01, 5.02, 5.02
+   ``bias.bias_total_ua``, 40, 39.9, 39.9, 40
+   ``bias.bias_load_span_pct``, 0.143, 0.144, 0.136, 0.143
+   ``carosc.high_half_ns``, 40.5, 47.9, 39, 47.5
+   ``carosc.high_half_first_ns``, 40.6, 47.9, 39.1, 47.5
+   ``carosc.bench_high_half_ns``, 45.1, 45.2, 45.2, 45.1
+   ``carosc.energy_bench_fj``, 309, 418, 301, 415
+   ``carosc.energy_internal_fj``, 312, 422, 303, 419
+   ``carosc.energy_ratio``, 1.0095, 1.0088, 1.0082, 1.0081
+   ``carosc.extra_transitions``, 0, 0, 0, 0
+   ``carosc.cut_doublets``, 0, 0, 0, 0
    ``cds.gain``, 0.5, 0.5, 0.5, 0.5
    ``cds.offset_mv``, 0.00674, 0.00763, 0.015, 0.00554
    ``comparator.cmp_delay_ns``, 2.86, 3.55, 2.49, 2.86
@@ -105,8 +117,8 @@ gives the nominal offset and ``dac`` the nominal DNL.
    ``dac.lsb_ua``, 10.7, 10.7, 10.7, 10.7
    ``dac.fs_ua``, 160, 160, 160, 160
    ``dac.idle_mismatch_mv``, 0.97, 2.3, 0.669, 2.49
-   ``dac_tran.dac_charge_fc``, 15.4, 15.8, 16.6, 13
-   ``dac_tran.dac_energy_fj``, 310, 421, 304, 416
+   ``dac_tran.dac_charge_fc``, 57.3, −26.3, 73.1, −23
+   ``dac_tran.dac_energy_fj``, 312, 423, 306, 419
    ``levels.lvlup_delay_ns``, 2.14, 3.23, 3.01, 2.14
    ``levels.lvldn_delay_ns``, 1.18, 1.77, 1.71, 1.18
    ``levels.lvlup_static_na``, 0.0763, 0.00354, 7.31e-06, 0.0763
@@ -200,6 +212,19 @@ Test step latch in ``swdrv`` at fast MOS and 3.0 V
    the first phi1 and counts edges from there, and the rerun shows no error at any
    crossing. The case is kept as the row ``swdrv_test_step_fast_low_supply`` in
    ``signoff/seiro.toml`` (``ff_hot`` at 3.0 V, about 13 s of CPU).
+
+On-chip carrier at 3.0 V with fast capacitors
+   carosc's high half is shortest where the fast capacitor meets the lowest supply:
+   38.97 ns at ``ss_fast_passives`` and 40.50 ns at ``ff_hot_3v0``, against 45.72 to
+   47.81 ns at the specification's corners. Its threshold follows dvdd, so a low supply
+   shortens it as a small capacitor does, and at the specification's corners the two come
+   in opposite pairs. The longest, 47.91 ns, is at ``ss_hot_3v0``. Every crossing keeps at
+   least 3.9 ns from the 35 to 55 ns of the rows, no window has a second transition or a
+   cut, and the heat per one-bit stays within 0.95 % of the bench carrier's. The
+   ``dac_tran`` bench now takes carosc's carrier too, so its net charge in the measured
+   window follows where the carrier falls (+73 fC at 39 ns, −26 fC at 48 ns), while its
+   energy stays within 1 % of the ideal pulse's. The coupling capacitor passes no net
+   charge in a steady state, and no row judges this figure.
 
 Nothing else moved far from the main corners. The level shifters are slowest at
 ``ss_hot_3v0`` (3.2 ns up), and the switch drivers keep at least 5.2 ns of non-overlap.

@@ -17,8 +17,9 @@ the reading.
    wpp,wpn ──► (working point, test step)  ▲                          │ reference and DAC selects
    vrefp,vrefn ────────────────────────────┴── selected by y ─────────┤
    word[3:0], test_step ─► LVLUP ─────────────────────────────────────┤
-   phi1, phi1d, phi2, phi2d, carrier ─► SWDRV ─► every switch          ▼
-   ibias ─► BIAS ─► OTAs, heat DAC              HEATDAC (steered by y·phi2 and carrier) ─► heat
+   phi1, phi1d, phi2, phi2d ─► SWDRV ─► every switch                   ▼
+   carrier, carrier_ext ─► CAROSC ─► SWDRV       HEATDAC (steered by y·phi2 and carrier) ─► heat
+   ibias ─► BIAS ─► OTAs, heat DAC, CAROSC
 
 How it works
 ------------
@@ -46,10 +47,23 @@ between two poly loads of about 10 kΩ to hvdd. ``heat`` is one load's node and 
 is a matched dummy. Only while y · phi2 is high does a cell's current follow the carrier,
 to the heat load in the carrier's high half and to the dummy in its low half. The carrier
 completes one whole period inside each phi2, so every one-bit puts a zero-mean ±0.8 V
-(full word) doublet on ``heat``. While the gate is off each cell splits its current
-between the loads, so the pin rests at the mean of its active levels and no step at the
-bit rate reaches the pixel. The heat in the pixel goes about as the word squared, and it
+(full word) doublet on ``heat``. Because the doublet has a single transition, the heat per
+one-bit hardly depends on where in the window the carrier falls. While the gate is off each
+cell splits its current between the loads, so the pin rests at the mean of its active
+levels and no step at the bit rate reaches the pixel. The heat in the pixel goes about as the word squared, and it
 rises as the pixel warms and R_B falls (Heat range below).
+
+The carrier comes from the on-chip one-shot ``carosc`` while ``carrier_ext`` is low, and
+from the ``carrier`` pin while it is high. ``carosc`` holds a 125 fF ``cap_cmim`` unit at
+vss while phi2 is low, so its carrier is high as each window opens. When phi2 rises, 5 µA
+from the bias block charges the unit, and when the ramp crosses an inverter's threshold of
+about 0.45 dvdd the carrier falls and stays low until phi2 falls and the ramp is reset. Each
+window therefore gets exactly one falling edge, 39 to 48 ns after phi2 rises (47.3 ns at tt)
+over the corners and crossings, and no oscillator runs between windows. The threshold
+follows dvdd, which offsets the capacitor's corner spread at the specification's corners,
+where the slow capacitor goes with the low supply. The mode is latched while phi2 is low and
+held through phi2, so a change of ``carrier_ext`` takes effect at the next window and never
+cuts a doublet. In pin mode the ramp is held at vss.
 
 Pins
 ----
@@ -100,7 +114,11 @@ Pins
    * - carrier
      - input
      - avdd
-     - heat carrier, one period inside each phi2
+     - heat carrier in pin mode, one period inside each phi2
+   * - carrier_ext
+     - input
+     - vdd_core
+     - carrier mode, latched while phi2 is low: high selects the ``carrier`` pin, low the on-chip carrier
    * - word[3:0]
      - input
      - vdd_core
@@ -124,7 +142,7 @@ Pins
 
 The subcircuit ``seiro`` in ``ip/seiro.spice`` takes its pins in the order avdd, dvdd,
 hvdd, vdd_core, vss, ibias, vcm, vrefp, vrefn, inp, inn, wpp, wpn, phi1, phi1d, phi2,
-phi2d, carrier, word0 to word3, test_step, bs, bs_core and heat.
+phi2d, carrier, carrier_ext, word0 to word3, test_step, bs, bs_core and heat.
 
 Operating conditions
 --------------------
@@ -191,7 +209,7 @@ The clock period is 200 ns. All phases are avdd-level and must not overlap.
      - 100 ns
      - 194 ns
      - input-plate switches, reference selects with y
-   * - carrier
+   * - carrier (pin mode)
      - 100 ns
      - 145 ns
      - heat DAC steering, one whole period inside phi2
@@ -203,8 +221,10 @@ The clock period is 200 ns. All phases are avdd-level and must not overlap.
 The benches drive every clock with 1 ns edges through 50 Ω. The references come through
 10 Ω with 1 nF on each of vcm, vrefp and vrefn, and the signal and working-point inputs
 through 1 kΩ. ibias takes 10 µA from a current source. ``bs`` was loaded with
-200 fF and ``bs_core`` with 20 fF. A run where no heat is measured may hold the carrier
-low. The heat is then zero, and the converter works as before.
+200 fF and ``bs_core`` with 20 fF. A run where no heat is measured may select pin mode
+and hold the ``carrier`` pin low. The heat is then zero, and the converter works as before.
+``carrier_ext`` may change at any time. It takes effect in the first window that opens at
+least a level shifter's delay (about 3 ns) after the change.
 
 The bench pixel that every heat figure was simulated with is a behavioural resistor R_B of
 100 kΩ at 300 K with a linear TCR of −2 %/K, a thermal conductance of 5e-8 W/K and a time

@@ -186,7 +186,11 @@ is not built yet is named as such and stands in ``signoff/pending``.
        high half must lie from 35 to 55 ns at every corner and crossing, its energy per one-bit
        within 5 % of the bench carrier's, and the model takes its heat from the mode the loop
        uses.
-     - Not built yet: ``carosc``, its bench and its rows stand in ``signoff/pending``.
+     - The ``carosc`` bench at every corner in CI, with the rows ``carosc_high_half``,
+       ``carosc_energy_ratio``, ``carosc_extra_transitions`` and ``carosc_cut_doublets``, the
+       ``[[fault]]`` ``carosc_ramp_reset_phase``, whose carrier stays high for 90 ns, and the
+       ``model`` bench, whose ``dac_tran`` run uses carosc's carrier. ``make crossings`` runs
+       the bench at the four crossings.
    * - 17
      - A sinc³ filter straight down by 256 does not deliver the 9.77 kHz band. Its output rate
        of 19.53 kS/s leaves no transition band, it is 11.8 dB down at the band edge, and a

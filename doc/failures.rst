@@ -40,6 +40,62 @@ Words 1 and 2 refused by the dead-pin check (bench)
    about 2 and 7 fJ, so the sweep for the datasheet's heat range stopped there.
    Fix: the floor scales with the word squared, 10 fJ at word 15 and 0.04 fJ at word 1.
 
+On-chip carrier
+---------------
+
+High half of 53 ns at tt with the threshold at dvdd/2
+   Cause: the first sizing of carosc's threshold inverter (PMOS 1.5 µm against NMOS 0.5 µm,
+   both 1 µm long) tripped at 1.64 V, and the ramp node carries about 30 fF of devices and
+   wiring beside its 125 fF unit. The high half came out at 53 ns at tt and from 43.7 to
+   53.9 ns over the corners and crossings, in ngspice runs of the cell on the bias block
+   made outside signoff with each corner's kit sections.
+   Fix: the PMOS at 1.1 µm. The threshold follows dvdd, so only the slow and fast
+   capacitors at 3.0 V set the spread, which is about ±11 % whatever the threshold. We
+   centred that spread rather than tt alone. The high half is now 47.27 ns at tt and 38.97
+   to 47.91 ns over the corners and crossings (verification document, On-chip carrier).
+
+Every bias output 4 % low after the pg leg was halved
+   Cause: the pg leg was first cut to 5 µA by a 2 µm wide copy of the 4 µm input diode. The
+   narrow device carried 4.2 % less than half, so the ``bias`` bench read 9.58 µA at every
+   10 µA output and 4.83 µA for carosc at tt, against 10.04 µA before the change.
+   Fix: the input diode is two 4 µm units and the pg leg one. The outputs read 9.985 µA and
+   5.03 µA at tt.
+
+Loop run A stopped at carosc's trip
+   Cause: with only the ramp moving, the run took 5 ns steps along it and then stepped into
+   the trip, where the inverters, the select, the switch drivers and the heat DAC all
+   switch at once. Newton diverged there, and the 20-clock run A of the ``cpu`` bench at tt
+   stopped with 'timestep too small' at node vcm 146.3 to 146.5 ns into a clock in every
+   attempt (2.94 µs, then 2.15 µs with a 4 ns maximum step and 3.95 µs at reltol 1e-4). A
+   copy without the feedback device on the ramp stopped the same way at 2.55 µs. The pin's
+   carrier never stopped there, because its source puts breakpoints at its edges.
+   Fix: the loop deck puts breakpoints every 2 ns from 138 to 154 ns of each clock, the
+   same cure as at the comparator's decision. Runs with breakpoints every 0.5 ns, or with a
+   2 ns maximum step and no breakpoints, also finished, with a quarter more time points or
+   4 % more CPU. All of these were single 20-clock runs at tt, so none of them shows that
+   the stop is gone at the other corners or over 300 clocks.
+
+Loop run A with carosc cost 44 % more CPU
+   Cause: the first carosc had 33 devices, with its own phi2 buffers, a select of three
+   NAND gates and a feedback device that pulled the ramp to dvdd after the trip. With it
+   and the trip breakpoints, the ``cpu`` bench's run A cost 6.10 s of CPU a clock at tt
+   against 4.24 s with the pin's carrier, made side by side. Without the feedback device
+   the run took 27 % more Newton iterations than with the pin's carrier, and each iteration
+   21 % more matrix load time, because every device is evaluated in every iteration, also
+   in the runs that hold carosc in pin mode.
+   Fix: carosc takes p2 and p2b from the switch drivers, selects with two pass gates and
+   has no feedback device, 20 devices in all. Run A now costs 3.78 s a clock against 2.99 s,
+   26 % more (commit 0339b9c, side by side), which is still well above the tenth that was
+   planned for it.
+
+A cut window looked whole (bench, by analysis)
+   Cause: with the 45 ns bench carrier on the pin of the copy whose mode moves, both modes
+   fall within a nanosecond of each other at tt, so a mode change inside a window would
+   give a whole-looking carrier and ``cut_doublets`` could not see it.
+   Fix: that copy's pin carries a 25 ns carrier, and the mode moves 35 ns into the window,
+   where the two modes differ. A copy of the first carosc without its latch then gave
+   ``cut_doublets = 2`` at tt.
+
 OTAs and common-mode feedback
 -----------------------------
 

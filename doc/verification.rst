@@ -49,6 +49,9 @@ Benches
    * - ``comparator``
      - the comparator from a source through 1 kΩ (delay, polarity, offset ramp), and two more copies, each driven by the second integrator held in phi1 at +1 mV or −1 mV
      - ``cmp_delay_ns``, ``cmp_errors``, ``cmp_offset_mv``, ``cmp_offset_signed_mv``, ``cmp_idd_ua``, ``cmp_kickback_mv``, ``cmp_kickback_diff_mv``, ``cmp_decision_errors``, ``cmp_held_input_mv``
+   * - ``carosc``
+     - the heat DAC into the bench pixel from the ``carrier`` pin through carosc's select and from carosc's own carrier, and a third carosc whose ``carrier_ext`` moves inside two of six windows (``benches/carosc_post.py`` counts the windows)
+     - ``high_half_ns``, ``energy_ratio``, ``extra_transitions``, ``cut_doublets``
    * - ``dac_tran``, ``bias``, ``swdrv``, ``levels``
      - each block's shortest bench
      - printed for the datasheet
@@ -75,13 +78,13 @@ start-up clocks and 32 settling clocks.
      - +0.25 V
      - 0
      - low
-     - running
+     - carosc
      - 0.625
    * - B
      - +0.25 V
      - 0
      - rises at clock 12, 150 ns
-     - running
+     - carosc
      - 0.750
    * - C
      - −0.5 V
@@ -102,8 +105,10 @@ start-up clocks and 32 settling clocks.
      - static
      - 0.625, then 0.750
 
-Run D drives the working-point input, so a swapped or open working-point path moves its
-density to 0.55 or 0.65. Run E is 216 clocks long and joins the test logic to the macro
+Runs A and B hold ``carrier_ext`` low, so their heat comes from carosc. The other runs hold
+it high, and the ``carrier`` pin is at 0 in every run, so they carry no carrier. Run D drives
+the working-point input, so a swapped or open working-point path moves its density to 0.55
+or 0.65. Run E is 216 clocks long and joins the test logic to the macro
 through ngspice's d_cosim with Icarus, with one segment of 32 settling and 64 counted clocks
 a side (see Test logic below). The bench pixel is the plan's: R_B = 100 kΩ at 300 K with a TCR of
 −2 %/K, 5e-8 W/K and 7 ms, 0.5 pF on its node, fed through 10 pF.
@@ -203,7 +208,8 @@ ambient, where R_B is 40 kΩ, with word 11 and 0.8 V on the working-point input.
 1.0 V reads R_B against its working-point value, and a fixed conditioning gain of 24 between
 the bridge and the input gives a loop gain of about 24 at tt. The heat per one-bit is the
 model's own run of the ``dac_tran`` deck (the heat DAC into the bench pixel) at word 11 and
-40 kΩ, the working point's word and R_B.
+40 kΩ, the working point's word and R_B, with carosc's carrier, as in the loop runs that
+measure heat. ``.param internal = 0`` in that deck gives the ideal 45 ns pulse instead.
 
 The ``model`` command bench (``benches/model.py``) simulates every figure it uses at its own
 corner, in five block runs under ``$SIGNOFF_DIR/blocks``, two at a time: the ``ota``, ``cds`` and
@@ -222,6 +228,127 @@ comparator decks and the noise deck's capacitance measurement without its ``.noi
 analysis, because the noise terms and the heat per one-bit are not used there. The planted fault
 ``tests/faults/ota1_cascode_bias_length.patch`` draws OTA1's cascode bias diode 20 µm long,
 and the model's clipping fails ``sndr``.
+
+On-chip carrier
+---------------
+
+The ``carosc`` bench (``benches/carosc.sp``) holds three copies of carosc, each on its own
+bias block fed with an ideal 10 µA. p2 and p2b are ideal copies of phi2 in place of the
+switch drivers' buffers, so in the macro the high half is a fraction of a nanosecond longer.
+The first copy selects the ``carrier`` pin, which carries the bench carrier (rising with
+phi2, 45 ns high), and the second its own carrier. Each steers the heat DAC at the full word
+into the bench pixel through the same ideal gates as the ``dac_tran`` deck, so the two
+modes pass the same select and differ only in the carrier. The third copy gets its mode
+through an lvlup, and ``carrier_ext`` rises 35 ns into the second of six windows and falls
+35 ns into the fourth. Its pin carries a 25 ns carrier, because with 45 ns the two modes
+fall within a nanosecond of each other and a cut window would look whole (Design failures,
+On-chip carrier).
+
+The deck measures the heat per one-bit of the first one-bit from rest, from 95 to 295 ns,
+as ``dac_tran`` does, and writes the carriers to ``carosc.raw``. ``benches/carosc_post.py``
+then reads each phi2 window between the 50 % crossings of phi2 (``seiro/carrier.py``, with
+tests in ``tests/test_carrier.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``high_half_ns``
+     - from the rise of phi2 to the fall of carosc's carrier, at 50 % of dvdd, in the window furthest from 45 ns of six. A carrier that never falls counts the whole window.
+   * - ``energy_ratio``
+     - heat per one-bit with carosc's carrier over that with the bench carrier
+   * - ``extra_transitions``
+     - windows in which carosc's carrier crosses 50 % more than once, counted from 3 ns after phi2 rises to its fall
+   * - ``cut_doublets``
+     - windows of the third copy whose carrier is not high at the start, has more than one transition or falls more than 2 ns away from the carrier of the mode that ``carrier_ext`` held as the window opened
+
+The rows are judged at tt, ss_cold and ff_hot. The figures below come from ``signoff sim
+signoff/seiro.toml carosc --corner tt``, then ``ss_cold`` and ``ff_hot``, on commit 0339b9c,
+all schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``high_half_ns``
+     - 35 to 55
+     - 47.27
+     - 45.72
+     - 47.81
+   * - ``energy_ratio``
+     - 0.95 to 1.05
+     - 1.0088
+     - 1.0089
+     - 1.0088
+   * - ``energy_bench_fj``
+     -
+     - 362.5
+     - 406.9
+     - 315.8
+   * - ``energy_internal_fj``
+     -
+     - 365.6
+     - 410.5
+     - 318.6
+   * - ``extra_transitions``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``cut_doublets``
+     - 0
+     - 0
+     - 0
+     - 0
+
+The bench costs 14.8, 18.9 and 16.5 s of CPU at tt, ss_cold and ff_hot, signoff included.
+CI runs it at those three corners and the planted fault runs it again at each, so it adds
+about 100 s of CPU to a CI run.
+At the four crossings the high half runs from 38.97 ns (``ss_fast_passives``) to 47.91 ns
+(``ss_hot_3v0``), which the Corner crossings document lists. The threshold follows dvdd, so
+at the specification's corners, where the slow capacitor comes with 3.0 V, the two
+partly cancel, and only the 3.0 V crossings with fast capacitors run short. The spread of
+about ±11 % is set by the capacitor alone, so we centred it between the limits rather than
+put tt at 45 ns.
+
+The two modes differ by 0.8 to 0.95 % in heat at every corner and crossing, even at ss_cold,
+where their high halves agree within 0.6 ns. That difference comes from the start of the
+window, not from where the carrier falls. The heat per one-bit depends on the active time
+of the doublet, and carosc's carrier is already high when phi2 rises, while the pin's
+carrier rises with phi2 through the select. An ideal pulse in the ``dac_tran`` deck
+(``internal = 0``) gave 362.95, 363.37, 363.15, 362.28 and 360.73 fJ at tt for high halves
+of 35, 40, 45, 50 and 55 ns, within 0.7 % of one another, while the same pulse started
+0.5 ns after phi2 gave 0.7 % more. These were ngspice runs of the deck outside signoff on a
+working copy before commit 0339b9c. In runs of the ``carosc`` deck made the same way, the
+first carosc, whose select of three NAND gates delayed the pin's carrier more, differed by
+1.8 %.
+
+The planted fault ``tests/faults/carosc_ramp_reset_phase.patch`` resets the ramp on p2 in
+place of p2b. On a patched copy of commit 0339b9c, ``signoff sim signoff/seiro.toml carosc
+--corner tt`` gave a high half of 90 ns (the carrier never falls), an energy ratio of 1.109
+and four cut windows, so ``carosc_high_half``, ``carosc_energy_ratio`` and
+``carosc_cut_doublets`` all fail.
+
+The model's ``dac_tran`` run now uses carosc's carrier. At tt on commit 0339b9c (``signoff
+sim signoff/seiro.toml model --corner tt -j 1``, extracted) it gave ``heat_fj`` of
+407.86 fJ, ``sndr_db`` of 85.93 dB and ``settle_ms`` of 0.826 ms, against 404.9 fJ,
+85.93 dB and 0.832 ms with the ideal pulse on commit ed89b87. The ``dac_tran`` bench at tt gave 365.44 fJ against 363.14 fJ
+(``signoff sim signoff/seiro.toml dac_tran --corner tt``, schematic).
+
+Loop runs A and B carry carosc's carrier. Run A of the ``cpu`` bench at tt cost 3.78 s of
+CPU a clock on commit 0339b9c, against 2.99 s on commit ed89b87 with the pin's carrier, 26 %
+more, both made side by side on this machine (``signoff sim signoff/seiro.toml cpu --corner
+tt``). An earlier pair on a busier machine gave 5.05 s against 3.74 s, 35 % more. The run
+had 4979 time points against 4302. Part of the
+cost is the trip breakpoints and the extra activity at each trip and reset, and part is
+the 28 devices that carosc, its level shifter and the bias output add, which are evaluated
+in every iteration, so the runs in pin mode pay that part too. The loop bench's time at
+every corner has not been measured with carosc yet.
 
 OTAs
 ----

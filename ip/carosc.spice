@@ -12,7 +12,7 @@ xm2 ramp mq vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ holds the ramp in pin mod
 * threshold
 * The first inverter trips near 0.45 dvdd, and its long devices limit the crowbar current
 * while the ramp passes slowly. After the trip the ramp runs on to the bias output's limit.
-* A feedback device that pulled it to dvdd cost the loop runs about a tenth more CPU.
+* A feedback device that pulled it to dvdd cost a 20-clock loop run 14 % more CPU.
 xm3 n1 ramp vss vss sg13_hv_nmos w=0.5u l=1u ng=1 $ about 15 uA at the threshold
 xm4 n1 ramp dvdd dvdd sg13_hv_pmos w=1.1u l=1u ng=1 $ about twice the NMOS, centres the high half over the corners and crossings
 xm5 n2 n1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum, one gate load

@@ -15,9 +15,15 @@ inp,inn ──► INT1 (CDS) ──► INT2 ──► COMPARATOR ──► y ─
 wpp,wpn ──► (working point, test step)  ▲                          │ reference and DAC selects
 vrefp,vrefn ────────────────────────────┴── selected by y ─────────┤
 word[3:0], test_step ─► LVLUP ─────────────────────────────────────┤
-phi1, phi1d, phi2, phi2d, carrier ─► SWDRV ─► every switch          ▼
-ibias ─► BIAS ─► OTAs, heat DAC              HEATDAC (steered by y·phi2 and carrier) ─► heat
+phi1, phi1d, phi2, phi2d ─► SWDRV ─► every switch                   ▼
+carrier, carrier_ext ─► CAROSC ─► SWDRV       HEATDAC (steered by y·phi2 and carrier) ─► heat
+ibias ─► BIAS ─► OTAs, heat DAC, CAROSC
 ```
+
+The heat DAC's carrier comes from `carosc`, a one-shot that charges a 125 fF unit from the
+bias block at each rise of phi2 and falls once when the ramp trips, or from the `carrier`
+pin while `carrier_ext` is high. The mode is latched while phi2 is low, so a change never
+cuts a window's doublet.
 
 Every block is a hand-written SPICE subcircuit in `ip/`, with the reason for each size
 beside the device. Only kit devices are used: sg13_hv MOS, `cap_cmim` units of 125 fF

@@ -347,8 +347,10 @@ tt``). An earlier pair on a busier machine gave 5.05 s against 3.74 s, 35 % more
 had 4979 time points against 4302. Part of the
 cost is the trip breakpoints and the extra activity at each trip and reset, and part is
 the 28 devices that carosc, its level shifter and the bias output add, which are evaluated
-in every iteration, so the runs in pin mode pay that part too. The loop bench's time at
-every corner has not been measured with carosc yet.
+in every iteration, so the runs in pin mode pay that part too. At ss_cold and ff_hot the
+``cpu`` bench cost 5.73 and 6.00 s a clock on commit 8435813, made side by side, and neither
+run stopped at the trip. These are 20-clock runs only. The whole loop bench has not been run
+with carosc yet.
 
 OTAs
 ----

@@ -54,6 +54,14 @@ RUNS = {
 
 DECK = (ROOT / "benches" / "loop.sp").read_text()
 
+# Breakpoints every 2 ns from 138 to 154 ns, where carosc's ramp trips at every corner and
+# crossing, in the runs that use it. Without them a run took 5 ns steps along the ramp, stepped
+# into the trip and stopped there with 'timestep too small'. Breakpoints every 0.5 ns cost a
+# quarter more time points than these.
+CARRIER_GRID = """vgrid_carrier grid_carrier 0 pwl(0 0 138n 0 140n 1 142n 0 144n 1 146n 0 148n 1 150n 0 152n 1 154n 0 200n 0) r=0
+rgrid_carrier grid_carrier 0 1meg
+"""
+
 # Run E: the test logic drives test_step and counts bs_core through d_cosim, one segment a side
 BIST_RUN = dict(signal=0.25, working_point=0.0, step=False, internal_carrier=False)
 BIST_SETTLE = 32
@@ -75,12 +83,13 @@ def build_deck(name, settings, env, clocks, options, max_step=MAX_STEP):
         step = "0"
     # carrier_ext rises with the supplies where the carrier stays static
     carrier_ext = "0" if settings["internal_carrier"] else f"pwl(0 0 {RAMP} {vdd_core})"
+    carrier_grid = CARRIER_GRID if settings["internal_carrier"] else ""
     return DECK.format(
         name=name.upper(), header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
         options=options, max_step=max_step, ramp=RAMP, vdd=vdd, vdd_core=vdd_core, vcm=vcm, vrefp=vcm + 0.5, vrefn=vcm - 0.5,
         inp=vcm + settings["signal"] / 2, inn=vcm - settings["signal"] / 2,
         wpp=vcm + settings["working_point"] / 2, wpn=vcm - settings["working_point"] / 2,
-        carrier_ext=carrier_ext, step=step, rpix=R_PIXEL, tstop=f"{clocks * PERIOD:.6g}",
+        carrier_ext=carrier_ext, carrier_grid=carrier_grid, step=step, rpix=R_PIXEL, tstop=f"{clocks * PERIOD:.6g}",
         every=f"{PROGRESS_CLOCKS * PERIOD:.6g}")
 
 

@@ -53,13 +53,7 @@ rcarrier carrier_s carrier 50
 vgrid grid 0 pulse(0 1 91.5n 0.5n 0.5n 0.5n 200n)
 rgrid grid 0 1meg
 
-* Breakpoints every 2 ns from 138 to 154 ns, where carosc's ramp trips at every corner and
-* crossing. Without them the run took 5 ns steps along the ramp, stepped into the trip and
-* stopped there with 'timestep too small' in the same way. Breakpoints every 0.5 ns cost a
-* quarter more time points than these.
-vgrid_carrier grid_carrier 0 pwl(0 0 138n 0 140n 1 142n 0 144n 1 146n 0 148n 1 150n 0 152n 1 154n 0 200n 0) r=0
-rgrid_carrier grid_carrier 0 1meg
-
+{carrier_grid}
 * core-domain controls
 vword word_s 0 pwl(0 0 {ramp} {vdd_core})
 rword0 word_s word0 50

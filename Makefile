@@ -47,7 +47,7 @@ DAC_LABEL = signoff sim signoff/seiro.toml dac --corner tt, without and with its
 
 # The model plots read the command.log of a model bench run at tt, given as MODEL_RUN with its
 # command and commit as MODEL_LABEL. Without MODEL_RUN, make plots runs the bench itself (about
-# two CPU minutes, two block runs at a time).
+# six CPU minutes, two block runs at a time).
 MODEL_RUN ?=
 MODEL_LABEL ?=
 ifeq ($(MODEL_RUN),)
@@ -69,6 +69,7 @@ ifeq ($(MODEL_RUN),)
 endif
 	@test -n "$(MODEL_NAME)" || { echo "set MODEL_LABEL to the model run's command and commit"; exit 1; }
 	$(PYTHON) doc/plots/model_curves.py $(MODEL_LOG) --label "$(MODEL_NAME)"
+	$(PYTHON) doc/plots/decimated_spectrum.py $(MODEL_LOG) --label "$(MODEL_NAME)"
 
 # The density plot needs finished loop runs at the three corners, for example from
 # signoff sim signoff/seiro.toml loop --corner tt,ss_cold,ff_hot --out build/loop_all, and names them.

@@ -183,3 +183,20 @@ def test_model_curves_level_sndr_matches_the_bench_code():
     assert 10 * math.log10(signal / rest) == pytest.approx(model.sndr_db(values), abs=1e-9)
     assert model_curves.clipping_onset([80.0, 85.0, 70.0], [80.05, 85.0, 75.0]) == 2
     assert model_curves.clipping_onset([80.0], [80.05]) is None
+
+
+def test_decimated_spectrum_matches_the_bench_and_needs_its_figure():
+    import decimated_spectrum
+    import model_curves
+    from seiro import decimator, model
+    loop = model.Loop(MODEL_FIGURES)
+    bits, values, sndr = decimated_spectrum.decimated(loop)
+    assert len(values) == 512
+    assert sndr == pytest.approx(decimator.decimated_sndr_db(model.sine_bits(loop), 512), abs=1e-9)
+
+    text = model_log(MODEL_FIGURES)
+    with pytest.raises(model_curves.CurveError, match="decimated_sndr_db"):
+        decimated_spectrum.check_decimated(sndr, text)
+    assert decimated_spectrum.check_decimated(sndr, text + f"decimated_sndr_db = {sndr:.3f}\n") == pytest.approx(sndr, abs=1e-3)
+    with pytest.raises(model_curves.CurveError, match="decimated SNDR"):
+        decimated_spectrum.check_decimated(sndr, text + "decimated_sndr_db = 70.000\n")

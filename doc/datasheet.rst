@@ -54,16 +54,7 @@ levels and no step at the bit rate reaches the pixel. The heat in the pixel goes
 rises as the pixel warms and R_B falls (Heat range below).
 
 The carrier comes from the on-chip one-shot ``carosc`` while ``carrier_ext`` is low, and
-from the ``carrier`` pin while it is high. ``carosc`` holds a 125 fF ``cap_cmim`` unit at
-vss while phi2 is low, so its carrier is high as each window opens. When phi2 rises, 5 µA
-from the bias block charges the unit, and when the ramp crosses an inverter's threshold of
-about 0.45 dvdd the carrier falls and stays low until phi2 falls and the ramp is reset. Each
-window therefore gets exactly one falling edge, 39 to 48 ns after phi2 rises (47.3 ns at tt)
-over the corners and crossings, and no oscillator runs between windows. The threshold
-follows dvdd, which offsets the capacitor's corner spread at the specification's corners,
-where the slow capacitor goes with the low supply. The mode is latched while phi2 is low and
-held through phi2, so a change of ``carrier_ext`` takes effect at the next window and never
-cuts a doublet. In pin mode the ramp is held at vss.
+from the ``carrier`` pin while it is high (On-chip carrier, below).
 
 Pins
 ----
@@ -546,6 +537,137 @@ its row in ``signoff/seiro.toml`` names that supply.
 The last row is the first one-bit from rest, on the heat DAC alone with its gates driven
 as the switch drivers form them. It lies 1.3 to 1.6% below the loop's figure.
 
+On-chip carrier
+---------------
+
+``carosc`` makes one carrier period in each phi2 window. While phi2 is low it holds a 125 fF
+``cap_cmim`` unit at vss, so its carrier is high as the window opens. When phi2 rises, the
+unit is released and charged by 5 µA from the bias block's fourth output. When the ramp
+reaches the threshold of a long-channel inverter, near 0.45 dvdd, the carrier falls, and it
+stays low until phi2 falls and the unit is emptied again. Every window therefore gets one
+falling edge and nothing else, and no oscillator runs between windows. Because the
+threshold follows dvdd, the supply partly offsets the capacitor's spread at the
+specification's corners, where the slow capacitor comes with the low supply.
+
+The mode select is a latch on ``carrier_ext`` (after its level shifter) that is transparent
+while phi2 is low and holds through phi2. A change of ``carrier_ext`` therefore takes effect
+at the next window and never cuts a doublet in two. In pin mode the ramp is held at vss and
+the ``carrier`` pin passes through the same select to the switch drivers.
+
+The heat per one-bit depends on how long the doublet is active, and hardly on where in the
+window the carrier falls. The two modes still differ by about 0.9 %, because the on-chip
+carrier is already high when phi2 rises, while the pin's carrier rises with phi2 and then
+passes the select.
+
+The ``carosc`` bench steers the heat DAC at the full word into the bench pixel, once from
+the ``carrier`` pin carrying the bench carrier (rising with phi2, 45 ns high) and once from
+carosc's own carrier, and takes the heat of the first one-bit from rest in each mode. A
+third copy has its ``carrier_ext`` moved 35 ns into two of six windows. The high half runs
+from the rise of phi2 to the carrier's fall at half of dvdd, in the window of six that lies
+furthest from 45 ns. Extra transitions count the windows where the on-chip carrier crosses
+more than once, and cut doublets the windows of the third copy that are not the whole
+carrier of the mode held as they open. The carosc cell is not drawn, so every figure here
+is from the schematic. The table comes from ``signoff sim signoff/seiro.toml carosc
+--corner tt``, and the same at ss_cold and ff_hot, on commit 32b78a6. The first runs, on
+commit 0339b9c, gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - High half, ``high_half_ns`` (ns)
+     - 35 to 55
+     - 47.27
+     - 45.72
+     - 47.81
+   * - High half of the bench carrier through the select, ``bench_high_half_ns`` (ns)
+     -
+     - 45.13
+     - 45.16
+     - 45.11
+   * - Heat per one-bit, pin mode, ``energy_bench_fj`` (fJ)
+     -
+     - 362.45
+     - 406.92
+     - 315.77
+   * - Heat per one-bit, on-chip mode, ``energy_internal_fj`` (fJ)
+     -
+     - 365.62
+     - 410.52
+     - 318.56
+   * - On-chip over pin mode, ``energy_ratio``
+     - 0.95 to 1.05
+     - 1.0088
+     - 1.0089
+     - 1.0088
+   * - Windows with extra transitions, ``extra_transitions``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Cut doublets, ``cut_doublets``
+     - 0
+     - 0
+     - 0
+     - 0
+
+The same bench was run at the four crossings as ``signoff sim crossings/seiro.toml carosc
+--corner ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives --samples 0 -j 2`` on
+commit 0339b9c (schematic). Since then carosc's netlist has changed only in a comment. The
+crossings with fast capacitors at 3.0 V give the shortest high halves, because there the
+supply no longer makes up for the capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ff_hot_3v0``
+     - ``ss_hot_3v0``
+     - ``ss_fast_passives``
+     - ``ff_slow_passives``
+   * - High half (ns)
+     - 40.50
+     - 47.91
+     - 38.97
+     - 47.51
+   * - Heat per one-bit, pin mode (fJ)
+     - 309
+     - 418
+     - 301
+     - 415
+   * - Heat per one-bit, on-chip mode (fJ)
+     - 312
+     - 422
+     - 303
+     - 419
+   * - On-chip over pin mode
+     - 1.0095
+     - 1.0088
+     - 1.0082
+     - 1.0081
+   * - Extra transitions, cut doublets
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+Runs A and B of the loop bench hold ``carrier_ext`` low and take their heat from carosc.
+Runs C, D and E hold it high with the ``carrier`` pin at 0, so they carry no carrier. The
+loop figures under Results come from the clean-clone CI run of commit c661ecd, which
+predates carosc, and runs A and B there took the 45 ns bench carrier at the pin. The whole
+loop bench has not been run with carosc yet.
+
+The behavioural model takes its heat per one-bit from ``benches/dac_tran.sp``, which now
+drives the heat DAC from carosc in on-chip mode. At tt the model bench gave 407.86 fJ
+(``signoff sim signoff/seiro.toml model --corner tt -j 1`` on commit 32b78a6, schematic
+with ``int1_core``, ``ota1`` and ``cmfb`` extracted), where the CI run of commit c661ecd,
+with an ideal 45 ns pulse, gave the 404.9 fJ under Behavioural model. The model's
+``sndr_db`` stayed at 85.93 dB, and ``settle_ms`` went from 0.832 to 0.826 ms.
+
 Behavioural model
 -----------------
 
@@ -926,6 +1048,172 @@ at the window's edges.
      - 0
      - 0
 
+Decimation filter
+-----------------
+
+The decimator (``rtl/decimator.sv``) turns ``bs_core`` into signed 20-bit words at
+39.06 kS/s that are flat over the whole 9.77 kHz band. Like the BIST, it runs in the 1.2 V
+domain on the copy of the modulator clock that rises at 150 ns, and its reset is
+asynchronous. A sinc³ stage decimates by 64 to 78.125 kS/s. A symmetric 19-tap FIR then
+decimates by 2, corrects the sinc droop and rejects 29.3 to 48.8 kHz, which would fold onto
+the band. The FIR adds each pair of taps shifted to each set bit of its coefficient, one term
+a clock, so a word takes 49 clocks and no multiplier is needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - decimator clock, 1.2 V, rising at 150 ns of each 200 ns modulator period
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - bs_core
+     - input
+     - bitstream from the macro, registered on entry
+   * - word[19:0]
+     - output
+     - signed word in two's complement, held until the next word
+   * - valid
+     - output
+     - high for one clock with each new word, every 128 clocks
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+   * - SINC_FACTOR
+     - 64
+     - a power of two from 64, so that the 49 clocks of a word fit between sinc words
+   * - FIR_FACTOR
+     - 2
+     - 1 and up
+
+Every figure below is for the defaults. A steady ones-density d gives the word
+2^18·(2d − 1) exactly, so all ones give +262144, all zeros −262144 and run A's density of
+0.625 gives +65536. No bitstream can drive the filter's sum past 1.56 times full scale,
+which the 20-bit word holds, so the word never overflows and no flag is needed.
+
+``valid`` first rises at the 1458th rising clock edge after reset is released (291.6 µs),
+with the first word whose window lies wholly after reset, and then every 128 clocks
+(25.6 µs). The delay through the filter is 724.5 clocks (144.9 µs), which means that each
+word is centred on the bit sampled that long before its ``valid`` edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - Gain of both stages (dB)
+     - sinc³ alone (dB)
+   * - 1 kHz
+     - −0.0002
+     - −0.007
+   * - 9 kHz
+     - +0.0004
+     - −0.571
+   * - 9.77 kHz, band edge
+     - −0.0013
+     - −0.673
+   * - 29.3 kHz, first alias
+     - −82.5
+     - −6.33
+   * - 30 kHz
+     - −95.1
+     - −6.66
+   * - worst over 29.3 to 48.8 kHz
+     - −82.5
+     -
+   * - worst over 68.4 to 87.9 kHz
+     - −50.7
+     - −51.4
+
+The passband ripple from DC to 9.77 kHz is 0.0017 dB peak to peak, where the sinc³ stage
+alone would droop by 0.673 dB at the band edge. These figures are computed from the taps of
+the bit-true reference ``seiro/decimator.py`` on commit 32b78a6, not simulated from the RTL.
+The taps have not changed since commit 2b52a13, and the logic bench checks the RTL against
+the reference word for word (below).
+
+The FIR repeats its passband around 78.125 kHz and its multiples, the sinc words' rate, so
+there only the sinc³ stage rejects. A tone within 9.77 kHz of 78.125 kHz folds into the
+band 50.7 dB down at the worst, at 68.4 and 87.9 kHz, and further down near the higher
+multiples. The modulator's own shaped noise there costs the decimated SNDR nothing that can
+be measured, but a tone coupled in from outside would show. This falls short of rejecting
+everything from 29.3 kHz up, as SEIRO architecture (Decimation filter) asks, and it is
+listed as an open item (``decimator_alias_78k``).
+
+.. image:: plots/decimator_response.png
+   :alt: Gain of the decimation filter to 200 kHz and over the band, with sinc³ alone
+
+The response is drawn by ``doc/plots/decimator_response.py`` from the reference's taps on
+commit 2b52a13 (reference, not a simulation of the RTL). The shaded bands fold into the
+signal band at the output rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+   * - Model SNDR at −6 dBFS from the bits, ``sndr_db`` (dB)
+     - ≥ 80
+     - 85.930
+   * - The same record decimated, ``decimated_sndr_db`` (dB)
+     -
+     - 85.907
+   * - Loss, ``decimated_sndr_loss_db`` (dB)
+     - −0.5 to 1
+     - 0.022
+
+The model bench passes the bits of its −6 dBFS record through the reference and takes the
+SNDR over the band from the last 512 words, which span the same 65,536 clocks as the bits.
+The figures come from ``signoff sim signoff/seiro.toml model --corner tt`` on commit fea17c1
+and again, with ``-j 1``, on commit 32b78a6, which gave the same three figures (model,
+with ``int1_core``, ``ota1`` and ``cmfb`` extracted).
+
+.. image:: plots/decimated_spectrum.png
+   :alt: Spectrum of 512 decimated words for the model's −6 dBFS record, with the band edge
+
+The spectrum of those 512 words, under a Blackman-Harris window, over 0 to 19.5 kHz with the
+9.77 kHz band edge dashed. The grey trace is the modulator's bits over the same 13.1 ms,
+whose bins have the same width. The plot is made by ``doc/plots/decimated_spectrum.py`` from
+the log of ``signoff sim signoff/seiro.toml model --corner tt -j 1`` on commit 32b78a6
+(model, with ``int1_core``, ``ota1`` and ``cmfb`` extracted). The script rebuilds the loop
+from the printed figures, decimates the record with the reference and gets the log's
+85.907 dB.
+
+In ``signoff sim signoff/seiro.toml logic`` on commit fea17c1, ``tb/decimator_tb.sv`` ran
+40,960 bits through the RTL in Icarus and matched all 309 of the reference's words and their
+``valid`` edges, and the reset test found no unknown output while reset was held or after it
+was released. The same commit's flow bench (``signoff sim signoff/seiro.toml flow``) routed
+the decimator after the test logic through the kit's stock OpenROAD flow, timed at the slow
+and fast libraries with a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flow figure
+     - Decimator
+   * - Instances
+     - 4279
+   * - Cell area (µm²)
+     - 74,826
+   * - Die area at 45 % utilisation (µm²)
+     - 186,425
+   * - Worst setup slack, slow and fast (ns)
+     - 29.63
+   * - Worst hold slack (ns)
+     - 0.173
+   * - Violations of every kind
+     - 0
+
+The decimator's flow took 1786 s of CPU and 1002 s of wall time on two cores in that run,
+most of it in detailed routing.
+
 Mismatch
 --------
 
@@ -1236,11 +1524,15 @@ Making the plots
 
 ``make plots`` draws the layout pictures, runs the ``dac`` bench at tt with and without
 its seeds (about 10 CPU seconds), redraws the DAC plot, prints the heat table into
-``build/heat_range.rst`` and redraws the three model plots. These read a model bench log
-given as ``MODEL_RUN``, with its command and commit as ``MODEL_LABEL``. Without
-``MODEL_RUN`` the target runs the model bench at tt itself, which takes about two CPU
-minutes. The model plots take about 3 s, and the script stops if its rebuilt loop does not
-give the log's parameters, its SNDR within 0.5 dB and its settling time. ``make datasheet`` adds the density plot and needs finished loop
-runs at the three corners, given as ``LOOP_RUNS`` with their command and commit as
+``build/heat_range.rst``, redraws the decimator's response and redraws the three model plots
+and the decimated spectrum. The last four read a model bench log given as ``MODEL_RUN``,
+with its command and commit as ``MODEL_LABEL``. Without ``MODEL_RUN`` the target runs the
+model bench at tt itself, which took 375 s of CPU on commit 32b78a6. The model plots take
+about 10 s and the decimated spectrum about 3 s. Both scripts stop if the rebuilt loop does
+not give the log's parameters, its SNDR within 0.5 dB and its settling time, and the
+spectrum's script also stops if the log lacks ``decimated_sndr_db`` or its words do not give
+it within 0.5 dB. ``make datasheet`` adds the density plot and needs finished loop runs
+at the three corners, given as ``LOOP_RUNS`` with their command and commit as
 ``LOOP_LABEL``. Neither target is part of CI, but ``make test`` checks that the heat table
-here is the one that ``doc/plots/heat_range.py`` prints.
+here is the one that ``doc/plots/heat_range.py`` prints, and that the spectrum's script
+decimates the record as the model bench does.

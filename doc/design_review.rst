@@ -186,11 +186,12 @@ is not built yet is named as such and stands in ``signoff/pending``.
        high half must lie from 35 to 55 ns at every corner and crossing, its energy per one-bit
        within 5 % of the bench carrier's, and the model takes its heat from the mode the loop
        uses.
-     - The ``carosc`` bench at every corner in CI, with the rows ``carosc_high_half``,
-       ``carosc_energy_ratio``, ``carosc_extra_transitions`` and ``carosc_cut_doublets``, the
-       ``[[fault]]`` ``carosc_ramp_reset_phase``, whose carrier stays high for 90 ns, and the
-       ``model`` bench, whose ``dac_tran`` run uses carosc's carrier. ``make crossings`` runs
-       the bench at the four crossings.
+     - The ``carosc`` bench at tt, ss_cold and ff_hot in CI, with the rows
+       ``carosc_high_half``, ``carosc_energy_ratio``, ``carosc_extra_transitions`` and
+       ``carosc_cut_doublets``; ``tests/test_carrier.py`` for the window counts that its post
+       script takes; the ``[[fault]]`` ``carosc_ramp_reset_phase``, whose carrier stays high for
+       90 ns; and the ``model`` bench, whose ``dac_tran`` run uses carosc's carrier. ``make
+       crossings`` runs the bench at the four crossings.
    * - 17
      - A sinc³ filter straight down by 256 does not deliver the 9.77 kHz band. Its output rate
        of 19.53 kS/s leaves no transition band, it is 11.8 dB down at the band edge, and a
@@ -200,8 +201,14 @@ is not built yet is named as such and stands in ``signoff/pending``.
      - A sinc³ stage by 64 (0.67 dB droop at 9.77 kHz), then a symmetric FIR by 2 to 39.06 kS/s
        that corrects the droop and rejects 29.3 kHz and up. Known answers at 1, 9 and 30 kHz,
        and the decimated SNDR judged over the whole band.
-     - Not built yet: ``rtl/decimator.sv``, its reference, benches and flow stand in
-       ``signoff/pending``.
+     - ``tests/test_decimator.py`` in ``make test``, with the reference's known answers at
+       1, 9 and 30 kHz and the RTL's taps against the reference's; the decimator's Icarus bench
+       ``tb/decimator_tb.sv`` and its reset test ``tb/decimator_reset_tb.sv`` in the ``logic``
+       bench in CI (rows ``logic_bench`` and ``logic_reset``); its flow in the ``flow`` bench
+       (rows ``flow_violations`` and ``flow_slack``); the ``model`` bench's row
+       ``decimated_sndr`` at every corner; and the ``[[fault]]``
+       ``decimator_comb_delay_own_output``, which fails ``logic_bench``. The rejection near
+       78.125 kHz, where only the sinc³ stage acts, stands in ``signoff/pending``.
    * - 18
      - The noise target did not match the SNDR and power targets. 24 µV at ff_hot gives about
        83.1 dB on the model, short of the 84 dB aimed for there, and 3 mW at 85.0 dB would lower

@@ -25,6 +25,15 @@ bias block at each rise of phi2 and falls once when the ramp trips, or from the 
 pin while `carrier_ext` is high. The mode is latched while phi2 is low, so a change never
 cuts a window's doublet.
 
+Two pieces of synthesisable SystemVerilog in `rtl/` go beside the macro in the chip's 1.2 V
+domain, on a core-level copy of the modulator clock. The decimation filter
+(`rtl/decimator.sv`) turns `bs_core` into 20-bit words at 39.06 kS/s, flat over the whole
+band: a sinc³ stage by 64, then a 19-tap FIR by 2 that corrects the sinc³ droop and rejects
+29.3 kHz and up. The production self-test (`rtl/bist.sv`) steps the working-point input and
+checks the shift of the ones-density. The decimator's every word is fixed by a bit-true
+Python reference (`seiro/decimator.py`), and both blocks have self-checking Icarus
+testbenches, a reset test and a run through the kit's stock OpenROAD flow.
+
 Every block is a hand-written SPICE subcircuit in `ip/`, with the reason for each size
 beside the device. Only kit devices are used: sg13_hv MOS, `cap_cmim` units of 125 fF
 (each matched unit a separate instance) and `rppd` poly resistors. The integrators are

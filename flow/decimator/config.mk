@@ -7,6 +7,9 @@ export VERILOG_FILES = $(SEIRO_ROOT)/rtl/decimator.sv
 export SDC_FILE = $(SEIRO_ROOT)/flow/decimator/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# area mapping, because the BIST clock leaves about 30 ns of setup slack
+export ABC_AREA = 1
+
 # timing and repair at both corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib

@@ -576,9 +576,23 @@ Decimator flow of 30 CPU minutes, against about one planned
    30 % utilisation and a placement density of 0.5, without the repair after global
    routing, still began with 1,319 violations and spent 5.4 CPU minutes on the first pass
    against 6.1, so it was stopped there.
-   Fix: none yet. The flow stays at 45 % and 0.65, and the bench's time limit is 45
-   minutes. The delay line and the enable multiplexers in front of its registers (the kit
-   has no enable flip-flop) hold about half of the decimator's cells' area.
+   Fix: none in the flow's settings, which stay at 45 % and 0.65. The delay line and the
+   enable multiplexers in front of its registers (the kit has no enable flip-flop) held
+   about half of the decimator's cells' area, so the design was made smaller (next entry).
+
+Decimator of 74,826 µm², most of it the delay line and its multiplexers
+   Cause: the first design kept the 19 words of the FIR's line in parallel registers, each
+   flip-flop behind an enable multiplexer, and read the pairs through two 19-to-1
+   multiplexers and a barrel shifter. Routed, it had 4,279 instances and 74,826 µm², and
+   its flow took 1786 s of CPU (commit fea17c1).
+   Fix: the comb delays and the line are bit-serial rings that shift every clock, one turn
+   of them a sinc word runs the comb, moves the line on and sums the taps a bit a clock
+   into an 18-bit sum, and synthesis maps for area. Every word and valid edge is
+   unchanged. At commit a082f65 the flow gave 1950 instances and 42,983 µm², and took
+   573 s of CPU (375 s wall), 369 s of it in detailed routing, whose first pass began with
+   346 violations. A turn and its wait must end before the word is due, so SINC_FACTOR is now
+   64 or 128. The flip-flops are now 73 % of the synthesised area, and 342 of the 554 hold
+   the line.
 
 The decimator bench did not compile (bench)
    Cause: a loop variable was named ``edge``, which is a keyword of SystemVerilog, and

@@ -205,14 +205,30 @@ the band. We did not take sinc³ straight down by 256: at 19.53 kS/s it leaves n
 transition band, it is 3 dB down at 5.1 kHz and 11.8 dB down at the band edge, and a
 10.5 kHz tone folds to 9 kHz only 4 dB below a real one.
 
-After every second sinc word the FIR adds the sum of each symmetric pair of taps, shifted
-to each set bit of the pair's coefficient, one term a clock. The ten coefficients hold 49
-set bits, so a word takes 49 clocks and needs no multiplier. The sum is kept in full
-precision (37 bits), so the only rounding is that of the word. The taps sum to 2^15, and a
-steady ones-density d gives exactly 2^18·(2d − 1): all ones give +262144 and all zeros
-−262144. No bitstream can drive the sum past 1.56 times full scale, which the word holds.
-Rounding the word adds noise 113 dB under a −6 dBFS sine in the band (measured in
-``tests/test_decimator.py``), 27 dB under the modulator's own noise at tt.
+The comb delays and the FIR's delay line are bit-serial. Each word sits in a ring of 19
+flip-flops that shifts every clock, so no register needs an enable multiplexer and no word
+needs a read multiplexer. A counter of 19 clocks runs beside the rings, and every ring shows
+bit 0 of its word while the counter is at zero. At each sinc word the third integrator is
+held in a capture register until the counter comes round to zero (at most 18 clocks), and
+then the rings make one turn of 19 clocks, LSB first. In that turn the comb subtracts
+serially, each ring of the line takes the bits of the ring before it, and the newest word
+goes from the comb straight into the FIR, so the line keeps only 18 words. The words are
+stored without the mid-scale offset (0 to 2^18), and the offset is taken off the sum once.
+
+In the same turn nine serial adders form the sums of the symmetric pairs of taps. Each
+clock, the coefficients whose pair sum has a 1 in that bit (and the centre tap's, if the
+centre word has) are added into an 18-bit sum that shifts right by one bit a clock, and one
+more clock takes the pair sums' carries. After every second sinc word the word is taken from
+that sum and the bits it shifted out. The rounding and the mid-scale offset enter the sum as
+two more terms, so the result is exact and the only rounding is that of the word. For
+example, at a steady density of one half every stored word is 2^17, and the turn sums
+2^17·2^15 + 2^13 − 2^32, which gives the word 0. The word is registered 50 clocks after its sinc
+word, as in the reference, which keeps the latency of the first design (a clock for each of
+the taps' 49 set bits, and one to round). The taps sum to 2^15, and a steady ones-density d
+gives exactly 2^18·(2d − 1): all ones give +262144 and all zeros −262144. No bitstream can
+drive the sum past 1.56 times full scale, which the word holds. Rounding the word adds noise
+113 dB under a −6 dBFS sine in the band (measured in ``tests/test_decimator.py``), 27 dB
+under the modulator's own noise at tt.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +260,8 @@ Rounding the word adds noise 113 dB under a −6 dBFS sine in the band (measured
      - Range
    * - SINC_FACTOR
      - 64
-     - a power of two from 64, so that the 49 clocks of a word fit between sinc words
+     - 64 or 128, so that the wait for the rings and their turn of 3·log2 SINC_FACTOR + 2
+       clocks end before the word is due, 50 clocks after its sinc word
    * - FIR_FACTOR
      - 2
      - 1 and up
@@ -335,37 +352,50 @@ word fails there until the files are written again. The planted fault
 ``tests/faults/decimator_comb_delay_own_output.patch`` feeds the third comb's delay
 register from the comb's own output.
 
-The figures below come from runs on commit fea17c1. ``signoff sim signoff/seiro.toml logic``
-matched all 309 words with no unknown output. With the planted fault applied to a copy,
-the same bench counted 302 failed words and the row ``logic_bench`` failed.
+The logic and flow figures below come from runs on commit a082f65.
+``signoff sim signoff/seiro.toml logic`` matched all 309 words with no unknown output. With
+the planted fault applied to a copy, ``benches/logic.py`` counted 302 failed words there.
+The model figures come from commit fea17c1, and the reference has not changed since.
 ``signoff sim signoff/seiro.toml model --corner tt`` (int1_core, ota1 and cmfb extracted)
-gave ``sndr_db`` 85.930 dB and ``decimated_sndr_db`` 85.907 dB, a loss of 0.022 dB. The
-flow routed the decimator with no violation, as in the table. It took 1786 s of CPU and
-1002 s of wall time on two cores, 19 CPU minutes of it in detailed routing (Design
-failures, Decimation filter), against 237 s of CPU for the BIST in the same run.
+gave ``sndr_db`` 85.930 dB and ``decimated_sndr_db`` 85.907 dB, a loss of 0.022 dB.
+
+``signoff sim signoff/seiro.toml flow`` routed the decimator with no violation. It took 573
+s of CPU and 375 s of wall time on two cores, 369 s of CPU of it in detailed routing,
+against 259 s of CPU for the BIST in the same run. Synthesis maps the decimator for area
+(``ABC_AREA`` in its flow configuration), which leaves more than 29 ns of setup slack, and
+gave 37,409 µm², 73 % of it flip-flops. The first design, with the line in parallel
+registers, took 1786 s of CPU and 1002 s of wall time at commit fea17c1 (Design failures,
+Decimation filter), and its figures are kept in the table.
 
 .. list-table::
    :header-rows: 1
 
    * - Flow figure
      - Decimator
+     - First design (fea17c1)
      - BIST
    * - instances
+     - 1950
      - 4279
      -
    * - cell area (µm²)
+     - 42,983
      - 74,826
      - 5,666
    * - die area, at 45 % and 35 % utilisation (µm²)
+     - 104,539
      - 186,425
      - 24,761
    * - worst setup slack, slow and fast with 5 % derate (ns)
+     - 29.58
      - 29.63
      - 27.18
    * - worst hold slack (ns)
+     - 0.098
      - 0.173
      - 0.124
    * - violations of every kind
+     - 0
      - 0
      - 0
 

@@ -1089,7 +1089,7 @@ a clock, so a word takes 49 clocks and no multiplier is needed.
      - Range
    * - SINC_FACTOR
      - 64
-     - a power of two from 64, so that the 49 clocks of a word fit between sinc words
+     - 64 or 128, so that the rings' turn and the FIR's sum fit between sinc words
    * - FIR_FACTOR
      - 2
      - 1 and up
@@ -1186,12 +1186,13 @@ the log of ``signoff sim signoff/seiro.toml model --corner tt -j 1`` on commit 3
 from the printed figures, decimates the record with the reference and gets the log's
 85.907 dB.
 
-In ``signoff sim signoff/seiro.toml logic`` on commit fea17c1, ``tb/decimator_tb.sv`` ran
+In ``signoff sim signoff/seiro.toml logic`` on commit a082f65, ``tb/decimator_tb.sv`` ran
 40,960 bits through the RTL in Icarus and matched all 309 of the reference's words and their
 ``valid`` edges, and the reset test found no unknown output while reset was held or after it
 was released. The same commit's flow bench (``signoff sim signoff/seiro.toml flow``) routed
 the decimator after the test logic through the kit's stock OpenROAD flow, timed at the slow
-and fast libraries with a 5 % derate.
+and fast libraries with a 5 % derate. The filter keeps its line and comb delays in rings of
+flip-flops that turn once for each sinc word, so no register needs an enable multiplexer.
 
 .. list-table::
    :header-rows: 1
@@ -1199,20 +1200,19 @@ and fast libraries with a 5 % derate.
    * - Flow figure
      - Decimator
    * - Instances
-     - 4279
+     - 1950
    * - Cell area (µm²)
-     - 74,826
+     - 42,983
    * - Die area at 45 % utilisation (µm²)
-     - 186,425
+     - 104,539
    * - Worst setup slack, slow and fast (ns)
-     - 29.63
+     - 29.58
    * - Worst hold slack (ns)
-     - 0.173
+     - 0.098
    * - Violations of every kind
      - 0
 
-The decimator's flow took 1786 s of CPU and 1002 s of wall time on two cores in that run,
-most of it in detailed routing.
+The decimator's flow took 573 s of CPU and 375 s of wall time on two cores in that run.
 
 Mismatch
 --------

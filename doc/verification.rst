@@ -280,6 +280,11 @@ passband, and it rejects the edges of the first of them (68.4 and 87.9 kHz) by 5
 The modulator's shaped noise there costs the decimated SNDR nothing measurable, but a tone
 from outside at those frequencies would fold into the band 50.7 dB down.
 
+The decimator does not ride in run E of the loop bench. Its first word comes at clock 1458,
+and no setting of its factors brings it inside run E's 216 clocks, because the FIR needs 22
+sinc words of at least 64 clocks each before its first word. Its words are therefore checked against the reference in Icarus only,
+on a bitstream that the model wrote.
+
 .. list-table::
    :header-rows: 1
 

@@ -16,19 +16,15 @@ WORD_CLOCKS = dec.SINC_FACTOR * dec.FIR_FACTOR
 OUTPUT_RATE = dec.CLOCK / WORD_CLOCKS
 
 
+# the case generator's ideal loops serve the tests too
+_spec = importlib.util.spec_from_file_location("decimator_bitstream", CASES / "decimator_bitstream.py")
+generator = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(generator)
+first_order = generator.first_order
+
+
 def second_order(x):
-    ideal = model.ideal_integrator()
-    bits, _, _ = model.modulate(np.asarray(x, dtype=float), np.zeros(len(x)), 0.0, 0.0, 0, ideal, ideal, np.zeros(2))
-    return bits.astype(np.int64)
-
-
-def first_order(x):
-    bits = np.empty(len(x), dtype=np.int64)
-    state = 0.0
-    for n, value in enumerate(x):
-        bits[n] = 1 if state >= 0 else 0
-        state += value - (2 * bits[n] - 1)
-    return bits
+    return generator.second_order(np.asarray(x, dtype=float) / model.VREF)
 
 
 def tone_amplitude(words, cycles):
@@ -198,9 +194,6 @@ def test_rounding_noise_20_db_under_the_modulator():
 
 
 def test_case_files_are_the_generator_output(tmp_path):
-    spec = importlib.util.spec_from_file_location("decimator_bitstream", CASES / "decimator_bitstream.py")
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
     generator.write(tmp_path)
     for name in (generator.BITS_NAME, generator.WORDS_NAME):
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), f"{name} is stale; run its generator"

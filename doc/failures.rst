@@ -480,7 +480,10 @@ Run C at ss_cold stopped in the CI run of commit c661ecd
    without its pauses ran past 18 µs, and so did one with Sparse in place of KLU, but their
    time points left the stopping run's at 4.0 µs (the first resume) and at 0.71 µs (round-off
    of the other solver), so neither shows a fix. The deck's note that a resume keeps every
-   time point was wrong and has been corrected. The stop stays open in ``signoff/pending``.
+   time point was wrong and has been corrected. In the clean-clone CI run of commit 8f47eb6,
+   with carosc in the circuit and so with other time points, all 15 runs finished at the
+   deck's own options. The cause is not found, so the stop stays open in
+   ``signoff/pending``.
 
 Benches
 -------

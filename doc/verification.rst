@@ -113,7 +113,8 @@ through ngspice's d_cosim with Icarus, with one segment of 32 settling and 64 co
 a side (see Test logic below). The bench pixel is the plan's: R_B = 100 kΩ at 300 K with a TCR of
 −2 %/K, 5e-8 W/K and 7 ms, 0.5 pF on its node, fed through 10 pF.
 
-``make loop``, ``cpu``, ``blocks``, ``crossings``, ``mismatch``, ``plots`` and ``datasheet`` is part of CI.
+None of ``make loop``, ``cpu``, ``blocks``, ``crossings``, ``mismatch``, ``plots`` and
+``datasheet`` is part of CI.
 
 ``make loop`` runs the loop bench at tt through ``signoff sim`` and follows the bench's log
 while its five runs go. The log first names the deck's options, then gives a line for each
@@ -564,8 +565,10 @@ cost is the trip breakpoints and the extra activity at each trip and reset, and 
 the 28 devices that carosc, its level shifter and the bias output add, which are evaluated
 in every iteration, so the runs in pin mode pay that part too. At ss_cold and ff_hot the
 ``cpu`` bench cost 5.73 and 6.00 s a clock on commit 8435813, made side by side, and neither
-run stopped at the trip. These are 20-clock runs only. The whole loop bench has not been run
-with carosc yet.
+run stopped at the trip. In the clean-clone CI run of commit 8f47eb6 the whole loop bench ran
+at the three corners with carosc, and runs A and B cost 4.82 and 4.79 s of CPU a clock at
+tt, 4.70 and 4.64 s at ss_cold and 4.68 and 4.60 s at ff_hot, against 3.34 to 3.53 s for runs
+C and D. No run stopped, at the trip or anywhere else.
 
 OTAs
 ----
@@ -903,6 +906,13 @@ its time scaled to 3.2 s of CPU a clock must stay under 80 minutes.
      - Where
      - Wall time
      - Notes
+   * - 8f47eb6
+     - clean clone, 8 cores
+     - 4232 s
+     - run C at tt 3.47 s of CPU a clock, 65 minutes scaled to 3.2 s a clock; loop bench about
+       2800 s at each corner, set by runs A and B with carosc's carrier at 4.6 to 4.8 s of CPU a
+       clock; no run made again; the flow bench 230 s of CPU for the test logic and 476 s for
+       the decimator
    * - c661ecd
      - clean clone, 8 cores
      - 4331 s

@@ -71,11 +71,12 @@ drawing.
 
 Figures at the three corners of the specification (tt: 3.3 V, 27 °C; ss_cold: 3.0 V,
 −40 °C; ff_hot: 3.6 V, 85 °C), read from the reports and run logs of `.ci/run` on a clean
-clone of commit c661ecd, which started at 16:32 on 2026-12-21 and ended in SIGNOFF PASS on
-all four configurations. Later commits change only documents and `signoff/pending`. Every
-row's bench simulates `int1_core`, `ota1` and `cmfb` from their extracted layouts and the
-other blocks from the schematic, except `dac_dnl`, whose bench holds only the heat DAC,
-which is not drawn (signoff's value table marks such mixed runs "schematic"). The `sndr`
+clone of commit 8f47eb6, which started at 21:15 on 2026-12-21 and ended in SIGNOFF PASS on
+all four configurations. Later commits change only documents, `signoff/pending` and one
+test file, whose tests `make test` passed. Every row's bench simulates `int1_core`, `ota1`
+and `cmfb` from their extracted layouts and the other blocks from the schematic, except
+`dac_dnl` and the `carosc` rows, whose benches hold only undrawn blocks (signoff's value
+table marks such mixed runs "schematic"). The `sndr`
 and settling rows come from the behavioural model, with block figures that the `model`
 bench simulated at the same corner on those netlists, and the logic and flow rows from
 Icarus and the stock OpenROAD flow. Rows with samples give the worst of 20 fixed mismatch
@@ -92,36 +93,42 @@ seeds. The margin is the distance from the worst corner to the limit.
 | stability_int2_cm (°) | ≥ 45 | 78.4 | 78.1 | 78.9 | 33.1 |
 | swdrv_test_step_fast_low_supply (errors, ff_hot at 3.0 V) | 0 | | | 0 | met |
 | test_step, density shift | 0.125 ± 0.02 | 0.125 | 0.125 | 0.125 | 0.020 |
-| function, density error | ≤ 0.02 | 0 | 0 | 0 | 0.020 |
-| heat, mismatch per one-bit (%) | ≤ 5 | 0.135 | 0.154 | 0.111 | 4.85 |
-| power (mW, limit at tt only) | ≤ 5 | 2.51 | 2.23 | 2.79 | 2.49 at tt |
-| startup (µs) | ≤ 5 | 1.59 | 1.59 | 1.79 | 3.2 |
+| function, density error | ≤ 0.02 | 0.0039 | 0 | 0 | 0.016 |
+| heat, mismatch per one-bit (%) | ≤ 5 | 0.123 | 0.146 | 0.103 | 4.85 |
+| power (mW, limit at tt only) | ≤ 5 | 2.51 | 2.22 | 2.80 | 2.49 at tt |
+| startup (µs) | ≤ 5 | 1.59 | 1.79 | 1.59 | 3.2 |
 | sndr, model at −6 dBFS (dB) | ≥ 80 | 85.93 | 87.19 | 84.52 | 4.52 |
 | model_agreement, model against transistors (density) | ≤ 0.01 | 0 | 0.0039 | 0.0039 | 0.0061 |
 | bist_counts_on_transistors, run E count errors (own row) | 0 | 0 | 0 | 0 | met |
+| carosc_high_half, on-chip carrier (ns, own row, schematic) | 35 to 55 | 47.3 | 45.7 | 47.8 | 7.2 |
+| carosc_energy_ratio, heat per one-bit against the pin's carrier (own row, schematic) | 0.95 to 1.05 | 1.0088 | 1.0089 | 1.0088 | 0.041 |
+| carosc_extra_transitions, windows with more than one fall (own row) | 0 | 0 | 0 | 0 | met |
+| carosc_cut_doublets, windows cut by a mode change (own row) | 0 | 0 | 0 | 0 | met |
+| decimated_sndr, SNDR lost by decimation (dB, own row, model) | −0.5 to 1 | 0.022 | 0.015 | 0.065 | 0.515 |
 | logic_bench, failed cases (Icarus) | 0 | 0 | | | met |
 | logic_reset, unknown outputs (Icarus) | 0 | 0 | | | met |
 | flow_violations (OpenROAD) | 0 | 0 | | | met |
-| flow_slack, worst of setup and hold at slow and fast (ns) | ≥ 0 | 0.124 | | | 0.124 |
+| flow_slack, worst of setup and hold at slow and fast (ns) | ≥ 0 | 0.098 | | | 0.098 |
 | sndr_stretch, model (dB, stretch) | ≥ 86 | 85.93 | 87.19 | 84.52 | met at ss_cold, missed by 0.07 dB at tt |
-| settling_stretch, model, 1 µW step to 5 % (ms, stretch) | ≤ 1 | 0.832 | 0.741 | 0.948 | 0.052 |
+| settling_stretch, model, 1 µW step to 5 % (ms, stretch) | ≤ 1 | 0.826 | 0.734 | 0.941 | 0.059 |
 
-The loop's ones counts over the 256 counted clocks were 160, 192, 64 and 192 in runs A to D
-at every corner, exactly the ideal counts. The heat per one-bit was 370, 417 and 321 fJ,
-and int1's settled peak 0.619, 0.635 and 0.685 V per side at tt, ss_cold and ff_hot. The
-model, started from each run's integrator states at the first counted clock, counted the
-same ones at tt and one count apart at ss_cold and ff_hot, so `density_gap` is at most one
-count in 256. In run E the test logic counted 41, 39 and 40 ones on the base side and 48 on
-the step side at tt, ss_cold and ff_hot, the same as `bs` over the same clocks, and raised
-`pass`. At 64 counted clocks a side its window is 7 to 9, so the differences of 7 and 9 at
-tt and ss_cold sit on its edges. The row judges the counts against `bs`, not the flag. Of the 15
-loop runs, run C at ss_cold stopped once with 'timestep too small' at 17.514 µs and was
-made again at its own options with a 4 ns maximum step (Design failures, Whole circuit).
+Runs A and B of the loop take their carrier from `carosc`, and runs C to E hold it static
+from the pin. The loop's ones counts over the 256 counted clocks were 160, 192, 64 and 192
+in runs A to D, exactly the ideal counts, except run D at tt, which counted 193. The heat
+per one-bit was 367, 412 and 319 fJ, and int1's settled peak 0.688, 0.682 and 0.691 V per
+side at tt, ss_cold and ff_hot. The model, started from each run's integrator states at the
+first counted clock, counted the same ones at tt and one count apart at ss_cold and ff_hot,
+so `density_gap` is at most one count in 256. In run E the test logic counted 40 ones on
+the base side and 48 on the step side at every corner, the same as `bs` over the same
+clocks, and raised `pass`. The row judges the counts against `bs`, not the flag. All 15
+loop runs finished at the deck's own options, with no rerun (`loop_retries = 0`).
 
 The planted faults of `signoff/seiro.toml` were each caught in the same run: the heat DAC's
 bit-2 cell left out gave a DNL of 1.11 to 1.18 LSB on every seed and corner, OTA1's
-cascode bias diode drawn 20 µm long cut the model's SNDR to 15.5 to 35.0 dB, and the test
-logic's lower bound rounded down failed two cases of the logic bench.
+cascode bias diode drawn 20 µm long cut the model's SNDR to 15.5 to 35.0 dB, the test
+logic's lower bound rounded down failed two cases of the logic bench, a comb delay of the
+decimator loaded from its own output gave 302 wrong words, and carosc's ramp reset on p2 in
+place of p2b gave a 90 ns high half at every corner.
 
 ### Noise margin
 
@@ -154,9 +161,9 @@ missed at tt by 0.07 dB, less than the 0.6 dB spread of one seeded record, and i
 OTA1 now slews at 44.0, 41.4 and 46.9 V/µs with its real load, above 40 V/µs at every
 corner.
 
-The drawn leaves' own configurations judged DRC, LVS and the rows below in the same CI
-run. The offset row of `signoff/int1_core.toml` is nominal (no mismatch samples), on the
-extracted core alone, and its planted fault (the p side's sampling top plate jp routed
+The drawn leaves' own configurations judged DRC, LVS and the rows below in the clean-clone
+CI run of commit 8f47eb6, which gave the same figures as that of commit c661ecd. The offset
+row of `signoff/int1_core.toml` is nominal (no mismatch samples), on the extracted core alone, and its planted fault (the p side's sampling top plate jp routed
 on Metal4 along the phi1 line, about 1 fF) must fail it.
 
 | Leaf | Area (µm²) | Wiring (fF) | DRC | LVS | Own row | Limit | tt | ss_cold | ff_hot |
@@ -218,17 +225,18 @@ LVS, extraction and each leaf's own row), then `seiro` (every row of the specifi
 the three corners, 20 mismatch seeds for the offset and the DAC DNL, the model, the test
 logic and its flow, and the planted faults). It passes with an empty HOME.
 
-The clean-clone run of commit c661ecd, started at 16:32 on 2026-12-21 with
-`git clone /work/main /work/ci_clone && env HOME= CI=true bash .ci/run`, took 4331 s
-(72 minutes) on this project's 8-core machine, from `.ci/run` to its last line,
+The clean-clone run of commit 8f47eb6, started at 21:15 on 2026-12-21 with
+`git clone /work/main /work/ci_clone3 && env HOME= CI=true bash .ci/run`, took 4232 s
+(71 minutes) on this project's 8-core machine, from `.ci/run` to its last line,
 `SIGNOFF PASS seiro: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
-goals`. In that run a clock of loop run C at tt cost 3.54 s of CPU, so this machine is of
+goals`. In that run a clock of loop run C at tt cost 3.47 s of CPU, so this machine is of
 the slow kind, and scaled to 3.2 s a clock the run takes 65 minutes, under the 80 minutes
 that CI may take there and the hard limit of 120. A later session's machine may be about
-three times faster. `make test` (67 tests) and the three leaves' own configurations took
-about 10 minutes, and the `seiro` configuration the rest. signoff counted 3662 s for its
-rows, most of them the 20 offset seeds at each corner (about 9 minutes at the start) and
-then the loop bench at its three corners side by side (2517, 2647 and 2522 s of wall time
-at tt, ss_cold and ff_hot), and 338 s for its faults, which partly overlap the rows. The
-loop bench's own time limit is 90 minutes. The verification document keeps the earlier
-runs' times.
+three times faster. `make test` (89 tests) and the three leaves' own configurations took
+about 14 minutes, and the `seiro` configuration the rest. signoff counted 3519 s for its
+rows, most of them the 20 offset seeds at each corner at the start and then the loop bench
+at its three corners side by side (about 2800 s of wall time at each corner), and 437 s for
+its faults. Runs A and B, which carry `carosc`'s carrier, cost 4.6 to 4.8 s of CPU a clock
+and set the loop's wall time, against 3.3 to 3.5 s for runs C and D. The flow bench routed
+the test logic in 230 s and the decimator in 476 s of CPU. The loop bench's own time limit
+is 90 minutes. The verification document keeps the earlier runs' times.

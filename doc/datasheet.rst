@@ -226,10 +226,11 @@ Results
 -------
 
 The rows below are the specification's, judged by ``signoff run signoff/seiro.toml`` in
-the clean-clone CI run (``.ci/run``) of commit c661ecd, which carries the redesigned first
-integrator (Noise before and after the redesign, below). Every configuration of that run
-ended in SIGNOFF PASS. Its spec check passed all 21 rows of ``seiro``, and the stretch rows
-are reported beside them without being judged. Rows with mismatch give the worst of 20
+the clean-clone CI run (``.ci/run``) of commit 8f47eb6, which carries the redesigned first
+integrator (Noise before and after the redesign, below), the on-chip carrier and the
+decimation filter. Every configuration of that run ended in SIGNOFF PASS. Its spec check
+passed all 26 rows of ``seiro``, and the stretch rows are reported beside them without
+being judged. Rows with mismatch give the worst of 20
 fixed seeds.
 Source says which netlists the bench simulated. "Extracted" means that ``int1_core``,
 ``ota1`` and ``cmfb`` came from their capacitance-only extraction and every other block
@@ -284,27 +285,27 @@ simulated on the extracted netlists at the same corner.
      - extracted
    * - Ones-density error, worst of runs A, C and D
      - ≤ 0.02
-     - 0
+     - 0.0039
      - 0
      - 0
      - extracted
    * - Heat per one-bit, difference between runs A and B (%)
      - ≤ 5
-     - 0.135
-     - 0.154
-     - 0.111
+     - 0.123
+     - 0.146
+     - 0.103
      - extracted
    * - Power, all supplies less the heat into the pixel (mW)
      - ≤ 5 at tt
      - 2.51
-     - 2.23
-     - 2.79
+     - 2.22
+     - 2.80
      - extracted
    * - Start-up from the supply ramp (µs)
      - ≤ 5
      - 1.59
-     - 1.59
      - 1.79
+     - 1.59
      - extracted
    * - SNDR at −6 dBFS (dB)
      - ≥ 80
@@ -320,9 +321,9 @@ simulated on the extracted netlists at the same corner.
      - model, met at ss_cold only
    * - Closed-loop 5% settling for a 1 µW step, stretch (ms)
      - ≤ 1
-     - 0.832
-     - 0.741
-     - 0.948
+     - 0.826
+     - 0.734
+     - 0.941
      - model
    * - Model against transistor density, worst of runs A, C and D
      - ≤ 0.01
@@ -342,12 +343,36 @@ simulated on the extracted netlists at the same corner.
      -
      -
      - Icarus
-   * - Test logic flow violations, worst slack (ns)
+   * - Test logic and decimator flow violations, worst slack (ns)
      - 0, ≥ 0
-     - 0, 0.124
+     - 0, 0.098
      -
      -
      - OpenROAD
+   * - On-chip carrier high half (ns)
+     - 35 to 55
+     - 47.3
+     - 45.7
+     - 47.8
+     - schematic
+   * - On-chip carrier heat per one-bit against the pin's carrier
+     - 0.95 to 1.05
+     - 1.0088
+     - 1.0089
+     - 1.0088
+     - schematic
+   * - On-chip carrier windows with a second fall, windows cut by a mode change
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - schematic
+   * - SNDR lost by decimation at −6 dBFS (dB)
+     - −0.5 to 1
+     - 0.022
+     - 0.015
+     - 0.065
+     - model
 
 The switch drivers' retimed test step also passed its own row at fast MOS, 85 °C and
 3.0 V with no wrong edge. The model's SNDR at −6 dBFS, its closed-loop settling and its
@@ -355,7 +380,8 @@ agreement with the transistor densities are given under Behavioural model, and t
 logic's figures under Test logic, each with its own run.
 
 The loop bench counts ones over 256 clocks after 12 start-up clocks and 32 settling clocks,
-from a supply ramp of 1 µs, in four runs of 300 clocks.
+from a supply ramp of 1 µs, in four runs of 300 clocks. Runs A and B take their carrier
+from ``carosc``, and runs C and D hold it static.
 
 .. list-table::
    :header-rows: 1
@@ -397,22 +423,21 @@ from a supply ramp of 1 µs, in four runs of 300 clocks.
      - +0.8 V
      - low
      - 192
-     - 192
+     - 193
      - 192
      - 192
 
-Every run gave the ideal count at every corner. At ss_cold run C stopped once with
-"timestep too small" and was made again at its own options with a 4 ns maximum step, which
-ran to the end (``loop_retries`` 1). Every other run finished at the deck's own options.
-In the same runs the heat per one-bit at the full word was 370, 417 and 321 fJ at tt,
-ss_cold and ff_hot with R_B near 100 kΩ, and the first integrator's settled peak was 0.619,
-0.635 and 0.685 V per side from vcm.
+Every run gave the ideal count at every corner except run D at tt, one count over, and
+every run finished at the deck's own options (``loop_retries`` 0). In the same runs the heat
+per one-bit at the full word, with the on-chip carrier, was 367, 412 and 319 fJ at tt,
+ss_cold and ff_hot with R_B near 100 kΩ, and the first integrator's settled peak was 0.688,
+0.682 and 0.691 V per side from vcm.
 
 .. image:: plots/loop_density.png
    :alt: Ones-density of runs A to D at three corners beside the ideal line
 
 The plot is made by ``doc/plots/loop_density.py`` from the loop logs of the clean-clone CI
-run of commit c661ecd (extracted). Runs B and D share one effective input (+0.5 V), B
+run of commit 8f47eb6 (extracted). Runs B and D share one effective input (+0.5 V), B
 through the test step and D through the working point.
 
 Noise before and after the redesign

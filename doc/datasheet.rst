@@ -682,9 +682,8 @@ supply no longer makes up for the capacitor.
 
 Runs A and B of the loop bench hold ``carrier_ext`` low and take their heat from carosc.
 Runs C, D and E hold it high with the ``carrier`` pin at 0, so they carry no carrier. The
-loop figures under Results come from the clean-clone CI run of commit c661ecd, which
-predates carosc, and runs A and B there took the 45 ns bench carrier at the pin. The whole
-loop bench has not been run with carosc yet.
+loop figures under Results come from the clean-clone CI run of commit 8f47eb6, whose runs A
+and B ran with carosc at every corner, and the heat and power rows judge it there.
 
 The behavioural model takes its heat per one-bit from ``benches/dac_tran.sp``, which now
 drives the heat DAC from carosc in on-chip mode. At tt the model bench gave 407.86 fJ

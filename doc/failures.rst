@@ -653,6 +653,16 @@ Decimator of 74,826 µm², most of it the delay line and its multiplexers
    64 or 128. The flip-flops are now 73 % of the synthesised area, and 342 of the 554 hold
    the line.
 
+Flow bench past its time limit in CI
+   Cause: after the smaller decimator the bench's limit was cut from 45 to 20 minutes, from
+   a run of about 10 minutes with the machine otherwise quiet. In CI the flow shares the
+   eight cores with the loop's fifteen runs. It took 18 minutes in the clean-clone run of
+   commit 8f47eb6, and in that of commit f6ff7f4 it had not finished after 20, so
+   ``flow_violations`` and ``flow_slack`` gave no value and the run ended in error.
+   Fix: the limit is 45 minutes again. The flow's own work did not change: alone, on commit
+   f6ff7f4 (``signoff sim signoff/seiro.toml flow``), the decimator took 476 s of CPU, as in
+   the CI run of commit 8f47eb6. No CI run has been made with the 45-minute limit yet.
+
 The decimator bench did not compile (bench)
    Cause: a loop variable was named ``edge``, which is a keyword of SystemVerilog, and
    Icarus reported a chain of syntax errors.

@@ -906,6 +906,12 @@ its time scaled to 3.2 s of CPU a clock must stay under 80 minutes.
      - Where
      - Wall time
      - Notes
+   * - f6ff7f4
+     - clean clone, 8 cores
+     - 4245 s
+     - SIGNOFF FAIL: the flow bench passed its 20-minute limit beside the loop, and the two flow
+       rows gave no value; run C at tt 3.54 s of CPU a clock, 64 minutes scaled to 3.2 s a
+       clock; loop bench about 2830 s at each corner; no run made again
    * - 8f47eb6
      - clean clone, 8 cores
      - 4232 s

@@ -72,8 +72,9 @@ drawing.
 Figures at the three corners of the specification (tt: 3.3 V, 27 °C; ss_cold: 3.0 V,
 −40 °C; ff_hot: 3.6 V, 85 °C), read from the reports and run logs of `.ci/run` on a clean
 clone of commit 8f47eb6, which started at 21:15 on 2026-12-21 and ended in SIGNOFF PASS on
-all four configurations. Later commits change only documents, `signoff/pending` and one
-test file, whose tests `make test` passed. Every row's bench simulates `int1_core`, `ota1`
+all four configurations. Later commits change documents, `signoff/pending`, one test
+file, the flow's shared settings and the flow bench's time limit (Continuous integration,
+below). Every row's bench simulates `int1_core`, `ota1`
 and `cmfb` from their extracted layouts and the other blocks from the schematic, except
 `dac_dnl` and the `carosc` rows, whose benches hold only undrawn blocks (signoff's value
 table marks such mixed runs "schematic"). The `sndr`
@@ -225,18 +226,22 @@ LVS, extraction and each leaf's own row), then `seiro` (every row of the specifi
 the three corners, 20 mismatch seeds for the offset and the DAC DNL, the model, the test
 logic and its flow, and the planted faults). It passes with an empty HOME.
 
-The clean-clone run of commit 8f47eb6, started at 21:15 on 2026-12-21 with
-`git clone /work/main /work/ci_clone3 && env HOME= CI=true bash .ci/run`, took 4232 s
-(71 minutes) on this project's 8-core machine, from `.ci/run` to its last line,
-`SIGNOFF PASS seiro: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
-goals`. In that run a clock of loop run C at tt cost 3.47 s of CPU, so this machine is of
-the slow kind, and scaled to 3.2 s a clock the run takes 65 minutes, under the 80 minutes
-that CI may take there and the hard limit of 120. A later session's machine may be about
-three times faster. `make test` (89 tests) and the three leaves' own configurations took
-about 14 minutes, and the `seiro` configuration the rest. signoff counted 3519 s for its
-rows, most of them the 20 offset seeds at each corner at the start and then the loop bench
-at its three corners side by side (about 2800 s of wall time at each corner), and 437 s for
-its faults. Runs A and B, which carry `carosc`'s carrier, cost 4.6 to 4.8 s of CPU a clock
-and set the loop's wall time, against 3.3 to 3.5 s for runs C and D. The flow bench routed
-the test logic in 230 s and the decimator in 476 s of CPU. The loop bench's own time limit
-is 90 minutes. The verification document keeps the earlier runs' times.
+The last clean-clone run, of commit f6ff7f4, started at 22:39 on 2026-12-21 with
+`git clone /work/main /work/ci_clone4 && env HOME= CI=true bash .ci/run` and took 4245 s
+(71 minutes) on this project's 8-core machine, from `.ci/run` to its last line, `make: ***
+[Makefile:99: signoff] Error 1` (exit 2). In that run a clock of loop run C at tt cost
+3.54 s of CPU, so this machine is of the slow kind, and scaled to 3.2 s a clock the run
+takes 64 minutes, under the 80 minutes that CI may take there and the hard limit of 120. A
+later session's machine may be about three times faster. The leaves' configurations and
+`make test` (89 tests) passed, but `seiro` ended in `SIGNOFF FAIL seiro (not signed off):
+2 passed; failed: spec`: the flow bench had not finished within its 20-minute limit while
+it shared the cores with the loop, so `flow_violations` and `flow_slack` gave no value.
+Its other 24 rows passed with the figures given above, and all five faults were caught.
+The limit is 45 minutes again since (Design failures, Decimation filter), and no CI run has
+been made with it. The results above come from the run before, of commit 8f47eb6, which
+ended in SIGNOFF PASS on all four configurations after 4232 s, with run C at tt at 3.47 s
+of CPU a clock (65 minutes scaled) and the flow bench finished in about 18 minutes. In both
+runs the loop bench took about 2800 s of wall time at each corner, runs A and B, which carry
+`carosc`'s carrier, cost 4.7 to 4.9 s of CPU a clock against 3.3 to 3.6 s for runs C and
+D, and no loop run was made again. The loop bench's own time limit is 90 minutes. The
+verification document keeps the earlier runs' times.

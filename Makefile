@@ -95,8 +95,16 @@ mismatch: setup layout
 pending:
 	@cat signoff/pending
 
+# The leaves' own configurations are short and mostly single-threaded DRC, so they run four at a
+# time with their output kept whole; the macro's configuration follows and prints the last line.
+LEAF_CONFIGS := $(filter-out signoff/seiro.toml,$(CONFIGS))
+
 signoff: setup layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory -j 4 -O $(LEAF_CONFIGS:signoff/%.toml=signoff-%)
+	signoff run signoff/seiro.toml
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 clean:
 	rm -rf build

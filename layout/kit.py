@@ -1,12 +1,20 @@
 """Drawing on the kit's PCells, shared by the layout scripts."""
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk/ihp-sg13g2")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
 import pya  # noqa: E402
+
+# The PCell library writes preprocessed modules under fixed names in the temporary folder on
+# import, so two layout builds at once (fault copies) could delete each other's files.
+tempfile.tempdir = tempfile.mkdtemp(prefix="seiro_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),

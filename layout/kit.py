@@ -86,3 +86,105 @@ def vss_spines(drawing, xs, y_vss, width):
         drawing.rect("m4", x_spine - width / 2, y_vss[-1] - 0.25, x_spine + width / 2, y_vss[0] + 0.25)
         for y_line in y_vss:
             drawing.square("via3", x_spine, y_line, 0.19)
+
+
+def stack(drawing, x, y, first="m1"):
+    """Vias from the given metal up to Metal4 at one point."""
+    levels = [("m1", "via1", 0.32), ("m2", "via2", 0.4), ("m3", "via3", 0.4)]
+    start = [name for name, via, size in levels].index(first)
+    for name, via, size in levels[start:]:
+        drawing.square(name, x, y, size)
+        drawing.square(via, x, y, 0.19)
+
+
+def pcell_boxes(cell, layer):
+    index = cell.layout().layer(*layer)
+    return sorted((s.box.left / 1000, s.box.right / 1000) for s in cell.shapes(index).each())
+
+
+def mos(drawing, kind, x, y, flip, w, l, fingers=1):
+    """One MOS PCell with its fingers strapped, its gate bar on the side away from the bus lines (below, or above
+    when flipped). Returns the width taken and the drop points of gate, source and drain."""
+    cell = drawing.pcell(kind, w=w * 1e-6, l=l * 1e-6, ng=fingers)
+    height = w / fingers
+    sign = -1 if flip else 1
+    base = y + height if flip else y
+    placement = pya.Trans(pya.Trans.M0, nm(x), nm(base)) if flip else pya.Trans(nm(x), nm(base))
+    drawing.target.insert(pya.CellInstArray(cell.cell_index(), placement))
+    strips = [(left + right) / 2 for left, right in pcell_boxes(cell, (8, 0)) if right - left < 0.2]
+    gates = [(left + right) / 2 for left, right in pcell_boxes(cell, (5, 0))]
+
+    # gate bar across the finger ends, its contact beyond the last strip
+    edge = base - sign * 0.18
+    bar = base - sign * 0.68
+    x_gate = x + max(strips) + 0.9
+    drawing.rect("poly", x + min(gates) - l / 2, edge, x_gate + 0.25, bar)
+    drawing.rect("m1", x + min(gates) - 0.2, bar + sign * 0.06, x_gate + 0.25, bar + sign * 0.44)
+    for g in gates:
+        drawing.square("cont", x + g, bar + sign * 0.25, 0.16)
+    drawing.square("cont", x_gate, bar + sign * 0.25, 0.16)
+    stack(drawing, x_gate, bar + sign * 0.25)
+    points = {"g": (x_gate, bar + sign * 0.25)}
+
+    # source and drain straps, apart in height so that their Metal2 never meets
+    for role, parity, fraction in (("s", 0, 0.3), ("d", 1, 0.7)):
+        y_strap = base + sign * height * fraction
+        chosen = [s for index, s in enumerate(strips) if index % 2 == parity]
+        for s in chosen:
+            drawing.square("m1", x + s, y_strap, 0.32)
+            drawing.square("via1", x + s, y_strap, 0.19)
+        drawing.rect("m2", x + min(chosen) - 0.2, y_strap - 0.2, x + max(chosen) + 0.2, y_strap + 0.2)
+        stack(drawing, x + chosen[0], y_strap, "m2")
+        points[role] = (x + chosen[0], y_strap)
+    return x_gate + 0.5 - x, points
+
+
+def tap(drawing, kind, x, y):
+    """A 1 um substrate or well tie with its via stack; returns its drop point."""
+    drawing.place(drawing.pcell(kind, w=1e-6, l=1e-6), x, y)
+    stack(drawing, x + 0.5, y + 0.5)
+    return x + 0.5, y + 0.5
+
+
+def lines_of(y_bus, net):
+    return y_bus[net] if isinstance(y_bus[net], list) else [y_bus[net]]
+
+
+def nearest(y_bus, net, y):
+    return min(lines_of(y_bus, net), key=lambda y_line: abs(y_line - y))
+
+
+def clashes(drops, y_bus, width=0.3):
+    """Pairs of drops that would meet on Metal4, or sit too close on one net without lying on each other; a net
+    with several lines drops to the nearest."""
+    found = []
+    for index, (net, x, y) in enumerate(drops):
+        for other, x_other, y_other in drops[index + 1:]:
+            if abs(x - x_other) < width + 0.3 and (other != net or abs(x - x_other) > 0.001):
+                low, high = sorted((y, nearest(y_bus, net, y)))
+                low_other, high_other = sorted((y_other, nearest(y_bus, other, y_other)))
+                if not (high + 0.5 < low_other or high_other + 0.5 < low):
+                    found.append((net, other, round(x, 2), round(x_other, 2)))
+    return found
+
+
+def bus_drops(drawing, drops, y_bus, width=0.3):
+    """Metal4 from each drop point to its net's nearest line; returns the x reach of every line."""
+    assert not clashes(drops, y_bus, width), clashes(drops, y_bus, width)
+    reach = {}
+    for net, x, y in drops:
+        y_line = nearest(y_bus, net, y)
+        drawing.rect("m4", x - width / 2, min(y, y_line) - 0.2, x + width / 2, max(y, y_line) + 0.2)
+        drawing.square("via3", x, y_line, 0.19)
+        reach.setdefault((net, y_line), []).append(x)
+    return reach
+
+
+def bus_lines(drawing, y_bus, reach, labels, width=0.4):
+    """Metal3 lines over the reach of their drops, the named ones labelled at the left end of their first line."""
+    for net in y_bus:
+        for index, y in enumerate(lines_of(y_bus, net)):
+            x1, x2 = span(reach[net, y], 0.5)
+            drawing.rect("m3", x1, y - width / 2, x2, y + width / 2)
+            if net in labels and index == 0:
+                drawing.label("m3", net, x1 + 0.2, y)

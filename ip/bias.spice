@@ -15,10 +15,4 @@ xmp2 ib2 pg avdd avdd sg13_hv_pmos w=12u l=8u ng=1 $ ota2
 xmp3 ib3 pg avdd avdd sg13_hv_pmos w=12u l=8u ng=1 $ heat DAC
 xmp4 ib4 pg avdd avdd sg13_hv_pmos w=6u l=8u ng=1 $ carosc ramp, 5 uA, saturated past the ramp's trip at 3.0 V
 
-cw_pg pg vss 15f
-cw_ib1 ib1 vss 20f
-cw_ib2 ib2 vss 20f
-cw_ib3 ib3 vss 20f
-cw_ib4 ib4 vss 10f
-
 .ends bias

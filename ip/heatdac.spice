@@ -41,9 +41,4 @@ xmsd dummy dacd cs vss sg13_hv_nmos w=20u l=2u ng=2 $ matched to xmsh
 xrh hvdd heat vss rppd w=1u l=38.4u b=0 $ 10 kohm, 0.8 V of swing at 80 uA
 xrd hvdd dummy vss rppd w=1u l=38.4u b=0 $ dummy, matched to xrh
 
-cw_heat heat vss 20f
-cw_dummy dummy vss 10f
-cw_cs cs vss 10f
-cw_ib ib vss 15f
-
 .ends heatdac

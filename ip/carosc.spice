@@ -36,8 +36,4 @@ xm18 carrier mlb out dvdd sg13_hv_pmos w=2u l=0.4u ng=1 $ twice the NMOS width
 xm19 osc mlb out vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as xm17
 xm20 osc mq out dvdd sg13_hv_pmos w=2u l=0.4u ng=1 $ as xm18
 
-* wiring
-cw_ramp ramp vss 5f
-cw_out out vss 10f
-
 .ends carosc

@@ -37,9 +37,12 @@ layout:
 	$(PYTHON_EXE) layout/int1_core.py
 	$(PYTHON_EXE) layout/ota1.py
 	$(PYTHON_EXE) layout/cmfb.py
+	$(PYTHON_EXE) layout/heatdac.py
+	$(PYTHON_EXE) layout/bias.py
+	$(PYTHON_EXE) layout/carosc.py
 
 render: layout
-	$(PYTHON_EXE) layout/render.py int1_core ota1 cmfb
+	$(PYTHON_EXE) layout/render.py int1_core ota1 cmfb heatdac bias carosc
 
 # datasheet plots, outside CI; the DAC runs take about ten CPU seconds
 REVISION = $(shell git describe --always --dirty)

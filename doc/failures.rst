@@ -586,6 +586,30 @@ Storage noise of 10.7 uV at ff_hot with wider track spacing
    its own bottom-plate tracks, which brings the integrating nets' lines a column nearer the centre:
    142.4 fF and 10.22 uV at ff_hot (commit 8776eaf).
 
+Bias PMOS over 20 µm from a well tie (LU.a)
+   Cause: the first drawing of ``bias`` had well ties only at the two ends of its 90 µm PMOS
+   row, so six of its devices lay more than 20 µm from one.
+   Fix: a well tie after every second unit, at places mirrored about the row's centre, so the
+   common centroid holds.
+
+Middle heat DAC units over 20 µm from a substrate tie (LU.b)
+   Cause: the 17 places of the unit row (about 200 µm) had substrate ties only at the ends.
+   Ties between the units would have broken their even pitch.
+   Fix: one substrate tie runs under the whole unit row, beyond the gate bars, and drops to
+   vss under the end ties.
+
+Via3 with no Metal4 at the heat DAC's supply label (M4.c1)
+   Cause: the join of the two load resistors' supply ends used the full via stack up to
+   Via3, but nothing drops from it, so Via3 had no Metal4 around it.
+   Fix: the join stops at Metal3, where hvdd is labelled.
+
+Two Metal4 drops of one net 0.4 µm apart in carosc (M4.b, V3.b)
+   Cause: the check that places carosc's PMOS row against its NMOS row only looked for drops
+   of different nets, and two drops of one net landed 0.4 µm apart on their line, too close
+   for Metal4 and Via3 and too far apart to merge.
+   Fix: the check refuses drops of one net that are closer than the Metal4 pitch unless they
+   lie on each other, and the row moved on to the next free place.
+
 Test logic
 ----------
 

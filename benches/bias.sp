@@ -49,7 +49,7 @@ if length(v(load)) = 10
     echo "bias_load_span_pct = $&span"
 
     * The total counts only while every output stays within 2 % of its target (10 uA, and 5 uA for carosc) at
-    * every load. The schematic holds them within 0.6 % at every corner and crossing.
+    * every load. An output 4 % low, as after the first halving of the pg leg, must fail.
     let low = min(min(vecmin(ib1), vecmin(ib2)), min(vecmin(ib3), 2 * vecmin(ib4)))
     let high = max(max(vecmax(ib1), vecmax(ib2)), max(vecmax(ib3), 2 * vecmax(ib4)))
     if (low > 9.8) & (high < 10.2)

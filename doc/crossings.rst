@@ -9,7 +9,8 @@ therefore run each block's shortest bench once, without mismatch, at four crossi
 the specification's ranges allow. Slow MOS, cold and 3.0 V is ss_cold itself and is not
 repeated. Every figure below comes from the schematic (transistor netlists with estimated
 wire loads), except OTA1's figures in the ``ota`` rerun named under Runs, which come from its
-extracted layout.
+extracted layout, and the ``dac``, ``dac_tran``, ``bias`` and ``carosc`` figures, which come
+from the extracted layouts of ``heatdac``, ``bias`` and ``carosc``.
 
 Crossings
 ---------
@@ -75,8 +76,13 @@ the benches that were mended or added afterwards and run again at the crossings 
 
 - ``carosc``, the on-chip carrier's bench, with ``bias``, which gained carosc's 5 µA
   output, and ``dac_tran``, which now takes its carrier from carosc, on commit 0339b9c.
+- ``dac``, ``dac_tran``, ``bias`` and ``carosc`` on commit 4a2c3c5, once ``heatdac``, ``bias``
+  and ``carosc`` were drawn, with ``signoff sim crossings/seiro.toml dac dac_tran bias carosc
+  --corner ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives --samples 0 -j 2``. These
+  benches simulate the three leaves from their extracted layouts, and ``lvlup`` in the
+  ``carosc`` bench from its schematic.
 
-Every rerun is the same ``signoff sim crossings/seiro.toml`` command with the one bench
+Every other rerun is the same ``signoff sim crossings/seiro.toml`` command with the one bench
 named. The loop bench is not run at the crossings.
 
 Figures
@@ -88,18 +94,19 @@ gives the nominal offset and ``dac`` the nominal DNL.
 .. csv-table::
    :header: Figure, ff_hot_3v0, ss_hot_3v0, ss_fast_passives, ff_slow_passives
 
-   ``bias.bias_ib1_ua``, 9.99, 9.97, 9.94, 9.99
-   ``bias.bias_ib2_ua``, 9.99, 9.97, 9.94, 9.99
-   ``bias.bias_ib3_ua``, 9.99, 9.97, 9.94, 9.99
+   ``bias.bias_ib1_ua``, 10.05, 10.03, 10.03, 10.05
+   ``bias.bias_ib2_ua``, 10.05, 10.03, 10.03, 10.05
+   ``bias.bias_ib3_ua``, 10.05, 10.03, 10.03, 10.05
    ``bias.bias_ib4_ua``, 5.02, 5.01, 5.02, 5.02
-   ``bias.bias_total_ua``, 40, 39.9, 39.9, 40
-   ``bias.bias_load_span_pct``, 0.143, 0.144, 0.136, 0.143
-   ``carosc.high_half_ns``, 40.5, 47.9, 39, 47.5
-   ``carosc.high_half_first_ns``, 40.6, 47.9, 39.1, 47.5
+   ``bias.bias_total_ua``, 40.2, 40.1, 40.1, 40.2
+   ``bias.bias_load_span_pct``, 0.142, 0.143, 0.136, 0.142
+   ``bias.bias_budget_total_ua``, 40.2, 40.1, 40.1, 40.2
+   ``carosc.high_half_ns``, 42.7, 50.8, 41.1, 49.9
+   ``carosc.high_half_first_ns``, 42.8, 50.8, 41.2, 49.9
    ``carosc.bench_high_half_ns``, 45.1, 45.2, 45.2, 45.1
-   ``carosc.energy_bench_fj``, 309, 418, 301, 415
-   ``carosc.energy_internal_fj``, 312, 422, 303, 419
-   ``carosc.energy_ratio``, 1.0095, 1.0088, 1.0082, 1.0081
+   ``carosc.energy_bench_fj``, 312, 420, 306, 417
+   ``carosc.energy_internal_fj``, 315, 422, 308, 418
+   ``carosc.energy_ratio``, 1.0083, 1.0043, 1.007, 1.0044
    ``carosc.extra_transitions``, 0, 0, 0, 0
    ``carosc.cut_doublets``, 0, 0, 0, 0
    ``cds.gain``, 0.5, 0.5, 0.5, 0.5
@@ -115,10 +122,10 @@ gives the nominal offset and ``dac`` the nominal DNL.
    ``dac.dnl_lsb``, 0.00464, 0.0102, 0.0034, 0.0098
    ``dac.inl_lsb``, 0.0111, 0.0231, 0.00727, 0.0243
    ``dac.lsb_ua``, 10.7, 10.7, 10.7, 10.7
-   ``dac.fs_ua``, 160, 160, 160, 160
+   ``dac.fs_ua``, 161, 160, 160, 160
    ``dac.idle_mismatch_mv``, 0.97, 2.3, 0.669, 2.49
-   ``dac_tran.dac_charge_fc``, 57.3, −26.3, 73.1, −23
-   ``dac_tran.dac_energy_fj``, 312, 423, 306, 419
+   ``dac_tran.dac_charge_fc``, 34.6, −62.1, 51.2, −52.7
+   ``dac_tran.dac_energy_fj``, 311, 419, 305, 414
    ``levels.lvlup_delay_ns``, 2.14, 3.23, 3.01, 2.14
    ``levels.lvldn_delay_ns``, 1.18, 1.77, 1.71, 1.18
    ``levels.lvlup_static_na``, 0.0763, 0.00354, 7.31e-06, 0.0763
@@ -225,6 +232,17 @@ On-chip carrier at 3.0 V with fast capacitors
    window follows where the carrier falls (+73 fC at 39 ns, −26 fC at 48 ns), while its
    energy stays within 1 % of the ideal pulse's. The coupling capacitor passes no net
    charge in a steady state, and no row judges this figure.
+
+Heat DAC, bias and carosc drawn
+   With the three leaves extracted, carosc's high half is 41.1 to 50.8 ns over the
+   crossings, 2.1 to 2.9 ns longer than from the schematic, and still at least 4.2 ns inside
+   the 35 to 55 ns of the rows. The longest is again at ``ss_hot_3v0``. The ramp's extracted
+   wiring (12 fF in carosc and 2.4 fF on the bias block's fourth output) is close to the
+   15 fF that the two schematics estimated, so the longer ramp comes from the devices as
+   drawn, with their junction areas. We have not split that further. The bias outputs read 0.3 to 0.9 % higher, because each 12 µm output is
+   drawn as two units of the 6 µm diode's size and now mirrors it by exactly two, and every
+   output stays inside the band of ``bias_budget_total_ua``. The DAC's static figures are
+   those of the schematic within a unit in the last digit shown.
 
 Nothing else moved far from the main corners. The level shifters are slowest at
 ``ss_hot_3v0`` (3.2 ns up), and the switch drivers keep at least 5.2 ns of non-overlap.

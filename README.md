@@ -41,12 +41,14 @@ split into a core that holds every capacitor unit and switch (`int1_core`, `int2
 both built from the one `tgate` leaf) and a wrapper that joins the core to its OTA and
 common-mode feedback (`int1`, `int2`).
 
-Three leaves of the first integrator are drawn: `int1_core`, `ota1` and `cmfb`. Short
+Six leaves are drawn: `int1_core`, `ota1` and `cmfb` of the first integrator, the heat DAC
+`heatdac`, the bias block `bias` and the carrier oscillator `carosc`. Short
 KLayout Python scripts in `layout/` place the kit's PCells and draw every wire by
 coordinates, and `make layout` writes the GDS files to `build/gds/`. Each leaf has its own
 sign-off configuration (`signoff/int1_core.toml`, `signoff/ota1.toml`,
-`signoff/cmfb.toml`) for DRC, LVS and extraction, and every bench in `signoff/seiro.toml`
-simulates the three leaves from their capacitance-only extraction. Everything else is
+`signoff/cmfb.toml`, `signoff/heatdac.toml`, `signoff/bias.toml`, `signoff/carosc.toml`)
+for DRC, LVS and extraction, and every bench in `signoff/seiro.toml`
+simulates the drawn leaves from their capacitance-only extraction. Everything else is
 simulated from the schematic, with estimated wire loads as the `cw_*` capacitors.
 
 The datasheet, `doc/datasheet.rst`, describes the macro to a designer who integrates it:
@@ -172,6 +174,9 @@ on Metal4 along the phi1 line, about 1 fF) must fail it.
 | `int1_core` | 44,093 | 902 | no error | 90 devices, 27 ports | nominal offset (mV) | ≤ 0.5 | 0.010 | 0.009 | 0.016 |
 | `ota1` | 13,052 | 394 | no error | 20 devices, 9 ports | int1 differential phase margin (°) | ≥ 60 | 79.7 | 76.6 | 82.2 |
 | `cmfb` | 5,045 | 94 | no error | 16 devices, 11 ports | int1 common-mode phase margin (°) | ≥ 45 | 87.2 | 88.2 | 87.7 |
+| `heatdac` | 10,185 | 242 | no error | 24 devices, 10 ports | nominal DNL (LSB) | ≤ 0.25 | 0.0047 | 0.0084 | 0.0027 |
+| `bias` | 3,132 | 112 | no error | 8 devices, 7 ports | supply current, every output within 2 % (µA) | ≤ 50 | 40.23 | 40.13 | 40.32 |
+| `carosc` | 2,383 | 101 | no error | 21 devices, 8 ports | high half (ns) | 35 to 55 | 48.95 | 47.57 | 49.33 |
 
 All three configurations ended in SIGNOFF PASS. With the planted fault, the core's
 nominal offset rose to 5.74, 4.78 and 6.90 mV at tt, ss_cold and ff_hot, so the row caught
@@ -179,6 +184,13 @@ it. The wiring is the extracted capacitance. The offset row of `int1_core` runs 
 `cds` bench as `cds_offset`, without mismatch, which is why it sits so far under its limit.
 `int1_core` grew by a quarter for its eight Cst units a side, and `ota1` by two thirds for
 its wider devices and the 500 fF across its outputs.
+
+The rows of `heatdac`, `bias` and `carosc` come from `signoff run signoff/LEAF.toml` on commit
+4a2c3c5 for each of the three, on the extracted layouts, and all three ended in SIGNOFF PASS.
+The bias bench prints `bias_budget_total_ua` only while each output stays within 2 % of
+its target (10 µA, or 5 µA for carosc) at every load. The extracted block holds them within
+0.9 % at the corners and crossings, and the 4 % shortfall of an earlier sizing (Design
+failures, On-chip carrier) would fail.
 
 Block figures that no row judges (the OTAs, the mismatch spreads, the comparator's
 kickback), the benches, the test logic, the behavioural model and the loop deck's cost are

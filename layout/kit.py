@@ -86,3 +86,114 @@ def vss_spines(drawing, xs, y_vss, width):
         drawing.rect("m4", x_spine - width / 2, y_vss[-1] - 0.25, x_spine + width / 2, y_vss[0] + 0.25)
         for y_line in y_vss:
             drawing.square("via3", x_spine, y_line, 0.19)
+
+
+class Rows:
+    """Digital-style leaves: an nmos row under Metal3 bus lines, one line a net, and a pmos row over them.
+
+    Each device is one PCell finger with its gate led out beyond the drain. The nmos terminals rise to their
+    lines on Metal4 and the pmos terminals fall on Metal2, so the two rows never meet on one layer.
+    """
+
+    GAP = 0.6
+    TAP_GAP = 1.2
+    WELL_GAP = 3.0
+    ROW_CLEAR = 1.6
+
+    def __init__(self, drawing, buses, pitch=1.0, width=0.4):
+        self.drawing = drawing
+        self.width = width
+        self.y_bus = {net: index * pitch for index, net in enumerate(reversed(buses))}
+        self.reach = {net: [] for net in buses}
+        self.extent = []
+
+    def stack(self, x, y, first, last):
+        levels = [("m1", "via1", 0.32), ("m2", "via2", 0.4), ("m3", "via3", 0.4), ("m4", None, 0.4)]
+        names = [name for name, via, size in levels]
+        for name, via, size in levels[names.index(first):names.index(last) + 1]:
+            self.drawing.square(name, x, y, size)
+            if name != last:
+                self.drawing.square(via, x, y, 0.19)
+
+    def drop(self, net, x, y, pmos):
+        """A terminal's vertical to its line: Metal2 down from the pmos row, Metal4 up from the nmos row."""
+        y_line = self.y_bus[net]
+        if pmos:
+            self.drawing.rect("m2", x - 0.15, y_line - 0.2, x + 0.15, y)
+            self.drawing.square("via2", x, y_line, 0.19)
+        else:
+            self.drawing.rect("m4", x - 0.15, y, x + 0.15, y_line + 0.2)
+            self.drawing.square("via3", x, y_line, 0.19)
+        self.reach[net].append(x)
+
+    def device(self, kind, x, base, drain, gate, source, w, l):
+        pmos = kind == "pmosHV"
+        square, rect = self.drawing.square, self.drawing.rect
+        cell = self.drawing.pcell(kind, w=w * 1e-6, l=l * 1e-6, ng=1)
+        index = self.drawing.layout.layer(8, 0)
+        strips = sorted((s.box.left + s.box.right) / 2000 for s in cell.shapes(index).each()
+                        if s.box.width() < 200)
+        poly = [s.box for s in cell.shapes(self.drawing.layout.layer(5, 0)).each()][0]
+        x_poly = (poly.left + poly.right) / 2000
+
+        # pmos mirrored, so that both rows keep their gates away from the lines
+        sign = -1 if pmos else 1
+        origin = base + w if pmos else base
+        placement = pya.Trans(pya.Trans.M0, nm(x), nm(origin)) if pmos else pya.Trans(nm(x), nm(origin))
+        self.drawing.target.insert(pya.CellInstArray(cell.cell_index(), placement))
+
+        # gate bar under the channel end, contacted beyond the drain
+        edge, bar = origin - sign * 0.18, origin - sign * 0.68
+        x_gate = x + strips[-1] + 0.9
+        y_gate = bar + sign * 0.25
+        rect("poly", x + x_poly - l / 2, edge, x_gate + 0.25, bar)
+        rect("m1", x + x_poly - 0.2, bar + sign * 0.06, x_gate + 0.25, bar + sign * 0.44)
+        square("cont", x + x_poly, y_gate, 0.16)
+        square("cont", x_gate, y_gate, 0.16)
+        self.stack(x_gate, y_gate, "m1", "m2" if pmos else "m4")
+        self.drop(gate, x_gate, y_gate, pmos)
+
+        for net, strip, fraction in ((source, strips[0], 0.3), (drain, strips[-1], 0.7)):
+            y_strap = origin + sign * w * fraction
+            self.stack(x + strip, y_strap, "m1", "m2" if pmos else "m4")
+            self.drop(net, x + strip, y_strap, pmos)
+        return x_gate + 0.5
+
+    def tap(self, kind, x, base, net):
+        self.drawing.place(self.drawing.pcell(kind, w=1e-6, l=1e-6), x, base)
+        pmos = kind == "ntap1"
+        self.stack(x + 0.5, base + 0.5, "m1", "m2" if pmos else "m4")
+        self.drop(net, x + 0.5, base + 0.5, pmos)
+        return x + 1.0
+
+    def row(self, kind, devices, groups, x=0.0):
+        """Groups of devices from the left, each a list of its tap and body net then entries; 'tap' is a tie."""
+        pmos = kind == "pmosHV"
+        height = max(devices[name][3] for group in groups for name in group[1:] if name != "tap")
+        if pmos:
+            base = max(self.y_bus.values()) + self.ROW_CLEAR
+        else:
+            base = min(self.y_bus.values()) - self.ROW_CLEAR - height
+        for net, *entries in groups:
+            start = x
+            for entry in entries:
+                if entry == "tap":
+                    x = self.tap("ntap1" if pmos else "ptap1", x, base, net) + self.TAP_GAP
+                else:
+                    x = self.device(kind, x, base, *devices[entry]) + self.GAP
+            if pmos:
+                self.drawing.rect("nwell", start - 1.0, base - 1.0, x, base + height + 1.4)
+            x += self.WELL_GAP
+        self.extent.append((base - 1.6, base + height + 1.6, x))
+        return x
+
+    def lines(self, labelled):
+        """Each net's line from its first terminal to its last, labelled at its left end."""
+        for net, y in self.y_bus.items():
+            x1, x2 = min(self.reach[net]) - 0.5, max(self.reach[net]) + 0.5
+            self.drawing.rect("m3", x1, y - self.width / 2, x2, y + self.width / 2)
+            if net in labelled:
+                self.drawing.label("m3", net, x1 + 0.2, y)
+        y1 = min(low for low, high, end in self.extent)
+        y2 = max(high for low, high, end in self.extent)
+        self.drawing.rect("tgo", -1.6, y1, max(end for low, high, end in self.extent), y2)

@@ -13,10 +13,4 @@ xm3 outb in vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ about 150 uA at 1.08 V gate
 xm4 out inb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ matched to xm3
 xm5 outb out vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 $ weak pull-up, long L
 xm6 out outb vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 $ matched to xm5
-
-* wiring
-cw_inb inb vss 2f
-cw_out out vss 5f
-cw_outb outb vss 5f
-
 .ends lvlup

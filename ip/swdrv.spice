@@ -87,24 +87,4 @@ xm63 nd2 carrier vss vss sg13_hv_nmos w=3u l=0.45u ng=1 $ series device of the N
 xm64 dacd y dvdd dvdd sg13_hv_pmos w=2u l=0.4u ng=1 $ sized with its stage
 xm65 dacd phi2 dvdd dvdd sg13_hv_pmos w=2u l=0.4u ng=1 $ sized with its stage
 xm66 dacd carrier dvdd dvdd sg13_hv_pmos w=2u l=0.4u ng=1 $ sized with its stage
-
-* wiring
-cw_p1 p1 vss 20f
-cw_p1b p1b vss 20f
-cw_p2 p2 vss 20f
-cw_p2b p2b vss 20f
-cw_p1d p1d vss 10f
-cw_p1db p1db vss 10f
-cw_rp rp vss 10f
-cw_rpb rpb vss 10f
-cw_rn rn vss 10f
-cw_rnb rnb vss 10f
-cw_tp tp vss 10f
-cw_tpb tpb vss 10f
-cw_tn tn vss 10f
-cw_tnb tnb vss 10f
-cw_dach dach vss 15f
-cw_dacd dacd vss 15f
-cw_bs bs vss 5f
-
 .ends swdrv

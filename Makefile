@@ -37,12 +37,13 @@ layout:
 	$(PYTHON_EXE) layout/int1_core.py
 	$(PYTHON_EXE) layout/ota1.py
 	$(PYTHON_EXE) layout/cmfb.py
+	$(PYTHON_EXE) layout/comparator.py
 	$(PYTHON_EXE) layout/lvlup.py
 	$(PYTHON_EXE) layout/lvldn.py
 	$(PYTHON_EXE) layout/swdrv.py
 
 render: layout
-	$(PYTHON_EXE) layout/render.py int1_core ota1 cmfb lvlup lvldn swdrv
+	$(PYTHON_EXE) layout/render.py int1_core ota1 cmfb comparator lvlup lvldn swdrv
 
 # datasheet plots, outside CI; the DAC runs take about ten CPU seconds
 REVISION = $(shell git describe --always --dirty)

@@ -31,11 +31,4 @@ xm16 yb rn dvdd dvdd sg13_hv_pmos w=0.5u l=0.4u ng=1 $ minimum width, as xm12
 xm17 yb y dvdd dvdd sg13_hv_pmos w=1u l=0.4u ng=1 $ matched to its partner on the other side
 xm18 yb y nyb vss sg13_hv_nmos w=1u l=0.45u ng=1 $ matched to its partner on the other side
 xm19 nyb rn vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ matched to its partner on the other side
-
-* wiring
-cw_sn sn vss 3f
-cw_rn rn vss 3f
-cw_y y vss 5f
-cw_yb yb vss 5f
-
 .ends comparator

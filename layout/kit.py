@@ -103,8 +103,10 @@ class Rows:
     def __init__(self, drawing, buses, pitch=1.0, width=0.4):
         self.drawing = drawing
         self.width = width
-        self.y_bus = {net: index * pitch for index, net in enumerate(reversed(buses))}
-        self.reach = {net: [] for net in buses}
+        self.y_bus = {}
+        for index, net in enumerate(reversed(buses)):
+            self.y_bus.setdefault(net, []).insert(0, index * pitch)
+        self.reach = {}
         self.extent = []
 
     def stack(self, x, y, first, last):
@@ -116,17 +118,19 @@ class Rows:
                 self.drawing.square(via, x, y, 0.19)
 
     def drop(self, net, x, y, pmos):
-        """A terminal's vertical to its line: Metal2 down from the pmos row, Metal4 up from the nmos row."""
-        y_line = self.y_bus[net]
+        """A terminal's vertical to the nearest line of its net: Metal2 down from the pmos row, Metal4 up from the
+        nmos row."""
+        y_line = min(self.y_bus[net], key=lambda y_bus: abs(y_bus - y))
         if pmos:
             self.drawing.rect("m2", x - 0.15, y_line - 0.2, x + 0.15, y)
             self.drawing.square("via2", x, y_line, 0.19)
         else:
             self.drawing.rect("m4", x - 0.15, y, x + 0.15, y_line + 0.2)
             self.drawing.square("via3", x, y_line, 0.19)
-        self.reach[net].append(x)
+        self.reach.setdefault((net, y_line), []).append(x)
 
-    def device(self, kind, x, base, drain, gate, source, w, l):
+    def device(self, kind, x, base, drain, gate, source, w, l, mirrored=False):
+        """One finger, its gate led out beside the drain: right of it, or left where mirrored."""
         pmos = kind == "pmosHV"
         square, rect = self.drawing.square, self.drawing.rect
         cell = self.drawing.pcell(kind, w=w * 1e-6, l=l * 1e-6, ng=1)
@@ -134,30 +138,37 @@ class Rows:
         strips = sorted((s.box.left + s.box.right) / 2000 for s in cell.shapes(index).each()
                         if s.box.width() < 200)
         poly = [s.box for s in cell.shapes(self.drawing.layout.layer(5, 0)).each()][0]
-        x_poly = (poly.left + poly.right) / 2000
+        if mirrored:
+            x, x_gate = x + 1.4 - strips[0], x + 0.5
+            drain_strip, source_strip = strips[0], strips[-1]
+        else:
+            x_gate = x + strips[-1] + 0.9
+            drain_strip, source_strip = strips[-1], strips[0]
+        x_poly = x + (poly.left + poly.right) / 2000
 
-        # pmos mirrored, so that both rows keep their gates away from the lines
+        # pmos upside down, so that both rows keep their gates away from the lines
         sign = -1 if pmos else 1
         origin = base + w if pmos else base
         placement = pya.Trans(pya.Trans.M0, nm(x), nm(origin)) if pmos else pya.Trans(nm(x), nm(origin))
         self.drawing.target.insert(pya.CellInstArray(cell.cell_index(), placement))
 
-        # gate bar under the channel end, contacted beyond the drain
+        # gate bar under the channel end
         edge, bar = origin - sign * 0.18, origin - sign * 0.68
-        x_gate = x + strips[-1] + 0.9
         y_gate = bar + sign * 0.25
-        rect("poly", x + x_poly - l / 2, edge, x_gate + 0.25, bar)
-        rect("m1", x + x_poly - 0.2, bar + sign * 0.06, x_gate + 0.25, bar + sign * 0.44)
-        square("cont", x + x_poly, y_gate, 0.16)
+        left, right = sorted((x_poly, x_gate))
+        rect("poly", left - (l / 2 if left == x_poly else 0.25), edge, right + (0.25 if right == x_gate else l / 2), bar)
+        rect("m1", left - 0.2 - (0.05 if left == x_gate else 0), bar + sign * 0.06,
+             right + 0.2 + (0.05 if right == x_gate else 0), bar + sign * 0.44)
+        square("cont", x_poly, y_gate, 0.16)
         square("cont", x_gate, y_gate, 0.16)
         self.stack(x_gate, y_gate, "m1", "m2" if pmos else "m4")
         self.drop(gate, x_gate, y_gate, pmos)
 
-        for net, strip, fraction in ((source, strips[0], 0.3), (drain, strips[-1], 0.7)):
+        for net, strip, fraction in ((source, source_strip, 0.3), (drain, drain_strip, 0.7)):
             y_strap = origin + sign * w * fraction
             self.stack(x + strip, y_strap, "m1", "m2" if pmos else "m4")
             self.drop(net, x + strip, y_strap, pmos)
-        return x_gate + 0.5
+        return x + strips[-1] + strips[0] if mirrored else x_gate + 0.5
 
     def tap(self, kind, x, base, net):
         self.drawing.place(self.drawing.pcell(kind, w=1e-6, l=1e-6), x, base)
@@ -166,34 +177,46 @@ class Rows:
         self.drop(net, x + 0.5, base + 0.5, pmos)
         return x + 1.0
 
-    def row(self, kind, devices, groups, x=0.0):
-        """Groups of devices from the left, each a list of its tap and body net then entries; 'tap' is a tie."""
+    def row(self, kind, devices, groups, x=0.0, mirrored=()):
+        """Groups of devices from the left, each a list of its tap and body net then entries: a device, a tie
+        ('tap') or extra space in um."""
         pmos = kind == "pmosHV"
-        height = max(devices[name][3] for group in groups for name in group[1:] if name != "tap")
+        first = x
+        height = max(devices[name][3] for group in groups for name in group[1:] if name in devices)
         if pmos:
-            base = max(self.y_bus.values()) + self.ROW_CLEAR
+            base = max(max(lines) for lines in self.y_bus.values()) + self.ROW_CLEAR
         else:
-            base = min(self.y_bus.values()) - self.ROW_CLEAR - height
+            base = min(min(lines) for lines in self.y_bus.values()) - self.ROW_CLEAR - height
         for net, *entries in groups:
             start = x
             for entry in entries:
-                if entry == "tap":
+                if isinstance(entry, float):
+                    x += entry
+                elif entry == "tap":
                     x = self.tap("ntap1" if pmos else "ptap1", x, base, net) + self.TAP_GAP
                 else:
-                    x = self.device(kind, x, base, *devices[entry]) + self.GAP
+                    x = self.device(kind, x, base, *devices[entry], mirrored=entry in mirrored) + self.GAP
             if pmos:
                 self.drawing.rect("nwell", start - 1.0, base - 1.0, x, base + height + 1.4)
             x += self.WELL_GAP
-        self.extent.append((base - 1.6, base + height + 1.6, x))
+        self.extent.append((base - 1.6, base + height + 1.6, first - 1.6, x))
         return x
 
-    def lines(self, labelled):
-        """Each net's line from its first terminal to its last, labelled at its left end."""
-        for net, y in self.y_bus.items():
-            x1, x2 = min(self.reach[net]) - 0.5, max(self.reach[net]) + 0.5
-            self.drawing.rect("m3", x1, y - self.width / 2, x2, y + self.width / 2)
-            if net in labelled:
-                self.drawing.label("m3", net, x1 + 0.2, y)
-        y1 = min(low for low, high, end in self.extent)
-        y2 = max(high for low, high, end in self.extent)
-        self.drawing.rect("tgo", -1.6, y1, max(end for low, high, end in self.extent), y2)
+    def lines(self, labelled, shields=(), full=None, pairs=()):
+        """Each line from its first terminal to its last, labelled at its left end. The lines of the shield nets
+        run the full span instead, and the two nets of a pair both run the span of the pair."""
+        partner = {a: b for a, b in pairs}
+        partner.update({b: a for a, b in pairs})
+        for net, ys in self.y_bus.items():
+            for y in ys:
+                if net in shields:
+                    x1, x2 = full
+                else:
+                    reach = self.reach[net, y] + [x for line in self.y_bus.get(partner.get(net), [])
+                                                  for x in self.reach[partner[net], line]]
+                    x1, x2 = min(reach) - 0.5, max(reach) + 0.5
+                self.drawing.rect("m3", x1, y - self.width / 2, x2, y + self.width / 2)
+                if net in labelled and y == ys[0]:
+                    self.drawing.label("m3", net, x1 + 0.2, y)
+        low, high, start, end = zip(*self.extent)
+        self.drawing.rect("tgo", min(start), min(low), max(end), max(high))

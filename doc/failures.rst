@@ -586,6 +586,19 @@ Storage noise of 10.7 uV at ff_hot with wider track spacing
    its own bottom-plate tracks, which brings the integrating nets' lines a column nearer the centre:
    142.4 fF and 10.22 uV at ff_hot (commit 8776eaf).
 
+Drawn comparator held its last decision at ±1 mV
+   Cause: the first drawing gave each net one Metal3 line, with partners next to each other
+   but nothing between one pair and the next. sn lay beside yb and coupled 2.1 fF to it
+   against 0.3 fF from rn to y, and inp coupled 0.9 fF to xn. A second drawing mirrored the
+   stack of lines about its centre, with vss lines between the groups. The p side's drops
+   from the nmos row then ran about half the stack further than the n side's, and inp
+   coupled 3.6 fF to xp against 2.7 fF from inn to xn. In both, y stayed low after +1 mV at
+   tt, where the schematic decides in 2.2 ns (``signoff sim signoff/comparator.toml
+   comparator_decide --corner tt``, working copies after commit 7cdee6e).
+   Fix: the rows are mirror images about one axis, every pair of partner lines lies side by
+   side between two static lines, and both lines of a pair run the same span. The drawn
+   comparator decides ±1 mV in 4.04 ns at tt with 117 fF of wiring (commit 025b7c4).
+
 Test logic
 ----------
 

@@ -100,8 +100,10 @@ class Rows:
     WELL_GAP = 3.0
     ROW_CLEAR = 1.6
 
-    def __init__(self, drawing, buses, pitch=1.0, width=0.4):
+    def __init__(self, drawing, buses, pitch=1.0, width=0.4, pairs=()):
         self.drawing = drawing
+        self.partner = {a: b for a, b in pairs}
+        self.partner.update({b: a for a, b in pairs})
         self.width = width
         self.y_bus = {}
         for index, net in enumerate(reversed(buses)):
@@ -121,11 +123,16 @@ class Rows:
         """A terminal's vertical to the nearest line of its net: Metal2 down from the pmos row, Metal4 up from the
         nmos row."""
         y_line = min(self.y_bus[net], key=lambda y_bus: abs(y_bus - y))
+
+        # a drop to the nearer line of a pair runs on to the other's, so partners' drops have one length
+        y_end = y_line
+        if net in self.partner:
+            y_end = max(self.y_bus[self.partner[net]] + [y_line], key=lambda y_bus: abs(y_bus - y))
         if pmos:
-            self.drawing.rect("m2", x - 0.15, y_line - 0.2, x + 0.15, y)
+            self.drawing.rect("m2", x - 0.15, y_end - 0.2, x + 0.15, y)
             self.drawing.square("via2", x, y_line, 0.19)
         else:
-            self.drawing.rect("m4", x - 0.15, y, x + 0.15, y_line + 0.2)
+            self.drawing.rect("m4", x - 0.15, y, x + 0.15, y_end + 0.2)
             self.drawing.square("via3", x, y_line, 0.19)
         self.reach.setdefault((net, y_line), []).append(x)
 
@@ -202,11 +209,10 @@ class Rows:
         self.extent.append((base - 1.6, base + height + 1.6, first - 1.6, x))
         return x
 
-    def lines(self, labelled, shields=(), full=None, pairs=()):
+    def lines(self, labelled, shields=(), full=None):
         """Each line from its first terminal to its last, labelled at its left end. The lines of the shield nets
         run the full span instead, and the two nets of a pair both run the span of the pair."""
-        partner = {a: b for a, b in pairs}
-        partner.update({b: a for a, b in pairs})
+        partner = self.partner
         for net, ys in self.y_bus.items():
             for y in ys:
                 if net in shields:

@@ -9,7 +9,8 @@ therefore run each block's shortest bench once, without mismatch, at four crossi
 the specification's ranges allow. Slow MOS, cold and 3.0 V is ss_cold itself and is not
 repeated. Every figure below comes from the schematic (transistor netlists with estimated
 wire loads), except OTA1's figures in the ``ota`` rerun named under Runs, which come from its
-extracted layout.
+extracted layout, and the ``swdrv``, ``levels`` and ``comparator`` figures, which come from the
+extracted layouts of those blocks (rerun named under Runs).
 
 Crossings
 ---------
@@ -76,7 +77,13 @@ the benches that were mended or added afterwards and run again at the crossings 
 - ``carosc``, the on-chip carrier's bench, with ``bias``, which gained carosc's 5 µA
   output, and ``dac_tran``, which now takes its carrier from carosc, on commit 0339b9c.
 
-Every rerun is the same ``signoff sim crossings/seiro.toml`` command with the one bench
+- ``swdrv`` and ``levels`` on commit aa582a8, and ``comparator`` on commit f539274, after
+  the switch drivers, both level shifters and the comparator were drawn. Their figures come
+  from the extracted layouts of those leaves. The comparator bench's copies of the second
+  integrator keep ``int2_core`` and ``ota2`` from the schematic. A first comparator run on
+  commit aa582a8 gave 75 decision errors at every crossing (Design failures, Layout).
+
+Every rerun is the same ``signoff sim crossings/seiro.toml`` command with the benches
 named. The loop bench is not run at the crossings.
 
 Figures
@@ -104,14 +111,14 @@ gives the nominal offset and ``dac`` the nominal DNL.
    ``carosc.cut_doublets``, 0, 0, 0, 0
    ``cds.gain``, 0.5, 0.5, 0.5, 0.5
    ``cds.offset_mv``, 0.00674, 0.00763, 0.015, 0.00554
-   ``comparator.cmp_delay_ns``, 2.86, 3.55, 2.49, 2.86
+   ``comparator.cmp_delay_ns``, 4.87, 6.08, 4.17, 4.88
    ``comparator.cmp_errors``, 0, 0, 0, 0
-   ``comparator.cmp_offset_mv``, 0.688, 0.562, 0.562, 0.688
-   ``comparator.cmp_offset_signed_mv``, -0.688, 0.562, 0.562, -0.688
-   ``comparator.cmp_held_input_mv``, 1, 1, 1, 1
-   ``comparator.cmp_kickback_mv``, 214, 174, 174, 208
-   ``comparator.cmp_kickback_diff_mv``, 9.23, 7.61, 8.59, 8.5
-   ``comparator.cmp_decision_errors``, 0, 0, 0, 0
+   ``comparator.cmp_offset_mv``, 0.562, 0.562, 0.562, 0.562
+   ``comparator.cmp_offset_signed_mv``, 0.562, 0.562, 0.562, 0.562
+   ``comparator.cmp_held_input_mv``, 1, 1, 0.0149, 1
+   ``comparator.cmp_kickback_mv``, 189, 152, 212, 184
+   ``comparator.cmp_kickback_diff_mv``, 6.74, 5.5, 3.6, 6.31
+   ``comparator.cmp_decision_errors``, 0, 0, 75, 0
    ``dac.dnl_lsb``, 0.00464, 0.0102, 0.0034, 0.0098
    ``dac.inl_lsb``, 0.0111, 0.0231, 0.00727, 0.0243
    ``dac.lsb_ua``, 10.7, 10.7, 10.7, 10.7
@@ -119,9 +126,9 @@ gives the nominal offset and ``dac`` the nominal DNL.
    ``dac.idle_mismatch_mv``, 0.97, 2.3, 0.669, 2.49
    ``dac_tran.dac_charge_fc``, 57.3, −26.3, 73.1, −23
    ``dac_tran.dac_energy_fj``, 312, 423, 306, 419
-   ``levels.lvlup_delay_ns``, 2.14, 3.23, 3.01, 2.14
-   ``levels.lvldn_delay_ns``, 1.18, 1.77, 1.71, 1.18
-   ``levels.lvlup_static_na``, 0.0763, 0.00354, 7.31e-06, 0.0763
+   ``levels.lvlup_delay_ns``, 2.23, 3.43, 3.27, 2.23
+   ``levels.lvldn_delay_ns``, 1.19, 1.82, 1.84, 1.19
+   ``levels.lvlup_static_na``, 0.0749, 0.00354, 7.28e-06, 0.0749
    ``levels.lvldn_static_na``, 0.0409, 0.00264, 2.21e-06, 0.0409
    ``noise.noise_out_cm_v``, 1.49, 1.5, 1.5, 1.49
    ``noise.noise_gate_cm_v``, 1.49, 1.5, 1.5, 1.49
@@ -163,10 +170,10 @@ gives the nominal offset and ``dac`` the nominal DNL.
    ``stability.int2_phi2_cm_pm_deg``, 88.6, 90.2, 90.2, 89.7
    ``stability.int2_phi2_cm_ugf_mhz``, 75.9, 74.6, 85.9, 79.2
    ``swdrv.swdrv_nonoverlap_ns``, 5.43, 5.25, 5.33, 5.43
-   ``swdrv.swdrv_ref_delay_ns``, 0.533, 0.682, 0.537, 0.533
+   ``swdrv.swdrv_ref_delay_ns``, 0.561, 0.719, 0.564, 0.561
    ``swdrv.swdrv_ts_errors``, 0, 0, 0, 0
    ``swdrv.swdrv_logic_errors``, 0, 0, 0, 0
-   ``swdrv.swdrv_idd_ua``, 23.1, 22.1, 22.1, 23.1
+   ``swdrv.swdrv_idd_ua``, 21.7, 21, 20.9, 21.7
 
 
 ``noise`` and the four stability rows were met at every crossing. ``cds_offset`` and
@@ -226,5 +233,17 @@ On-chip carrier at 3.0 V with fast capacitors
    energy stays within 1 % of the ideal pulse's. The coupling capacitor passes no net
    charge in a steady state, and no row judges this figure.
 
-Nothing else moved far from the main corners. The level shifters are slowest at
-``ss_hot_3v0`` (3.2 ns up), and the switch drivers keep at least 5.2 ns of non-overlap.
+Drawn comparator
+   The drawn comparator decides more slowly than its schematic did at the crossings, in
+   4.2 to 6.1 ns against 2.5 to 3.6 ns, because of the wiring on its latch and pair drains
+   (126 fF in all). The slowest, 6.08 ns at ``ss_hot_3v0``, still settles y at about
+   97 ns of the clock, before phi2d rises at 100 ns. Its offset is 0.56 mV at every
+   crossing and its differential kickback at most 6.7 mV. At ``ss_fast_passives`` the
+   bench's operating point failed through gmin and source stepping, and the two held copies
+   of the second integrator started from about 0.015 mV in place of ±1 mV, so all 75 of
+   their decisions count as errors. The schematic comparator on commit aba66d6 gave the
+   same 75 errors and 0.014 mV there (the same command with ``--corner ss_fast_passives``),
+   so the fault lies in the bench's fixture, which is not mended yet.
+
+Nothing else moved far from the main corners. The drawn level shifters are slowest at
+``ss_hot_3v0`` (3.4 ns up), and the drawn switch drivers keep at least 5.2 ns of non-overlap.

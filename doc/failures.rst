@@ -596,8 +596,25 @@ Drawn comparator held its last decision at ±1 mV
    tt, where the schematic decides in 2.2 ns (``signoff sim signoff/comparator.toml
    comparator_decide --corner tt``, working copies after commit 7cdee6e).
    Fix: the rows are mirror images about one axis, every pair of partner lines lies side by
-   side between two static lines, and both lines of a pair run the same span. The drawn
-   comparator decides ±1 mV in 4.04 ns at tt with 117 fF of wiring (commit 025b7c4).
+   side between two static lines, and both lines of a pair run the same span (commit
+   025b7c4, next entry).
+
+Drawn comparator wrong on every decision from the held second integrator
+   Cause: with the fix above the comparator's own row passed (4.04 ns at tt), but in the
+   ``comparator`` bench the two copies driven by the second integrator held at +1 mV and
+   −1 mV gave y low on all 75 decisions, at tt and at the four crossings
+   (``signoff sim signoff/seiro.toml comparator --corner tt`` and the crossings command, on
+   commit aa582a8). The drops to the nearer line of each pair were one pitch shorter than
+   their partners', so the clock's drops beside them coupled 1.35 fF to rn against 1.22 fF
+   to sn. The pair placed A B B A about a single tail device put xn's halves inside, next
+   to the tail's drops, and tail coupled 0.84 fF to xp against 0.72 fF to xn. The own
+   row's deck, with its 1 kΩ source, had not shown this.
+   Fix: a drop to the nearer line of a pair runs on to its partner's line, and the pair is
+   interdigitated about a tail drawn as two mirrored halves (A B T T A B), so the mirror
+   takes every net of one side onto its partner. The extracted couplings of partners then
+   agree within 0.02 fF, except those of y and yb to the two supplies. At tt the bench
+   gave no decision error, 0.56 mV of offset and 7.1 mV of differential kickback, and the
+   own row 4.13 ns (commit f539274).
 
 Test logic
 ----------

@@ -41,12 +41,13 @@ split into a core that holds every capacitor unit and switch (`int1_core`, `int2
 both built from the one `tgate` leaf) and a wrapper that joins the core to its OTA and
 common-mode feedback (`int1`, `int2`).
 
-Three leaves of the first integrator are drawn: `int1_core`, `ota1` and `cmfb`. Short
+Seven leaves are drawn: `int1_core`, `ota1` and `cmfb` of the first integrator, and
+`comparator`, `lvlup`, `lvldn` and `swdrv`. Short
 KLayout Python scripts in `layout/` place the kit's PCells and draw every wire by
 coordinates, and `make layout` writes the GDS files to `build/gds/`. Each leaf has its own
-sign-off configuration (`signoff/int1_core.toml`, `signoff/ota1.toml`,
-`signoff/cmfb.toml`) for DRC, LVS and extraction, and every bench in `signoff/seiro.toml`
-simulates the three leaves from their capacitance-only extraction. Everything else is
+sign-off configuration (`signoff/LEAF.toml`, for example `signoff/ota1.toml`) for DRC, LVS
+and extraction, and every bench in `signoff/seiro.toml`
+simulates the drawn leaves from their capacitance-only extraction. Everything else is
 simulated from the schematic, with estimated wire loads as the `cw_*` capacitors.
 
 The datasheet, `doc/datasheet.rst`, describes the macro to a designer who integrates it:
@@ -172,6 +173,10 @@ on Metal4 along the phi1 line, about 1 fF) must fail it.
 | `int1_core` | 44,093 | 902 | no error | 90 devices, 27 ports | nominal offset (mV) | ≤ 0.5 | 0.010 | 0.009 | 0.016 |
 | `ota1` | 13,052 | 394 | no error | 20 devices, 9 ports | int1 differential phase margin (°) | ≥ 60 | 79.7 | 76.6 | 82.2 |
 | `cmfb` | 5,045 | 94 | no error | 16 devices, 11 ports | int1 common-mode phase margin (°) | ≥ 45 | 87.2 | 88.2 | 87.7 |
+| `comparator` | 1,540 | 126 | no error | 19 devices, 7 ports | decision at ±1 mV from 1 kΩ (ns) | ≤ 5 | 4.13 | 4.21 | 4.08 |
+| `lvlup` | 405 | 17 | no error | 6 devices, 6 ports | delay, core supply at 1.08 V (ns) | ≤ 20 | 2.57 | 3.28 | 2.18 |
+| `lvldn` | 171 | 9 | no error | 4 devices, 4 ports | delay, core supply at 1.08 V (ns) | ≤ 20 | 1.44 | 1.84 | 1.21 |
+| `swdrv` | 5,766 | 324 | no error | 62 devices, 26 ports | non-overlap (ns) | ≥ 3 | 5.43 | 5.33 | 5.50 |
 
 All three configurations ended in SIGNOFF PASS. With the planted fault, the core's
 nominal offset rose to 5.74, 4.78 and 6.90 mV at tt, ss_cold and ff_hot, so the row caught
@@ -179,6 +184,15 @@ it. The wiring is the extracted capacitance. The offset row of `int1_core` runs 
 `cds` bench as `cds_offset`, without mismatch, which is why it sits so far under its limit.
 `int1_core` grew by a quarter for its eight Cst units a side, and `ota1` by two thirds for
 its wider devices and the 500 fF across its outputs.
+
+The rows of `comparator`, `lvlup`, `lvldn` and `swdrv` come from `signoff run` on each
+leaf's own configuration (`signoff run signoff/swdrv.toml` and so on) on commit aa582a8,
+outside CI, and each ended in SIGNOFF PASS. The comparator's row runs its own short deck
+(`benches/comparator_decide.sp`): a large input sets y low, then +1 mV and −1 mV through
+1 kΩ must each move it within the clock. The schematic decides in 2.2 ns at tt, and the
+drawn comparator is slower for the wiring on its latch and pair drains. The level
+shifters' rows hold the core supply at 1.08 V at every corner, because it may sit anywhere
+from 1.08 to 1.32 V whatever the process and temperature.
 
 Block figures that no row judges (the OTAs, the mismatch spreads, the comparator's
 kickback), the benches, the test logic, the behavioural model and the loop deck's cost are
@@ -208,8 +222,8 @@ The other targets are not part of CI:
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws `int1_core`, `ota1` and `cmfb` into `build/gds/` |
-| `make render` | the layout pictures of the three drawn leaves in `doc/` |
+| `make layout` | draws the leaves into `build/gds/` |
+| `make render` | the layout pictures of the drawn leaves in `doc/` |
 | `make loop` | the whole circuit at tt, five runs side by side, following the bench's log |
 | `make cpu` | run A of the loop for 20 clocks at tt and ss_cold, for its CPU a clock |
 | `make blocks` | each block's own bench at the three corners |

@@ -593,8 +593,9 @@ Drawn comparator held its last decision at ±1 mV
    stack of lines about its centre, with vss lines between the groups. The p side's drops
    from the nmos row then ran about half the stack further than the n side's, and inp
    coupled 3.6 fF to xp against 2.7 fF from inn to xn. In both, y stayed low after +1 mV at
-   tt, where the schematic decides in 2.2 ns (``signoff sim signoff/comparator.toml
-   comparator_decide --corner tt``, working copies after commit 7cdee6e).
+   tt, where the schematic without its wire estimates decides in 2.2 ns
+   (``signoff sim signoff/comparator.toml comparator_decide --corner tt``, with and without
+   ``--schematic``, working copies after commit 7cdee6e).
    Fix: the rows are mirror images about one axis, every pair of partner lines lies side by
    side between two static lines, and both lines of a pair run the same span (commit
    025b7c4, next entry).

@@ -186,11 +186,13 @@ it. The wiring is the extracted capacitance. The offset row of `int1_core` runs 
 its wider devices and the 500 fF across its outputs.
 
 The rows of `comparator`, `lvlup`, `lvldn` and `swdrv` come from `signoff run` on each
-leaf's own configuration (`signoff run signoff/swdrv.toml` and so on) on commit aa582a8,
+leaf's own configuration (`signoff run signoff/swdrv.toml` and so on) on commit 690d67d,
 outside CI, and each ended in SIGNOFF PASS. The comparator's row runs its own short deck
 (`benches/comparator_decide.sp`): a large input sets y low, then +1 mV and −1 mV through
-1 kΩ must each move it within the clock. The schematic decides in 2.2 ns at tt, and the
-drawn comparator is slower for the wiring on its latch and pair drains. The level
+1 kΩ must each move it within the clock. The schematic with its estimated wire loads
+decides in 2.42, 2.50 and 2.38 ns at tt, ss_cold and ff_hot (the same deck with
+`--schematic` on the netlists of commit aba66d6), and the drawn comparator is slower for
+the wiring on its latch and pair drains. The level
 shifters' rows hold the core supply at 1.08 V at every corner, because it may sit anywhere
 from 1.08 to 1.32 V whatever the process and temperature.
 

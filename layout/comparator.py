@@ -1,9 +1,4 @@
-"""Layout of the StrongARM comparator and its SR latch, drawn from the kit's PCells.
-
-Both rows are symmetric about their centre: every device of the xp, sn and y side has its partner at the same
-distance on the other side, drawn as its mirror image. The input pair is split in halves and interdigitated
-about the tail, itself in mirrored halves (A B T T A B), so the mirror takes each half onto a half of its partner.
-"""
+"""Layout of the StrongARM comparator and its SR latch, drawn from the kit's PCells."""
 from kit import Drawing, Rows, vss_spines
 
 # name: drain, gate, source, W, L (um)
@@ -34,30 +29,31 @@ PMOS = {
     "m17": ("yb", "y", "dvdd", 1, 0.4),
 }
 
+# Both rows are mirror images about one axis, each device of one side facing its partner. The input pair is
+# split in halves and interdigitated about the tail, itself in two halves (A B T T A B), so the mirror takes
+# every net of one side onto its partner.
 NMOS_ROW = ["tap", "m14", "m15", "m4", "m2a", "m3a", "m1a", "m1b", "m2b", "m3b", "m5", "m19", "m18", 0.6, "tap"]
 PMOS_ROW = ["tap", "m13", "m12", "m10", "m8", "m6", "m7", "m9", "m11", "m16", "m17", 0.6, "tap"]
 MIRRORED = ["m1b", "m2b", "m3b", "m5", "m19", "m18", "m7", "m9", "m11", "m16", "m17"]
 
 # Lines from the pmos row down to the nmos row. Partners lie side by side between static lines, so each has
-# the other and a shield as neighbours, and the drops of the two sides differ by one pitch. With the stack
+# the other and a shield as neighbours. With the stack
 # mirrored about its centre instead, the p side's drops ran a whole stack further, inp coupled 3.6 fF to xp
 # against 2.7 fF from inn to xn, and the extracted comparator could not resolve 1 mV.
 BUSES = ["dvdd", "y", "yb", "vss", "ny", "nyb", "vss", "sn", "rn", "vss", "xp", "xn", "vss", "inp", "inn", "vss",
          "clk", "tail", "vss"]
 PAIRS = [("inp", "inn"), ("xp", "xn"), ("sn", "rn"), ("y", "yb"), ("ny", "nyb")]
-PORTS = ["inp", "inn", "clk", "y", "yb", "dvdd", "vss"]
 SPINE = 0.5
 
 drawing = Drawing("comparator")
 rows = Rows(drawing, BUSES, pairs=PAIRS)
 
 # both rows share one axis of symmetry, so the pmos row is measured aside first
-width_n = Rows(Drawing("scratch"), BUSES, pairs=PAIRS).row("nmosHV", NMOS, [["vss"] + NMOS_ROW], mirrored=MIRRORED)
 width_p = Rows(Drawing("scratch"), BUSES, pairs=PAIRS).row("pmosHV", PMOS, [["dvdd"] + PMOS_ROW], mirrored=MIRRORED)
-rows.row("nmosHV", NMOS, [["vss"] + NMOS_ROW], mirrored=MIRRORED)
+width_n = rows.row("nmosHV", NMOS, [["vss"] + NMOS_ROW], mirrored=MIRRORED)
 rows.row("pmosHV", PMOS, [["dvdd"] + PMOS_ROW], x=(width_n - width_p) / 2, mirrored=MIRRORED)
 
-# shields across the whole width, joined by spines beyond the rows
+# every line labelled, shields across the whole width, joined by spines beyond the rows
 left = min(0, (width_n - width_p) / 2) - 2.0
 right = max(width_n, (width_n + width_p) / 2) - Rows.WELL_GAP - Rows.TAP_GAP + 2.0
 rows.lines(BUSES, shields=["vss"], full=(left - 0.5, right + 0.5))

@@ -89,7 +89,8 @@ def vss_spines(drawing, xs, y_vss, width):
 
 
 class Rows:
-    """Digital-style leaves: an nmos row under Metal3 bus lines, one line a net, and a pmos row over them.
+    """Small leaves: an nmos row under Metal3 bus lines and a pmos row over them. A net has one line, or one
+    for each time it is listed.
 
     Each device is one PCell finger with its gate led out beyond the drain. The nmos terminals rise to their
     lines on Metal4 and the pmos terminals fall on Metal2, so the two rows never meet on one layer.
@@ -162,10 +163,12 @@ class Rows:
         # gate bar under the channel end
         edge, bar = origin - sign * 0.18, origin - sign * 0.68
         y_gate = bar + sign * 0.25
-        left, right = sorted((x_poly, x_gate))
-        rect("poly", left - (l / 2 if left == x_poly else 0.25), edge, right + (0.25 if right == x_gate else l / 2), bar)
-        rect("m1", left - 0.2 - (0.05 if left == x_gate else 0), bar + sign * 0.06,
-             right + 0.2 + (0.05 if right == x_gate else 0), bar + sign * 0.44)
+        if mirrored:
+            poly_span, metal_span = (x_gate - 0.25, x_poly + l / 2), (x_gate - 0.25, x_poly + 0.2)
+        else:
+            poly_span, metal_span = (x_poly - l / 2, x_gate + 0.25), (x_poly - 0.2, x_gate + 0.25)
+        rect("poly", poly_span[0], edge, poly_span[1], bar)
+        rect("m1", metal_span[0], bar + sign * 0.06, metal_span[1], bar + sign * 0.44)
         square("cont", x_poly, y_gate, 0.16)
         square("cont", x_gate, y_gate, 0.16)
         self.stack(x_gate, y_gate, "m1", "m2" if pmos else "m4")

@@ -12,7 +12,6 @@ PMOS = {
 }
 
 BUSES = ["vdd_core", "in", "inn", "out", "vss"]
-PORTS = ["in", "out", "vdd_core", "vss"]
 
 drawing = Drawing("lvldn")
 rows = Rows(drawing, BUSES)

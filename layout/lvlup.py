@@ -14,7 +14,6 @@ PMOS = {
 }
 
 BUSES = ["vdd", "vdd_core", "outb", "out", "inb", "in", "vss"]
-PORTS = ["in", "out", "outb", "vdd_core", "vdd", "vss"]
 
 # the core inverter's pmos sits in a well of its own on vdd_core
 drawing = Drawing("lvlup")

@@ -243,7 +243,8 @@ Drawn comparator
    of the second integrator started from about 0.015 mV in place of ±1 mV, so all 75 of
    their decisions count as errors. The schematic comparator on commit aba66d6 gave the
    same 75 errors and 0.014 mV there (the same command with ``--corner ss_fast_passives``),
-   so the fault lies in the bench's fixture, which is not mended yet.
+   and both give the same at ss_cold (``signoff sim signoff/seiro.toml comparator --corner
+   ss_cold``), so the fault lies in the bench's fixture at −40 °C, which is not mended yet.
 
 Nothing else moved far from the main corners. The drawn level shifters are slowest at
 ``ss_hot_3v0`` (3.4 ns up), and the drawn switch drivers keep at least 5.2 ns of non-overlap.

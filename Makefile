@@ -33,16 +33,13 @@ blocks: setup layout
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	  signoff sim signoff/seiro.toml $$bench --corner $$corner || exit 1; done; done
 
+LEAVES := int1_core ota1 cmfb comparator swdrv lvlup lvldn heatdac bias carosc
+
 layout:
-	$(PYTHON_EXE) layout/int1_core.py
-	$(PYTHON_EXE) layout/ota1.py
-	$(PYTHON_EXE) layout/cmfb.py
-	$(PYTHON_EXE) layout/heatdac.py
-	$(PYTHON_EXE) layout/bias.py
-	$(PYTHON_EXE) layout/carosc.py
+	@for leaf in $(LEAVES); do echo "$(PYTHON_EXE) layout/$$leaf.py"; $(PYTHON_EXE) layout/$$leaf.py || exit 1; done
 
 render: layout
-	$(PYTHON_EXE) layout/render.py int1_core ota1 cmfb heatdac bias carosc
+	$(PYTHON_EXE) layout/render.py $(LEAVES)
 
 # datasheet plots, outside CI; the DAC runs take about ten CPU seconds
 REVISION = $(shell git describe --always --dirty)

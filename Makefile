@@ -37,9 +37,10 @@ layout:
 	$(PYTHON_EXE) layout/int1_core.py
 	$(PYTHON_EXE) layout/ota1.py
 	$(PYTHON_EXE) layout/cmfb.py
+	$(PYTHON_EXE) layout/int2_core.py
 
 render: layout
-	$(PYTHON_EXE) layout/render.py int1_core ota1 cmfb
+	$(PYTHON_EXE) layout/render.py int1_core ota1 cmfb int2_core
 
 # datasheet plots, outside CI; the DAC runs take about ten CPU seconds
 REVISION = $(shell git describe --always --dirty)

@@ -26,11 +26,6 @@ xcip6 sp outp cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
 xcip7 sp outp cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
 xcip8 sp outp cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
 
-* p side, wire estimates
-cw_ap ap vss 15f
-cw_jp jp vss 15f
-cw_sp sp vss 15f
-
 * n side, sampling
 xsan_in an inn p1d p1db avdd vss tgate  $ tracks the first integrator's held output
 xsan_rp an vrefn rp rpb avdd vss tgate  $ as the input switch, same charge to move
@@ -53,9 +48,4 @@ xcin5 sn outn cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
 xcin6 sn outn cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
 xcin7 sn outn cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
 xcin8 sn outn cap_cmim w=9.075u l=9.075u $ unit of Ci, separate for matching
-
-* n side, wire estimates
-cw_an an vss 15f
-cw_jn jn vss 15f
-cw_sn sn vss 15f
 .ends int2_core

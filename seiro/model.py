@@ -164,7 +164,7 @@ class Loop:
         self.parameters = {}
         beta1 = (f["ci_ff"] / (f["ci_ff"] + f["summing_ff"])) * (f["cst_ff"] / (f["cst_ff"] + GATE1 * 1e15))
         beta2 = CI2 / (CI2 + CS2 + SUMMING2_PARASITIC)
-        # int1's gain is its extracted capacitor ratio; int2 is not drawn and keeps its unit ratio
+        # int1's gain is its extracted capacitor ratio; int2 keeps its unit ratio, which no block run measures
         ratio = f["cs_ff"] / f["ci_ff"]
         if not 0.4 < ratio < 0.6:
             raise ModelError(f"int1's Cs/Ci of {ratio:g} is far from {INT_GAIN}")

@@ -38,9 +38,10 @@ layout:
 	$(PYTHON_EXE) layout/ota1.py
 	$(PYTHON_EXE) layout/cmfb.py
 	$(PYTHON_EXE) layout/int2_core.py
+	$(PYTHON_EXE) layout/ota2.py
 
 render: layout
-	$(PYTHON_EXE) layout/render.py int1_core ota1 cmfb int2_core
+	$(PYTHON_EXE) layout/render.py int1_core ota1 cmfb int2_core ota2
 
 # datasheet plots, outside CI; the DAC runs take about ten CPU seconds
 REVISION = $(shell git describe --always --dirty)

@@ -26,9 +26,4 @@ xm7 outn vbnc sinkn vss sg13_hv_nmos w=20u l=1u ng=2 $ 25 uA, L for output resis
 xm8 outp vbnc sinkp vss sg13_hv_nmos w=20u l=1u ng=2 $ 25 uA, matched to xm7
 xm9 sinkn ib vss vss sg13_hv_nmos w=10u l=2u ng=1 $ 25 uA, 2.5 units
 xm10 sinkp ib vss vss sg13_hv_nmos w=10u l=2u ng=1 $ 25 uA, 2.5 units
-
-* wiring
-cw_outp outp 0 10f
-cw_outn outn 0 10f
-cw_cmc cmc 0 10f
 .ends ota2

@@ -586,6 +586,13 @@ Storage noise of 10.7 uV at ff_hot with wider track spacing
    its own bottom-plate tracks, which brings the integrating nets' lines a column nearer the centre:
    142.4 fF and 10.22 uV at ff_hot (commit 8776eaf).
 
+Via3 space of OTA2's drops (V3.b)
+   Cause: OTA1's script shifts the pmos row until no pmos drop runs past an nmos drop on Metal4,
+   but it lets two drops that end on the same bus sit side by side. In OTA2's first drawing a pmos
+   and an nmos drop of one net reached their bus 0.22 um apart, and their Via3 squares were then
+   0.03 um apart.
+   Fix: OTA2's script also shifts the row when a pmos drop would meet an nmos drop on the same bus.
+
 Test logic
 ----------
 

@@ -8,8 +8,8 @@ low supply, or a bias that depends on a poly resistor at the other end of its sp
 therefore run each block's shortest bench once, without mismatch, at four crossings that
 the specification's ranges allow. Slow MOS, cold and 3.0 V is ss_cold itself and is not
 repeated. Every figure below comes from the schematic (transistor netlists with estimated
-wire loads), except OTA1's figures in the ``ota`` rerun named under Runs, which come from its
-extracted layout.
+wire loads), except those of the ``stability`` and ``ota`` reruns named under Runs, which
+come from the extracted layouts of the drawn leaves.
 
 Crossings
 ---------
@@ -68,10 +68,13 @@ the benches that were mended or added afterwards and run again at the crossings 
   bench and its integrator copies started from 0 V. That commit printed the supply current
   ``cmp_idd_ua`` as failed, so it is missing below. The mean supply current of this bench
   depends on its step limit in any case.
-- ``ota`` on commit 5660959, after OTA1's second resizing for noise (see Findings).
-  The bench loads each OTA with its own core in the integrating phase. OTA1's figures come
-  from its extracted layout, and OTA2 is still the schematic. The cascode-bias diodes of
-  both OTAs had been resized before, on commit 6c6565d.
+- ``stability`` and ``ota`` together on commit f72c609, once ``int2_core`` and ``ota2`` were
+  drawn, by ``signoff sim crossings/seiro.toml stability ota --corner
+  ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives --samples 0 -j 2``. Both benches
+  simulate ``int1_core``, ``ota1``, ``cmfb``, ``int2_core`` and ``ota2`` from their extracted
+  layouts. The ``ota`` bench loads each OTA with its own core in the integrating phase.
+  OTA1's second resizing for noise (see Findings) and the cascode-bias diodes of both OTAs
+  (commit 6c6565d) came before this run.
 
 - ``carosc``, the on-chip carrier's bench, with ``bias``, which gained carosc's 5 µA
   output, and ``dac_tran``, which now takes its carrier from carosc, on commit 0339b9c.
@@ -136,32 +139,32 @@ gives the nominal offset and ``dac`` the nominal DNL.
    ``ota.ota1_slew_v_us``, 46.8, 40.5, 48, 40.3
    ``ota.ota1_swing_v``, 0.834, 0.821, 0.948, 0.834
    ``ota.ota1_current_ua``, 443, 440, 427, 443
-   ``ota.ota2_gain_db``, 67.7, 66.7, 66.2, 67.7
-   ``ota.ota2_gbw_mhz``, 76.1, 65.2, 93.1, 65.8
-   ``ota.ota2_pm_open_deg``, 94, 99.4, 94.7, 96
-   ``ota.ota2_slew_v_us``, 33.9, 28.5, 34.9, 29
+   ``ota.ota2_gain_db``, 67.8, 66.8, 66.2, 67.8
+   ``ota.ota2_gbw_mhz``, 66.6, 57.3, 80.8, 58.5
+   ``ota.ota2_pm_open_deg``, 91.8, 96.3, 92.2, 93.7
+   ``ota.ota2_slew_v_us``, 29.8, 25.3, 29, 26
    ``ota.ota2_swing_v``, 0.834, 0.827, 0.944, 0.834
    ``ota.ota2_current_ua``, 125, 124, 122, 125
-   ``stability.int1_pm_deg``, 74, 74.8, 71.9, 73.9
-   ``stability.int1_phi1_pm_deg``, 74, 74.8, 71.9, 73.9
-   ``stability.int1_phi1_ugf_mhz``, 66.6, 62.3, 79.1, 64.8
-   ``stability.int1_phi2_pm_deg``, 82, 83, 81.4, 82.2
-   ``stability.int1_phi2_ugf_mhz``, 47.7, 44.2, 57.2, 45.8
-   ``stability.int1_cm_pm_deg``, 88.6, 90.3, 90.7, 89.8
-   ``stability.int1_phi1_cm_pm_deg``, 103, 103, 105, 103
-   ``stability.int1_phi1_cm_ugf_mhz``, 59.3, 66.5, 70.2, 67.5
-   ``stability.int1_phi2_cm_pm_deg``, 88.6, 90.3, 90.7, 89.8
-   ``stability.int1_phi2_cm_ugf_mhz``, 54.2, 54, 60.3, 57.7
-   ``stability.int2_pm_deg``, 73.8, 75.4, 72.8, 75.2
-   ``stability.int2_phi1_pm_deg``, 73.8, 75.4, 72.8, 75.2
-   ``stability.int2_phi1_ugf_mhz``, 199, 174, 238, 181
-   ``stability.int2_phi2_pm_deg``, 98.8, 99, 101, 98.5
-   ``stability.int2_phi2_ugf_mhz``, 53.1, 47.2, 65.2, 49.2
-   ``stability.int2_cm_pm_deg``, 74.2, 73, 73.5, 73.1
-   ``stability.int2_phi1_cm_pm_deg``, 74.2, 73, 73.5, 73.1
-   ``stability.int2_phi1_cm_ugf_mhz``, 206, 210, 235, 217
-   ``stability.int2_phi2_cm_pm_deg``, 88.6, 90.2, 90.2, 89.7
-   ``stability.int2_phi2_cm_ugf_mhz``, 75.9, 74.6, 85.9, 79.2
+   ``stability.int1_pm_deg``, 79, 74.3, 77.6, 79.5
+   ``stability.int1_phi1_pm_deg``, 79, 74.3, 77.6, 79.5
+   ``stability.int1_phi1_ugf_mhz``, 35, 29.4, 42.6, 31.3
+   ``stability.int1_phi2_pm_deg``, 82.7, 83.2, 84.2, 83.5
+   ``stability.int1_phi2_ugf_mhz``, 39.4, 34.1, 48.7, 35.4
+   ``stability.int1_cm_pm_deg``, 85.6, 88.5, 84.7, 86.5
+   ``stability.int1_phi1_cm_pm_deg``, 99.4, 105, 101, 101
+   ``stability.int1_phi1_cm_ugf_mhz``, 16.9, 18.3, 22.2, 17.9
+   ``stability.int1_phi2_cm_pm_deg``, 85.6, 88.5, 84.7, 86.5
+   ``stability.int1_phi2_cm_ugf_mhz``, 24.5, 22.2, 30, 24
+   ``stability.int2_pm_deg``, 79.1, 79.9, 78.6, 79.6
+   ``stability.int2_phi1_pm_deg``, 79.1, 79.9, 78.6, 79.6
+   ``stability.int2_phi1_ugf_mhz``, 118, 106, 140, 112
+   ``stability.int2_phi2_pm_deg``, 96.6, 102, 98, 98.2
+   ``stability.int2_phi2_ugf_mhz``, 40, 35.4, 48.9, 35.8
+   ``stability.int2_cm_pm_deg``, 81.7, 81.5, 81.7, 81.1
+   ``stability.int2_phi1_cm_pm_deg``, 81.7, 81.5, 81.7, 81.1
+   ``stability.int2_phi1_cm_ugf_mhz``, 121, 119, 134, 127
+   ``stability.int2_phi2_cm_pm_deg``, 88.9, 95.3, 90, 91.8
+   ``stability.int2_phi2_cm_ugf_mhz``, 64.4, 58.3, 72.2, 61
    ``swdrv.swdrv_nonoverlap_ns``, 5.43, 5.25, 5.33, 5.43
    ``swdrv.swdrv_ref_delay_ns``, 0.533, 0.682, 0.537, 0.533
    ``swdrv.swdrv_ts_errors``, 0, 0, 0, 0
@@ -225,6 +228,19 @@ On-chip carrier at 3.0 V with fast capacitors
    window follows where the carrier falls (+73 fC at 39 ns, −26 fC at 48 ns), while its
    energy stays within 1 % of the ideal pulse's. The coupling capacitor passes no net
    charge in a steady state, and no row judges this figure.
+
+OTA2 and the second integrator once drawn
+   With ``int2_core`` and ``ota2`` extracted, OTA2's bandwidth in the ``ota`` bench fell
+   from 65.2 to 93.1 MHz on the schematic to 57.3 to 80.8 MHz, and its slew from 28.5 to
+   34.9 V/µs to 25.3 to 29.8 V/µs. Each output now carries about 16 fF of the OTA's own
+   wiring and 68 fF of the core's, where the schematic had 10 fF. SEIRO architecture
+   (Blocks) asks at least 30 MHz of OTA2, so there is still ample margin. The same load
+   lowers the second integrator's unity-gain frequency in phi1 and gives it phase margin. At
+   tt its differential margin went from 76.5° to 79.1° and its common-mode margin from 78.4°
+   to 81.1° (``signoff sim signoff/seiro.toml stability --corner tt`` on commits aba66d6 and
+   f72c609). At the crossings the two margins are at least 78.6° and 81.1°, against 72.8°
+   and 73° in the first run (commit 84d9ef6, schematic, before the cascode-bias diodes were
+   resized).
 
 Nothing else moved far from the main corners. The level shifters are slowest at
 ``ss_hot_3v0`` (3.2 ns up), and the switch drivers keep at least 5.2 ns of non-overlap.

@@ -41,12 +41,13 @@ split into a core that holds every capacitor unit and switch (`int1_core`, `int2
 both built from the one `tgate` leaf) and a wrapper that joins the core to its OTA and
 common-mode feedback (`int1`, `int2`).
 
-Three leaves of the first integrator are drawn: `int1_core`, `ota1` and `cmfb`. Short
-KLayout Python scripts in `layout/` place the kit's PCells and draw every wire by
-coordinates, and `make layout` writes the GDS files to `build/gds/`. Each leaf has its own
-sign-off configuration (`signoff/int1_core.toml`, `signoff/ota1.toml`,
-`signoff/cmfb.toml`) for DRC, LVS and extraction, and every bench in `signoff/seiro.toml`
-simulates the three leaves from their capacitance-only extraction. Everything else is
+Five leaves are drawn: `int1_core`, `ota1` and `cmfb` of the first integrator, and
+`int2_core` and `ota2` of the second. Short KLayout Python scripts in `layout/` place the
+kit's PCells and draw every wire by coordinates, and `make layout` writes the GDS files to
+`build/gds/`. Each leaf has its own sign-off configuration (`signoff/int1_core.toml`,
+`signoff/ota1.toml`, `signoff/cmfb.toml`, `signoff/int2_core.toml`, `signoff/ota2.toml`)
+for DRC, LVS and extraction, and every bench in `signoff/seiro.toml` simulates the drawn
+leaves from their capacitance-only extraction. Everything else is
 simulated from the schematic, with estimated wire loads as the `cw_*` capacitors.
 
 The datasheet, `doc/datasheet.rst`, describes the macro to a designer who integrates it:
@@ -172,6 +173,8 @@ on Metal4 along the phi1 line, about 1 fF) must fail it.
 | `int1_core` | 44,093 | 902 | no error | 90 devices, 27 ports | nominal offset (mV) | ≤ 0.5 | 0.010 | 0.009 | 0.016 |
 | `ota1` | 13,052 | 394 | no error | 20 devices, 9 ports | int1 differential phase margin (°) | ≥ 60 | 79.7 | 76.6 | 82.2 |
 | `cmfb` | 5,045 | 94 | no error | 16 devices, 11 ports | int1 common-mode phase margin (°) | ≥ 45 | 87.2 | 88.2 | 87.7 |
+| `int2_core` | 21,445 | 428 | no error | 44 devices, 21 ports | int2 differential phase margin (°) | ≥ 60 | 79.5 | 79.5 | 79.4 |
+| `ota2` | 5,074 | 180 | no error | 18 devices, 9 ports | int2 differential phase margin (°) | ≥ 60 | 73.7 | 74.0 | 73.4 |
 
 All three configurations ended in SIGNOFF PASS. With the planted fault, the core's
 nominal offset rose to 5.74, 4.78 and 6.90 mV at tt, ss_cold and ff_hot, so the row caught
@@ -179,6 +182,12 @@ it. The wiring is the extracted capacitance. The offset row of `int1_core` runs 
 `cds` bench as `cds_offset`, without mismatch, which is why it sits so far under its limit.
 `int1_core` grew by a quarter for its eight Cst units a side, and `ota1` by two thirds for
 its wider devices and the 500 fF across its outputs.
+
+The rows of `int2_core` and `ota2` come from `signoff run signoff/int2_core.toml` and
+`signoff run signoff/ota2.toml` on commit 35d2f2d, outside CI, and both ended in SIGNOFF
+PASS. Each runs the `stability` bench with its own leaf extracted and the other from the
+schematic. With both extracted, the second integrator's margins at tt are 79.1° and 81.1°
+(common mode) in `signoff sim signoff/seiro.toml stability --corner tt` on commit f72c609.
 
 Block figures that no row judges (the OTAs, the mismatch spreads, the comparator's
 kickback), the benches, the test logic, the behavioural model and the loop deck's cost are
@@ -208,8 +217,8 @@ The other targets are not part of CI:
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws `int1_core`, `ota1` and `cmfb` into `build/gds/` |
-| `make render` | the layout pictures of the three drawn leaves in `doc/` |
+| `make layout` | draws `int1_core`, `ota1`, `cmfb`, `int2_core` and `ota2` into `build/gds/` |
+| `make render` | the layout pictures of the drawn leaves in `doc/` |
 | `make loop` | the whole circuit at tt, five runs side by side, following the bench's log |
 | `make cpu` | run A of the loop for 20 clocks at tt and ss_cold, for its CPU a clock |
 | `make blocks` | each block's own bench at the three corners |

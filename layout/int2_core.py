@@ -19,8 +19,8 @@ GROUPS = {"Cs": ("jp", "ap"), "Ci": ("sp", "outp")}
 
 # left half of the array, columns 0 and 1 from the left, rows 0 to 5 from the bottom. Lower-case names belong
 # to the n side. Columns 2 and 3 are the mirror image with the sides exchanged.
-# The single Ci unit of the inner column sits beside its own side's run in the outer column, so its top plate
-# links across the gap and needs no track.
+# Each Ci unit of the inner column sits beside its own side's run in the outer column, so its top plate links
+# across the gap and needs no track.
 LEFT_COLUMNS = [
     ["Ci", "Ci", "Ci", "ci", "ci", "ci"],
     ["cs", "Ci", "Cs", "Cs", "ci", "cs"],
@@ -129,11 +129,11 @@ for gap in range(half + 1):
 
 
 def clash(net, other):
-    """Tracks that must not run at the minimum space: p beside n on the summing, integrating and gate nets,
-    which counts twice in the differential charge, and any of these beside a hold or switched plate."""
+    """Tracks that must not run at the minimum space: p beside n on the summing nets, which counts twice in
+    the differential charge, and a summing net beside a switched plate."""
     kinds = {name[0] for name in (net, other)}
     sides = {name[-1] for name in (net, other)}
-    return bool(kinds & set("jsg")) and (len(sides) > 1 and kinds <= set("jsg") or bool(kinds & set("hab")))
+    return bool(kinds & set("js")) and (len(sides) > 1 and kinds <= set("js") or "a" in kinds)
 
 
 def spaces(runs_in_gap, space, clear):

@@ -25,9 +25,9 @@ PMOS = {
     "m6": ("outp", "vbpc", "foldp", 20, 0.5, 2),
 }
 
-# Placement from left to right. A matched pair is split in halves and placed A B B A. A half of an odd
-# finger count takes one finger more, so m3 and m4 are drawn as four fingers of 7.5 um and m9 and m10 as
-# two of 5 um. LVS merges the fingers, and none is taller than the rows' 10 um.
+# Placement from left to right. A matched pair is split in halves and placed A B B A. Halves of an odd
+# finger count round their fingers up, so m3 and m4 are each drawn as four fingers of 7.5 um and m9 and m10
+# as two of 5 um. LVS merges the fingers, and none is taller than the rows' 10 um.
 NMOS_ROW = ["tap", "mb7", "mb4", "mb1", "mb2", "tap", "m9 m10", "tap", "m7 m8", "tap", "m1 m2", "tap", "m0", "tap"]
 PMOS_ROW = ["tap", "mb3", "mb6", "mb5", "tap", "m3 m4", "tap", "m5 m6", "tap"]
 

@@ -267,6 +267,26 @@ Open-loop phase margin of 33° for OTA2 (bench)
    near the GBW.
    Fix: Ci and Cst return to a grounded copy of the summing node in the open-loop bench.
 
+First decision at +1 mV wrong with OTA2 extracted (open)
+   Cause: the ``comparator`` bench at tt gave one wrong decision out of 150 once ``int2_core``
+   and ``ota2`` were drawn, against none on the schematic
+   (``signoff sim signoff/seiro.toml comparator --corner tt`` on commits aba66d6 and
+   516aafa). It is the first decision of the +1 mV copy, which starts from the balanced
+   latch of the operating point. The clock edge then moves that copy's held input from
+   1.00 mV to 0.44 mV within 1 ns, against 0.98 mV on the schematic, and the nominal offset
+   is 0.56 mV. With ``ota2`` alone extracted the decision still goes wrong, and with
+   ``int2_core`` alone extracted it does not. In an AC run of the held integrator, equal
+   currents into both outputs give 1.4 % of their common-mode swing as a differential one
+   at 250 MHz with ``ota2`` extracted, against 0.4 % on its schematic, so the comparator's
+   common-mode kick turns partly differential. The A B B A halves and the bus drops give
+   the two halves of the drawn OTA couplings to the outputs that differ by up to 1 fF at
+   several nodes, and which of them converts the kick was not found. Other bus orders and
+   equal spans for the lines of each pair gave 1.3 to 1.4 %, and 1.3 fF added from outn to
+   foldn, which evens the folding nodes' coupling to the outputs, made the first decision
+   worse.
+   Fix: not made. A layout of OTA2 whose p and n halves mirror each other about one axis is
+   what we would try next. No row judges this figure.
+
 Comparator
 ----------
 

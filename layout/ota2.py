@@ -1,5 +1,5 @@
 """Layout of OTA2, the folded cascode of the second integrator, drawn from the kit's PCells."""
-from kit import Drawing, nm, pya
+from kit import Drawing, nm, pya, vss_spines
 
 # devices: name, drain, gate, source, W (um), L (um), fingers
 NMOS = {
@@ -25,14 +25,19 @@ PMOS = {
     "m6": ("outp", "vbpc", "foldp", 20, 0.5, 2),
 }
 
-# Placement from left to right. A matched pair is split in halves and placed A B B A. Halves of an odd
-# finger count round their fingers up, so m3 and m4 are each drawn as four fingers of 7.5 um and m9 and m10
-# as two of 5 um. LVS merges the fingers, and none is taller than the rows' 10 um.
+# Placement from left to right. A matched pair is split in halves and placed A B A B, the second two mirrored,
+# so that the group mirrors itself with the sides exchanged and each half has the same neighbours. A B B A
+# gave the A halves both row ends and their gate drops other neighbours than B's, and the comparator's
+# common-mode kick on the outputs then came back partly differential. Halves of an odd finger count round
+# their fingers up, so m3 and m4 are each drawn as four fingers of 7.5 um and m9 and m10 as two of 5 um. LVS
+# merges the fingers, and none is taller than the rows' 10 um.
 NMOS_ROW = ["tap", "mb7", "mb4", "mb1", "mb2", "tap", "m9 m10", "tap", "m7 m8", "tap", "m1 m2", "tap", "m0", "tap"]
 PMOS_ROW = ["tap", "mb3", "mb6", "mb5", "tap", "m3 m4", "tap", "m5 m6", "tap"]
 
-BUSES = ["avdd", "cmc", "vbcm", "vbpc", "foldn", "foldp", "outn", "outp", "vbnc", "sinkn", "sinkp", "inp", "inn",
-         "tail", "ib", "vss"]
+# Every line of a matched pair runs between two vss lines, and the p and n lines alternate, so that both lines
+# of a pair see the same neighbours and are crossed by the same number of drops.
+BUSES = ["avdd", "cmc", "vbcm", "vbpc", "vss", "foldn", "vss", "foldp", "vss", "outn", "vss", "outp", "vss", "vbnc",
+         "vss", "sinkn", "vss", "sinkp", "vss", "inp", "vss", "inn", "vss", "tail", "ib", "vss"]
 PORTS = ["inp", "inn", "outp", "outn", "cmc", "vbcm", "ib", "avdd", "vss"]
 
 BUS_WIDTH = 0.4
@@ -63,25 +68,36 @@ def stack(x, y, first):
         square(via, x, y, 0.19)
 
 
-def device(kind, x, y, flip, drain, gate, source, w, l, fingers):
-    """One PCell with its fingers strapped, mirrored upside down (flip) in the row above the buses."""
+def device(kind, x, y, flip, drain, gate, source, w, l, fingers, mirror=False):
+    """One PCell with its fingers strapped, mirrored upside down (flip) in the row above the buses, and left to
+    right (mirror) with its gate contact on the left."""
     cell = layout.create_cell(kind, "SG13_dev", {"w": w * 1e-6, "l": l * 1e-6, "ng": fingers})
     height = w / fingers
     sign = -1 if flip else 1
     base = y + height if flip else y
-    placement = pya.Trans(pya.Trans.M0, nm(x), nm(base)) if flip else pya.Trans(nm(x), nm(base))
-    drawing.target.insert(pya.CellInstArray(cell.cell_index(), placement))
     strips = [(left + right) / 2 for left, right in pcell_boxes(cell, (8, 0)) if right - left < 0.2]
     gates = [(left + right) / 2 for left, right in pcell_boxes(cell, (5, 0))]
+    if mirror:
+        x_gate = x + 0.5
+        origin = x_gate + 0.9 + max(strips)
+        at = lambda offset: origin - offset  # noqa: E731
+        rotation = pya.Trans.R180 if flip else pya.Trans.M90
+    else:
+        origin = x
+        x_gate = x + max(strips) + 0.9
+        at = lambda offset: origin + offset  # noqa: E731
+        rotation = pya.Trans.M0 if flip else pya.Trans.R0
+    drawing.target.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, nm(origin), nm(base))))
+    reach = sorted([at(g) for g in gates] + [x_gate])
 
-    # gate bar across the finger ends away from the buses, its contact stack beyond the last strip
+    # gate bar across the finger ends away from the buses, its contact stack beyond the outer strip
     edge = base - sign * 0.18
     bar = base - sign * 0.68
-    x_gate = x + max(strips) + 0.9
-    rect("poly", x + min(gates) - l / 2, edge, x_gate + 0.25, bar)
-    rect("m1", x + min(gates) - 0.2, bar + sign * 0.06, x_gate + 0.25, bar + sign * 0.44)
+    rect("poly", reach[0] - (0.25 if mirror else l / 2), edge, reach[-1] + (l / 2 if mirror else 0.25), bar)
+    rect("m1", reach[0] - (0.25 if mirror else 0.2), bar + sign * 0.06, reach[-1] + (0.2 if mirror else 0.25),
+         bar + sign * 0.44)
     for g in gates:
-        square("cont", x + g, bar + sign * 0.25, 0.16)
+        square("cont", at(g), bar + sign * 0.25, 0.16)
     square("cont", x_gate, bar + sign * 0.25, 0.16)
     stack(x_gate, bar + sign * 0.25, "m1")
     drops.append((gate, x_gate, bar + sign * 0.25))
@@ -89,14 +105,14 @@ def device(kind, x, y, flip, drain, gate, source, w, l, fingers):
     # straps across the source and drain strips
     for net, parity, fraction in ((source, 0, 0.3), (drain, 1, 0.7)):
         y_strap = base + sign * height * fraction
-        chosen = [s for index, s in enumerate(strips) if index % 2 == parity]
+        chosen = [at(s) for index, s in enumerate(strips) if index % 2 == parity]
         for s in chosen:
-            square("m1", x + s, y_strap, 0.32)
-            square("via1", x + s, y_strap, 0.19)
-        rect("m2", x + min(chosen) - 0.2, y_strap - 0.2, x + max(chosen) + 0.2, y_strap + 0.2)
-        stack(x + chosen[0], y_strap, "m2")
-        drops.append((net, x + chosen[0], y_strap))
-    return x_gate + 0.5 - x
+            square("m1", s, y_strap, 0.32)
+            square("via1", s, y_strap, 0.19)
+        rect("m2", min(chosen) - 0.2, y_strap - 0.2, max(chosen) + 0.2, y_strap + 0.2)
+        stack(chosen[0], y_strap, "m2")
+        drops.append((net, chosen[0], y_strap))
+    return (origin + 0.5 if mirror else x_gate + 0.5) - x
 
 
 def tap(kind, x, y, net):
@@ -119,9 +135,9 @@ def draw_row(kind, devices, order, y, flip, x=0.0):
             x += device(kind, x, y, flip, *devices[names[0]]) + DEVICE_GAP
             continue
         first, second = names
-        for name in (first, second, second, first):
+        for name, mirror in ((first, False), (second, False), (first, True), (second, True)):
             drain, gate, source, w, l, fingers = devices[name]
-            x += device(kind, x, y, flip, drain, gate, source, w / 2, l, (fingers + 1) // 2) + DEVICE_GAP
+            x += device(kind, x, y, flip, drain, gate, source, w / 2, l, (fingers + 1) // 2, mirror) + DEVICE_GAP
     return x
 
 
@@ -130,7 +146,10 @@ def row_height(devices):
 
 
 # nmos row under the buses and pmos row over them
-y_bus = {net: 2.5 + index * BUS_PITCH for index, net in enumerate(reversed(BUSES))}
+levels = [(net, 2.5 + index * BUS_PITCH) for index, net in enumerate(reversed(BUSES))]
+y_bus = {net: y for net, y in levels if net != "vss"}
+y_vss = sorted((y for net, y in levels if net == "vss"), reverse=True)
+y_bus["vss"] = y_vss[-1]
 bus_bottom = min(y_bus.values()) - 2.0
 bus_top = max(y_bus.values()) + 2.0
 nmos_top = bus_bottom
@@ -170,6 +189,18 @@ for net, x, y in drops:
     rect("m4", x - M4_WIDTH / 2, min(y, y_bus[net]) - 0.2, x + M4_WIDTH / 2, max(y, y_bus[net]) + 0.2)
     square("via3", x, y_bus[net], 0.19)
     reach.setdefault(net, []).append(x)
+# the two lines of a matched pair run over the same span
+PAIRS = [("foldn", "foldp"), ("outn", "outp"), ("sinkn", "sinkp"), ("inp", "inn")]
+for first, second in PAIRS:
+    reach[first] = reach[second] = reach[first] + reach[second]
+
+# vss lines over the whole width, joined by a Metal4 spine beyond each end
+every = [x for xs in reach.values() for x in xs]
+spines = (min(every) - 1.5, max(every) + 1.5)
+for y in y_vss:
+    rect("m3", spines[0] - 0.5, y - BUS_WIDTH / 2, spines[1] + 0.5, y + BUS_WIDTH / 2)
+vss_spines(drawing, spines, y_vss, M4_WIDTH)
+
 for net, y in y_bus.items():
     x1, x2 = min(reach[net]) - 0.5, max(reach[net]) + 0.5
     rect("m3", x1, y - BUS_WIDTH / 2, x2, y + BUS_WIDTH / 2)

@@ -267,25 +267,28 @@ Open-loop phase margin of 33° for OTA2 (bench)
    near the GBW.
    Fix: Ci and Cst return to a grounded copy of the summing node in the open-loop bench.
 
-First decision at +1 mV wrong with OTA2 extracted (open)
+First decision at +1 mV wrong with OTA2 extracted
    Cause: the ``comparator`` bench at tt gave one wrong decision out of 150 once ``int2_core``
    and ``ota2`` were drawn, against none on the schematic
    (``signoff sim signoff/seiro.toml comparator --corner tt`` on commits aba66d6 and
-   516aafa). It is the first decision of the +1 mV copy, which starts from the balanced
-   latch of the operating point. The clock edge then moves that copy's held input from
-   1.00 mV to 0.44 mV within 1 ns, against 0.98 mV on the schematic, and the nominal offset
-   is 0.56 mV. With ``ota2`` alone extracted the decision still goes wrong, and with
-   ``int2_core`` alone extracted it does not. In an AC run of the held integrator, equal
-   currents into both outputs give 1.4 % of their common-mode swing as a differential one
-   at 250 MHz with ``ota2`` extracted, against 0.4 % on its schematic, so the comparator's
-   common-mode kick turns partly differential. The A B B A halves and the bus drops give
-   the two halves of the drawn OTA couplings to the outputs that differ by up to 1 fF at
-   several nodes, and which of them converts the kick was not found. Other bus orders and
-   equal spans for the lines of each pair gave 1.3 to 1.4 %, and 1.3 fF added from outn to
-   foldn, which evens the folding nodes' coupling to the outputs, made the first decision
-   worse.
-   Fix: not made. A layout of OTA2 whose p and n halves mirror each other about one axis is
-   what we would try next. No row judges this figure.
+   516aafa). It was the first decision of the +1 mV copy, which starts from the balanced
+   latch of the operating point. The clock edge moved that copy's held input from 1.00 mV
+   to 0.44 mV within 1 ns, against 0.98 mV on the schematic, and the nominal offset is
+   0.56 mV. With ``ota2`` alone extracted the decision still went wrong, and with
+   ``int2_core`` alone extracted it did not. In an AC run of the held integrator, equal
+   currents into both outputs gave 1.4 % of their common-mode swing as a differential one
+   at 250 MHz with ``ota2`` extracted, against 0.4 % on its schematic, and 0.4 % again
+   once every extracted capacitance of ``ota2`` was made equal to its partner's. The
+   first drawing placed each pair A B B A, so the A halves had both row ends and their
+   gate drops had other neighbours than B's, and the lines of each pair lay beside other
+   nets on one side only. Other bus orders and equal line spans alone gave 1.3 to 1.4 %.
+   Fix: each pair is placed A B A B with its second two halves mirrored, so that the
+   group mirrors itself with the sides exchanged, and every paired line runs between two
+   vss lines over the same span as its partner. The conversion fell to 0.8 %, the held
+   input after the first edge is 0.69 mV, and the bench gave no wrong decision at tt
+   (commit da7b9fc). ``ota2`` grew from 5,074 to 6,770 µm² for the vss lines. Where the
+   rest of the conversion comes from was not found. The drops of each pair still reach
+   lines at different heights, so they differ in length.
 
 Comparator
 ----------

@@ -174,7 +174,7 @@ on Metal4 along the phi1 line, about 1 fF) must fail it.
 | `ota1` | 13,052 | 394 | no error | 20 devices, 9 ports | int1 differential phase margin (°) | ≥ 60 | 79.7 | 76.6 | 82.2 |
 | `cmfb` | 5,045 | 94 | no error | 16 devices, 11 ports | int1 common-mode phase margin (°) | ≥ 45 | 87.2 | 88.2 | 87.7 |
 | `int2_core` | 21,445 | 428 | no error | 44 devices, 21 ports | int2 differential phase margin (°) | ≥ 60 | 79.5 | 79.5 | 79.4 |
-| `ota2` | 5,074 | 180 | no error | 18 devices, 9 ports | int2 differential phase margin (°) | ≥ 60 | 73.7 | 74.0 | 73.4 |
+| `ota2` | 6,770 | 215 | no error | 18 devices, 9 ports | int2 differential phase margin (°) | ≥ 60 | 73.5 | 73.8 | 73.2 |
 
 All three configurations ended in SIGNOFF PASS. With the planted fault, the core's
 nominal offset rose to 5.74, 4.78 and 6.90 mV at tt, ss_cold and ff_hot, so the row caught
@@ -183,11 +183,12 @@ it. The wiring is the extracted capacitance. The offset row of `int1_core` runs 
 `int1_core` grew by a quarter for its eight Cst units a side, and `ota1` by two thirds for
 its wider devices and the 500 fF across its outputs.
 
-The rows of `int2_core` and `ota2` come from `signoff run signoff/int2_core.toml` and
-`signoff run signoff/ota2.toml` on commit 35d2f2d, outside CI, and both ended in SIGNOFF
-PASS. Each runs the `stability` bench with its own leaf extracted and the other from the
-schematic. With both extracted, the second integrator's margins at tt are 79.1° and 81.1°
-(common mode) in `signoff sim signoff/seiro.toml stability --corner tt` on commit f72c609.
+The rows of `int2_core` and `ota2` come from `signoff run signoff/int2_core.toml` on
+commit 35d2f2d and `signoff run signoff/ota2.toml` on commit da7b9fc, outside CI, and both
+ended in SIGNOFF PASS. Each runs the `stability` bench with its own leaf extracted and the
+other from the schematic. With both extracted, the second integrator's margins at tt are
+78.8° and 80.3° (common mode) in `signoff sim signoff/seiro.toml stability --corner tt` on
+commit da7b9fc.
 
 Block figures that no row judges (the OTAs, the mismatch spreads, the comparator's
 kickback), the benches, the test logic, the behavioural model and the loop deck's cost are

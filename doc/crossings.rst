@@ -68,7 +68,7 @@ the benches that were mended or added afterwards and run again at the crossings 
   bench and its integrator copies started from 0 V. That commit printed the supply current
   ``cmp_idd_ua`` as failed, so it is missing below. The mean supply current of this bench
   depends on its step limit in any case.
-- ``stability`` and ``ota`` together on commit f72c609, once ``int2_core`` and ``ota2`` were
+- ``stability`` and ``ota`` together on commit da7b9fc, once ``int2_core`` and ``ota2`` were
   drawn, by ``signoff sim crossings/seiro.toml stability ota --corner
   ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives --samples 0 -j 2``. Both benches
   simulate ``int1_core``, ``ota1``, ``cmfb``, ``int2_core`` and ``ota2`` from their extracted
@@ -140,9 +140,9 @@ gives the nominal offset and ``dac`` the nominal DNL.
    ``ota.ota1_swing_v``, 0.834, 0.821, 0.948, 0.834
    ``ota.ota1_current_ua``, 443, 440, 427, 443
    ``ota.ota2_gain_db``, 67.8, 66.8, 66.2, 67.8
-   ``ota.ota2_gbw_mhz``, 66.6, 57.3, 80.8, 58.5
-   ``ota.ota2_pm_open_deg``, 91.8, 96.3, 92.2, 93.7
-   ``ota.ota2_slew_v_us``, 29.8, 25.3, 29, 26
+   ``ota.ota2_gbw_mhz``, 66.2, 56.9, 80.3, 58.2
+   ``ota.ota2_pm_open_deg``, 91.5, 96, 91.9, 93.4
+   ``ota.ota2_slew_v_us``, 29.7, 25.2, 28.9, 25.8
    ``ota.ota2_swing_v``, 0.834, 0.827, 0.944, 0.834
    ``ota.ota2_current_ua``, 125, 124, 122, 125
    ``stability.int1_pm_deg``, 79, 74.3, 77.6, 79.5
@@ -155,16 +155,16 @@ gives the nominal offset and ``dac`` the nominal DNL.
    ``stability.int1_phi1_cm_ugf_mhz``, 16.9, 18.3, 22.2, 17.9
    ``stability.int1_phi2_cm_pm_deg``, 85.6, 88.5, 84.7, 86.5
    ``stability.int1_phi2_cm_ugf_mhz``, 24.5, 22.2, 30, 24
-   ``stability.int2_pm_deg``, 79.1, 79.9, 78.6, 79.6
-   ``stability.int2_phi1_pm_deg``, 79.1, 79.9, 78.6, 79.6
-   ``stability.int2_phi1_ugf_mhz``, 118, 106, 140, 112
-   ``stability.int2_phi2_pm_deg``, 96.6, 102, 98, 98.2
-   ``stability.int2_phi2_ugf_mhz``, 40, 35.4, 48.9, 35.8
-   ``stability.int2_cm_pm_deg``, 81.7, 81.5, 81.7, 81.1
-   ``stability.int2_phi1_cm_pm_deg``, 81.7, 81.5, 81.7, 81.1
-   ``stability.int2_phi1_cm_ugf_mhz``, 121, 119, 134, 127
-   ``stability.int2_phi2_cm_pm_deg``, 88.9, 95.3, 90, 91.8
-   ``stability.int2_phi2_cm_ugf_mhz``, 64.4, 58.3, 72.2, 61
+   ``stability.int2_pm_deg``, 78.9, 79.6, 78.3, 79.4
+   ``stability.int2_phi1_pm_deg``, 78.9, 79.6, 78.3, 79.4
+   ``stability.int2_phi1_ugf_mhz``, 116, 105, 137, 111
+   ``stability.int2_phi2_pm_deg``, 96.4, 102, 97.8, 98
+   ``stability.int2_phi2_ugf_mhz``, 39.7, 35.1, 48.5, 35.5
+   ``stability.int2_cm_pm_deg``, 80.9, 80.7, 81, 80.2
+   ``stability.int2_phi1_cm_pm_deg``, 80.9, 80.7, 81, 80.2
+   ``stability.int2_phi1_cm_ugf_mhz``, 119, 117, 132, 125
+   ``stability.int2_phi2_cm_pm_deg``, 88.4, 94.8, 89.6, 91.3
+   ``stability.int2_phi2_cm_ugf_mhz``, 64.1, 58.1, 71.9, 60.8
    ``swdrv.swdrv_nonoverlap_ns``, 5.43, 5.25, 5.33, 5.43
    ``swdrv.swdrv_ref_delay_ns``, 0.533, 0.682, 0.537, 0.533
    ``swdrv.swdrv_ts_errors``, 0, 0, 0, 0
@@ -231,14 +231,14 @@ On-chip carrier at 3.0 V with fast capacitors
 
 OTA2 and the second integrator once drawn
    With ``int2_core`` and ``ota2`` extracted, OTA2's bandwidth in the ``ota`` bench fell
-   from 65.2 to 93.1 MHz on the schematic to 57.3 to 80.8 MHz, and its slew from 28.5 to
-   34.9 V/µs to 25.3 to 29.8 V/µs. Each output now carries about 16 fF of the OTA's own
+   from 65.2 to 93.1 MHz on the schematic to 56.9 to 80.3 MHz, and its slew from 28.5 to
+   34.9 V/µs to 25.2 to 29.7 V/µs. Each output now carries about 22 fF of the OTA's own
    wiring and 68 fF of the core's, where the schematic had 10 fF. SEIRO architecture
    (Blocks) asks at least 30 MHz of OTA2, so there is still ample margin. The same load
    lowers the second integrator's unity-gain frequency in phi1 and gives it phase margin. At
-   tt its differential margin went from 76.5° to 79.1° and its common-mode margin from 78.4°
-   to 81.1° (``signoff sim signoff/seiro.toml stability --corner tt`` on commits aba66d6 and
-   f72c609). At the crossings the two margins are at least 78.6° and 81.1°, against 72.8°
+   tt its differential margin went from 76.5° to 78.8° and its common-mode margin from 78.4°
+   to 80.3° (``signoff sim signoff/seiro.toml stability --corner tt`` on commits aba66d6 and
+   da7b9fc). At the crossings the two margins are at least 78.3° and 80.2°, against 72.8°
    and 73° in the first run (commit 84d9ef6, schematic, before the cascode-bias diodes were
    resized).
 

@@ -189,6 +189,7 @@ for net, x, y in drops:
     rect("m4", x - M4_WIDTH / 2, min(y, y_bus[net]) - 0.2, x + M4_WIDTH / 2, max(y, y_bus[net]) + 0.2)
     square("via3", x, y_bus[net], 0.19)
     reach.setdefault(net, []).append(x)
+
 # the two lines of a matched pair run over the same span
 PAIRS = [("foldn", "foldp"), ("outn", "outp"), ("sinkn", "sinkp"), ("inp", "inn")]
 for first, second in PAIRS:

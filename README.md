@@ -183,9 +183,9 @@ it. The wiring is the extracted capacitance. The offset row of `int1_core` runs 
 `int1_core` grew by a quarter for its eight Cst units a side, and `ota1` by two thirds for
 its wider devices and the 500 fF across its outputs.
 
-The rows of `int2_core` and `ota2` come from `signoff run signoff/int2_core.toml` on
-commit 35d2f2d and `signoff run signoff/ota2.toml` on commit da7b9fc, outside CI, and both
-ended in SIGNOFF PASS. Each runs the `stability` bench with its own leaf extracted and the
+The rows of `int2_core` and `ota2` come from `signoff run signoff/int2_core.toml` and
+`signoff run signoff/ota2.toml` on commit 881e75f, outside CI, and both ended in SIGNOFF
+PASS. Each runs the `stability` bench with its own leaf extracted and the
 other from the schematic. With both extracted, the second integrator's margins at tt are
 78.8° and 80.3° (common mode) in `signoff sim signoff/seiro.toml stability --corner tt` on
 commit da7b9fc.

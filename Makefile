@@ -33,7 +33,7 @@ blocks: setup layout
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	  signoff sim signoff/seiro.toml $$bench --corner $$corner || exit 1; done; done
 
-LEAVES := int1_core ota1 cmfb comparator swdrv lvlup lvldn heatdac bias carosc
+LEAVES := int1_core ota1 cmfb int2_core ota2 comparator swdrv lvlup lvldn heatdac bias carosc
 
 layout:
 	@for leaf in $(LEAVES); do echo "$(PYTHON_EXE) layout/$$leaf.py"; $(PYTHON_EXE) layout/$$leaf.py || exit 1; done

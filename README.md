@@ -41,9 +41,10 @@ split into a core that holds every capacitor unit and switch (`int1_core`, `int2
 both built from the one `tgate` leaf) and a wrapper that joins the core to its OTA and
 common-mode feedback (`int1`, `int2`).
 
-Ten leaves are drawn: `int1_core`, `ota1` and `cmfb` of the first integrator, the
-comparator, the switch drivers `swdrv`, the level shifters `lvlup` and `lvldn`, the heat
-DAC `heatdac`, the bias block `bias` and the carrier oscillator `carosc`. Short
+Every leaf is drawn: `int1_core`, `ota1` and `cmfb` of the first integrator, `int2_core`
+and `ota2` of the second, the comparator, the switch drivers `swdrv`, the level shifters
+`lvlup` and `lvldn`, the heat DAC `heatdac`, the bias block `bias` and the carrier
+oscillator `carosc`. Short
 KLayout Python scripts in `layout/` place the kit's PCells and draw every wire by
 coordinates, and `make layout` writes the GDS files to `build/gds/`. Each leaf has its own
 sign-off configuration (`signoff/LEAF.toml`, for example `signoff/ota1.toml`) for DRC, LVS
@@ -174,6 +175,8 @@ on Metal4 along the phi1 line, about 1 fF) must fail it.
 | `int1_core` | 44,093 | 902 | no error | 90 devices, 27 ports | nominal offset (mV) | ≤ 0.5 | 0.010 | 0.009 | 0.016 |
 | `ota1` | 13,052 | 394 | no error | 20 devices, 9 ports | int1 differential phase margin (°) | ≥ 60 | 79.7 | 76.6 | 82.2 |
 | `cmfb` | 5,045 | 94 | no error | 16 devices, 11 ports | int1 common-mode phase margin (°) | ≥ 45 | 87.2 | 88.2 | 87.7 |
+| `int2_core` | 21,445 | 428 | no error | 44 devices, 21 ports | int2 differential phase margin (°) | ≥ 60 | 79.5 | 79.5 | 79.4 |
+| `ota2` | 6,770 | 215 | no error | 18 devices, 9 ports | int2 differential phase margin (°) | ≥ 60 | 73.5 | 73.8 | 73.2 |
 | `comparator` | 1,540 | 126 | no error | 19 devices, 7 ports | decision at ±1 mV from 1 kΩ (ns) | ≤ 5 | 4.13 | 4.21 | 4.08 |
 | `lvlup` | 405 | 17 | no error | 6 devices, 6 ports | delay, core supply at 1.08 V (ns) | ≤ 20 | 2.57 | 3.28 | 2.18 |
 | `lvldn` | 171 | 9 | no error | 4 devices, 4 ports | delay, core supply at 1.08 V (ns) | ≤ 20 | 1.44 | 1.84 | 1.21 |
@@ -188,6 +191,13 @@ it. The wiring is the extracted capacitance. The offset row of `int1_core` runs 
 `cds` bench as `cds_offset`, without mismatch, which is why it sits so far under its limit.
 `int1_core` grew by a quarter for its eight Cst units a side, and `ota1` by two thirds for
 its wider devices and the 500 fF across its outputs.
+
+The rows of `int2_core` and `ota2` come from `signoff run signoff/int2_core.toml` and
+`signoff run signoff/ota2.toml` on commit 881e75f, outside CI, and both ended in SIGNOFF
+PASS. Each runs the `stability` bench with its own leaf extracted and the
+other from the schematic. With both extracted, the second integrator's margins at tt are
+78.8° and 80.3° (common mode) in `signoff sim signoff/seiro.toml stability --corner tt` on
+commit da7b9fc.
 
 The rows of `comparator`, `lvlup`, `lvldn` and `swdrv` come from `signoff run` on each
 leaf's own configuration (`signoff run signoff/swdrv.toml` and so on) on commit 690d67d,

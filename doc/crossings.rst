@@ -7,9 +7,8 @@ passives. A block can still fail where they are pulled apart, for example a fast
 low supply, or a bias that depends on a poly resistor at the other end of its spread. We
 therefore run each block's shortest bench once, without mismatch, at four crossings that
 the specification's ranges allow. Slow MOS, cold and 3.0 V is ss_cold itself and is not
-repeated. Every figure below comes from the schematic (transistor netlists with estimated
-wire loads), except those of the reruns named under Runs, which come from the extracted
-layouts of the drawn leaves.
+repeated. Every figure below comes from the extracted layouts of all twelve leaves, with
+only the wrappers' wiring still estimated.
 
 Crossings
 ---------
@@ -59,37 +58,20 @@ Runs
 
 ``make crossings`` runs ``signoff sim crossings/seiro.toml ota cds noise dac stability
 comparator swdrv levels bias dac_tran carosc --corner ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives
---samples 0 -j 2``. The figures below come from that command on commit 84d9ef6, except
-the benches that were mended or added afterwards and run again at the crossings alone:
+--samples 0``. Every figure below comes from that command with ``-j 4`` on commit 6f06ad2,
+once every leaf was drawn, so each bench simulates every leaf that it holds from its
+extraction. The loop bench is not run at the crossings.
 
-- ``swdrv`` on commit 79683e8, because the first run counted the test step latch's power-up
-  state as wrong edges (see Findings);
-- ``comparator`` on commit 8eaf9a5, because the first run's operating point failed in the
-  bench and its integrator copies started from 0 V. That commit printed the supply current
-  ``cmp_idd_ua`` as failed, so it is missing below. The mean supply current of this bench
-  depends on its step limit in any case.
-- ``stability`` and ``ota`` together on commit da7b9fc, once ``int2_core`` and ``ota2`` were
-  drawn, by ``signoff sim crossings/seiro.toml stability ota --corner
-  ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives --samples 0 -j 2``. Both benches
-  simulate ``int1_core``, ``ota1``, ``cmfb``, ``int2_core`` and ``ota2`` from their extracted
-  layouts. The ``ota`` bench loads each OTA with its own core in the integrating phase.
-  OTA1's second resizing for noise (see Findings) and the cascode-bias diodes of both OTAs
-  (commit 6c6565d) came before this run.
-- ``carosc``, the on-chip carrier's bench, with ``bias``, which gained carosc's 5 µA
-  output, and ``dac_tran``, which now takes its carrier from carosc, on commit 0339b9c.
-- ``dac``, ``dac_tran``, ``bias`` and ``carosc`` on commit 4a2c3c5, once ``heatdac``, ``bias``
-  and ``carosc`` were drawn, with ``signoff sim crossings/seiro.toml dac dac_tran bias carosc
-  --corner ff_hot_3v0,ss_hot_3v0,ss_fast_passives,ff_slow_passives --samples 0 -j 2``. These
-  benches simulate the three leaves from their extracted layouts, and ``lvlup`` in the
-  ``carosc`` bench from its schematic.
-- ``swdrv`` and ``levels`` on commit aa582a8, and ``comparator`` on commit f539274, after
-  the switch drivers, both level shifters and the comparator were drawn. Their figures come
-  from the extracted layouts of those leaves. The comparator bench's copies of the second
-  integrator keep ``int2_core`` and ``ota2`` from the schematic. A first comparator run on
-  commit aa582a8 gave 75 decision errors at every crossing (Design failures, Layout).
-
-Every other rerun is the same ``signoff sim crossings/seiro.toml`` command with the one bench
-named. The loop bench is not run at the crossings.
+Earlier tables came from the schematic on commit 84d9ef6 and from reruns of single benches
+as the leaves were drawn one group at a time. Those reruns found the comparator faults and
+the OTA2 coupling of the Findings below. In one of them (``comparator`` on commit f539274,
+with ``int2_core`` and ``ota2`` from the schematic) the bench's operating point failed at
+``ss_fast_passives``, and its two held copies of the second integrator started from
+0.015 mV in place of ±1 mV, so all 75 of their decisions counted as errors. The schematic
+comparator on commit aba66d6 gave the same there and at ss_cold
+(``signoff sim signoff/seiro.toml comparator --corner ss_cold``). With every leaf extracted
+the operating point held at every crossing, so the fixture's fault at −40 °C is not mended,
+only not met here.
 
 Figures
 -------
@@ -115,16 +97,16 @@ gives the nominal offset and ``dac`` the nominal DNL.
    ``carosc.energy_ratio``, 1.0083, 1.0043, 1.007, 1.0044
    ``carosc.extra_transitions``, 0, 0, 0, 0
    ``carosc.cut_doublets``, 0, 0, 0, 0
-   ``cds.gain``, 0.5, 0.5, 0.5, 0.5
-   ``cds.offset_mv``, 0.00674, 0.00763, 0.015, 0.00554
-   ``comparator.cmp_delay_ns``, 4.87, 6.08, 4.17, 4.88
+   ``cds.gain``, 0.509, 0.51, 0.508, 0.508
+   ``cds.offset_mv``, 0.0226, 0.0208, 0.0177, 0.0188
+   ``comparator.cmp_delay_ns``, 4.87, 6.08, 4.16, 4.88
    ``comparator.cmp_errors``, 0, 0, 0, 0
    ``comparator.cmp_offset_mv``, 0.562, 0.562, 0.562, 0.562
    ``comparator.cmp_offset_signed_mv``, 0.562, 0.562, 0.562, 0.562
-   ``comparator.cmp_held_input_mv``, 1, 1, 0.0149, 1
-   ``comparator.cmp_kickback_mv``, 189, 152, 212, 184
-   ``comparator.cmp_kickback_diff_mv``, 6.74, 5.5, 3.6, 6.31
-   ``comparator.cmp_decision_errors``, 0, 0, 75, 0
+   ``comparator.cmp_held_input_mv``, 1, 1, 1, 1
+   ``comparator.cmp_kickback_mv``, 130, 107, 106, 128
+   ``comparator.cmp_kickback_diff_mv``, 5.46, 4.59, 5, 5.2
+   ``comparator.cmp_decision_errors``, 0, 0, 0, 0
    ``dac.dnl_lsb``, 0.00464, 0.0102, 0.0034, 0.0098
    ``dac.inl_lsb``, 0.0111, 0.0231, 0.00727, 0.0243
    ``dac.lsb_ua``, 10.7, 10.7, 10.7, 10.7
@@ -136,13 +118,13 @@ gives the nominal offset and ``dac`` the nominal DNL.
    ``levels.lvldn_delay_ns``, 1.19, 1.82, 1.84, 1.19
    ``levels.lvlup_static_na``, 0.0749, 0.00354, 7.28e-06, 0.0749
    ``levels.lvldn_static_na``, 0.0409, 0.00264, 2.21e-06, 0.0409
-   ``noise.noise_out_cm_v``, 1.49, 1.5, 1.5, 1.49
-   ``noise.noise_gate_cm_v``, 1.49, 1.5, 1.5, 1.49
-   ``noise.unit_cap_ff``, 113, 137, 113, 137
-   ``noise.noise_ota_uv``, 15, 13.4, 11.9, 13.3
-   ``noise.noise_ktc_sampling_uv``, 14.6, 13.3, 11.8, 13.3
-   ``noise.noise_ktc_storage_uv``, 12.9, 11.5, 10.4, 11.5
-   ``noise.input_noise_uv``, 24.6, 22, 19.8, 22
+   ``noise.noise_out_cm_v``, 1.49, 1.49, 1.5, 1.49
+   ``noise.noise_gate_cm_v``, 1.49, 1.49, 1.5, 1.49
+   ``noise.noise_cs_ff``, 456, 555, 456, 555
+   ``noise.noise_ota_uv``, 9.26, 7.96, 7.41, 8.06
+   ``noise.noise_ktc_sampling_uv``, 14.7, 13.3, 11.8, 13.3
+   ``noise.noise_ktc_storage_uv``, 10.2, 8.92, 8.25, 8.93
+   ``noise.input_noise_uv``, 20.1, 17.9, 16.2, 17.9
    ``ota.ota1_gain_db``, 70.9, 70.3, 70.4, 70.9
    ``ota.ota1_gbw_mhz``, 105, 93.3, 129, 89.9
    ``ota.ota1_pm_open_deg``, 89.3, 92.2, 88.3, 92.2
@@ -186,7 +168,6 @@ gives the nominal offset and ``dac`` the nominal DNL.
 ``dac_dnl`` are sampled rows, so ``--samples 0`` leaves them out, but the nominal offset
 (at most 0.015 mV) and DNL (at most 0.010 LSB) stay far inside the specification's limits.
 The row of the project's own, ``swdrv_test_step_fast_low_supply``, is described below.
-
 Findings
 --------
 
@@ -266,15 +247,11 @@ Heat DAC, bias and carosc drawn
 Drawn comparator
    The drawn comparator decides more slowly than its schematic did at the crossings, in
    4.2 to 6.1 ns against 2.5 to 3.6 ns, because of the wiring on its latch and pair drains
-   (126 fF in all). The slowest, 6.08 ns at ``ss_hot_3v0``, still settles y at about
-   97 ns of the clock, before phi2d rises at 100 ns. Its offset is 0.56 mV at every
-   crossing and its differential kickback at most 6.7 mV. At ``ss_fast_passives`` the
-   bench's operating point failed through gmin and source stepping, and the two held copies
-   of the second integrator started from about 0.015 mV in place of ±1 mV, so all 75 of
-   their decisions count as errors. The schematic comparator on commit aba66d6 gave the
-   same 75 errors and 0.014 mV there (the same command with ``--corner ss_fast_passives``),
-   and both give the same at ss_cold (``signoff sim signoff/seiro.toml comparator --corner
-   ss_cold``), so the fault lies in the bench's fixture at −40 °C, which is not mended yet.
+   (126 fF in all). This is the ``comparator`` bench's delay, not the leaf's own row, which
+   runs its own deck at the three corners only. At ``ss_hot_3v0`` the 6.08 ns would miss that
+   row's 5 ns, though y still settles at about 97 ns of the clock, before phi2d rises at
+   100 ns. Its offset is 0.56 mV at every crossing, its differential kickback at most
+   5.5 mV, and none of the 75 decisions from the held second integrator is wrong.
 
 Nothing else moved far from the main corners. The drawn level shifters are slowest at
 ``ss_hot_3v0`` (3.4 ns up), and the drawn switch drivers keep at least 5.2 ns of non-overlap.

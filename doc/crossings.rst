@@ -247,10 +247,10 @@ Heat DAC, bias and carosc drawn
 Drawn comparator
    The drawn comparator decides more slowly than its schematic did at the crossings, in
    4.2 to 6.1 ns against 2.5 to 3.6 ns, because of the wiring on its latch and pair drains
-   (126 fF in all). This is the ``comparator`` bench's delay, not the leaf's own row, which
-   runs its own deck at the three corners only. At ``ss_hot_3v0`` the 6.08 ns would miss that
-   row's 5 ns, though y still settles at about 97 ns of the clock, before phi2d rises at
-   100 ns. Its offset is 0.56 mV at every crossing, its differential kickback at most
+   (126 fF in all). This is the ``comparator`` bench's delay. The leaf's own row (a 1 mV
+   decision within 5 ns) runs its own deck at the three corners only and has not been run at
+   the crossings. At ``ss_hot_3v0`` y still settles at about 97 ns of the clock, before phi2d
+   rises at 100 ns. Its offset is 0.56 mV at every crossing, its differential kickback at most
    5.5 mV, and none of the 75 decisions from the held second integrator is wrong.
 
 Nothing else moved far from the main corners. The drawn level shifters are slowest at

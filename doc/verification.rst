@@ -855,6 +855,14 @@ collapsed in runs A and B, and at 14 run B stopped with 'timestep too small' aft
 180, and its rerun at reltol 1e-4 cost more than the option saved. The target stays in
 ``signoff/pending`` as ``loop_cpu`` (Design failures, Whole circuit).
 
+With every leaf drawn, the ``cpu`` bench ran side by side on commit 6f06ad2, where all twelve
+leaves are extracted, and on commit aba66d6, where three are, both started together on one
+machine with the crossings running beside them. Run A, which carries carosc's carrier, cost
+2.79 s of CPU a clock over 20 clocks with every leaf extracted against 2.93 s with three,
+so the nine newly drawn leaves did not raise the cost, and a clock came out about 5 %
+cheaper. We have not traced why. The drawn leaves lost their schematics' estimated wire
+loads, and a 20-clock run of one seed is a small sample.
+
 The densities were checked against the ``loop_reference`` bench, which makes the same four
 runs at reltol 1e-4 with the default tolerances. Both ran at tt on the schematic
 netlists of commit 45ccc7a, before the leaves were drawn. Each count is the ones

@@ -1492,8 +1492,12 @@ and 21 to 24% more at word 1.
 Layout
 ------
 
-Three leaves of the first integrator are drawn, and every result above marked extracted
-simulates them from their extraction.
+Every leaf of the macro is drawn, and every result above marked extracted simulates all of
+them from their capacitance-only extraction. Each leaf is drawn by its own short KLayout
+script in ``layout/``, which places the kit's PCells and draws every wire by coordinates.
+The level above the leaves (``int1``, ``int2`` and ``seiro``) is not drawn yet, so its
+wiring is still the schematic's estimate, and the ``tgate`` switches are drawn inside the
+two integrator cores and ``cmfb``.
 
 .. image:: int1_core_layout.png
    :alt: int1_core as drawn
@@ -1505,14 +1509,68 @@ The top plates run on TopMetal1, the bottom plates on Metal4 and Metal5, and the
 mirrored switch rows sit below the array. Cst has its top plate on the summing node and its
 bottom plate on the OTA gate.
 
+.. image:: int2_core_layout.png
+   :alt: int2_core as drawn
+
+``int2_core`` follows the same plan with 24 units in a four by six array inside its ring of
+dummies. Every group's centroid is at the centre, which the script asserts, and the two
+switch rows below mirror each other.
+
 .. image:: ota1_layout.png
    :alt: ota1 as drawn
+
+.. image:: ota2_layout.png
+   :alt: ota2 as drawn
 
 .. image:: cmfb_layout.png
    :alt: cmfb as drawn
 
-``ota1`` (top) and ``cmfb`` (bottom) follow. The pictures are made by
-``layout/render.py int1_core ota1 cmfb`` from the GDS that ``make layout`` draws.
+The two OTAs are folded cascodes drawn as an nmos row and a pmos row over a channel of bus
+lines. Every matched pair is split into halves placed A B B A in ``ota1`` and A B A B, with
+the second two halves mirrored, in ``ota2``. Every paired bus line of ``ota2`` runs between
+two vss lines over the same span as its partner, so both halves couple alike to the
+outputs. ``cmfb``, the switched-capacitor common-mode feedback that each integrator has
+its own copy of, holds two sense and two refresh units and their switches.
+
+.. image:: comparator_layout.png
+   :alt: comparator as drawn
+
+The comparator's two rows are mirror images about one axis. Its input pair is
+interdigitated about a tail drawn as two halves (A B T T A B), and every pair of partner
+lines lies side by side between two static lines with the same span, so each net of one side
+sees the coupling of its partner. The extracted couplings of partners agree within 0.02 fF.
+
+.. image:: swdrv_layout.png
+   :alt: swdrv as drawn
+
+.. image:: lvlup_layout.png
+   :alt: lvlup as drawn
+
+.. image:: lvldn_layout.png
+   :alt: lvldn as drawn
+
+The switch drivers and the two level shifters are rows of single-finger devices, an nmos
+row under one Metal3 line a net and a pmos row above them.
+
+.. image:: heatdac_layout.png
+   :alt: heatdac as drawn
+
+The heat DAC's 15 unit sources lie in one row with a dummy at each end, and the units of
+every bit pair off about the bit-0 unit in the middle, so each bit's centroid is at the
+centre of the row. The script asserts this. The steering pair sits in the row above as
+A B B A halves between dummies about the same centre, and the two poly loads (heat and
+dummy) stand side by side at the right.
+
+.. image:: bias_layout.png
+   :alt: bias as drawn
+
+.. image:: carosc_layout.png
+   :alt: carosc as drawn
+
+Each 10 µA output of ``bias`` is drawn as two units of the diode's size, so its pmos row is
+common centroid about the middle. ``carosc`` places its 125 fF ramp capacitor beside the
+ramp devices. The pictures are made by ``layout/render.py`` (``make render``) from the GDS
+that ``make layout`` draws.
 
 .. list-table::
    :header-rows: 1
@@ -1537,11 +1595,58 @@ bottom plate on the OTA gate.
      - 94
      - no error
      - 16 devices, 11 ports
+   * - ``int2_core``
+     - 21,445
+     - 428
+     - no error
+     - 44 devices, 21 ports
+   * - ``ota2``
+     - 6,770
+     - 215
+     - no error
+     - 18 devices, 9 ports
+   * - ``comparator``
+     - 1,540
+     - 126
+     - no error
+     - 19 devices, 7 ports
+   * - ``lvlup``
+     - 405
+     - 17
+     - no error
+     - 6 devices, 6 ports
+   * - ``lvldn``
+     - 171
+     - 9
+     - no error
+     - 4 devices, 4 ports
+   * - ``swdrv``
+     - 5,766
+     - 324
+     - no error
+     - 62 devices, 26 ports
+   * - ``heatdac``
+     - 10,185
+     - 242
+     - no error
+     - 24 devices, 10 ports
+   * - ``bias``
+     - 3,132
+     - 112
+     - no error
+     - 8 devices, 7 ports
+   * - ``carosc``
+     - 2,383
+     - 101
+     - no error
+     - 21 devices, 8 ports
 
 The areas, extracted wiring, DRC and LVS come from each leaf's own configuration
-(``signoff/int1_core.toml``, ``signoff/ota1.toml`` and ``signoff/cmfb.toml``) in the
-clean-clone CI run of commit c661ecd. The wiring is the capacitance-only extraction's total
-for the leaf. The rest of the macro is not drawn yet.
+(``signoff run signoff/LEAF.toml``), for ``int1_core``, ``ota1`` and ``cmfb`` in the
+clean-clone CI run of commit c661ecd and for the other nine on the commits that drew them
+(881e75f for ``int2_core`` and ``ota2``, 690d67d for the comparator, switch drivers and level
+shifters, and 4a2c3c5 for the heat DAC, bias and carosc). The wiring is the
+capacitance-only extraction's total for the leaf.
 
 Making the plots
 ----------------

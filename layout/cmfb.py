@@ -1,5 +1,5 @@
 """Layout of the switched-capacitor common-mode feedback, drawn from the kit's PCells."""
-from kit import Drawing, clock_lines, drop_to_lines, span, vss_spines
+from kit import Drawing, clock_lines, drop_to_lines, dummy_tie, span, vss_spines
 
 # switches in placement order, p row from the left and n row mirrored on the right:
 # name, plate net, source net, on phase, off phase, nmos W, pmos W, L (um)
@@ -87,11 +87,7 @@ for column in range(-1, 3):
             dx, dy = 0, 1
         else:
             dx, dy = (-1, 0) if column < 0 else (1, 0)
-        for name, width, length in (("tm1", 1.0, MIM / 2 + 2.6), ("m5", 1.5, MIM / 2 + 2.7)):
-            x1, x2 = sorted((xc + dx * length, xc - dx * width))
-            y1, y2 = sorted((yc + dy * length, yc - dy * width))
-            rect(name, x1 if dx else xc - width, y1 if dy else yc - width, x2 if dx else xc + width, y2 if dy else yc + width)
-        square("topvia1", xc + dx * (MIM / 2 + 1.9), yc + dy * (MIM / 2 + 1.9), 0.42)
+        dummy_tie(drawing, xc, yc, dx, dy, MIM)
 
 # fan-out under the array
 y_drop = y_mim[-1] - 4.5

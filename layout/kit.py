@@ -96,6 +96,16 @@ def vss_spines(drawing, xs, y_vss, width):
             drawing.square("via3", x_spine, y_line, 0.19)
 
 
+def dummy_tie(drawing, xc, yc, dx, dy, mim):
+    """The top plate of an outer dummy tied to its bottom plate beyond the array edge, in direction (dx, dy)."""
+    for name, width, length in (("tm1", 1.0, mim / 2 + 2.6), ("m5", 1.5, mim / 2 + 2.7)):
+        x1, x2 = sorted((xc + dx * length, xc - dx * width))
+        y1, y2 = sorted((yc + dy * length, yc - dy * width))
+        drawing.rect(name, x1 if dx else xc - width, y1 if dy else yc - width, x2 if dx else xc + width,
+                     y2 if dy else yc + width)
+    drawing.square("topvia1", xc + dx * (mim / 2 + 1.9), yc + dy * (mim / 2 + 1.9), 0.42)
+
+
 def stack(drawing, x, y, first="m1"):
     """Vias from the given metal up to Metal4 at one point."""
     levels = [("m1", "via1", 0.32), ("m2", "via2", 0.4), ("m3", "via3", 0.4)]

@@ -120,26 +120,37 @@ def pcell_boxes(cell, layer):
     return sorted((s.box.left / 1000, s.box.right / 1000) for s in cell.shapes(index).each())
 
 
-def mos(drawing, kind, x, y, flip, w, l, fingers=1):
+def mos(drawing, kind, x, y, flip, w, l, fingers=1, mirror=False):
     """One MOS PCell with its fingers strapped, its gate bar on the side away from the bus lines (below, or above
-    when flipped). Returns the width taken and the drop points of gate, source and drain."""
+    when flipped) and its gate contact beyond the last strip (on the right, or on the left when mirrored).
+    Returns the width taken and the drop points of gate, source and drain."""
     cell = drawing.pcell(kind, w=w * 1e-6, l=l * 1e-6, ng=fingers)
     height = w / fingers
     sign = -1 if flip else 1
     base = y + height if flip else y
-    placement = pya.Trans(pya.Trans.M0, nm(x), nm(base)) if flip else pya.Trans(nm(x), nm(base))
-    drawing.target.insert(pya.CellInstArray(cell.cell_index(), placement))
     strips = [(left + right) / 2 for left, right in pcell_boxes(cell, (8, 0)) if right - left < 0.2]
     gates = [(left + right) / 2 for left, right in pcell_boxes(cell, (5, 0))]
+    if mirror:
+        x_gate = x + 0.5
+        origin = x_gate + 0.9 + max(strips)
+        at = lambda offset: origin - offset  # noqa: E731
+        rotation = pya.Trans.R180 if flip else pya.Trans.M90
+    else:
+        origin = x
+        x_gate = x + max(strips) + 0.9
+        at = lambda offset: origin + offset  # noqa: E731
+        rotation = pya.Trans.M0 if flip else pya.Trans.R0
+    drawing.target.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, nm(origin), nm(base))))
+    reach = sorted([at(g) for g in gates] + [x_gate])
 
-    # gate bar across the finger ends, its contact beyond the last strip
+    # gate bar across the finger ends, its contact beyond the outer strip
     edge = base - sign * 0.18
     bar = base - sign * 0.68
-    x_gate = x + max(strips) + 0.9
-    drawing.rect("poly", x + min(gates) - l / 2, edge, x_gate + 0.25, bar)
-    drawing.rect("m1", x + min(gates) - 0.2, bar + sign * 0.06, x_gate + 0.25, bar + sign * 0.44)
+    drawing.rect("poly", reach[0] - (0.25 if mirror else l / 2), edge, reach[-1] + (l / 2 if mirror else 0.25), bar)
+    drawing.rect("m1", reach[0] - (0.25 if mirror else 0.2), bar + sign * 0.06, reach[-1] + (0.2 if mirror else 0.25),
+                 bar + sign * 0.44)
     for g in gates:
-        drawing.square("cont", x + g, bar + sign * 0.25, 0.16)
+        drawing.square("cont", at(g), bar + sign * 0.25, 0.16)
     drawing.square("cont", x_gate, bar + sign * 0.25, 0.16)
     stack(drawing, x_gate, bar + sign * 0.25)
     points = {"g": (x_gate, bar + sign * 0.25)}
@@ -147,14 +158,14 @@ def mos(drawing, kind, x, y, flip, w, l, fingers=1):
     # source and drain straps, apart in height so that their Metal2 never meets
     for role, parity, fraction in (("s", 0, 0.3), ("d", 1, 0.7)):
         y_strap = base + sign * height * fraction
-        chosen = [s for index, s in enumerate(strips) if index % 2 == parity]
+        chosen = [at(s) for index, s in enumerate(strips) if index % 2 == parity]
         for s in chosen:
-            drawing.square("m1", x + s, y_strap, 0.32)
-            drawing.square("via1", x + s, y_strap, 0.19)
-        drawing.rect("m2", x + min(chosen) - 0.2, y_strap - 0.2, x + max(chosen) + 0.2, y_strap + 0.2)
-        stack(drawing, x + chosen[0], y_strap, "m2")
-        points[role] = (x + chosen[0], y_strap)
-    return x_gate + 0.5 - x, points
+            drawing.square("m1", s, y_strap, 0.32)
+            drawing.square("via1", s, y_strap, 0.19)
+        drawing.rect("m2", min(chosen) - 0.2, y_strap - 0.2, max(chosen) + 0.2, y_strap + 0.2)
+        stack(drawing, chosen[0], y_strap, "m2")
+        points[role] = (chosen[0], y_strap)
+    return (origin + 0.5 if mirror else x_gate + 0.5) - x, points
 
 
 def tap(drawing, kind, x, y):
@@ -162,6 +173,52 @@ def tap(drawing, kind, x, y):
     drawing.place(drawing.pcell(kind, w=1e-6, l=1e-6), x, y)
     stack(drawing, x + 0.5, y + 0.5)
     return x + 0.5, y + 0.5
+
+
+def pair_row(drawing, kind, devices, order, y, flip, x, gap, halves):
+    """Ties and strapped devices from the left; returns the right end and the drop points. An entry "A B" is a
+    matched pair split in halves, placed in the order of halves, a list of (index in the pair, mirrored)."""
+    tap_kind, tap_net = ("ntap1", "avdd") if kind == "pmosHV" else ("ptap1", "vss")
+    drops = []
+    for entry in order:
+        if entry == "tap":
+            drops.append((tap_net, *tap(drawing, tap_kind, x, y)))
+            x += 1.0 + gap + 0.6
+            continue
+        names = entry.split()
+        if len(names) == 1:
+            parts = [(devices[names[0]], False)]
+        else:
+            parts = []
+            for index, mirror in halves:
+                drain, gate, source, w, l, fingers = devices[names[index]]
+                parts.append(((drain, gate, source, w / 2, l, (fingers + 1) // 2), mirror))
+        for (drain, gate, source, w, l, fingers), mirror in parts:
+            width, points = mos(drawing, kind, x, y, flip, w, l, fingers, mirror)
+            drops += [(gate, *points["g"]), (source, *points["s"]), (drain, *points["d"])]
+            x += width + gap
+    return x, drops
+
+
+def clear_offset(drawing, draw, below, y_bus, width, same_line=False):
+    """The shift, from zero in steps of 0.1 um, at which no Metal4 drop of a row runs into a drop of the row
+    below it on the way to its line, and with same_line none lands on the same line either. Each try is drawn
+    by draw(offset) into a scratch cell and cleared again."""
+    scratch = drawing.layout.create_cell("scratch")
+    top = drawing.target
+    offset = 0.0
+    while True:
+        drawing.target = scratch
+        above = draw(offset)
+        drawing.target = top
+        scratch.clear()
+        if not any(abs(x_above - x_below) < width + 0.3
+                   and (y_bus[net_above] <= y_bus[net_below] if same_line else y_bus[net_above] < y_bus[net_below])
+                   for net_above, x_above, y_above in above for net_below, x_below, y_below in below):
+            break
+        offset += 0.1
+    drawing.layout.delete_cell(scratch.cell_index())
+    return offset
 
 
 def lines_of(y_bus, net):

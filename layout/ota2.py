@@ -1,5 +1,5 @@
 """Layout of OTA2, the folded cascode of the second integrator, drawn from the kit's PCells."""
-from kit import Drawing, nm, pya, vss_spines
+from kit import Drawing, clear_offset, pair_row, vss_spines
 
 # devices: name, drain, gate, source, W (um), L (um), fingers
 NMOS = {
@@ -33,6 +33,7 @@ PMOS = {
 # merges the fingers, and none is taller than the rows' 10 um.
 NMOS_ROW = ["tap", "mb7", "mb4", "mb1", "mb2", "tap", "m9 m10", "tap", "m7 m8", "tap", "m1 m2", "tap", "m0", "tap"]
 PMOS_ROW = ["tap", "mb3", "mb6", "mb5", "tap", "m3 m4", "tap", "m5 m6", "tap"]
+HALVES = [(0, False), (1, False), (0, True), (1, True)]
 
 # Every line of a matched pair runs between two vss lines, and the p and n lines alternate, so that both lines
 # of a pair see the same neighbours and are crossed by the same number of drops.
@@ -46,99 +47,7 @@ DEVICE_GAP = 1.2
 M4_WIDTH = 0.3
 
 drawing = Drawing("ota2")
-layout, top = drawing.layout, drawing.top
-scratch = layout.create_cell("scratch")
 rect, square = drawing.rect, drawing.square
-
-
-def pcell_boxes(cell, number):
-    index = layout.layer(*number)
-    return sorted((box.left / 1000, box.right / 1000) for box in (s.box for s in cell.shapes(index).each()))
-
-
-drops = []
-
-
-def stack(x, y, first):
-    """Vias from the given metal up to Metal4 at one point."""
-    levels = [("m1", "via1", 0.32), ("m2", "via2", 0.4), ("m3", "via3", 0.4)]
-    start = [name for name, via, size in levels].index(first)
-    for name, via, size in levels[start:]:
-        square(name, x, y, size)
-        square(via, x, y, 0.19)
-
-
-def device(kind, x, y, flip, drain, gate, source, w, l, fingers, mirror=False):
-    """One PCell with its fingers strapped, mirrored upside down (flip) in the row above the buses, and left to
-    right (mirror) with its gate contact on the left."""
-    cell = layout.create_cell(kind, "SG13_dev", {"w": w * 1e-6, "l": l * 1e-6, "ng": fingers})
-    height = w / fingers
-    sign = -1 if flip else 1
-    base = y + height if flip else y
-    strips = [(left + right) / 2 for left, right in pcell_boxes(cell, (8, 0)) if right - left < 0.2]
-    gates = [(left + right) / 2 for left, right in pcell_boxes(cell, (5, 0))]
-    if mirror:
-        x_gate = x + 0.5
-        origin = x_gate + 0.9 + max(strips)
-        at = lambda offset: origin - offset  # noqa: E731
-        rotation = pya.Trans.R180 if flip else pya.Trans.M90
-    else:
-        origin = x
-        x_gate = x + max(strips) + 0.9
-        at = lambda offset: origin + offset  # noqa: E731
-        rotation = pya.Trans.M0 if flip else pya.Trans.R0
-    drawing.target.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, nm(origin), nm(base))))
-    reach = sorted([at(g) for g in gates] + [x_gate])
-
-    # gate bar across the finger ends away from the buses, its contact stack beyond the outer strip
-    edge = base - sign * 0.18
-    bar = base - sign * 0.68
-    rect("poly", reach[0] - (0.25 if mirror else l / 2), edge, reach[-1] + (l / 2 if mirror else 0.25), bar)
-    rect("m1", reach[0] - (0.25 if mirror else 0.2), bar + sign * 0.06, reach[-1] + (0.2 if mirror else 0.25),
-         bar + sign * 0.44)
-    for g in gates:
-        square("cont", at(g), bar + sign * 0.25, 0.16)
-    square("cont", x_gate, bar + sign * 0.25, 0.16)
-    stack(x_gate, bar + sign * 0.25, "m1")
-    drops.append((gate, x_gate, bar + sign * 0.25))
-
-    # straps across the source and drain strips
-    for net, parity, fraction in ((source, 0, 0.3), (drain, 1, 0.7)):
-        y_strap = base + sign * height * fraction
-        chosen = [at(s) for index, s in enumerate(strips) if index % 2 == parity]
-        for s in chosen:
-            square("m1", s, y_strap, 0.32)
-            square("via1", s, y_strap, 0.19)
-        rect("m2", min(chosen) - 0.2, y_strap - 0.2, max(chosen) + 0.2, y_strap + 0.2)
-        stack(chosen[0], y_strap, "m2")
-        drops.append((net, chosen[0], y_strap))
-    return (origin + 0.5 if mirror else x_gate + 0.5) - x
-
-
-def tap(kind, x, y, net):
-    cell = layout.create_cell(kind, "SG13_dev", {"w": 1e-6, "l": 1e-6})
-    drawing.place(cell, x, y)
-    stack(x + 0.5, y + 0.5, "m1")
-    drops.append((net, x + 0.5, y + 0.5))
-    return 1.0
-
-
-def draw_row(kind, devices, order, y, flip, x=0.0):
-    tap_kind = "ntap1" if kind == "pmosHV" else "ptap1"
-    tap_net = "avdd" if kind == "pmosHV" else "vss"
-    for entry in order:
-        if entry == "tap":
-            x += tap(tap_kind, x, y, tap_net) + DEVICE_GAP + 0.6
-            continue
-        names = entry.split()
-        if len(names) == 1:
-            x += device(kind, x, y, flip, *devices[names[0]]) + DEVICE_GAP
-            continue
-        first, second = names
-        for name, mirror in ((first, False), (second, False), (first, True), (second, True)):
-            drain, gate, source, w, l, fingers = devices[name]
-            x += device(kind, x, y, flip, drain, gate, source, w / 2, l, (fingers + 1) // 2, mirror) + DEVICE_GAP
-    return x
 
 
 def row_height(devices):
@@ -157,31 +66,19 @@ nmos_bottom = nmos_top - 1.2 - row_height(NMOS)
 pmos_bottom = bus_top + 1.2
 pmos_top = pmos_bottom + row_height(PMOS)
 
-width_n = draw_row("nmosHV", NMOS, NMOS_ROW, nmos_bottom, False)
-nmos_drops = list(drops)
+width_n, nmos_drops = pair_row(drawing, "nmosHV", NMOS, NMOS_ROW, nmos_bottom, False, 0.0, DEVICE_GAP, HALVES)
 
 
-def clashes(offset):
-    """Whether a pmos drop would run into an nmos drop on Metal4 or meet it on the same bus, found by drawing the
-    row aside."""
-    drawing.target = scratch
-    del drops[len(nmos_drops):]
-    draw_row("pmosHV", PMOS, PMOS_ROW, pmos_bottom, True, offset)
-    drawing.target = top
-    pmos_drops = drops[len(nmos_drops):]
-    del drops[len(nmos_drops):]
-    scratch.clear()
-    return any(abs(xp - xn) < M4_WIDTH + 0.3 and y_bus[np] <= y_bus[nn]
-               for np, xp, yp in pmos_drops for nn, xn, yn in nmos_drops)
+def pmos_row(offset):
+    return pair_row(drawing, "pmosHV", PMOS, PMOS_ROW, pmos_bottom, True, offset, DEVICE_GAP, HALVES)
 
 
-offset = 0.0
-while clashes(offset):
-    offset += 0.1
-width_p = draw_row("pmosHV", PMOS, PMOS_ROW, pmos_bottom, True, offset)
+# pmos row shifted clear of the nmos drops
+offset = clear_offset(drawing, lambda offset: pmos_row(offset)[1], nmos_drops, y_bus, M4_WIDTH, same_line=True)
+width_p, pmos_drops = pmos_row(offset)
+drops = nmos_drops + pmos_drops
 rect("nwell", offset - 1.0, pmos_bottom - 1.6, width_p, pmos_top + 1.4)
 rect("tgo", -1.0, nmos_bottom - 1.6, max(width_n, width_p), pmos_top + 1.6)
-layout.delete_cell(scratch.cell_index())
 
 # each terminal on Metal4 to its bus
 reach = {}

@@ -1,5 +1,5 @@
 """Layout of the switched-capacitor common-mode feedback, drawn from the kit's PCells."""
-from kit import Drawing, clock_lines, drop_to_lines, dummy_tie, span, vss_spines
+from kit import Drawing, clock_lines, drop_to_lines, dummy_tie, span, track_drop, vss_spines
 
 # switches in placement order, p row from the left and n row mirrored on the right:
 # name, plate net, source net, on phase, off phase, nmos W, pmos W, L (um)
@@ -99,15 +99,7 @@ for net in BUSES:
 y_switch_top = y - 1.0
 
 for net, layer_name, x_track, y_top in tracks:
-    y_end = y_bus[net][0]
-    if layer_name == "tm1":
-        rect("tm1", x_track - TM1_WIDTH / 2, y_drop - TM1_WIDTH / 2, x_track + TM1_WIDTH / 2, y_top)
-        square("topvia1", x_track, y_drop, 0.42)
-        square("m5", x_track, y_drop, 1.0)
-        square("via4", x_track, y_drop, 0.19)
-        y_top = y_drop + 0.3
-    rect("m4", x_track - M4_WIDTH / 2, y_end - 0.25, x_track + M4_WIDTH / 2, y_top)
-    square("via3", x_track, y_end, 0.19)
+    track_drop(drawing, x_track, y_top, y_drop, y_bus[net][0], layer_name, TM1_WIDTH, M4_WIDTH)
 
 for column in (-1, 2):
     xs = centre(column, -1)[0]

@@ -1,5 +1,5 @@
 """Capacitor array, fan-out, switch rows and bus lines of the two integrator cores."""
-from kit import clock_lines, drop_to_lines, dummy_tie, nm, span, vss_spines
+from kit import clock_lines, drop_to_lines, dummy_tie, nm, span, track_drop, vss_spines
 
 MIM = 9.075
 ROW_GAP = 2.4
@@ -263,15 +263,7 @@ class Core:
             y_top = y_mim[first] + MIM / 2 + (TM1_WIDTH / 2 if layer_name == "tm1" else 0.3)
             if column is None:
                 y_top = y_mim[first] + MIM / 2 - 0.9
-            y_end = y_bus[net][0]
-            if layer_name == "tm1":
-                rect("tm1", x_track - TM1_WIDTH / 2, y_drop - TM1_WIDTH / 2, x_track + TM1_WIDTH / 2, y_top)
-                square("topvia1", x_track, y_drop, 0.42)
-                square("m5", x_track, y_drop, 1.0)
-                square("via4", x_track, y_drop, 0.19)
-                y_top = y_drop + 0.3
-            rect("m4", x_track - M4_WIDTH / 2, y_end - 0.25, x_track + M4_WIDTH / 2, y_top)
-            square("via3", x_track, y_end, 0.19)
+            track_drop(self.drawing, x_track, y_top, y_drop, y_bus[net][0], layer_name, TM1_WIDTH, M4_WIDTH)
 
         # the ring drops to vss at both bottom corners of the core
         for column in (-1, len(self.columns)):

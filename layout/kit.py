@@ -106,6 +106,19 @@ def dummy_tie(drawing, xc, yc, dx, dy, mim):
     drawing.square("topvia1", xc + dx * (mim / 2 + 1.9), yc + dy * (mim / 2 + 1.9), 0.42)
 
 
+def track_drop(drawing, x_track, y_top, y_drop, y_end, layer_name, tm1_width, m4_width):
+    """A plate's track down to its bus line at y_end, on TopMetal1 as far as y_drop first where it is a top
+    plate's, then on Metal4."""
+    if layer_name == "tm1":
+        drawing.rect("tm1", x_track - tm1_width / 2, y_drop - tm1_width / 2, x_track + tm1_width / 2, y_top)
+        drawing.square("topvia1", x_track, y_drop, 0.42)
+        drawing.square("m5", x_track, y_drop, 1.0)
+        drawing.square("via4", x_track, y_drop, 0.19)
+        y_top = y_drop + 0.3
+    drawing.rect("m4", x_track - m4_width / 2, y_end - 0.25, x_track + m4_width / 2, y_top)
+    drawing.square("via3", x_track, y_end, 0.19)
+
+
 def stack(drawing, x, y, first="m1"):
     """Vias from the given metal up to Metal4 at one point."""
     levels = [("m1", "via1", 0.32), ("m2", "via2", 0.4), ("m3", "via3", 0.4)]
@@ -219,6 +232,38 @@ def clear_offset(drawing, draw, below, y_bus, width, same_line=False):
         offset += 0.1
     drawing.layout.delete_cell(scratch.cell_index())
     return offset
+
+
+def rows_around(drawing, y_bus, nmos, pmos, gap, halves, drop_width, same_line=False):
+    """An nmos row under the bus lines and a pmos row upside down over them, shifted right until its drops clear
+    the nmos drops (see clear_offset), and every terminal dropped on Metal4 to its line. nmos and pmos are each
+    (devices, order) for pair_row. Returns the right end of the longer row and the x reach of each net."""
+    def height(devices):
+        return max(w / fingers for drain, gate, source, w, l, fingers in devices.values())
+
+    bus_bottom = min(y_bus.values()) - 2.0
+    bus_top = max(y_bus.values()) + 2.0
+    nmos_top = bus_bottom
+    nmos_bottom = nmos_top - 1.2 - height(nmos[0])
+    pmos_bottom = bus_top + 1.2
+    pmos_top = pmos_bottom + height(pmos[0])
+
+    width_n, nmos_drops = pair_row(drawing, "nmosHV", *nmos, nmos_bottom, False, 0.0, gap, halves)
+
+    def pmos_row(offset):
+        return pair_row(drawing, "pmosHV", *pmos, pmos_bottom, True, offset, gap, halves)
+
+    offset = clear_offset(drawing, lambda offset: pmos_row(offset)[1], nmos_drops, y_bus, drop_width, same_line)
+    width_p, pmos_drops = pmos_row(offset)
+    drawing.rect("nwell", offset - 1.0, pmos_bottom - 1.6, width_p, pmos_top + 1.4)
+    drawing.rect("tgo", -1.0, nmos_bottom - 1.6, max(width_n, width_p), pmos_top + 1.6)
+
+    reach = {}
+    for net, x, y in nmos_drops + pmos_drops:
+        drawing.rect("m4", x - drop_width / 2, min(y, y_bus[net]) - 0.2, x + drop_width / 2, max(y, y_bus[net]) + 0.2)
+        drawing.square("via3", x, y_bus[net], 0.19)
+        reach.setdefault(net, []).append(x)
+    return max(width_n, width_p), reach
 
 
 def lines_of(y_bus, net):

@@ -1,5 +1,5 @@
 """Layout of OTA1, the folded cascode of the first integrator, drawn from the kit's PCells."""
-from kit import Drawing, clear_offset, pair_row
+from kit import Drawing, bus_lines, rows_around
 
 # devices: name, drain, gate, source, W (um), L (um), fingers
 NMOS = {
@@ -47,37 +47,13 @@ M4_WIDTH = 0.3
 drawing = Drawing("ota1")
 rect, square = drawing.rect, drawing.square
 
-
-def row_height(devices):
-    return max(w / fingers for drain, gate, source, w, l, fingers in devices.values())
-
-
-# nmos row under the buses and pmos row over them
+# nmos row under the buses and pmos row over them, every terminal on Metal4 to its bus
 y_bus = {net: 2.5 + index * BUS_PITCH for index, net in enumerate(reversed(BUSES))}
-bus_bottom = min(y_bus.values()) - 2.0
-bus_top = max(y_bus.values()) + 2.0
-nmos_top = bus_bottom
-nmos_bottom = nmos_top - 1.2 - row_height(NMOS)
-pmos_bottom = bus_top + 1.2
-pmos_top = pmos_bottom + row_height(PMOS)
-
-width_n, nmos_drops = pair_row(drawing, "nmosHV", NMOS, NMOS_ROW, nmos_bottom, False, 0.0, DEVICE_GAP, HALVES)
-
-
-def pmos_row(offset):
-    return pair_row(drawing, "pmosHV", PMOS, PMOS_ROW, pmos_bottom, True, offset, DEVICE_GAP, HALVES)
-
-
-# pmos row shifted clear of the nmos drops
-offset = clear_offset(drawing, lambda offset: pmos_row(offset)[1], nmos_drops, y_bus, M4_WIDTH)
-width_p, pmos_drops = pmos_row(offset)
-drops = nmos_drops + pmos_drops
-rect("nwell", offset - 1.0, pmos_bottom - 1.6, width_p, pmos_top + 1.4)
-rect("tgo", -1.0, nmos_bottom - 1.6, max(width_n, width_p), pmos_top + 1.6)
+width, reach = rows_around(drawing, y_bus, (NMOS, NMOS_ROW), (PMOS, PMOS_ROW), DEVICE_GAP, HALVES, M4_WIDTH)
 
 # output capacitors, each plate led out on its left to a Metal4 drop
 mim = drawing.pcell("cmim", w=MIM * 1e-6, l=MIM * 1e-6)
-x_cap = max(width_n, width_p) + MIM_GAP
+x_cap = width + MIM_GAP
 y_cap = (min(y_bus.values()) + max(y_bus.values()) - MIM) / 2
 cap_drops = []
 for top_net, bottom_net in CAPS:
@@ -93,20 +69,11 @@ for top_net, bottom_net in CAPS:
     cap_drops.append((top_net, x_cap - 5.0, y_top))
     x_cap += MIM + MIM_GAP
 
-# each terminal on Metal4 to its bus
-reach = {}
-for net, x, y in drops:
-    rect("m4", x - M4_WIDTH / 2, min(y, y_bus[net]) - 0.2, x + M4_WIDTH / 2, max(y, y_bus[net]) + 0.2)
-    square("via3", x, y_bus[net], 0.19)
-    reach.setdefault(net, []).append(x)
+# capacitor plates on Metal4 to their buses
 for net, x, y in cap_drops:
     rect("m4", x - 0.25, min(y, y_bus[net]) - 0.25, x + 0.25, max(y, y_bus[net]) + 0.25)
     square("via3", x, y_bus[net], 0.19)
     reach[net].append(x)
-for net, y in y_bus.items():
-    x1, x2 = min(reach[net]) - 0.5, max(reach[net]) + 0.5
-    rect("m3", x1, y - BUS_WIDTH / 2, x2, y + BUS_WIDTH / 2)
-    if net in PORTS:
-        drawing.label("m3", net, x1 + 0.2, y)
+bus_lines(drawing, y_bus, {(net, y_bus[net]): xs for net, xs in reach.items()}, PORTS, BUS_WIDTH)
 
 drawing.write()

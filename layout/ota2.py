@@ -1,5 +1,5 @@
 """Layout of OTA2, the folded cascode of the second integrator, drawn from the kit's PCells."""
-from kit import Drawing, clear_offset, pair_row, vss_spines
+from kit import Drawing, bus_lines, rows_around, vss_spines
 
 # devices: name, drain, gate, source, W (um), L (um), fingers
 NMOS = {
@@ -47,45 +47,16 @@ DEVICE_GAP = 1.2
 M4_WIDTH = 0.3
 
 drawing = Drawing("ota2")
-rect, square = drawing.rect, drawing.square
+rect = drawing.rect
 
-
-def row_height(devices):
-    return max(w / fingers for drain, gate, source, w, l, fingers in devices.values())
-
-
-# nmos row under the buses and pmos row over them
+# nmos row under the buses and pmos row over them, every terminal on Metal4 to its bus; a pmos drop
+# keeps clear of an nmos drop on the same bus as well
 levels = [(net, 2.5 + index * BUS_PITCH) for index, net in enumerate(reversed(BUSES))]
 y_bus = {net: y for net, y in levels if net != "vss"}
 y_vss = sorted((y for net, y in levels if net == "vss"), reverse=True)
 y_bus["vss"] = y_vss[-1]
-bus_bottom = min(y_bus.values()) - 2.0
-bus_top = max(y_bus.values()) + 2.0
-nmos_top = bus_bottom
-nmos_bottom = nmos_top - 1.2 - row_height(NMOS)
-pmos_bottom = bus_top + 1.2
-pmos_top = pmos_bottom + row_height(PMOS)
-
-width_n, nmos_drops = pair_row(drawing, "nmosHV", NMOS, NMOS_ROW, nmos_bottom, False, 0.0, DEVICE_GAP, HALVES)
-
-
-def pmos_row(offset):
-    return pair_row(drawing, "pmosHV", PMOS, PMOS_ROW, pmos_bottom, True, offset, DEVICE_GAP, HALVES)
-
-
-# pmos row shifted clear of the nmos drops
-offset = clear_offset(drawing, lambda offset: pmos_row(offset)[1], nmos_drops, y_bus, M4_WIDTH, same_line=True)
-width_p, pmos_drops = pmos_row(offset)
-drops = nmos_drops + pmos_drops
-rect("nwell", offset - 1.0, pmos_bottom - 1.6, width_p, pmos_top + 1.4)
-rect("tgo", -1.0, nmos_bottom - 1.6, max(width_n, width_p), pmos_top + 1.6)
-
-# each terminal on Metal4 to its bus
-reach = {}
-for net, x, y in drops:
-    rect("m4", x - M4_WIDTH / 2, min(y, y_bus[net]) - 0.2, x + M4_WIDTH / 2, max(y, y_bus[net]) + 0.2)
-    square("via3", x, y_bus[net], 0.19)
-    reach.setdefault(net, []).append(x)
+rows = (NMOS, NMOS_ROW), (PMOS, PMOS_ROW)
+_, reach = rows_around(drawing, y_bus, *rows, DEVICE_GAP, HALVES, M4_WIDTH, same_line=True)
 
 # the two lines of a matched pair run over the same span
 PAIRS = [("foldn", "foldp"), ("outn", "outp"), ("sinkn", "sinkp"), ("inp", "inn")]
@@ -99,10 +70,6 @@ for y in y_vss:
     rect("m3", spines[0] - 0.5, y - BUS_WIDTH / 2, spines[1] + 0.5, y + BUS_WIDTH / 2)
 vss_spines(drawing, spines, y_vss, M4_WIDTH)
 
-for net, y in y_bus.items():
-    x1, x2 = min(reach[net]) - 0.5, max(reach[net]) + 0.5
-    rect("m3", x1, y - BUS_WIDTH / 2, x2, y + BUS_WIDTH / 2)
-    if net in PORTS:
-        drawing.label("m3", net, x1 + 0.2, y)
+bus_lines(drawing, y_bus, {(net, y_bus[net]): xs for net, xs in reach.items()}, PORTS, BUS_WIDTH)
 
 drawing.write()

@@ -48,9 +48,10 @@ oscillator `carosc`. Short
 KLayout Python scripts in `layout/` place the kit's PCells and draw every wire by
 coordinates, and `make layout` writes the GDS files to `build/gds/`. Each leaf has its own
 sign-off configuration (`signoff/LEAF.toml`, for example `signoff/ota1.toml`) for DRC, LVS
-and extraction, and every bench in `signoff/seiro.toml`
-simulates the drawn leaves from their capacitance-only extraction. Everything else is
-simulated from the schematic, with estimated wire loads as the `cw_*` capacitors.
+and extraction, and every bench in `signoff/seiro.toml` simulates the leaves from their
+capacitance-only extraction. The `tgate` switches are drawn inside the two cores and `cmfb`.
+Only the wrappers above the leaves (`int1`, `int2` and `seiro`) are not drawn yet, and
+their wiring is still estimated by the `cw_*` capacitors.
 
 The datasheet, `doc/datasheet.rst`, describes the macro to a designer who integrates it:
 pins, operating conditions, results at each corner, the heat range of each DAC word, the

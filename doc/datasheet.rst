@@ -226,17 +226,14 @@ Results
 -------
 
 The rows below are the specification's, judged by ``signoff run signoff/seiro.toml`` in
-the clean-clone CI run (``.ci/run``) of commit 8f47eb6, which carries the redesigned first
-integrator (Noise before and after the redesign, below), the on-chip carrier and the
-decimation filter. Every configuration of that run ended in SIGNOFF PASS. Its spec check
-passed all 26 rows of ``seiro``, and the stretch rows are reported beside them without
-being judged. Rows with mismatch give the worst of 20
-fixed seeds.
-Source says which netlists the bench simulated. "Extracted" means that ``int1_core``,
-``ota1`` and ``cmfb`` came from their capacitance-only extraction and every other block
-from its schematic with estimated wire loads, "schematic" that the bench holds only undrawn
-blocks, and "model" that the figure comes from the behavioural model with block figures
-simulated on the extracted netlists at the same corner.
+the clean-clone CI run (``.ci/run``) of commit 7817015, in which every leaf of the macro is
+drawn. Every configuration of that run ended in SIGNOFF PASS. Its spec check passed all 26
+rows of ``seiro``, and the stretch rows are reported beside them without being judged. Rows
+with mismatch give the worst of 20 fixed seeds.
+Source says which netlists the bench simulated. "Extracted" means that every leaf came from
+its capacitance-only extraction, with only the wrappers' wiring estimated, and "model" that
+the figure comes from the behavioural model with block figures simulated on the extracted
+netlists at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -249,85 +246,85 @@ simulated on the extracted netlists at the same corner.
      - Source
    * - CDS residual offset, worst of 20 seeds (mV)
      - ≤ 0.5
-     - 0.275
-     - 0.253
-     - 0.295
+     - 0.277
+     - 0.258
+     - 0.297
      - extracted
    * - In-band input noise, estimate from .noise plus kT/C (µV rms)
      - ≤ 30
      - 17.3
      - 14.4
-     - 20.1
+     - 20.2
      - extracted
    * - Heat DAC DNL, worst of 20 seeds (LSB)
      - ≤ 0.25
-     - 0.034
-     - 0.037
-     - 0.033
-     - schematic
+     - 0.023
+     - 0.026
+     - 0.020
+     - extracted
    * - First integrator phase margin, differential and common mode (°)
      - ≥ 60, ≥ 45
-     - 80.5, 84.8
-     - 77.6, 86.3
-     - 82.8, 84.8
+     - 81.0, 84.7
+     - 78.1, 86.2
+     - 83.0, 84.8
      - extracted
    * - Second integrator phase margin, differential and common mode (°)
      - ≥ 60, ≥ 45
-     - 76.5, 78.4
-     - 76.6, 78.1
-     - 76.3, 78.9
+     - 78.8, 80.3
+     - 78.8, 80.3
+     - 78.8, 80.6
      - extracted
    * - Test step, ones-density shift
      - 0.125 ± 0.02
-     - 0.125
+     - 0.121
      - 0.125
      - 0.125
      - extracted
    * - Ones-density error, worst of runs A, C and D
      - ≤ 0.02
      - 0.0039
-     - 0
+     - 0.0039
      - 0
      - extracted
    * - Heat per one-bit, difference between runs A and B (%)
      - ≤ 5
-     - 0.123
-     - 0.146
-     - 0.103
+     - 0.073
+     - 0.106
+     - 0.042
      - extracted
    * - Power, all supplies less the heat into the pixel (mW)
      - ≤ 5 at tt
-     - 2.51
-     - 2.22
-     - 2.80
+     - 2.54
+     - 2.25
+     - 2.83
      - extracted
    * - Start-up from the supply ramp (µs)
      - ≤ 5
-     - 1.59
+     - 1.79
      - 1.79
      - 1.59
      - extracted
    * - SNDR at −6 dBFS (dB)
      - ≥ 80
-     - 85.9
+     - 85.8
      - 87.2
-     - 84.5
+     - 84.4
      - model
    * - SNDR at −6 dBFS, stretch (dB)
      - ≥ 86
-     - 85.9
+     - 85.8
      - 87.2
-     - 84.5
+     - 84.4
      - model, met at ss_cold only
    * - Closed-loop 5% settling for a 1 µW step, stretch (ms)
      - ≤ 1
-     - 0.826
-     - 0.734
-     - 0.941
+     - 0.827
+     - 0.738
+     - 0.943
      - model
    * - Model against transistor density, worst of runs A, C and D
      - ≤ 0.01
-     - 0
+     - 0.0039
      - 0.0039
      - 0.0039
      - extracted and model
@@ -351,27 +348,27 @@ simulated on the extracted netlists at the same corner.
      - OpenROAD
    * - On-chip carrier high half (ns)
      - 35 to 55
-     - 47.3
-     - 45.7
-     - 47.8
-     - schematic
+     - 49.5
+     - 48.1
+     - 49.9
+     - extracted
    * - On-chip carrier heat per one-bit against the pin's carrier
      - 0.95 to 1.05
-     - 1.0088
-     - 1.0089
-     - 1.0088
-     - schematic
+     - 1.0058
+     - 1.0062
+     - 1.0058
+     - extracted
    * - On-chip carrier windows with a second fall, windows cut by a mode change
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
-     - schematic
+     - extracted
    * - SNDR lost by decimation at −6 dBFS (dB)
      - −0.5 to 1
-     - 0.022
-     - 0.015
-     - 0.065
+     - −0.005
+     - −0.030
+     - −0.027
      - model
 
 The switch drivers' retimed test step also passed its own row at fast MOS, 85 °C and
@@ -1642,11 +1639,9 @@ that ``make layout`` draws.
      - 21 devices, 8 ports
 
 The areas, extracted wiring, DRC and LVS come from each leaf's own configuration
-(``signoff run signoff/LEAF.toml``), for ``int1_core``, ``ota1`` and ``cmfb`` in the
-clean-clone CI run of commit c661ecd and for the other nine on the commits that drew them
-(881e75f for ``int2_core`` and ``ota2``, 690d67d for the comparator, switch drivers and level
-shifters, and 4a2c3c5 for the heat DAC, bias and carosc). The wiring is the
-capacitance-only extraction's total for the leaf.
+(``signoff run signoff/LEAF.toml``) in the clean-clone CI run of commit 7817015, where every
+leaf ended in SIGNOFF PASS. The wiring is the capacitance-only extraction's total for the
+leaf.
 
 Making the plots
 ----------------

@@ -574,9 +574,13 @@ OTAs
 ----
 
 The ``model`` bench runs the ``ota`` deck at every corner in CI, with each OTA loaded by its
-own core in the integrating phase, OTA1 from its extracted layout and OTA2 from the
-schematic. No row judges these figures. They come from the clean-clone CI run of commit
-c661ecd, read from the model bench's block runs of the deck.
+own core in the integrating phase, both OTAs and both cores from their extracted layouts.
+No row judges these figures. They come from the clean-clone CI run of commit 7817015, read
+from the model bench's block runs of the deck, except the supply currents, which the model
+bench does not print and which come from the ``ota`` bench in the CI run of commit c661ecd,
+before OTA2 was drawn. Drawing OTA2 and its core added about 22 fF of the OTA's own wiring
+and 68 fF of the core's to each output, where the schematic had estimated 10 fF, so its GBW
+fell from 77.0 to 67.6 MHz at tt.
 
 .. list-table::
    :header-rows: 1
@@ -612,19 +616,19 @@ c661ecd, read from the model bench's block runs of the deck.
      - 445
      - set by the figure of merit
    * - OTA2 DC gain (dB)
-     - 67.9
+     - 68.0
      - 66.2
-     - 68.5
+     - 68.6
      - ≥ 60
    * - OTA2 GBW (MHz)
-     - 77.0
-     - 80.7
-     - 75.7
+     - 67.6
+     - 70.7
+     - 66.2
      - ≥ 30
    * - OTA2 swing (V)
-     - 1.003
+     - 1.004
      - 0.944
-     - 1.049
+     - 1.050
      - ≥ 0.8
    * - OTA2 supply current (µA)
      - 124

@@ -75,65 +75,65 @@ drawing.
 
 Figures at the three corners of the specification (tt: 3.3 V, 27 °C; ss_cold: 3.0 V,
 −40 °C; ff_hot: 3.6 V, 85 °C), read from the reports and run logs of `.ci/run` on a clean
-clone of commit 8f47eb6, which started at 21:15 on 2026-12-21 and ended in SIGNOFF PASS on
-all four configurations. Later commits change documents, `signoff/pending`, one test
-file, the flow's shared settings and the flow bench's time limit (Continuous integration,
-below). Every row's bench simulates `int1_core`, `ota1`
-and `cmfb` from their extracted layouts and the other blocks from the schematic, except
-`dac_dnl` and the `carosc` rows, whose benches hold only undrawn blocks (signoff's value
-table marks such mixed runs "schematic"). The `sndr`
-and settling rows come from the behavioural model, with block figures that the `model`
-bench simulated at the same corner on those netlists, and the logic and flow rows from
-Icarus and the stock OpenROAD flow. Rows with samples give the worst of 20 fixed mismatch
-seeds. The margin is the distance from the worst corner to the limit.
+clone of commit 7817015, which started at 02:52 on 2026-12-22 and ended in SIGNOFF PASS on
+all fifteen configurations. Every leaf is drawn there, and every row's bench simulates
+every leaf that it holds from its extraction, with only the wrappers' wiring estimated. The
+`sndr` and settling rows come from the behavioural model, with block figures that the
+`model` bench simulated at the same corner on those extracted netlists, and the logic and
+flow rows from Icarus and the stock OpenROAD flow. Rows with samples give the worst of 20
+fixed mismatch seeds. The margin is the distance from the worst corner to the limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|
-| cds_offset, worst of 20 seeds (mV) | ≤ 0.5 | 0.275 | 0.253 | 0.295 | 0.205 |
-| noise, estimate from .noise plus kT/C (µV rms) | ≤ 30 | 17.3 | 14.4 | 20.1 | 9.9 |
-| dac_dnl, worst of 20 seeds (LSB, schematic) | ≤ 0.25 | 0.034 | 0.037 | 0.033 | 0.213 |
-| stability_int1 (°) | ≥ 60 | 80.5 | 77.6 | 82.8 | 17.6 |
-| stability_int1_cm (°) | ≥ 45 | 84.8 | 86.3 | 84.8 | 39.8 |
-| stability_int2 (°) | ≥ 60 | 76.5 | 76.6 | 76.3 | 16.3 |
-| stability_int2_cm (°) | ≥ 45 | 78.4 | 78.1 | 78.9 | 33.1 |
+| cds_offset, worst of 20 seeds (mV) | ≤ 0.5 | 0.277 | 0.258 | 0.297 | 0.203 |
+| noise, estimate from .noise plus kT/C (µV rms) | ≤ 30 | 17.3 | 14.4 | 20.2 | 9.8 |
+| dac_dnl, worst of 20 seeds (LSB) | ≤ 0.25 | 0.023 | 0.026 | 0.020 | 0.224 |
+| stability_int1 (°) | ≥ 60 | 81.0 | 78.1 | 83.0 | 18.1 |
+| stability_int1_cm (°) | ≥ 45 | 84.7 | 86.2 | 84.8 | 39.7 |
+| stability_int2 (°) | ≥ 60 | 78.8 | 78.8 | 78.8 | 18.8 |
+| stability_int2_cm (°) | ≥ 45 | 80.3 | 80.3 | 80.6 | 35.3 |
 | swdrv_test_step_fast_low_supply (errors, ff_hot at 3.0 V) | 0 | | | 0 | met |
-| test_step, density shift | 0.125 ± 0.02 | 0.125 | 0.125 | 0.125 | 0.020 |
-| function, density error | ≤ 0.02 | 0.0039 | 0 | 0 | 0.016 |
-| heat, mismatch per one-bit (%) | ≤ 5 | 0.123 | 0.146 | 0.103 | 4.85 |
-| power (mW, limit at tt only) | ≤ 5 | 2.51 | 2.22 | 2.80 | 2.49 at tt |
-| startup (µs) | ≤ 5 | 1.59 | 1.79 | 1.59 | 3.2 |
-| sndr, model at −6 dBFS (dB) | ≥ 80 | 85.93 | 87.19 | 84.52 | 4.52 |
-| model_agreement, model against transistors (density) | ≤ 0.01 | 0 | 0.0039 | 0.0039 | 0.0061 |
+| test_step, density shift | 0.125 ± 0.02 | 0.121 | 0.125 | 0.125 | 0.016 |
+| function, density error | ≤ 0.02 | 0.0039 | 0.0039 | 0 | 0.016 |
+| heat, mismatch per one-bit (%) | ≤ 5 | 0.073 | 0.106 | 0.042 | 4.89 |
+| power (mW, limit at tt only) | ≤ 5 | 2.54 | 2.25 | 2.83 | 2.46 at tt |
+| startup (µs) | ≤ 5 | 1.79 | 1.79 | 1.59 | 3.2 |
+| sndr, model at −6 dBFS (dB) | ≥ 80 | 85.77 | 87.15 | 84.39 | 4.39 |
+| model_agreement, model against transistors (density) | ≤ 0.01 | 0.0039 | 0.0039 | 0.0039 | 0.0061 |
 | bist_counts_on_transistors, run E count errors (own row) | 0 | 0 | 0 | 0 | met |
-| carosc_high_half, on-chip carrier (ns, own row, schematic) | 35 to 55 | 47.3 | 45.7 | 47.8 | 7.2 |
-| carosc_energy_ratio, heat per one-bit against the pin's carrier (own row, schematic) | 0.95 to 1.05 | 1.0088 | 1.0089 | 1.0088 | 0.041 |
+| carosc_high_half, on-chip carrier (ns, own row) | 35 to 55 | 49.5 | 48.1 | 49.9 | 5.1 |
+| carosc_energy_ratio, heat per one-bit against the pin's carrier (own row) | 0.95 to 1.05 | 1.0058 | 1.0062 | 1.0058 | 0.044 |
 | carosc_extra_transitions, windows with more than one fall (own row) | 0 | 0 | 0 | 0 | met |
 | carosc_cut_doublets, windows cut by a mode change (own row) | 0 | 0 | 0 | 0 | met |
-| decimated_sndr, SNDR lost by decimation (dB, own row, model) | −0.5 to 1 | 0.022 | 0.015 | 0.065 | 0.515 |
+| decimated_sndr, SNDR lost by decimation (dB, own row, model) | −0.5 to 1 | −0.005 | −0.030 | −0.027 | 0.470 |
 | logic_bench, failed cases (Icarus) | 0 | 0 | | | met |
 | logic_reset, unknown outputs (Icarus) | 0 | 0 | | | met |
 | flow_violations (OpenROAD) | 0 | 0 | | | met |
 | flow_slack, worst of setup and hold at slow and fast (ns) | ≥ 0 | 0.098 | | | 0.098 |
-| sndr_stretch, model (dB, stretch) | ≥ 86 | 85.93 | 87.19 | 84.52 | met at ss_cold, missed by 0.07 dB at tt |
-| settling_stretch, model, 1 µW step to 5 % (ms, stretch) | ≤ 1 | 0.826 | 0.734 | 0.941 | 0.059 |
+| sndr_stretch, model (dB, stretch) | ≥ 86 | 85.77 | 87.15 | 84.39 | met at ss_cold, missed by 0.23 dB at tt |
+| settling_stretch, model, 1 µW step to 5 % (ms, stretch) | ≤ 1 | 0.827 | 0.738 | 0.943 | 0.057 |
 
 Runs A and B of the loop take their carrier from `carosc`, and runs C to E hold it static
-from the pin. The loop's ones counts over the 256 counted clocks were 160, 192, 64 and 192
-in runs A to D, exactly the ideal counts, except run D at tt, which counted 193. The heat
-per one-bit was 367, 412 and 319 fJ, and int1's settled peak 0.688, 0.682 and 0.691 V per
-side at tt, ss_cold and ff_hot. The model, started from each run's integrator states at the
-first counted clock, counted the same ones at tt and one count apart at ss_cold and ff_hot,
-so `density_gap` is at most one count in 256. In run E the test logic counted 40 ones on
-the base side and 48 on the step side at every corner, the same as `bs` over the same
-clocks, and raised `pass`. The row judges the counts against `bs`, not the flag. All 15
-loop runs finished at the deck's own options, with no rerun (`loop_retries = 0`).
+from the pin. The loop's ones counts over the 256 counted clocks were 160, 191, 64 and 191
+in runs A to D at tt, 160, 192, 64 and 191 at ss_cold and 160, 192, 64 and 192 at ff_hot,
+against the ideal 160, 192, 64 and 192. The heat per one-bit was 369, 415 and 321 fJ, and
+int1's settled peak 0.676, 0.681 and 0.697 V per side at tt, ss_cold and ff_hot. The model,
+started from each run's integrator states at the first counted clock, counted one count
+apart from the transistors at each corner, so `density_gap` is one count in 256. In run E
+the test logic counted the same ones as `bs` over the same clocks at every corner and
+raised `pass`. The row judges the counts against `bs`, not the flag. Twelve of the 15 loop
+runs finished at the deck's own options. At ss_cold runs A and B stopped with 'timestep too
+small' at 0.917 µs, during the supply ramp, and run D at 11.11 µs, and each was made again
+with a 4 ns maximum step and finished (`loop_retries = 3` there). This is the stop that
+`loop_stops` in `signoff/pending` keeps open. The same run A stop came back at ss_cold in a
+20-clock `cpu` run on the same commit, but not in a copy of its deck that saved every node
+and ended at 0.92 µs, so its cause is still not found.
 
-The planted faults of `signoff/seiro.toml` were each caught in the same run: the heat DAC's
-bit-2 cell left out gave a DNL of 1.11 to 1.18 LSB on every seed and corner, OTA1's
-cascode bias diode drawn 20 µm long cut the model's SNDR to 15.5 to 35.0 dB, the test
-logic's lower bound rounded down failed two cases of the logic bench, a comb delay of the
-decimator loaded from its own output gave 302 wrong words, and carosc's ramp reset on p2 in
-place of p2b gave a 90 ns high half at every corner.
+The planted faults of `signoff/seiro.toml` were each caught in the same run, now on the
+drawn leaves where they sit in one (FAULTS). The leaves' own faults were caught too:
+with the p side's sampling plate of `int1_core` routed along phi1 its nominal offset rose to
+4.78 to 6.90 mV, with the heat DAC's bit-2 unit left out its nominal DNL was 1.14 LSB at
+every corner, and with carosc's ramp reset on p2 its high half was 90 ns.
 
 ### Noise margin
 
@@ -160,63 +160,57 @@ The figure of merit is SNDR + 10·log10(9.77 kHz / P), from `sndr_db` and `power
 same CI run. At tt it rose from 150.6 to 151.8 dB, so the power stays inside its bound of
 1.93 mW × 10^((SNDR_tt − 83.5 dB)/10), which is 3.38 mW at 85.93 dB. The worst corner is
 ff_hot at 150.0 dB. The noise is at most 21.5 µV at every corner and the SNDR at ff_hot
-is above 84 dB, as the noise margin aimed. The 86 dB stretch row is met at ss_cold and
+is above 84 dB, as the noise margin aimed. The 86 dB stretch row is met at ss_cold and was
 missed at tt by 0.07 dB, less than the 0.6 dB spread of one seeded record, and it stands in
 `signoff/pending` after three recorded attempts (Design failures, Behavioural model).
+
+With every leaf drawn (the CI run of commit 7817015, Results above) the noise is the same
+within 0.05 µV, and the model's SNDR is 85.77, 87.15 and 84.39 dB at tt, ss_cold and
+ff_hot, 0.1 to 0.16 dB under the figures above. The figure of merit is then 151.6 dB at
+tt and 149.8 dB at ff_hot, the worst corner, and 2.54 mW at tt stays inside the power bound
+of 3.25 mW at 85.77 dB. The stretch row is now missed at tt by 0.23 dB.
 OTA1 now slews at 44.0, 41.4 and 46.9 V/µs with its real load, above 40 V/µs at every
 corner.
 
-The drawn leaves' own configurations judged DRC, LVS and the rows below in the clean-clone
-CI run of commit 8f47eb6, which gave the same figures as that of commit c661ecd. The offset
-row of `signoff/int1_core.toml` is nominal (no mismatch samples), on the extracted core alone, and its planted fault (the p side's sampling top plate jp routed
-on Metal4 along the phi1 line, about 1 fF) must fail it.
+The leaves' own configurations judged DRC, LVS and the rows below in the same clean-clone
+CI run of commit 7817015, and every one ended in SIGNOFF PASS. Each row is nominal (no
+mismatch samples) and runs on that leaf's extraction, with the leaves that its bench also
+holds from their schematics. The margin is the distance from the worst corner to the limit.
 
-| Leaf | Area (µm²) | Wiring (fF) | DRC | LVS | Own row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|---|---|---|---|
-| `int1_core` | 44,093 | 902 | no error | 90 devices, 27 ports | nominal offset (mV) | ≤ 0.5 | 0.010 | 0.009 | 0.016 |
-| `ota1` | 13,052 | 394 | no error | 20 devices, 9 ports | int1 differential phase margin (°) | ≥ 60 | 79.7 | 76.6 | 82.2 |
-| `cmfb` | 5,045 | 94 | no error | 16 devices, 11 ports | int1 common-mode phase margin (°) | ≥ 45 | 87.2 | 88.2 | 87.7 |
-| `int2_core` | 21,445 | 428 | no error | 44 devices, 21 ports | int2 differential phase margin (°) | ≥ 60 | 79.5 | 79.5 | 79.4 |
-| `ota2` | 6,770 | 215 | no error | 18 devices, 9 ports | int2 differential phase margin (°) | ≥ 60 | 73.5 | 73.8 | 73.2 |
-| `comparator` | 1,540 | 126 | no error | 19 devices, 7 ports | decision at ±1 mV from 1 kΩ (ns) | ≤ 5 | 4.13 | 4.21 | 4.08 |
-| `lvlup` | 405 | 17 | no error | 6 devices, 6 ports | delay, core supply at 1.08 V (ns) | ≤ 20 | 2.57 | 3.28 | 2.18 |
-| `lvldn` | 171 | 9 | no error | 4 devices, 4 ports | delay, core supply at 1.08 V (ns) | ≤ 20 | 1.44 | 1.84 | 1.21 |
-| `swdrv` | 5,766 | 324 | no error | 62 devices, 26 ports | non-overlap (ns) | ≥ 3 | 5.43 | 5.33 | 5.50 |
-| `heatdac` | 10,185 | 242 | no error | 24 devices, 10 ports | nominal DNL (LSB) | ≤ 0.25 | 0.0047 | 0.0084 | 0.0027 |
-| `bias` | 3,132 | 112 | no error | 8 devices, 7 ports | supply current, every output within 2 % (µA) | ≤ 50 | 40.23 | 40.13 | 40.32 |
-| `carosc` | 2,383 | 101 | no error | 21 devices, 8 ports | high half (ns) | 35 to 55 | 48.95 | 47.57 | 49.33 |
+| Leaf | Area (µm²) | Wiring (fF) | DRC | LVS | Own row | Limit | tt | ss_cold | ff_hot | Margin |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `int1_core` | 44,093 | 902 | no error | 90 devices, 27 ports | nominal offset (mV) | ≤ 0.5 | 0.011 | 0.011 | 0.016 | 0.484 |
+| `ota1` | 13,052 | 394 | no error | 20 devices, 9 ports | int1 differential phase margin (°) | ≥ 60 | 79.6 | 76.5 | 82.0 | 16.5 |
+| `cmfb` | 5,045 | 94 | no error | 16 devices, 11 ports | int1 common-mode phase margin (°) | ≥ 45 | 87.2 | 88.2 | 87.7 | 42.2 |
+| `int2_core` | 21,445 | 428 | no error | 44 devices, 21 ports | int2 differential phase margin (°) | ≥ 60 | 79.5 | 79.5 | 79.4 | 19.4 |
+| `ota2` | 6,770 | 215 | no error | 18 devices, 9 ports | int2 differential phase margin (°) | ≥ 60 | 73.5 | 73.8 | 73.2 | 13.2 |
+| `comparator` | 1,540 | 126 | no error | 19 devices, 7 ports | decision at ±1 mV from 1 kΩ (ns) | ≤ 5 | 4.13 | 4.21 | 4.08 | 0.79 |
+| `swdrv` | 5,766 | 324 | no error | 62 devices, 26 ports | non-overlap (ns) | ≥ 3 | 5.43 | 5.33 | 5.50 | 2.33 |
+| `lvlup` | 405 | 17 | no error | 6 devices, 6 ports | delay, core supply at 1.08 V (ns) | ≤ 20 | 2.57 | 3.28 | 2.18 | 16.7 |
+| `lvldn` | 171 | 9 | no error | 4 devices, 4 ports | delay, core supply at 1.08 V (ns) | ≤ 20 | 1.44 | 1.84 | 1.21 | 18.2 |
+| `heatdac` | 10,185 | 242 | no error | 24 devices, 10 ports | nominal DNL (LSB) | ≤ 0.25 | 0.0047 | 0.0084 | 0.0027 | 0.242 |
+| `bias` | 3,132 | 112 | no error | 8 devices, 7 ports | supply current, every output within 2 % (µA) | ≤ 50 | 40.23 | 40.13 | 40.32 | 9.68 |
+| `carosc` | 2,383 | 101 | no error | 21 devices, 8 ports | high half (ns) | 35 to 55 | 48.95 | 47.57 | 49.33 | 5.67 |
 
-All three configurations ended in SIGNOFF PASS. With the planted fault, the core's
-nominal offset rose to 5.74, 4.78 and 6.90 mV at tt, ss_cold and ff_hot, so the row caught
-it. The wiring is the extracted capacitance. The offset row of `int1_core` runs the same
-`cds` bench as `cds_offset`, without mismatch, which is why it sits so far under its limit.
-`int1_core` grew by a quarter for its eight Cst units a side, and `ota1` by two thirds for
-its wider devices and the 500 fF across its outputs.
+The planted faults of the leaves' configurations were caught in the same run. With the p
+side's sampling top plate jp of `int1_core` routed on Metal4 along the phi1 line (about
+1 fF), its nominal offset rose to 4.78 to 6.90 mV. With one bit-2 unit of the heat DAC
+left out of its group, the DNL was 1.14 LSB at every corner, and with carosc's ramp reset
+on p2 in place of p2b the high half was 90 ns. The wiring is the extracted capacitance.
+The offset row of `int1_core` runs the same `cds` bench as `cds_offset`, without mismatch,
+which is why it sits so far under its limit.
 
-The rows of `int2_core` and `ota2` come from `signoff run signoff/int2_core.toml` and
-`signoff run signoff/ota2.toml` on commit 881e75f, outside CI, and both ended in SIGNOFF
-PASS. Each runs the `stability` bench with its own leaf extracted and the
-other from the schematic. With both extracted, the second integrator's margins at tt are
-78.8° and 80.3° (common mode) in `signoff sim signoff/seiro.toml stability --corner tt` on
-commit da7b9fc.
-
-The rows of `comparator`, `lvlup`, `lvldn` and `swdrv` come from `signoff run` on each
-leaf's own configuration (`signoff run signoff/swdrv.toml` and so on) on commit 690d67d,
-outside CI, and each ended in SIGNOFF PASS. The comparator's row runs its own short deck
-(`benches/comparator_decide.sp`): a large input sets y low, then +1 mV and −1 mV through
-1 kΩ must each move it within the clock. The schematic with its estimated wire loads
-decides in 2.42, 2.50 and 2.38 ns at tt, ss_cold and ff_hot (the same deck with
-`--schematic` on the netlists of commit aba66d6), and the drawn comparator is slower for
-the wiring on its latch and pair drains. The level
-shifters' rows hold the core supply at 1.08 V at every corner, because it may sit anywhere
-from 1.08 to 1.32 V whatever the process and temperature.
-
-The rows of `heatdac`, `bias` and `carosc` come from `signoff run signoff/LEAF.toml` on commit
-4a2c3c5 for each of the three, on the extracted layouts, and all three ended in SIGNOFF PASS.
-The bias bench prints `bias_budget_total_ua` only while each output stays within 2 % of
-its target (10 µA, or 5 µA for carosc) at every load. The extracted block holds them within
-0.9 % at the corners and crossings, and the 4 % shortfall of an earlier sizing (Design
-failures, On-chip carrier) would fail.
+The comparator's row runs its own short deck (`benches/comparator_decide.sp`): a large input
+sets y low, then +1 mV and −1 mV through 1 kΩ must each move it within the clock. The
+schematic with its estimated wire loads decided in 2.42, 2.50 and 2.38 ns at tt, ss_cold
+and ff_hot (the same deck with `--schematic` on the netlists of commit aba66d6), and the
+drawn comparator is slower for the wiring on its latch and pair drains. The level shifters'
+rows hold the core supply at 1.08 V at every corner, because it may sit anywhere from 1.08
+to 1.32 V whatever the process and temperature. The bias bench prints
+`bias_budget_total_ua` only while each output stays within 2 % of its target (10 µA, or
+5 µA for carosc) at every load, so an output that leaves its band fails the row. OTA2's row
+is its differential margin, as OTA1's is, because the OTA sets the differential loop and
+`cmfb` the common-mode one.
 
 Block figures that no row judges (the OTAs, the mismatch spreads, the comparator's
 kickback), the benches, the test logic, the behavioural model and the loop deck's cost are

@@ -576,9 +576,7 @@ OTAs
 The ``model`` bench runs the ``ota`` deck at every corner in CI, with each OTA loaded by its
 own core in the integrating phase, both OTAs and both cores from their extracted layouts.
 No row judges these figures. They come from the clean-clone CI run of commit 7817015, read
-from the model bench's block runs of the deck, except the supply currents, which the model
-bench does not print and which come from the ``ota`` bench in the CI run of commit c661ecd,
-before OTA2 was drawn. Drawing OTA2 and its core added about 22 fF of the OTA's own wiring
+from the model bench's block runs of the deck. Drawing OTA2 and its core added about 22 fF of the OTA's own wiring
 and 68 fF of the core's to each output, where the schematic had estimated 10 fF, so its GBW
 fell from 77.0 to 67.6 MHz at tt.
 
@@ -633,7 +631,7 @@ fell from 77.0 to 67.6 MHz at tt.
    * - OTA2 supply current (µA)
      - 124
      - 122
-     - 126
+     - 125
      - ≤ 150
 
 OTA1 was resized twice for noise margin (Design failures, OTAs). It now runs a 240 µA tail,

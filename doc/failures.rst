@@ -508,6 +508,17 @@ Run C at ss_cold stopped in the CI run of commit c661ecd
    deck's own options. The cause is not found, so the stop stays open in
    ``signoff/pending``.
 
+Loop runs at ss_cold stop again once every leaf is extracted
+   Cause: not found. In the clean-clone CI run of commit 7817015, the first with every leaf
+   drawn, runs A and B at ss_cold stopped with 'timestep too small' at 0.917 µs, while the
+   supplies still ramp, and run D at 11.11 µs, both about 115 ns into a clock and ngspice
+   naming vcm as before. Runs at tt and ff_hot needed no rerun. A 20-clock run A at ss_cold
+   on the same commit (``signoff sim signoff/seiro.toml cpu --corner ss_cold``) stopped at
+   the same 0.917 µs. A copy of its deck that saved every node and ran without pauses to
+   0.92 µs did not stop, so, as with the stop above, the saved waveforms cannot show it.
+   Fix, in part: each run was made again with a 4 ns maximum step and finished, and every
+   row was met. The stop stays open in ``signoff/pending``.
+
 Benches
 -------
 

@@ -129,11 +129,13 @@ with a 4 ns maximum step and finished (`loop_retries = 3` there). This is the st
 20-clock `cpu` run on the same commit, but not in a copy of its deck that saved every node
 and ended at 0.92 µs, so its cause is still not found.
 
-The planted faults of `signoff/seiro.toml` were each caught in the same run, now on the
-drawn leaves where they sit in one (FAULTS). The leaves' own faults were caught too:
-with the p side's sampling plate of `int1_core` routed along phi1 its nominal offset rose to
-4.78 to 6.90 mV, with the heat DAC's bit-2 unit left out its nominal DNL was 1.14 LSB at
-every corner, and with carosc's ramp reset on p2 its high half was 90 ns.
+The planted faults of `signoff/seiro.toml` were each caught in the same run, those of the
+heat DAC, carosc and OTA1 on their drawn leaves, since each patches both the schematic and
+the layout script. The heat DAC's bit-2 cell left out gave a DNL of 1.12 to 1.19 LSB on
+every seed and corner, OTA1's cascode bias diode drawn 20 µm long cut the model's SNDR to
+15.7 to 36.2 dB, the test logic's lower bound rounded down failed two cases of the logic
+bench, a comb delay of the decimator loaded from its own output gave 302 wrong words, and
+carosc's ramp reset on p2 in place of p2b gave a 90 ns high half at every corner.
 
 ### Noise margin
 
@@ -253,27 +255,26 @@ The other targets are not part of CI:
 ## Continuous integration
 
 `.ci/run` checks and installs the tools it needs, runs `make test`, prints
-`signoff/pending` and runs `make signoff`: first the drawn leaves' own configurations (DRC,
-LVS, extraction and each leaf's own row), then `seiro` (every row of the specification at
-the three corners, 20 mismatch seeds for the offset and the DAC DNL, the model, the test
-logic and its flow, and the planted faults). It passes with an empty HOME.
+`signoff/pending` and runs `make signoff`: first the twelve leaves' own configurations (DRC,
+LVS, extraction and each leaf's own row), four at a time, then `seiro` (every row of the
+specification at the three corners, 20 mismatch seeds for the offset and the DAC DNL, the
+model, the test logic and its flow, and the planted faults). It passes with an empty HOME.
 
-The last clean-clone run, of commit f6ff7f4, started at 22:39 on 2026-12-21 with
-`git clone /work/main /work/ci_clone4 && env HOME= CI=true bash .ci/run` and took 4245 s
-(71 minutes) on this project's 8-core machine, from `.ci/run` to its last line, `make: ***
-[Makefile:99: signoff] Error 1` (exit 2). In that run a clock of loop run C at tt cost
-3.54 s of CPU, so this machine is of the slow kind, and scaled to 3.2 s a clock the run
-takes 64 minutes, under the 80 minutes that CI may take there and the hard limit of 120. A
-later session's machine may be about three times faster. The leaves' configurations and
-`make test` (89 tests) passed, but `seiro` ended in `SIGNOFF FAIL seiro (not signed off):
-2 passed; failed: spec`: the flow bench had not finished within its 20-minute limit while
-it shared the cores with the loop, so `flow_violations` and `flow_slack` gave no value.
-Its other 24 rows passed with the figures given above, and all five faults were caught.
-The limit is 45 minutes again since (Design failures, Decimation filter), and no CI run has
-been made with it. The results above come from the run before, of commit 8f47eb6, which
-ended in SIGNOFF PASS on all four configurations after 4232 s, with run C at tt at 3.47 s
-of CPU a clock (65 minutes scaled) and the flow bench finished in about 18 minutes. In both
-runs the loop bench took about 2800 s of wall time at each corner, runs A and B, which carry
-`carosc`'s carrier, cost 4.7 to 4.9 s of CPU a clock against 3.3 to 3.6 s for runs C and
-D, and no loop run was made again. The loop bench's own time limit is 90 minutes. The
-verification document keeps the earlier runs' times.
+The last clean-clone run, of commit 7817015, started at 02:52 on 2026-12-22 with
+`git clone /work/main /work/ci_clone5 && env HOME= CI=true bash .ci/run` and took 4343 s
+(72 minutes) on this project's 8-core machine, from `.ci/run` to its last line,
+`SIGNOFF PASS seiro: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
+goals` (exit 0). In that run a clock of loop run C at tt cost 3.14 s of CPU, so scaled to
+3.2 s a clock the run takes 74 minutes, under the 80 minutes that CI may take on a machine
+of that speed and the hard limit of 120. `make test` (89 tests) took about a minute, the
+twelve leaves' configurations 4.7 minutes side by side, and `seiro` 66 minutes, of which
+the loop bench took 2531, 2501 and 2556 s of wall time at tt, ss_cold and ff_hot. Runs A
+and B, which carry `carosc`'s carrier, cost 4.3 to 4.4 s of CPU a clock against 3.0 to
+3.8 s for runs C and D. Three runs at ss_cold stopped and were made again with a 4 ns
+maximum step (Results). The flow bench took 22 minutes of wall time beside the loop, under
+its own limit of 45, and the loop bench's own limit is 90 minutes.
+
+Drawing the nine other leaves did not raise the loop's cost. Side by side on one machine,
+20 clocks of run A cost 2.79 s of CPU a clock with every leaf extracted (commit 6f06ad2)
+against 2.93 s with three (commit aba66d6), both as `signoff sim signoff/seiro.toml cpu
+--corner tt`. The verification document keeps the earlier runs' times.

@@ -916,6 +916,13 @@ its time scaled to 3.2 s of CPU a clock must stay under 80 minutes.
      - Where
      - Wall time
      - Notes
+   * - 7817015
+     - clean clone, 8 cores
+     - 4343 s
+     - every leaf drawn and extracted; the twelve leaves' configurations four at a time in
+       4.7 minutes; run C at tt 3.14 s of CPU a clock, 74 minutes scaled to 3.2 s a clock;
+       loop bench 2531, 2501 and 2556 s at tt, ss_cold and ff_hot; runs A, B and D at ss_cold
+       made again with a 4 ns maximum step; the flow bench 22 minutes of wall time
    * - f6ff7f4
      - clean clone, 8 cores
      - 4245 s

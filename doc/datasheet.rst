@@ -679,8 +679,8 @@ supply no longer makes up for the capacitor.
 
 Runs A and B of the loop bench hold ``carrier_ext`` low and take their heat from carosc.
 Runs C, D and E hold it high with the ``carrier`` pin at 0, so they carry no carrier. The
-loop figures under Results come from the clean-clone CI run of commit 8f47eb6, whose runs A
-and B ran with carosc at every corner, and the heat and power rows judge it there.
+loop figures under Results come from the clean-clone CI run of commit 7817015, whose runs A
+and B ran with the drawn carosc at every corner, and the heat and power rows judge it there.
 
 The behavioural model takes its heat per one-bit from ``benches/dac_tran.sp``, which now
 drives the heat DAC from carosc in on-chip mode. At tt the model bench gave 407.86 fJ
@@ -701,9 +701,9 @@ OTA's measured swing (twice the swing per side, as the states are differential).
 integrator also carries its residual offset after CDS and its sampled noise, which is white,
 drawn from a seeded generator and sized so that its in-band share equals the kT/C and OTA
 terms of the noise estimate. The comparator has an offset and a hysteresis. The second
-integrator is not drawn, so it keeps its design ratio of 0.5 and fixed capacitances (1 pF
-integrating, 500 fF sampling and 50 fF at the summing node), and the first OTA's input gate
-is taken as 50 fF.
+integrator keeps its design ratio of 0.5 and fixed capacitances (1 pF integrating, 500 fF
+sampling and 50 fF at the summing node, where its extraction gives 52 to 54 fF), and the
+first OTA's input gate is taken as 50 fF.
 
 The pixel loop holds the bench pixel 30 K above ambient, where R_B is 40 kΩ, with word 11 and
 0.8 V on the working-point input. A bridge at 1.0 V reads R_B against its working-point value,
@@ -715,8 +715,7 @@ tt it is 24.3, which shortens the pixel's 7 ms to 0.277 ms.
 
 The ``model`` command bench simulates every block figure at its own corner, in five block
 runs, and prints them with the model's parameters, ``sndr_db`` and ``settle_ms``. Its block
-runs hold the netlists that signoff builds, so ``int1_core``, ``ota1`` and ``cmfb`` come from
-their extraction and every other block from its schematic.
+runs hold the netlists that signoff builds, so every leaf comes from its extraction.
 
 .. list-table::
    :header-rows: 1

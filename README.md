@@ -76,7 +76,7 @@ drawing.
 Figures at the three corners of the specification (tt: 3.3 V, 27 °C; ss_cold: 3.0 V,
 −40 °C; ff_hot: 3.6 V, 85 °C), read from the reports and run logs of `.ci/run` on a clean
 clone of commit 7817015, which started at 02:52 on 2026-12-22 and ended in SIGNOFF PASS on
-all fifteen configurations. Every leaf is drawn there, and every row's bench simulates
+all thirteen configurations. Every leaf is drawn there, and every row's bench simulates
 every leaf that it holds from its extraction, with only the wrappers' wiring estimated. The
 `sndr` and settling rows come from the behavioural model, with block figures that the
 `model` bench simulated at the same corner on those extracted netlists, and the logic and
@@ -167,7 +167,7 @@ missed at tt by 0.07 dB, less than the 0.6 dB spread of one seeded record, and i
 `signoff/pending` after three recorded attempts (Design failures, Behavioural model).
 
 With every leaf drawn (the CI run of commit 7817015, Results above) the noise is the same
-within 0.05 µV, and the model's SNDR is 85.77, 87.15 and 84.39 dB at tt, ss_cold and
+within 0.1 µV, and the model's SNDR is 85.77, 87.15 and 84.39 dB at tt, ss_cold and
 ff_hot, 0.1 to 0.16 dB under the figures above. The figure of merit is then 151.6 dB at
 tt and 149.8 dB at ff_hot, the worst corner, and 2.54 mW at tt stays inside the power bound
 of 3.25 mW at 85.77 dB. The stretch row is now missed at tt by 0.23 dB.

@@ -11,4 +11,7 @@ xcm outp outn cmc vcm vbcm p1 p1b p2 p2b avdd vss cmfb
 * wires between core and amplifier, estimates
 cw_outp outp 0 25f
 cw_outn outn 0 25f
+cw_sp sp 0 10f
+cw_sn sn 0 10f
+cw_cmc cmc 0 10f
 .ends int2

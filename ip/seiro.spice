@@ -39,4 +39,34 @@ cw_y y 0 10f
 cw_bs bs 0 20f
 cw_heat heat 0 40f
 cw_carsel carsel 0 15f
+
+* Lines between the drawn leaves, which no extraction holds until the top level is drawn. The
+* values are the estimates that the leaves' schematics carried before they were drawn.
+cw_p1 p1 0 20f
+cw_p1b p1b 0 20f
+cw_p2 p2 0 20f
+cw_p2b p2b 0 20f
+cw_p1d p1d 0 10f
+cw_p1db p1db 0 10f
+cw_rp rp 0 10f
+cw_rpb rpb 0 10f
+cw_rn rn 0 10f
+cw_rnb rnb 0 10f
+cw_tp tp 0 10f
+cw_tpb tpb 0 10f
+cw_tn tn 0 10f
+cw_tnb tnb 0 10f
+cw_dach dach 0 15f
+cw_dacd dacd 0 15f
+cw_ib1 ib1 0 20f
+cw_ib2 ib2 0 20f
+cw_ib3 ib3 0 20f
+cw_ib4 ib4 0 10f
+cw_w0 w0 0 5f
+cw_w1 w1 0 5f
+cw_w2 w2 0 5f
+cw_w3 w3 0 5f
+cw_ts ts 0 5f
+cw_ce ce 0 5f
+cw_bs_core bs_core 0 5f
 .ends seiro

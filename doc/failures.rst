@@ -682,6 +682,18 @@ Via3 space of OTA2's drops (V3.b)
    0.03 um apart.
    Fix: OTA2's script also shifts the row when a pmos drop would meet an nmos drop on the same bus.
 
+Lines between the drawn leaves left with no load
+   Cause: when the nine other leaves were drawn, their schematics lost every ``cw_*``
+   estimate, as ``int1_core`` had. Most of those, however, stood for lines that run between
+   leaves (the switch drivers' clock and select lines to both cores, the bias outputs, the
+   level shifters' outputs and the summing and common-mode lines inside ``int2``), which no
+   leaf's extraction holds. The CI run of commit 7817015 therefore simulated the loop with
+   those lines unloaded.
+   Fix: the same estimates now sit in ``ip/seiro.spice`` and ``ip/int2.spice``, the levels
+   that own those nets, until the top level is drawn. Side by side at tt, 20 clocks of loop
+   run A cost 3.90 s of CPU a clock with them (commit 149bbd8) against 3.52 s without
+   (commit 3d55df2), both as ``signoff sim signoff/seiro.toml cpu --corner tt``.
+
 Test logic
 ----------
 

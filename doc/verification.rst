@@ -863,7 +863,10 @@ machine with the crossings running beside them. Run A, which carries carosc's ca
 2.79 s of CPU a clock over 20 clocks with every leaf extracted against 2.93 s with three,
 so the nine newly drawn leaves did not raise the cost, and a clock came out about 5 %
 cheaper. We have not traced why. The drawn leaves lost their schematics' estimated wire
-loads, and a 20-clock run of one seed is a small sample.
+loads, and a 20-clock run of one seed is a small sample. Those estimates of the lines between
+the leaves were then put back in ``ip/seiro.spice`` and ``ip/int2.spice`` (Design failures,
+Layout), and in a second side-by-side pair run A cost 3.90 s of CPU a clock with them on
+commit 149bbd8 against 3.52 s without on commit 3d55df2, about a tenth more.
 
 The densities were checked against the ``loop_reference`` bench, which makes the same four
 runs at reltol 1e-4 with the default tolerances. Both ran at tt on the schematic

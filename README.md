@@ -277,4 +277,6 @@ its own limit of 45, and the loop bench's own limit is 90 minutes.
 Drawing the nine other leaves did not raise the loop's cost. Side by side on one machine,
 20 clocks of run A cost 2.79 s of CPU a clock with every leaf extracted (commit 6f06ad2)
 against 2.93 s with three (commit aba66d6), both as `signoff sim signoff/seiro.toml cpu
---corner tt`. The verification document keeps the earlier runs' times.
+--corner tt`. Those runs had lost the wire estimates of the lines between the leaves, and
+putting them back at the wrappers raised a clock by about a tenth, to 3.90 s against 3.52 s
+in another side-by-side pair (commits 149bbd8 and 3d55df2; Design failures, Layout). The verification document keeps the earlier runs' times.

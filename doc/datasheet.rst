@@ -226,12 +226,12 @@ Results
 -------
 
 The rows below are the specification's, judged by ``signoff run signoff/seiro.toml`` in
-the clean-clone CI run (``.ci/run``) of commit 7817015, in which every leaf of the macro is
+the clean-clone CI run (``.ci/run``) of commit 149bbd8, in which every leaf of the macro is
 drawn. Every configuration of that run ended in SIGNOFF PASS. Its spec check passed all 26
 rows of ``seiro``, and the stretch rows are reported beside them without being judged. Rows
 with mismatch give the worst of 20 fixed seeds.
 Source says which netlists the bench simulated. "Extracted" means that every leaf came from
-its capacitance-only extraction, with only the wrappers' wiring estimated, and "model" that
+its capacitance-only extraction, with the lines between leaves estimated at the wrappers, and "model" that
 the figure comes from the behavioural model with block figures simulated on the extracted
 netlists at the same corner.
 
@@ -254,7 +254,7 @@ netlists at the same corner.
      - ≤ 30
      - 17.3
      - 14.4
-     - 20.2
+     - 20.1
      - extracted
    * - Heat DAC DNL, worst of 20 seeds (LSB)
      - ≤ 0.25
@@ -277,32 +277,32 @@ netlists at the same corner.
    * - Test step, ones-density shift
      - 0.125 ± 0.02
      - 0.121
-     - 0.125
+     - 0.121
      - 0.125
      - extracted
    * - Ones-density error, worst of runs A, C and D
      - ≤ 0.02
-     - 0.0039
-     - 0.0039
      - 0
+     - 0
+     - 0.0039
      - extracted
    * - Heat per one-bit, difference between runs A and B (%)
      - ≤ 5
-     - 0.073
-     - 0.106
-     - 0.042
+     - 0.040
+     - 0.038
+     - 0.094
      - extracted
    * - Power, all supplies less the heat into the pixel (mW)
      - ≤ 5 at tt
-     - 2.54
-     - 2.25
-     - 2.83
+     - 2.55
+     - 2.26
+     - 2.84
      - extracted
    * - Start-up from the supply ramp (µs)
      - ≤ 5
-     - 1.79
-     - 1.79
-     - 1.59
+     - 1.78
+     - 1.78
+     - 1.69
      - extracted
    * - SNDR at −6 dBFS (dB)
      - ≥ 80
@@ -325,7 +325,7 @@ netlists at the same corner.
    * - Model against transistor density, worst of runs A, C and D
      - ≤ 0.01
      - 0.0039
-     - 0.0039
+     - 0
      - 0.0039
      - extracted and model
    * - Run E, BIST counts that differ from ``bs``
@@ -679,7 +679,7 @@ supply no longer makes up for the capacitor.
 
 Runs A and B of the loop bench hold ``carrier_ext`` low and take their heat from carosc.
 Runs C, D and E hold it high with the ``carrier`` pin at 0, so they carry no carrier. The
-loop figures under Results come from the clean-clone CI run of commit 7817015, whose runs A
+loop figures under Results come from the clean-clone CI run of commit 149bbd8, whose runs A
 and B ran with the drawn carosc at every corner, and the heat and power rows judge it there.
 
 The behavioural model takes its heat per one-bit from ``benches/dac_tran.sp``, which now
@@ -1638,7 +1638,7 @@ that ``make layout`` draws.
      - 21 devices, 8 ports
 
 The areas, extracted wiring, DRC and LVS come from each leaf's own configuration
-(``signoff run signoff/LEAF.toml``) in the clean-clone CI run of commit 7817015, where every
+(``signoff run signoff/LEAF.toml``) in the clean-clone CI run of commit 149bbd8, where every
 leaf ended in SIGNOFF PASS. The wiring is the capacitance-only extraction's total for the
 leaf.
 

@@ -517,7 +517,10 @@ Loop runs at ss_cold stop again once every leaf is extracted
    the same 0.917 µs. A copy of its deck that saved every node and ran without pauses to
    0.92 µs did not stop, so, as with the stop above, the saved waveforms cannot show it.
    Fix, in part: each run was made again with a 4 ns maximum step and finished, and every
-   row was met. The stop stays open in ``signoff/pending``.
+   row was met. In the next clean-clone CI run, of commit 149bbd8, where the lines between
+   the leaves carry their estimates again (Layout, below), all 15 runs finished with no
+   rerun. As before, that only moved the time points, so the stop stays open in
+   ``signoff/pending``.
 
 Benches
 -------

@@ -75,9 +75,10 @@ drawing.
 
 Figures at the three corners of the specification (tt: 3.3 V, 27 °C; ss_cold: 3.0 V,
 −40 °C; ff_hot: 3.6 V, 85 °C), read from the reports and run logs of `.ci/run` on a clean
-clone of commit 7817015, which started at 02:52 on 2026-12-22 and ended in SIGNOFF PASS on
+clone of commit 149bbd8, which started at 04:14 on 2026-12-22 and ended in SIGNOFF PASS on
 all thirteen configurations. Every leaf is drawn there, and every row's bench simulates
-every leaf that it holds from its extraction, with only the wrappers' wiring estimated. The
+every leaf that it holds from its extraction, with the lines between the leaves estimated
+at the wrappers. The
 `sndr` and settling rows come from the behavioural model, with block figures that the
 `model` bench simulated at the same corner on those extracted netlists, and the logic and
 flow rows from Icarus and the stock OpenROAD flow. Rows with samples give the worst of 20
@@ -86,20 +87,20 @@ fixed mismatch seeds. The margin is the distance from the worst corner to the li
 | Row | Limit | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|
 | cds_offset, worst of 20 seeds (mV) | ≤ 0.5 | 0.277 | 0.258 | 0.297 | 0.203 |
-| noise, estimate from .noise plus kT/C (µV rms) | ≤ 30 | 17.3 | 14.4 | 20.2 | 9.8 |
+| noise, estimate from .noise plus kT/C (µV rms) | ≤ 30 | 17.3 | 14.4 | 20.1 | 9.9 |
 | dac_dnl, worst of 20 seeds (LSB) | ≤ 0.25 | 0.023 | 0.026 | 0.020 | 0.224 |
 | stability_int1 (°) | ≥ 60 | 81.0 | 78.1 | 83.0 | 18.1 |
 | stability_int1_cm (°) | ≥ 45 | 84.7 | 86.2 | 84.8 | 39.7 |
 | stability_int2 (°) | ≥ 60 | 78.8 | 78.8 | 78.8 | 18.8 |
 | stability_int2_cm (°) | ≥ 45 | 80.3 | 80.3 | 80.6 | 35.3 |
 | swdrv_test_step_fast_low_supply (errors, ff_hot at 3.0 V) | 0 | | | 0 | met |
-| test_step, density shift | 0.125 ± 0.02 | 0.121 | 0.125 | 0.125 | 0.016 |
-| function, density error | ≤ 0.02 | 0.0039 | 0.0039 | 0 | 0.016 |
-| heat, mismatch per one-bit (%) | ≤ 5 | 0.073 | 0.106 | 0.042 | 4.89 |
-| power (mW, limit at tt only) | ≤ 5 | 2.54 | 2.25 | 2.83 | 2.46 at tt |
-| startup (µs) | ≤ 5 | 1.79 | 1.79 | 1.59 | 3.2 |
+| test_step, density shift | 0.125 ± 0.02 | 0.121 | 0.121 | 0.125 | 0.016 |
+| function, density error | ≤ 0.02 | 0 | 0 | 0.0039 | 0.016 |
+| heat, mismatch per one-bit (%) | ≤ 5 | 0.040 | 0.038 | 0.094 | 4.91 |
+| power (mW, limit at tt only) | ≤ 5 | 2.55 | 2.26 | 2.84 | 2.45 at tt |
+| startup (µs) | ≤ 5 | 1.78 | 1.78 | 1.69 | 3.2 |
 | sndr, model at −6 dBFS (dB) | ≥ 80 | 85.77 | 87.15 | 84.39 | 4.39 |
-| model_agreement, model against transistors (density) | ≤ 0.01 | 0.0039 | 0.0039 | 0.0039 | 0.0061 |
+| model_agreement, model against transistors (density) | ≤ 0.01 | 0.0039 | 0 | 0.0039 | 0.0061 |
 | bist_counts_on_transistors, run E count errors (own row) | 0 | 0 | 0 | 0 | met |
 | carosc_high_half, on-chip carrier (ns, own row) | 35 to 55 | 49.5 | 48.1 | 49.9 | 5.1 |
 | carosc_energy_ratio, heat per one-bit against the pin's carrier (own row) | 0.95 to 1.05 | 1.0058 | 1.0062 | 1.0058 | 0.044 |
@@ -114,20 +115,19 @@ fixed mismatch seeds. The margin is the distance from the worst corner to the li
 | settling_stretch, model, 1 µW step to 5 % (ms, stretch) | ≤ 1 | 0.827 | 0.738 | 0.943 | 0.057 |
 
 Runs A and B of the loop take their carrier from `carosc`, and runs C to E hold it static
-from the pin. The loop's ones counts over the 256 counted clocks were 160, 191, 64 and 191
-in runs A to D at tt, 160, 192, 64 and 191 at ss_cold and 160, 192, 64 and 192 at ff_hot,
-against the ideal 160, 192, 64 and 192. The heat per one-bit was 369, 415 and 321 fJ, and
-int1's settled peak 0.676, 0.681 and 0.697 V per side at tt, ss_cold and ff_hot. The model,
-started from each run's integrator states at the first counted clock, counted one count
-apart from the transistors at each corner, so `density_gap` is one count in 256. In run E
+from the pin. The loop's ones counts over the 256 counted clocks were 160, 191, 64 and 192
+in runs A to D at tt and at ss_cold and 160, 192, 64 and 193 at ff_hot, against the ideal
+160, 192, 64 and 192. The heat per one-bit was 367, 414 and 319 fJ, and int1's settled peak
+0.689, 0.702 and 0.689 V per side at tt, ss_cold and ff_hot. The model, started from each
+run's integrator states at the first counted clock, counted the same ones at ss_cold and
+one count apart at tt and ff_hot, so `density_gap` is at most one count in 256. In run E
 the test logic counted the same ones as `bs` over the same clocks at every corner and
-raised `pass`. The row judges the counts against `bs`, not the flag. Twelve of the 15 loop
-runs finished at the deck's own options. At ss_cold runs A and B stopped with 'timestep too
-small' at 0.917 µs, during the supply ramp, and run D at 11.11 µs, and each was made again
-with a 4 ns maximum step and finished (`loop_retries = 3` there). This is the stop that
-`loop_stops` in `signoff/pending` keeps open. The same run A stop came back at ss_cold in a
-20-clock `cpu` run on the same commit, but not in a copy of its deck that saved every node
-and ended at 0.92 µs, so its cause is still not found.
+raised `pass`. The row judges the counts against `bs`, not the flag. All 15 loop runs
+finished at the deck's own options, with no rerun (`loop_retries = 0` at every corner).
+In the run before, of commit 7817015, whose lines between the leaves carried no load, runs
+A, B and D at ss_cold had stopped with 'timestep too small' and been made again with a 4 ns
+maximum step (Design failures, Whole circuit). That stop is not mended at its cause, and
+`loop_stops` in `signoff/pending` keeps it open.
 
 The planted faults of `signoff/seiro.toml` were each caught in the same run, those of the
 heat DAC, carosc and OTA1 on their drawn leaves, since each patches both the schematic and
@@ -166,16 +166,16 @@ is above 84 dB, as the noise margin aimed. The 86 dB stretch row is met at ss_co
 missed at tt by 0.07 dB, less than the 0.6 dB spread of one seeded record, and it stands in
 `signoff/pending` after three recorded attempts (Design failures, Behavioural model).
 
-With every leaf drawn (the CI run of commit 7817015, Results above) the noise is the same
+With every leaf drawn (the CI run of commit 149bbd8, Results above) the noise is the same
 within 0.1 µV, and the model's SNDR is 85.77, 87.15 and 84.39 dB at tt, ss_cold and
 ff_hot, 0.1 to 0.16 dB under the figures above. The figure of merit is then 151.6 dB at
-tt and 149.8 dB at ff_hot, the worst corner, and 2.54 mW at tt stays inside the power bound
+tt and 149.8 dB at ff_hot, the worst corner, and 2.55 mW at tt stays inside the power bound
 of 3.25 mW at 85.77 dB. The stretch row is now missed at tt by 0.23 dB.
 OTA1 now slews at 44.0, 41.4 and 46.9 V/µs with its real load, above 40 V/µs at every
 corner.
 
 The leaves' own configurations judged DRC, LVS and the rows below in the same clean-clone
-CI run of commit 7817015, and every one ended in SIGNOFF PASS. Each row is nominal (no
+CI run of commit 149bbd8, and every one ended in SIGNOFF PASS. Each row is nominal (no
 mismatch samples) and runs on that leaf's extraction, with the leaves that its bench also
 holds from their schematics. The margin is the distance from the worst corner to the limit.
 

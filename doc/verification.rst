@@ -919,6 +919,12 @@ its time scaled to 3.2 s of CPU a clock must stay under 80 minutes.
      - Where
      - Wall time
      - Notes
+   * - 149bbd8
+     - clean clone, 8 cores
+     - 4233 s
+     - every leaf extracted and the lines between them estimated at the wrappers; run C at tt
+       3.31 s of CPU a clock, 68 minutes scaled to 3.2 s a clock; loop bench 2526, 2556 and
+       2556 s at tt, ss_cold and ff_hot; no run made again
    * - 7817015
      - clean clone, 8 cores
      - 4343 s

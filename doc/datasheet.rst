@@ -212,8 +212,10 @@ The clock period is 200 ns. All phases are avdd-level and must not overlap.
 The benches drive every clock with 1 ns edges through 50 Ω. The references come through
 10 Ω with 1 nF on each of vcm, vrefp and vrefn, and the signal and working-point inputs
 through 1 kΩ. ibias takes 10 µA from a current source. ``bs`` was loaded with
-200 fF and ``bs_core`` with 20 fF. A run where no heat is measured may select pin mode
-and hold the ``carrier`` pin low. The heat is then zero, and the converter works as before.
+200 fF and ``bs_core`` with 20 fF. A run where no heat is wanted sets ``word`` to 0. Pin
+mode with the ``carrier`` pin held low does not stop the heat, because every cell then
+steers to the dummy in each one-bit window, so ``heat`` carries a one-sided pulse and heats
+the pixel. The converter works as before in both cases.
 ``carrier_ext`` may change at any time. It takes effect in the first window that opens at
 least a level shifter's delay (about 3 ns) after the change.
 

@@ -106,7 +106,9 @@ start-up clocks and 32 settling clocks.
      - 0.625, then 0.750
 
 Runs A and B hold ``carrier_ext`` low, so their heat comes from carosc. The other runs hold
-it high, and the ``carrier`` pin is at 0 in every run, so they carry no carrier. Run D drives
+it high, and the ``carrier`` pin is at 0 in every run, so they carry no carrier. Their heat
+is not stopped: every cell steers to the dummy in each one-bit window, so ``heat`` carries a
+one-sided pulse, which those runs do not measure. Run D drives
 the working-point input, so a swapped or open working-point path moves its density to 0.55
 or 0.65. Run E is 216 clocks long and joins the test logic to the macro
 through ngspice's d_cosim with Icarus, with one segment of 32 settling and 64 counted clocks

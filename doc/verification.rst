@@ -921,6 +921,12 @@ its time scaled to 3.2 s of CPU a clock must stay under 80 minutes.
      - Where
      - Wall time
      - Notes
+   * - 816d330
+     - clean clone, 8 cores
+     - 4079 s
+     - circuits as at 149bbd8, with every row's worst figure the same; run C at tt 3.23 s of
+       CPU a clock, 67 minutes scaled to 3.2 s a clock; loop bench 2541, 2561 and 2541 s at
+       tt, ss_cold and ff_hot; no run made again
    * - 149bbd8
      - clean clone, 8 cores
      - 4233 s

@@ -921,6 +921,12 @@ its time scaled to 3.2 s of CPU a clock must stay under 80 minutes.
      - Where
      - Wall time
      - Notes
+   * - bad7eba
+     - clean clone, 8 cores
+     - 4890 s
+     - circuits as at 149bbd8, with every row's worst figure the same, on a slower spell of the
+       machine; run C at tt 3.79 s of CPU a clock, 69 minutes scaled to 3.2 s a clock; loop
+       bench 3107, 3117 and 3042 s at tt, ss_cold and ff_hot; no run made again
    * - 816d330
      - clean clone, 8 cores
      - 4079 s

@@ -260,21 +260,23 @@ LVS, extraction and each leaf's own row), four at a time, then `seiro` (every ro
 specification at the three corners, 20 mismatch seeds for the offset and the DAC DNL, the
 model, the test logic and its flow, and the planted faults). It passes with an empty HOME.
 
-The last clean-clone run, of commit 816d330, started at 17:42 on 2026-12-22 with
-`git clone /work/main /work/ci_clone7 && env HOME= CI=true bash .ci/run` and took 4079 s
-(68 minutes) on this project's 8-core machine, from `.ci/run` to its last line,
+The last clean-clone run, of commit bad7eba, started at 18:57 on 2026-12-22 with
+`git clone /work/main /work/ci_clone8 && env HOME= CI=true bash .ci/run` and took 4890 s
+(82 minutes) on this project's 8-core machine, from `.ci/run` to its last line,
 `SIGNOFF PASS seiro: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
-goals` (exit 0). In that run a clock of loop run C at tt cost 3.23 s of CPU, so scaled to
-3.2 s a clock the run takes 67 minutes, under the 80 minutes that CI may take on a machine
+goals` (exit 0). In that run a clock of loop run C at tt cost 3.79 s of CPU, so scaled to
+3.2 s a clock the run takes 69 minutes, under the 80 minutes that CI may take on a machine
 of that speed and the hard limit of 120. `make test` (89 tests) took about a minute, the
-twelve leaves' configurations about 4 minutes side by side, and `seiro` 63 minutes, of
-which the loop bench took 2541, 2561 and 2541 s of wall time at tt, ss_cold and ff_hot.
-Runs A and B, which carry `carosc`'s carrier, cost 4.5 to 4.6 s of CPU a clock against 3.2
-to 3.4 s for runs C and D, and no loop run was made again. That commit changed only the
-datasheet and the verification document after commit 149bbd8, and every row's worst figure
-in its report is the one that the run of 149bbd8 gave (Results). The loop bench's own limit
-is 90 minutes and the flow bench's 45. The run of commit 149bbd8 took 4233 s with run C at
-tt at 3.31 s a clock (68 minutes scaled) and also ended in SIGNOFF PASS.
+twelve leaves' configurations about 2.5 minutes side by side, and `seiro` 78 minutes, of
+which the loop bench took 3107, 3117 and 3042 s of wall time at tt, ss_cold and ff_hot.
+Runs A and B, which carry `carosc`'s carrier, cost 5.7 to 6.0 s of CPU a clock against 3.8
+to 4.1 s for runs C and D, and no loop run was made again. That commit changed only the
+README, the datasheet and the verification document after commit 149bbd8, and every row's
+worst figure in its report is the one that the run of 149bbd8 gave (Results). The loop
+bench's own limit is 90 minutes and the flow bench's 45. The run of commit 816d330, with
+the same circuits, took 4079 s with run C at tt at 3.23 s a clock (67 minutes scaled), and
+that of commit 149bbd8 4233 s at 3.31 s a clock (68 minutes scaled); both also ended in
+SIGNOFF PASS.
 
 Drawing the nine other leaves did not raise the loop's cost. Side by side on one machine,
 20 clocks of run A cost 2.79 s of CPU a clock with every leaf extracted (commit 6f06ad2)

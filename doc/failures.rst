@@ -635,6 +635,17 @@ Middle heat DAC units over 20 µm from a substrate tie (LU.b)
    Fix: one substrate tie runs under the whole unit row, beyond the gate bars, and drops to
    vss under the end ties.
 
+Tops of OTA1's inner m7 and m8 fingers over 20 µm from a substrate tie (LU.b)
+   Cause: the ties of OTA1's nmos row were 1 µm squares at its foot. m7 and m8 have 18 µm
+   fingers, placed as four halves between two ties 29 µm apart, so the tops of the two inner
+   halves lay up to 21.9 µm from the nearest tie. The kit's deck, as signoff runs it, flags
+   only N+Activ of which no part lies within 20 µm of a tie, so its DRC passed the row.
+   Fix: every substrate tie of OTA1's nmos row runs the row's full 18 µm, and no part of its
+   N+Activ now lies further than 15.0 µm from one. Nothing else moved: the extracted wiring
+   went from 393.7 to 393.9 fF and the phase margin stayed at 76.5° at ss_cold
+   (``signoff run signoff/ota1.toml`` before and after the change). The distances were
+   measured with KLayout's region operations on the drawn GDS, outside the project.
+
 Via3 with no Metal4 at the heat DAC's supply label (M4.c1)
    Cause: the join of the two load resistors' supply ends used the full via stack up to
    Via3, but nothing drops from it, so Via3 had no Metal4 around it.

@@ -181,21 +181,23 @@ def mos(drawing, kind, x, y, flip, w, l, fingers=1, mirror=False):
     return (origin + 0.5 if mirror else x_gate + 0.5) - x, points
 
 
-def tap(drawing, kind, x, y):
-    """A 1 um substrate or well tie with its via stack; returns its drop point."""
-    drawing.place(drawing.pcell(kind, w=1e-6, l=1e-6), x, y)
+def tap(drawing, kind, x, y, height=1.0):
+    """A substrate or well tie 1 um wide and height um tall, with its via stack at its foot; returns its drop
+    point."""
+    drawing.place(drawing.pcell(kind, w=1e-6, l=height * 1e-6), x, y)
     stack(drawing, x + 0.5, y + 0.5)
     return x + 0.5, y + 0.5
 
 
-def pair_row(drawing, kind, devices, order, y, flip, x, gap, halves):
+def pair_row(drawing, kind, devices, order, y, flip, x, gap, halves, tie_height=1.0):
     """Ties and strapped devices from the left; returns the right end and the drop points. An entry "A B" is a
-    matched pair split in halves, placed in the order of halves, a list of (index in the pair, mirrored)."""
+    matched pair split in halves, placed in the order of halves, a list of (index in the pair, mirrored). Each
+    tie is tie_height um tall from y."""
     tap_kind, tap_net = ("ntap1", "avdd") if kind == "pmosHV" else ("ptap1", "vss")
     drops = []
     for entry in order:
         if entry == "tap":
-            drops.append((tap_net, *tap(drawing, tap_kind, x, y)))
+            drops.append((tap_net, *tap(drawing, tap_kind, x, y, tie_height)))
             x += 1.0 + gap + 0.6
             continue
         names = entry.split()
@@ -234,10 +236,12 @@ def clear_offset(drawing, draw, below, y_bus, width, same_line=False):
     return offset
 
 
-def rows_around(drawing, y_bus, nmos, pmos, gap, halves, drop_width, same_line=False):
+def rows_around(drawing, y_bus, nmos, pmos, gap, halves, drop_width, same_line=False, tall_ties=False):
     """An nmos row under the bus lines and a pmos row upside down over them, shifted right until its drops clear
     the nmos drops (see clear_offset), and every terminal dropped on Metal4 to its line. nmos and pmos are each
-    (devices, order) for pair_row. Returns the right end of the longer row and the x reach of each net."""
+    (devices, order) for pair_row. With tall_ties the nmos row's substrate ties run its full height, for fingers
+    so tall that a 1 um tie at their foot leaves their far ends over 20 um from it (LU.b). Returns the right end
+    of the longer row and the x reach of each net."""
     def height(devices):
         return max(w / fingers for drain, gate, source, w, l, fingers in devices.values())
 
@@ -248,7 +252,8 @@ def rows_around(drawing, y_bus, nmos, pmos, gap, halves, drop_width, same_line=F
     pmos_bottom = bus_top + 1.2
     pmos_top = pmos_bottom + height(pmos[0])
 
-    width_n, nmos_drops = pair_row(drawing, "nmosHV", *nmos, nmos_bottom, False, 0.0, gap, halves)
+    tie_height = nmos_top - 1.2 - nmos_bottom if tall_ties else 1.0
+    width_n, nmos_drops = pair_row(drawing, "nmosHV", *nmos, nmos_bottom, False, 0.0, gap, halves, tie_height)
 
     def pmos_row(offset):
         return pair_row(drawing, "pmosHV", *pmos, pmos_bottom, True, offset, gap, halves)

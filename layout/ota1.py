@@ -47,9 +47,12 @@ M4_WIDTH = 0.3
 drawing = Drawing("ota1")
 rect, square = drawing.rect, drawing.square
 
-# nmos row under the buses and pmos row over them, every terminal on Metal4 to its bus
+# nmos row under the buses and pmos row over them, every terminal on Metal4 to its bus. The nmos row's substrate
+# ties run its full 18 um: 1 um ties at its foot would leave the tops of m7's and m8's inner halves 21.9 um from
+# the nearest, where LU.b allows 20 um; full ties keep every part within 15.0 um.
 y_bus = {net: 2.5 + index * BUS_PITCH for index, net in enumerate(reversed(BUSES))}
-width, reach = rows_around(drawing, y_bus, (NMOS, NMOS_ROW), (PMOS, PMOS_ROW), DEVICE_GAP, HALVES, M4_WIDTH)
+width, reach = rows_around(drawing, y_bus, (NMOS, NMOS_ROW), (PMOS, PMOS_ROW), DEVICE_GAP, HALVES, M4_WIDTH,
+                           tall_ties=True)
 
 # output capacitors, each plate led out on its left to a Metal4 drop
 mim = drawing.pcell("cmim", w=MIM * 1e-6, l=MIM * 1e-6)

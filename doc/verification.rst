@@ -921,6 +921,12 @@ its time scaled to 3.2 s of CPU a clock must stay under 80 minutes.
      - Where
      - Wall time
      - Notes
+   * - 435e775
+     - clean clone, 8 cores
+     - 2118 s
+     - OTA1's substrate ties the full height of its nmos row, on a machine about twice as fast;
+       run C at tt 1.71 s of CPU a clock, 66 minutes scaled to 3.2 s a clock; loop bench 1321,
+       1321 and 1316 s at tt, ss_cold and ff_hot; no run made again
    * - bad7eba
      - clean clone, 8 cores
      - 4890 s

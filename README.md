@@ -84,6 +84,17 @@ at the wrappers. The
 flow rows from Icarus and the stock OpenROAD flow. Rows with samples give the worst of 20
 fixed mismatch seeds. The margin is the distance from the worst corner to the limit.
 
+The clean-clone CI run of commit 435e775, in which OTA1's substrate ties run the full height
+of its nmos row (Design failures, Layout), gave every figure of the table again except the
+model's and the heat row's: sndr and sndr_stretch 86.20, 87.48 and 84.67 dB,
+settling_stretch 0.828, 0.735 and 0.943 ms, decimated_sndr −0.157, 0.073 and −0.051 dB, and
+heat 0.039, 0.039 and 0.092 % at tt, ss_cold and ff_hot. OTA1's block figures moved only in
+their fourth or fifth digit there (GBW at tt 103.780 to 103.781 MHz, residual offset −0.0192
+to −0.0205 mV), and the model bench of commit e7a83a4, run on the same machine, gave
+85.77 dB at tt again. So the SNDR's move of 0.43 dB at tt is that of one seeded record whose
+block figures changed in their last digits (the 0.6 dB spread under Noise margin), not a
+better OTA, and the stretch row stays open at tt as well as at ff_hot.
+
 | Row | Limit | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|
 | cds_offset, worst of 20 seeds (mV) | ≤ 0.5 | 0.277 | 0.258 | 0.297 | 0.203 |
@@ -170,7 +181,8 @@ With every leaf drawn (the CI run of commit 149bbd8, Results above) the noise is
 within 0.1 µV, and the model's SNDR is 85.77, 87.15 and 84.39 dB at tt, ss_cold and
 ff_hot, 0.1 to 0.16 dB under the figures above. The figure of merit is then 151.6 dB at
 tt and 149.8 dB at ff_hot, the worst corner, and 2.55 mW at tt stays inside the power bound
-of 3.25 mW at 85.77 dB. The stretch row is now missed at tt by 0.23 dB.
+of 3.25 mW at 85.77 dB. The stretch row is now missed at tt by 0.23 dB. In the run of commit
+435e775 the SNDR at tt was 86.20 dB, for the reason given under Results.
 OTA1 now slews at 44.0, 41.4 and 46.9 V/µs with its real load, above 40 V/µs at every
 corner.
 
@@ -260,23 +272,22 @@ LVS, extraction and each leaf's own row), four at a time, then `seiro` (every ro
 specification at the three corners, 20 mismatch seeds for the offset and the DAC DNL, the
 model, the test logic and its flow, and the planted faults). It passes with an empty HOME.
 
-The last clean-clone run, of commit bad7eba, started at 18:57 on 2026-12-22 with
-`git clone /work/main /work/ci_clone8 && env HOME= CI=true bash .ci/run` and took 4890 s
-(82 minutes) on this project's 8-core machine, from `.ci/run` to its last line,
+The last clean-clone run, of commit 435e775, started at 03:54 on 2026-12-24 with
+`git clone /work/main /work/ci_clone9 && env HOME= CI=true bash .ci/run` and took 2118 s
+(35 minutes) on this project's 8-core machine, from `.ci/run` to its last line,
 `SIGNOFF PASS seiro: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
-goals` (exit 0). In that run a clock of loop run C at tt cost 3.79 s of CPU, so scaled to
-3.2 s a clock the run takes 69 minutes, under the 80 minutes that CI may take on a machine
-of that speed and the hard limit of 120. `make test` (89 tests) took about a minute, the
-twelve leaves' configurations about 2.5 minutes side by side, and `seiro` 78 minutes, of
-which the loop bench took 3107, 3117 and 3042 s of wall time at tt, ss_cold and ff_hot.
-Runs A and B, which carry `carosc`'s carrier, cost 5.7 to 6.0 s of CPU a clock against 3.8
-to 4.1 s for runs C and D, and no loop run was made again. That commit changed only the
-README, the datasheet and the verification document after commit 149bbd8, and every row's
-worst figure in its report is the one that the run of 149bbd8 gave (Results). The loop
-bench's own limit is 90 minutes and the flow bench's 45. The run of commit 816d330, with
-the same circuits, took 4079 s with run C at tt at 3.23 s a clock (67 minutes scaled), and
-that of commit 149bbd8 4233 s at 3.31 s a clock (68 minutes scaled); both also ended in
-SIGNOFF PASS.
+goals` (exit 0). In that run a clock of loop run C at tt cost 1.71 s of CPU, so scaled to
+3.2 s a clock the run takes 66 minutes, under the 80 minutes that CI may take on a machine
+of that speed and the hard limit of 120. `make test` (89 tests) took about half a minute,
+the twelve leaves' configurations under 2 minutes side by side, and `seiro` 33 minutes, of
+which the loop bench took 1321, 1321 and 1316 s of wall time at tt, ss_cold and ff_hot.
+Runs A and B, which carry `carosc`'s carrier, cost 2.32 to 2.35 s of CPU a clock against
+1.68 to 1.73 s for runs C and D, and no loop run was made again. The machine was about
+twice as fast as in the run before. The loop bench's own limit is 90 minutes and the flow
+bench's 45. The run of commit bad7eba, with the circuits of commit 149bbd8, took 4890 s
+with run C at tt at 3.79 s a clock (69 minutes scaled), that of commit 816d330 4079 s at
+3.23 s a clock (67 minutes scaled) and that of commit 149bbd8 4233 s at 3.31 s a clock (68
+minutes scaled); all three also ended in SIGNOFF PASS.
 
 Drawing the nine other leaves did not raise the loop's cost. Side by side on one machine,
 20 clocks of run A cost 2.79 s of CPU a clock with every leaf extracted (commit 6f06ad2)

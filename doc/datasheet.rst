@@ -232,14 +232,15 @@ the clean-clone CI run (``.ci/run``) of commit 149bbd8, in which every leaf of t
 drawn. Every configuration of that run ended in SIGNOFF PASS. Its spec check passed all 26
 rows of ``seiro``, and the stretch rows are reported beside them without being judged. Rows
 with mismatch give the worst of 20 fixed seeds.
-The clean-clone CI run of commit 435e775, in which OTA1's substrate ties run the full height
-of its nmos row, gave every figure of the table below again except these: SNDR at −6 dBFS (and its
-stretch row) 86.2, 87.5 and 84.7 dB, settling 0.828, 0.735 and 0.943 ms, SNDR lost by
-decimation −0.157, 0.073 and −0.051 dB, and heat per one-bit difference 0.039, 0.039 and
-0.092 % at tt, ss_cold and ff_hot. OTA1's block figures moved
-only in their fourth or fifth digit, and the model bench of commit e7a83a4 on the same
-machine gave 85.8 dB at tt again, so the move of the SNDR is that of one seeded record, not
-a better OTA, and the stretch row is not taken as met at tt.
+The clean-clone CI run of commit 435e775, in which OTA1's substrate ties run the full
+height of its nmos row, gave every figure of the table below again except these: SNDR at
+−6 dBFS (and its stretch row) 86.2, 87.5 and 84.7 dB, settling 0.828, 0.735 and 0.943 ms,
+SNDR lost by decimation −0.157, 0.073 and −0.051 dB, and heat per one-bit difference
+0.039, 0.039 and 0.092 % at tt, ss_cold and ff_hot. At tt OTA1's gain did not move, its
+GBW and slew moved in their fifth or sixth digit and the first integrator's residual
+offset after CDS by 1.3 µV, and the model bench of commit e7a83a4 on the same machine gave
+85.8 dB at tt again, so the move of the SNDR is that of one seeded record, not a better
+OTA, and the stretch row is not taken as met at tt.
 Source says which netlists the bench simulated. "Extracted" means that every leaf came from
 its capacitance-only extraction, with the lines between leaves estimated at the wrappers, and "model" that
 the figure comes from the behavioural model with block figures simulated on the extracted

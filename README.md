@@ -88,12 +88,13 @@ The clean-clone CI run of commit 435e775, in which OTA1's substrate ties run the
 of its nmos row (Design failures, Layout), gave every figure of the table again except the
 model's and the heat row's: sndr and sndr_stretch 86.20, 87.48 and 84.67 dB,
 settling_stretch 0.828, 0.735 and 0.943 ms, decimated_sndr −0.157, 0.073 and −0.051 dB, and
-heat 0.039, 0.039 and 0.092 % at tt, ss_cold and ff_hot. OTA1's block figures moved only in
-their fourth or fifth digit there (GBW at tt 103.780 to 103.781 MHz, residual offset −0.0192
-to −0.0205 mV), and the model bench of commit e7a83a4, run on the same machine, gave
-85.77 dB at tt again. So the SNDR's move of 0.43 dB at tt is that of one seeded record whose
-block figures changed in their last digits (the 0.6 dB spread under Noise margin), not a
-better OTA, and the stretch row stays open at tt as well as at ff_hot.
+heat 0.039, 0.039 and 0.092 % at tt, ss_cold and ff_hot. At tt OTA1's gain did not move,
+its GBW and slew moved in their fifth or sixth digit (GBW 103.780 to 103.781 MHz), the first
+integrator's residual offset after CDS by 1.3 µV (−0.0192 to −0.0205 mV), and the model
+bench of commit e7a83a4, run on the same machine, gave 85.77 dB at tt again. So the SNDR's
+move of 0.43 dB at tt is that of one seeded record whose block figures changed by that
+little (the 0.6 dB spread under Noise margin), not a better OTA, and the stretch row stays
+open at tt as well as at ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin at the worst corner |
 |---|---|---|---|---|---|

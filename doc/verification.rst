@@ -921,6 +921,12 @@ its time scaled to 3.2 s of CPU a clock must stay under 80 minutes.
      - Where
      - Wall time
      - Notes
+   * - 99b6b79
+     - clean clone, 8 cores
+     - 2507 s
+     - circuits as at 435e775, with every figure the same; run C at tt 1.97 s of CPU a clock,
+       68 minutes scaled to 3.2 s a clock; loop bench 1501, 1516 and 1526 s at tt, ss_cold
+       and ff_hot; no run made again
    * - 435e775
      - clean clone, 8 cores
      - 2118 s

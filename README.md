@@ -273,22 +273,23 @@ LVS, extraction and each leaf's own row), four at a time, then `seiro` (every ro
 specification at the three corners, 20 mismatch seeds for the offset and the DAC DNL, the
 model, the test logic and its flow, and the planted faults). It passes with an empty HOME.
 
-The last clean-clone run, of commit 435e775, started at 03:54 on 2026-12-24 with
-`git clone /work/main /work/ci_clone9 && env HOME= CI=true bash .ci/run` and took 2118 s
-(35 minutes) on this project's 8-core machine, from `.ci/run` to its last line,
+The last clean-clone run, of commit 99b6b79, started at 04:42 on 2026-12-24 with
+`git clone /work/main /work/ci_clone10 && env HOME= CI=true bash .ci/run` and took 2507 s
+(42 minutes) on this project's 8-core machine, from `.ci/run` to its last line,
 `SIGNOFF PASS seiro: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
-goals` (exit 0). In that run a clock of loop run C at tt cost 1.71 s of CPU, so scaled to
-3.2 s a clock the run takes 66 minutes, under the 80 minutes that CI may take on a machine
-of that speed and the hard limit of 120. `make test` (89 tests) took about half a minute,
-the twelve leaves' configurations under 2 minutes side by side, and `seiro` 33 minutes, of
-which the loop bench took 1321, 1321 and 1316 s of wall time at tt, ss_cold and ff_hot.
-Runs A and B, which carry `carosc`'s carrier, cost 2.32 to 2.35 s of CPU a clock against
-1.68 to 1.73 s for runs C and D, and no loop run was made again. The machine was about
-twice as fast as in the run before. The loop bench's own limit is 90 minutes and the flow
-bench's 45. The run of commit bad7eba, with the circuits of commit 149bbd8, took 4890 s
-with run C at tt at 3.79 s a clock (69 minutes scaled), that of commit 816d330 4079 s at
-3.23 s a clock (67 minutes scaled) and that of commit 149bbd8 4233 s at 3.31 s a clock (68
-minutes scaled); all three also ended in SIGNOFF PASS.
+goals` (exit 0). In that run a clock of loop run C at tt cost 1.97 s of CPU, so scaled to
+3.2 s a clock the run takes 68 minutes, under the 80 minutes that CI may take on a machine
+of that speed and the hard limit of 120. `make test` (89 tests) took under a minute, the
+twelve leaves' configurations about 2 minutes side by side, and `seiro` 39 minutes, of
+which the loop bench took 1501, 1516 and 1526 s of wall time at tt, ss_cold and ff_hot.
+Runs A and B, which carry `carosc`'s carrier, cost 2.61 to 2.71 s of CPU a clock against
+1.95 to 2.03 s for runs C and D, and no loop run was made again. That commit changed only
+the README, the datasheet and `signoff/pending` after commit 435e775, and every figure in
+its report is the one that the run of 435e775 gave. The loop bench's own limit is 90
+minutes and the flow bench's 45. The run of commit 435e775 took 2118 s with run C at tt at
+1.71 s a clock (66 minutes scaled), that of commit bad7eba, with the circuits of commit
+149bbd8, 4890 s at 3.79 s a clock (69 minutes scaled), and that of commit 149bbd8 4233 s at
+3.31 s a clock (68 minutes scaled); all three also ended in SIGNOFF PASS.
 
 Drawing the nine other leaves did not raise the loop's cost. Side by side on one machine,
 20 clocks of run A cost 2.79 s of CPU a clock with every leaf extracted (commit 6f06ad2)
